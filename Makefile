@@ -1,0 +1,38 @@
+# Prelume: benches, logic and sign-off
+
+CONFIG  := signoff/prelume.toml
+CORNER  ?= tt
+BENCHES := presel psrr ripple power startup
+
+.PHONY: all test unit signoff pending burst stability plots $(BENCHES)
+
+all: cosim
+
+include mk/logic.mk
+
+# one bench at one corner
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+stability:
+	signoff sim $(CONFIG) stability --corner $(CORNER) --at rate=0,1
+
+burst: cosim
+	signoff sim $(CONFIG) burst --corner $(CORNER)
+
+# every check: the measurement scripts, then the sign-off of each configuration, whose logic bench runs `make logic`
+test: unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "== signoff run $$config"; signoff run $$config; done
+
+pending:
+	@cat signoff/pending
+
+# datasheet plots from the last whole sign-off run
+plots:
+	python3 scripts/plots.py --runs build/signoff/prelume/spec --out doc

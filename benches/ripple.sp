@@ -1,0 +1,27 @@
+* ripple: slicer toggles in 50 us under a 20 mV, 5 MHz square on VDDA, no RF, 1 Mb/s
+.include ../cells/prelume_analog.spice
+
+* supplies
+* 20 mV steps every 100 ns with 2 ns edges, starting from the no-signal operating point
+vdda vdda 0 pulse({vdd} {vdd + 0.02} 100n 2n 2n 98n 200n)
+vddd vddd 0 {vdd}
+iref vdda iref 1u
+rrate rate vdda 1k
+
+* antenna port, terminated
+rsrc rfin 0 50
+
+xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
+
+.control
+save v(dout) v(vddd) v(bbout) v(xana.thr)
+tran 1n 50u
+let high = v(dout) gt 0.5 * v(vddd)
+let steps = length(high)
+let edges = abs(high[1,steps - 1] - high[0,steps - 2])
+let toggles = mean(edges) * (steps - 1)
+print toggles
+let margin = v(xana.thr) - v(bbout)
+let margin_min_mv = 1000 * vecmin(margin)
+print margin_min_mv
+.endc

@@ -1,0 +1,30 @@
+* prelume_analog: the analog receiver, from RFIN to DOUT
+* Decks join bbout and fb, which close the amplifier loop, by giving both ports one net.
+.subckt prelume_analog rfin iref rate dout bbout fb vdda vssa vddd vssd
+
+* preselector and detector, inductors outside the drawn core
+xrf rfin r1 r2 vb det_p det_n vdda vssa rf_core
+xl1 r1 vssa ind_q15 l=8n
+xl2 r2 vb ind_q15 l=8n
+
+* bias
+xbias iref rate vb iamp icmp ioff ithr por vdda vssa bias
+
+* baseband
+xamp det_p det_n bbout fb iamp rate por vdda vssa bbamp
+xthr bbout dout ioff ithr thr rate por vdda vssa threshold
+xcmp bbout thr icmp dout vdda vssa vddd vssd comparator
+
+* wire estimates
+* core to amplifier inputs, ~150 um each
+cwire_det_p det_p vssa 20f
+cwire_det_n det_n vssa 20f
+* amplifier output to threshold and comparator, ~200 um
+cwire_bbout bbout vssa 30f
+cwire_thr thr vssa 15f
+cwire_dout dout vssd 20f
+* bias lines across the block
+cwire_vb vb vssa 30f
+cwire_iamp iamp vssa 20f
+cwire_ioff ioff vssa 20f
+.ends prelume_analog

@@ -1,0 +1,60 @@
+* rf_core: preselector capacitors and detector pair
+.subckt rf_core rfin r1 r2 vb det_p det_n vdda vssa
+
+* input tap
+* The divider steps 50 ohm up to about 1.7 kohm at r1, near 0.9 kohm with L1's
+* loss in parallel. That sets the loaded Q of resonator 1, which with L2's loss
+* gives a -3 dB band of about 14%. The series part also DC-blocks rfin.
+xc_tap_top r1 rfin cap_cmim w=15.2u l=15.2u       $ 0.35 pF
+xc_tap_bot rfin vssa cap_cmim w=28.2u l=28.2u     $ 1.2 pF, ratio 3.4 to the top part
+
+* resonator 1, with L1 outside (8 nH to vssa)
+xc1 r1 vssa cap_cmim w=11.5u l=11.5u              $ 0.2 pF, with the tap and Ck tunes r1 to 2.44 GHz
+
+* coupling
+* Ck is about 70 fF. A single plate that small would depend on its stray
+* capacitance, so it is a string of four 0.28 pF units in series.
+xck1 r1 ck_a cap_cmim w=13.6u l=13.6u
+xck2 ck_a ck_b cap_cmim w=13.6u l=13.6u
+xck3 ck_b ck_c cap_cmim w=13.6u l=13.6u
+xck4 ck_c r2 cap_cmim w=13.6u l=13.6u
+
+* string bleed
+* The inner nodes of the string need a DC path, or the operating point is singular.
+* The chain ties them to r1 only, because a resistor across the last unit would
+* carry vb's current into L1. At 100 kohm against the 230 ohm of a unit at 2.44 GHz
+* the string's Q stays above 400.
+xrk1 r1 ck_a vssa rhigh w=0.5u l=34u
+xrk2 ck_a ck_b vssa rhigh w=0.5u l=34u
+xrk3 ck_b ck_c vssa rhigh w=0.5u l=34u
+
+* resonator 2, with L2 outside (8 nH to vb)
+xc2 r2 vssa cap_cmim w=17.2u l=17.2u              $ 0.45 pF, Q1's input capacitance makes up the rest
+
+* vb bypass
+xcvb1 vb vssa cap_cmim w=57.7u l=57.7u            $ 4 x 5 pF
+xcvb2 vb vssa cap_cmim w=57.7u l=57.7u
+xcvb3 vb vssa cap_cmim w=57.7u l=57.7u
+xcvb4 vb vssa cap_cmim w=57.7u l=57.7u
+
+* detector and replica
+* L2 returns Q1's base to vb, so the bias noise is common to both sides.
+xq1 det_p r2 vssa vssa npn13G2 Nx=4 selft=0       $ 4x the Nx=1 diode in bias: 8 uA
+xq2 det_n vb vssa vssa npn13G2 Nx=4 selft=0       $ matched to Q1
+
+* collector loads
+* 22 kohm, Ic RL = 0.18 V at 8 uA. With 44 kohm the preselector's 12 dB drove bbout into
+* clipping at -40 dBm, and DOUT fell 0.86 us after the carrier.
+xrl_p vdda det_p vssa rhigh w=0.5u l=6.75u        $ 22 kohm
+xrl_n vdda det_n vssa rhigh w=0.5u l=6.75u
+
+* collector bypass to vdda
+* 3.9 pF plus bbamp's 1.6 pF Cin puts the detector pole near 1.3 MHz with 22 kohm.
+xcc_p det_p vdda cap_cmim w=51u l=51u
+xcc_n det_n vdda cap_cmim w=51u l=51u
+
+* wire estimates
+cwire_rfin rfin vssa 15f
+cwire_r1 r1 vssa 15f
+cwire_r2 r2 vssa 15f
+.ends rf_core

@@ -1,0 +1,47 @@
+* threshold: bbout + I Roff, averaged only while DOUT is low, with a slow leak
+.subckt threshold bbout dout ioff ithr thr rate por vdda vssa
+
+* offset
+* Roff is rhigh of the detector loads' width, so I Roff tracks Ic RL over corners.
+xroff ioff bbout vssa rhigh w=0.5u l=12u b=0     $ 40 kohm, about 2 RL: 1 uA gives the 40 mV offset at tt
+
+* tails from the 0.25 uA of ithr
+* Every NMOS that carries them is long and narrow: at ff_hot an lv NMOS leaks about
+* 10 nA per square at zero gate voltage, which would swamp a nanoamp mirror.
+xmp_d ithr ithr vdda vdda sg13_lv_pmos w=8u l=4u
+xmp_t0 tsum ithr vdda vdda sg13_lv_pmos w=0.24u l=4u    $ ~7.5 nA, rate 0 tail
+xmp_t1 t1 ithr vdda vdda sg13_lv_pmos w=1.7u l=4u       $ ~52 nA more at rate 1
+xmp_t1s tsum rateb t1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ rate switch
+xmp_tl tleak ithr vdda vdda sg13_lv_pmos w=0.15u l=6u   $ ~3 nA, leak tail, always on
+
+* rate inverter
+xmp_rb rateb rate vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xmn_rb rateb rate vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+
+* averaging transconductor, on while DOUT is low
+* Subthreshold pair, gm = I / (2 n Vt): about 0.8 uS at rate 1, so about 12 us with cavg.
+* Its output is thr itself, so the pair follows ofs with no DC current into the averager.
+xmp_g tmain dout tsum vdda sg13_lv_pmos w=0.3u l=1u     $ DOUT gate, long for low leakage when off
+xmp_a da ioff tmain vdda sg13_lv_pmos w=4u l=4u         $ 16 um2 for offset
+xmp_b thr thr tmain vdda sg13_lv_pmos w=4u l=4u
+xmn_la da da vssa vssa sg13_lv_nmos w=0.5u l=20u        $ 10 um2, W/L 1/40 for leakage
+xmn_lb thr da vssa vssa sg13_lv_nmos w=0.5u l=20u
+
+* leak transconductor, always on, far slower
+* Its well is tied to the tail. On VDDA, the gate-to-well capacitance of xmp_la coupled
+* supply ripple into ioff and through Roff into bbout. The main pair keeps its well on VDDA,
+* because on its own tail it made the operating point hard to find.
+xmp_la dla ioff tleak tleak sg13_lv_pmos w=4u l=4u
+xmp_lb thr thr tleak tleak sg13_lv_pmos w=4u l=4u
+xmn_lla dla dla vssa vssa sg13_lv_nmos w=0.5u l=20u
+xmn_llb thr dla vssa vssa sg13_lv_nmos w=0.5u l=20u
+
+* start-up precharge
+* Without it thr starts at 0 V, DOUT sits high and gates the averager off, and only the
+* leak lifts thr, which takes about a millisecond.
+xmn_pre thr por ioff vssa sg13_lv_nmos w=0.3u l=1u      $ on while the power-on pulse is high
+
+* averaging capacitor
+xcavg1 thr vssa cap_cmim w=50u l=66u                     $ 2 x 5 pF
+xcavg2 thr vssa cap_cmim w=50u l=66u
+.ends threshold

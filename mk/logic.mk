@@ -1,0 +1,53 @@
+# Correlator: Icarus benches and the d_cosim build
+
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+NGSPICE    ?= ngspice
+LOGIC_DIR  := build/logic
+COSIM_DIR  := build/cosim
+LOGIC_RTL  := rtl/correlator.sv
+SPICEINIT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+
+.PHONY: logic logic-sweep cosim cosim-smoke
+
+$(LOGIC_DIR) $(COSIM_DIR) $(COSIM_DIR)/smoke:
+	mkdir -p $@
+
+$(LOGIC_DIR)/correlator_tb.vvp: $(LOGIC_RTL) tb/correlator_tb.sv | $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -o $@ $^
+
+$(LOGIC_DIR)/correlator_reset_tb.vvp: $(LOGIC_RTL) tb/correlator_reset_tb.sv | $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# Both rates run side by side, and their counts are added. A run that ends without its count fails the target.
+define run_bench
+	@$(VVP) -n $(LOGIC_DIR)/correlator_tb.vvp +rate=1 $(1) > $(LOGIC_DIR)/$(3)_rate1.log 2>&1 & \
+	 $(VVP) -n $(LOGIC_DIR)/correlator_tb.vvp +rate=0 $(2) > $(LOGIC_DIR)/$(3)_rate0.log 2>&1 & \
+	 wait
+	@grep -h '^FAIL' $(LOGIC_DIR)/$(3)_rate1.log $(LOGIC_DIR)/$(3)_rate0.log || true
+	@grep -h '^cases run' $(LOGIC_DIR)/$(3)_rate1.log $(LOGIC_DIR)/$(3)_rate0.log
+	@awk '/^failures = / { total += $$3; runs++ } \
+	     END { if (runs != 2) { print "bench did not finish at both rates"; exit 1 } print "failures = " total }' \
+	     $(LOGIC_DIR)/$(3)_rate1.log $(LOGIC_DIR)/$(3)_rate0.log
+endef
+
+logic: $(LOGIC_DIR)/correlator_tb.vvp $(LOGIC_DIR)/correlator_reset_tb.vvp
+	$(call run_bench,+sweep=32 +pairs=32,+sweep=8 +pairs=8,bench)
+	@$(VVP) -n $(LOGIC_DIR)/correlator_reset_tb.vvp > $(LOGIC_DIR)/reset.log 2>&1
+	@grep '^unknown output' $(LOGIC_DIR)/reset.log || true
+	@grep '^unknown_outputs = ' $(LOGIC_DIR)/reset.log || { echo "reset test did not finish"; exit 1; }
+
+# every address to every node at both rates, and a larger sample of back-to-back pairs
+logic-sweep: $(LOGIC_DIR)/correlator_tb.vvp
+	$(call run_bench,+sweep=256 +pairs=1024,+sweep=256 +pairs=128,sweep)
+
+# d_cosim with Icarus loads the compiled design by path, from the folder that ngspice runs in.
+cosim: $(COSIM_DIR)/correlator.vvp
+
+$(COSIM_DIR)/correlator.vvp: $(LOGIC_RTL) | $(COSIM_DIR)
+	$(IVERILOG) -g2012 -o $@ $<
+
+cosim-smoke: $(COSIM_DIR)/correlator.vvp | $(COSIM_DIR)/smoke
+	cp $(SPICEINIT) $(COSIM_DIR)/smoke/.spiceinit
+	cd $(COSIM_DIR)/smoke && PDK=ihp-sg13g2 $(NGSPICE) -b ../../../tests/cases/cosim_smoke.sp > smoke.log 2>&1
+	@grep -E '^(wake_us|wake_before_frame|wake_end|strobes) +=' $(COSIM_DIR)/smoke/smoke.log

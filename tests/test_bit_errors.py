@@ -1,0 +1,99 @@
+"""Known answers for benches/bit_errors.py on synthetic wrdata files."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import bit_errors  # noqa: E402
+
+PERIOD = 1e-6
+START = 2e-6
+
+
+def waveform(sent, received, strobe_at=0.6, first_strobe=None, step=25e-9, end=None):
+    """Rows as wrdata writes them: an envelope carrying sent, and BIT/BIT_STB carrying received."""
+    first_strobe = START + strobe_at * PERIOD if first_strobe is None else first_strobe
+    end = end or START + (len(sent) + 2) * PERIOD
+    rows, time = [], 0.0
+    while time <= end:
+        index = int((time - START) // PERIOD)
+        envelope = float(0 <= index < len(sent) and sent[index] == "1")
+        k = round((time - first_strobe) / PERIOD)
+        near = abs(time - (first_strobe + k * PERIOD)) < step / 2
+        strobe = float(near and 0 <= k < len(received))
+        bit = float(0 <= k < len(received) and received[k] == "1")
+        rows.append(f"{time:.6e} {bit:.3f} {time:.6e} {strobe:.3f} {time:.6e} {envelope:.3f}")
+        time += step
+    return "\n".join(rows) + "\n"
+
+
+def count(tmp_path, text, bits=6):
+    path = tmp_path / "bits.txt"
+    path.write_text(text)
+    return bit_errors.bit_errors(bit_errors.read_columns(path), bits, PERIOD, 0.5)
+
+
+def test_clean_burst(tmp_path):
+    assert count(tmp_path, waveform("111010", "111010"))[0] == 0
+
+
+def test_each_wrong_bit_counts_once(tmp_path):
+    assert count(tmp_path, waveform("111010", "110010"))[0] == 1
+    assert count(tmp_path, waveform("111010", "011011"))[0] == 2
+    assert count(tmp_path, waveform("111010", "000101"))[0] == 6
+
+
+def test_inverted_stream_is_all_wrong(tmp_path):
+    assert count(tmp_path, waveform("111010", "000101"))[0] == 6
+
+
+def test_missing_strobes_count_as_errors(tmp_path):
+    assert count(tmp_path, waveform("111010", "1110"))[0] == 2
+    assert count(tmp_path, waveform("111010", ""))[0] == 6
+
+
+def test_early_lock_shifts_the_stream(tmp_path):
+    # a strobe a whole bit before the burst reads an idle zero first
+    errors, sent, got = count(tmp_path, waveform("111010", "011101", first_strobe=START - 0.4 * PERIOD))
+    assert sent == [1, 1, 1, 0, 1, 0] and got == [0, 1, 1, 1, 0, 1]
+    assert errors == 4
+
+
+def test_sent_bits_follow_the_envelope(tmp_path):
+    assert count(tmp_path, waveform("101100", "101100"))[1] == [1, 0, 1, 1, 0, 0]
+
+
+def test_no_burst_fails(tmp_path):
+    with pytest.raises(ValueError):
+        count(tmp_path, waveform("000000", "000000"))
+
+
+def test_short_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        count(tmp_path, waveform("111010", "111010", end=START + 3 * PERIOD))
+
+
+@pytest.mark.parametrize("text", ["", "1e-9 0 1e-9 0\n", "1e-9 0 1e-9 0 1e-9 x\n2e-9 0 2e-9 0 2e-9 0\n",
+                                  "1e-9 0 2e-9 0 1e-9 0\n2e-9 0 3e-9 0 2e-9 0\n", "1e-9 nan 1e-9 0 1e-9 0\n2e-9 0 2e-9 0 2e-9 0\n"])
+def test_garbled_input_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        count(tmp_path, text)
+
+
+def test_command_line(tmp_path):
+    (tmp_path / "bits.txt").write_text(waveform("111010", "110010"))
+    done = subprocess.run([sys.executable, ROOT / "benches/bit_errors.py", "--bits", "6"], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.splitlines()[-1] == "bit_errors = 1"
+
+
+def test_command_line_missing_file_fails(tmp_path):
+    done = subprocess.run([sys.executable, ROOT / "benches/bit_errors.py", "--bits", "6"], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "bit_errors =" not in done.stdout

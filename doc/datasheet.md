@@ -1,0 +1,37 @@
+# Prelume datasheet
+
+Prelume is a 2.44 GHz on-off-keyed wake-up receiver for IHP SG13G2. It wakes a sleeping transceiver when it receives preamble 1110 and its own 8-bit address with at most one bit error, at 1 Mb/s (RATE = 1) or 125 kb/s (RATE = 0). This issue of the datasheet describes the first cut: every block is a schematic of kit devices, nothing is drawn yet, and the system model that will give the sensitivity and false-wake figures does not exist yet.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| RFIN | in | antenna, 50 ohm, DC-blocked by the input tap |
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | logic supply, same range; feeds the slicer's output buffer and the correlator |
+| IREF | in | 1 uA reference current into the pin, sunk to VSSA by an NMOS diode |
+| RATE | in | 1 selects 1 Mb/s, 0 selects 125 kb/s (VDDA logic level) |
+| DOUT | out | slicer output, VDDD logic level |
+| CLK | in | 8 MHz clock |
+| RST_N | in | active-low reset, asynchronous assert, synchronous release |
+| ADDR[7:0] | in | node address, sent most significant bit first after the preamble |
+| WAKE | out | set on a match, held until RST_N |
+| BIT, BIT_STB | out | the recovered bit stream and a one-clock strobe for each bit |
+
+## Operation
+
+The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up toward 1 kohm, so the detector base sees about 12 dB more voltage than the antenna's available source voltage. Q1 (npn13G2, 8 uA) detects the envelope on a 44 kohm rhigh load; Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 set by MIM capacitors, with a pseudo-resistor high-pass far below 1 kHz, and its output bbout idles near 0.28 V and rises with a carrier.
+
+The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a copy of IREF, so the offset tracks the signal over process and temperature (about 39 mV at tt, 54 mV at ss_cold and 25 mV at ff_hot, from `signoff sim psrr`). A transconductor averages that node onto 10 pF only while DOUT is low, so the threshold follows the no-carrier level of bbout and not the mean of the data. The comparator has about 5 mV of hysteresis.
+
+The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 us at 1 Mb/s) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted.
+
+After power-up the bias block makes a pulse of 30 to 40 us, which shorts the amplifier's pseudo-resistors and precharges the threshold.
+
+## Figures
+
+RESULTS
+
+![Preselector gain](presel_gain.png)
+
+![Burst at tt](burst_tt.png)

@@ -1,0 +1,41 @@
+# Design notes
+
+These notes record where the design departs from the plan, and each design failure met so far with its cause and fix. Figures name the run that made them. Every figure here comes from the schematic (kit devices with junction areas from the kit's subcircuits and estimated wire loads); nothing is drawn or extracted yet, and the system model does not exist yet.
+
+## Departures from the plan
+
+**Preselector.** The plan estimated 8.6 dB at the detector base with an 18% band. The first cut gives 12.1 dB at tt, 11.5 dB at ss_cold and 10.8 dB at ff_hot, with a -3 dB band of about 13.7% that peaks near 2.50 GHz (`signoff sim presel`, all three corners). More coupling widened the band to 16% but gave a double hump 1.3 to 1.5 dB deep, so no load was added to resonator 2. The input tap steps 50 ohm up to about 1.7 kohm at r1 (about 0.9 kohm with L1's loss across it). Ck is about 70 fF, built as a string of four MIM units, and the string's inner nodes need a DC path, so three 100 kohm rhigh bleeds tie them to r1. A bleed across the last unit would carry vb's current into L1, so there is none.
+
+**Passband centre (stretch).** With every tank capacitor a MIM, the cap corners move the centre by about 4.7%, so the 4% stretch is met at tt only (0.24%) and missed at ss_cold (4.82%) and ff_hot (5.11%). Meeting it needs capacitance that does not track the MIM corners, or a trim.
+
+**Detector base bias.** vb is a diode-connected npn13G2 (Nx = 1) fed 2 uA by a plain long-channel PMOS, without a cascode. At ss_cold the diode sits near 0.78 V, which leaves too little of 1.08 V for a cascode. Q1 and Q2 (Nx = 4) carry 8.0, 7.9 and 8.5 uA at tt, ss_cold and ff_hot.
+
+**Amplifier pseudo-resistors.** Each side uses one diode-connected PMOS that conducts in the direction of the input gates' leakage, since a back-to-back pair needed about 0.5 V to pass 0.3 pA at -40 C and starved the tail. The high-pass corner is set by that leakage, about 80 Hz at ff_hot and lower elsewhere. The reference feed of the amplifier keeps 0.5 uA at rate 0 (the rest of the OTA divides by 8), so bbout idles at the same level at both rates: 0.28 V at tt, 0.21 V at ss_cold and 0.35 V at ff_hot.
+
+**Threshold averager.** The averager is a subthreshold transconductor whose output is thr itself, on a 10 pF capacitor: about 12 us at rate 1 and eight times longer at rate 0, with an always-on leak of about 3 nA. The plan's 50 us would need tail currents of a few nanoamps, and at ff_hot an lv NMOS leaks about 10 nA per square at zero gate voltage (see the failures below). Because the averager works only while DOUT is low, bbout is then at its no-carrier level, so the shorter time constant does not follow the data.
+
+**Start-up.** The bias block makes a power-on pulse of 30 to 40 us after the supply ramp. While it is high, switches short both pseudo-resistors of the amplifier and precharge thr to the offset node. This answers review case S4.
+
+**Correlator.** The plan tried every sample phase and demanded eight idle bits before every frame. The correlator instead takes its phase from the first DOUT rise after idle, reads each bit five samples after that rise, and counts 12-bit slots, so a frame directly after another is read in place (review cases S1, S2, S5). It has two outputs more than the plan's port table, BIT and BIT_STB (the recovered bit and a one-clock strobe when it is taken), which the burst bench uses to count bit errors and which a host can use to read the frame.
+
+**Simulator option.** Every run uses `gmin=1e-15`. The amplifier's input nodes carry picoamps through their pseudo-resistors, and ngspice's default gmin of 1e-12 S across each junction is of the same size, so it moved the operating point (16.5 degrees of phase margin at ss_cold, rate 1, where the corrected run gives 103 degrees).
+
+## Design failures
+
+| Block | What failed | Cause | Fix |
+|---|---|---|---|
+| bias | iamp was 3.3 uA instead of 2 uA | legs of other L (w=1u l=16u for a quarter unit) do not scale with W/L in weak inversion | every leg built from fingers of the w=1u l=4u unit |
+| bias | the PMOS bank ran 20% high | its uncascoded feed sat at 0.65 V Vds against 0.2 V in the reference | cascoded feed, with a start-up device that pulls vgp while vcn is low |
+| bias | no power-on pulse at ss_cold | the pull-down's gate on iref rides high during the ramp, so pnode reached only 0.37 V | pull-down gate on vcn, which stays low until the mirrors run |
+| comparator | no hysteresis | cross-coupled loads at 0.7 of the diodes only add gain | ratio 1.1, which gives 5.4 mV |
+| threshold | thr 316 mV below bbout at ff_hot, DOUT stuck high | the nanoamp mirror loads leaked more than the 1.4 nA leak tail, so the DOUT-high state was a DC solution | tails of 60 nA and 3 nA, loads at W/L 1/40, switches at L = 1 um |
+| threshold | settle_us 1049 us at tt | thr starts at 0 V, DOUT high gates the averager off, and only the leak lifts thr | power-on precharge of thr |
+| startup | bbout pinned at 8 mV at ss_cold and the -40 dBm pulse not sliced | no power-on pulse at that corner (above), so the ramp left the inverting input 57 mV high | the bias fix; the bench's pulse_sliced figure found it |
+| bbamp | inputs moved about 0.4 V | 7 to 24 pA of gate leakage in a 20 um x 1 um input pair | 6 um x 0.5 um pair, both sides alike so the drops cancel |
+| bbamp | inputs stuck high at ss_cold | a back-to-back pseudo-resistor passes 0.3 pA only at about 0.5 V when cold | one diode-connected PMOS a side, conducting with the leakage |
+| bbamp | a 253 mV step drooped back within 80 us at ff_hot | the 1 um x 1 um pseudo-resistor put the high-pass at several kHz | 0.15 um x 10 um |
+| bbamp | bbout at 0.13 V at ss_cold, rate 0 | the reference current divided by 8 with the rest | reference feed topped up at rate 0 |
+| rf_core | singular operating point | the inner nodes of the Ck string had no DC path | rhigh bleeds to r1 |
+| correlator | a frame for 0x01 looked like an idle guard (eight low bits) and let 0x55 wake on a 0xAA frame | zero runs inside a frame counted as a guard | a run that starts at slot position 2 or 3 counts only once its slot is compared; the raw guard is 8.5 bit periods |
+| correlator | a clean 0x2A after a damaged 0x16 woke 0x54 | a lost first bit puts the slot grid one bit late | after a first slot that reads 110, later slots need an exact match |
+| benches | ripple toggles printed as 0.003 | `>` in the control language redirected to a file named 0.5 | `gt`, `lt`, `and`, `or` |
