@@ -98,14 +98,18 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        phase tried, 0x54 reads as 0x7E with one preamble error and wakes node 0x7E.
      - serious
      - The correlator takes its phase from the first DOUT rise after idle and samples each
-       bit five samples after that edge.
+       bit six samples (0.75 us) after that edge. The chain at tt showed DOUT falling up to
+       0.86 us after the carrier with 44 kohm loads, so the loads were halved as well.
      - ``make logic``: 0x54 with stretched pulses sent to 0x7E and to 0x54
    * - S2
      - The idle guard drops a valid frame that follows other traffic, such as the clean
        second copy of a repeated frame.
      - serious
      - 12-bit frame slots are counted from the first frame after idle, and a frame is also
-       accepted in the slot directly after another.
+       accepted in the slot directly after another. The chain of slots ends at a slot whose
+       first four bits are two or more errors from 1110, so a repeat after a copy with two
+       preamble errors is still lost; a transmitter that repeats frames must leave eight
+       idle bits after such a copy.
      - ``make logic``: back-to-back and repeated frames
    * - S3
      - At ss_cold well above sensitivity bbout clips, and DOUT falls over a bit late, so a

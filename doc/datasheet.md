@@ -30,7 +30,22 @@ After power-up the bias block makes a pulse of 30 to 40 us, which shorts the amp
 
 ## Figures
 
-RESULTS
+From the whole sign-off run of the first cut (`signoff run signoff/prelume.toml`, schematic netlists, 2026-12-24), at tt, ss_cold and ff_hot:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Preselector gain to detector base (dB) | 12.1 | 11.5 | 10.8 | at least 6 |
+| Rejection at 900 MHz (dB) | 62.0 | 59.4 | 62.9 | at least 30 |
+| Rejection at 1.8 GHz (dB) | 26.2 | 21.9 | 28.5 | at least 15 |
+| Passband centre error (%) | 0.23 | 4.80 | 5.12 | at most 4 (stretch) |
+| Detector noise det_p - det_n at 1 MHz (nV/sqrt(Hz)) | 46.0 | 49.9 | 38.5 | |
+| Step at bbout, -40 dBm burst (mV) | 320 | 586 | 112 | |
+| Threshold offset I Roff (mV) | 39.0 | 57.6 | 24.7 | |
+| Bit errors, 6 us burst at -40 dBm | 0 | 0 | 0 | 0 |
+| Supply rejection 1 MHz / 5 MHz (dB) | -40.3 / -24.1 | -42.0 / -25.3 | -37.9 / -23.3 | at most -20 |
+| Analog power (uW) | 52.2 | | | at most 100 |
+
+The threshold offset over the ten mismatch samples of the psrr rows at tt is 39.6 mV mean with 2.4 mV sigma. The ten samples of the psrr rows give at worst -27.7 dB at 1 MHz and -23.2 dB at 5 MHz, and the five burst samples have no bit error. The loop phase margin is 92.6 degrees or more and the gain margin 36.4 dB or more at both rates and every corner. Sensitivity and false-wake rate wait for the system model.
 
 ![Preselector gain](presel_gain.png)
 

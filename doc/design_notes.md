@@ -8,6 +8,8 @@ These notes record where the design departs from the plan, and each design failu
 
 **Passband centre (stretch).** With every tank capacitor a MIM, the cap corners move the centre by about 4.7%, so the 4% stretch is met at tt only (0.24%) and missed at ss_cold (4.82%) and ff_hot (5.11%). Meeting it needs capacitance that does not track the MIM corners, or a trim.
 
+**Detector loads.** The plan's Ic RL of 0.35 V (44 kohm) assumed 8.6 dB of preselector gain. With 12 dB the -40 dBm step at bbout was 641 mV at tt, bbout reached 0.92 V, and DOUT fell 0.86 us after the carrier stopped (a 1 us pulse in a scratch run of the chain at tt), which nearly closed the eye of a zero after the preamble. The loads are now 22 kohm (Ic RL = 0.18 V at tt) with 3.9 pF collector capacitors, which keep the 1.3 MHz detector pole. A 1 us pulse then gives a 324 mV step, DOUT rises 0.14 us after the carrier and falls 0.68 us after it (same scratch run). Roff stays at 40 kohm of the same rhigh width, about twice RL, so the offset keeps its 40 mV at tt and still tracks the loads.
+
 **Detector base bias.** vb is a diode-connected npn13G2 (Nx = 1) fed 2 uA by a plain long-channel PMOS, without a cascode. At ss_cold the diode sits near 0.78 V, which leaves too little of 1.08 V for a cascode. Q1 and Q2 (Nx = 4) carry 8.0, 7.9 and 8.5 uA at tt, ss_cold and ff_hot.
 
 **Amplifier pseudo-resistors.** Each side uses one diode-connected PMOS that conducts in the direction of the input gates' leakage, since a back-to-back pair needed about 0.5 V to pass 0.3 pA at -40 C and starved the tail. The high-pass corner is set by that leakage, about 80 Hz at ff_hot and lower elsewhere. The reference feed of the amplifier keeps 0.5 uA at rate 0 (the rest of the OTA divides by 8), so bbout idles at the same level at both rates: 0.28 V at tt, 0.21 V at ss_cold and 0.35 V at ff_hot.
@@ -16,9 +18,15 @@ These notes record where the design departs from the plan, and each design failu
 
 **Start-up.** The bias block makes a power-on pulse of 30 to 40 us after the supply ramp. While it is high, switches short both pseudo-resistors of the amplifier and precharge thr to the offset node. This answers review case S4.
 
-**Correlator.** The plan tried every sample phase and demanded eight idle bits before every frame. The correlator instead takes its phase from the first DOUT rise after idle, reads each bit five samples after that rise, and counts 12-bit slots, so a frame directly after another is read in place (review cases S1, S2, S5). It has two outputs more than the plan's port table, BIT and BIT_STB (the recovered bit and a one-clock strobe when it is taken), which the burst bench uses to count bit errors and which a host can use to read the frame.
+**Correlator.** The plan tried every sample phase and demanded eight idle bits before every frame. The correlator instead takes its phase from the first DOUT rise after idle, reads each bit six samples (0.75 us at 1 Mb/s) after that rise, and counts 12-bit slots, so a frame directly after another is read in place (review cases S1, S2, S5). It has two outputs more than the plan's port table, BIT and BIT_STB (the recovered bit and a one-clock strobe when it is taken), which the burst bench uses to count bit errors and which a host can use to read the frame.
+
+**Supply rejection.** The first cut gave -14 dB at 5 MHz at every corner and -11.5 dB at 1 MHz at ss_cold (`signoff sim psrr`), against -20 dB. Several paths added up, each found by simulation: the mirror gates iamp and vgp lagged VDDA at a few MHz, so the PMOS sources fed current ripple into bbout and vb (2 pF from each gate to VDDA); the comparator's input pair and the threshold's leak pair had their wells on VDDA, whose gate-to-well capacitance coupled the ripple into bbout (wells now on their tails); currents injected into bbout above the 1.3 MHz crossover see the open-loop output impedance (second stage raised from 4 to 8 uA); and the vb diode's own supply ripple now passes a 30 kohm rhigh before the vb bypass. The bias block also gained two diode-connected npn13G2 on iref, which give IREF a path while the cascodes are still off. With the halved loads the psrr bench then gives -40.3 / -24.1 dB at tt, -42.0 / -25.3 dB at ss_cold and -37.9 / -23.3 dB at ff_hot (1 MHz / 5 MHz). Analog power rose from 47 to 52 uW at tt (`signoff sim power`).
 
 **Simulator option.** Every run uses `gmin=1e-15`. The amplifier's input nodes carry picoamps through their pseudo-resistors, and ngspice's default gmin of 1e-12 S across each junction is of the same size, so it moved the operating point (16.5 degrees of phase margin at ss_cold, rate 1, where the corrected run gives 103 degrees).
+
+## Burst run time
+
+The burst is the longest run. One tt run on one core took 37.5 minutes of CPU with a 20 ps step ceiling (875k time points). Without a ceiling the carrier's own truncation error keeps the steps near 10 ps while it is on and lets them grow to 1 ns in the idle parts, and the run took 26 minutes (708k points); the deck now runs that way. A scratch comparison with relaxed tolerances (trtol = 30) moved the detector's step by about a third, so the tolerances stay. The whole sign-off run makes 51 simulations: presel 3 (and 3 more under the planted fault), psrr 3 + 10, ripple 3 + 10, burst 3 + 5, power 1, stability 6, startup 3, and the logic bench once. On 8 cores it took 27.5 minutes of wall time (197 minutes of CPU), most of it the eight burst runs side by side, so CI runs near its 30-minute aim only with 8 cores; with 2 cores it would take about 1.7 hours.
 
 ## Design failures
 
@@ -38,4 +46,5 @@ These notes record where the design departs from the plan, and each design failu
 | rf_core | singular operating point | the inner nodes of the Ck string had no DC path | rhigh bleeds to r1 |
 | correlator | a frame for 0x01 looked like an idle guard (eight low bits) and let 0x55 wake on a 0xAA frame | zero runs inside a frame counted as a guard | a run that starts at slot position 2 or 3 counts only once its slot is compared; the raw guard is 8.5 bit periods |
 | correlator | a clean 0x2A after a damaged 0x16 woke 0x54 | a lost first bit puts the slot grid one bit late | after a first slot that reads 110, later slots need an exact match |
+| correlator | the first tt burst read 111111 for 111010 | with 44 kohm loads DOUT fell 0.86 us after the carrier, and five samples (0.625 us) after the rise read a zero bit while DOUT was still high | loads halved, and bits read six samples after the rise |
 | benches | ripple toggles printed as 0.003 | `>` in the control language redirected to a file named 0.5 | `gt`, `lt`, `and`, `or` |
