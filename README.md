@@ -18,7 +18,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
 
 ## Results
 
-The table is spec/table.md of the whole sign-off run of this first cut (`signoff run signoff/prelume.toml` on 2026-12-24, one of the runs behind `make test`). Every measured figure comes from the schematic: kit devices with their junction areas and estimated wire loads; nothing is drawn or extracted yet, and the model rows wait for the system model. Rows not met or not built stand in signoff/pending. That run's verdict was SIGNOFF FAIL, because the pending list still named eight transistor rows that the run met; those rows were then removed.
+The table is spec/table.md of the CI run of this first cut (`.ci/run` on a fresh clone, which runs `make test` and so `signoff run signoff/prelume.toml`, 2026-12-24, verdict SIGNOFF OPEN). Every measured figure comes from the schematic: kit devices with their junction areas and estimated wire loads; nothing is drawn or extracted yet, and the model rows wait for the system model. Rows not met or not built stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,6 +50,7 @@ The table is spec/table.md of the whole sign-off run of this first cut (`signoff
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Correlator power at 8 MHz, reported | no limit |  | uW |  |  |  | not measured (stretch) |
 | Area of the drawn RF core, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
+| A -40 dBm pulse 1.1 ms after the supply ramp is sliced | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 ## Use
 
