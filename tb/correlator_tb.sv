@@ -49,6 +49,10 @@ module correlator_tb;
   int          either_node;
 
   real         bit_ns;
+  real         rise_low;
+  real         rise_high;
+  real         fall_low;
+  real         fall_high;
   int          failures = 0;
   int          cases = 0;
   int unsigned seed = 32'd7919;
@@ -132,20 +136,56 @@ module correlator_tb;
     return MUST_NOT;
   endfunction
 
+  // Stretch sets: clean edges, the slicer's own delays, and a pulse stretched by nearly half a bit
+  function automatic real stretch_rise(input int kind);
+    return kind == 0 ? 0.0 : 120.0;
+  endfunction
+
+  function automatic real stretch_fall(input int kind);
+    case (kind)
+      0: return 0.0;
+      1: return 350.0;
+      2: return 0.3 * bit_ns;
+      default: return 0.45 * bit_ns;
+    endcase
+  endfunction
+
   // Waveform
-  // DOUT rises rise_ns after a one starts and falls fall_ns after it ends, like the slicer after the amplifier.
-  task automatic play(input real offset_ns, input real rise_ns, input real fall_ns);
+  // DOUT rises a delay after a one starts and falls a delay after it ends, like the slicer after the amplifier.
+  // Kind DRAWN draws both delays afresh for every pulse, within the chain's measured ranges.
+  localparam int DRAWN = 4;
+
+  function automatic real draw(input real low, input real high);
+    return low + (high - low) * real'(next_random() % 1001) / 1000.0;
+  endfunction
+
+  function automatic real rise_delay(input int kind);
+    return kind == DRAWN ? draw(rise_low, rise_high) * bit_ns : stretch_rise(kind);
+  endfunction
+
+  function automatic real fall_delay(input int kind);
+    return kind == DRAWN ? draw(fall_low, fall_high) * bit_ns : stretch_fall(kind);
+  endfunction
+
+  task automatic play(input real offset_ns, input int kind);
     logic previous;
+    real  longest;
+    real  delay;
     #(offset_ns);
     previous = 1'b0;
+    longest = 0.0;
     for (int i = 0; i < length; i++) begin
       if (i == shift_at) #(shift_ns);
-      if (stream[i] && !previous) dout <= #(rise_ns) 1'b1;
-      if (!stream[i] && previous) dout <= #(fall_ns) 1'b0;
+      if (stream[i] && !previous) dout <= #(rise_delay(kind)) 1'b1;
+      if (!stream[i] && previous) begin
+        delay = fall_delay(kind);
+        if (delay > longest) longest = delay;
+        dout <= #(delay) 1'b0;
+      end
       previous = stream[i];
       #(bit_ns);
     end
-    #(fall_ns + bit_ns);
+    #(longest + bit_ns);
   endtask
 
   task automatic reset_nodes();
@@ -174,20 +214,6 @@ module correlator_tb;
     cases++;
   endtask
 
-  // Stretch sets: clean edges, the slicer's own delays, and a pulse stretched by nearly half a bit
-  function automatic real stretch_rise(input int kind);
-    return kind == 0 ? 0.0 : 120.0;
-  endfunction
-
-  function automatic real stretch_fall(input int kind);
-    case (kind)
-      0: return 0.0;
-      1: return 350.0;
-      2: return 0.3 * bit_ns;
-      default: return 0.45 * bit_ns;
-    endcase
-  endfunction
-
   // offset from the clock that is never a multiple of the clock period
   function automatic real random_offset();
     return 3.1 + real'(next_random() % 997);
@@ -195,7 +221,7 @@ module correlator_tb;
 
   task automatic run(input string name, input int kind);
     reset_nodes();
-    play(random_offset(), stretch_rise(kind), stretch_fall(kind));
+    play(random_offset(), kind);
     check(name);
   endtask
 
@@ -259,7 +285,7 @@ module correlator_tb;
     dout  = 1'b0;
     repeat (3) @(posedge clk);
     fork
-      play(offset_ns, stretch_rise(kind), stretch_fall(kind));
+      play(offset_ns, kind);
       #(offset_ns + release_bits * bit_ns) rst_n = 1'b1;
     join
     check(name);
@@ -277,7 +303,7 @@ module correlator_tb;
     endcase
   endfunction
 
-  task automatic run_rate(input logic rate_value, input int sweep, input int pairs);
+  task automatic run_rate(input logic rate_value, input int sweep, input int pairs, input int drawn);
     int          address;
     int          other;
     int          kind_first;
@@ -354,18 +380,34 @@ module correlator_tb;
       other = int'(next_random() % 256);
       back_to_back($sformatf("pair 0x%02h then 0x%02h", 8'(address), 8'(other)), address, 12'd0, other, i % 4);
     end
+
+    // single frames and back-to-back pairs with every pulse's delays drawn afresh
+    for (int i = 0; i < drawn; i++) begin
+      address = int'(next_random() % 256);
+      other = int'(next_random() % 256);
+      if (i % 2 == 0) single_frame($sformatf("drawn delays, 0x%02h", 8'(address)), address, 12'd0, DRAWN);
+      else back_to_back($sformatf("drawn delays, 0x%02h then 0x%02h", 8'(address), 8'(other)), address, 12'd0, other,
+                        DRAWN);
+    end
   endtask
 
   initial begin
     int sweep;
     int pairs;
     int rate_only;
+    int drawn;
     if (!$value$plusargs("sweep=%d", sweep)) sweep = 32;
     if (!$value$plusargs("pairs=%d", pairs)) pairs = 32;
     if (!$value$plusargs("rate=%d", rate_only)) rate_only = -1;
+    if (!$value$plusargs("drawn=%d", drawn)) drawn = 0;
+    if (!$value$plusargs("rise_low=%f", rise_low)) rise_low = 0.1;
+    if (!$value$plusargs("rise_high=%f", rise_high)) rise_high = 0.3;
+    if (!$value$plusargs("fall_low=%f", fall_low)) fall_low = 0.3;
+    if (!$value$plusargs("fall_high=%f", fall_high)) fall_high = 0.85;
+    $display("drawn delays: rise %0.3f to %0.3f, fall %0.3f to %0.3f bit", rise_low, rise_high, fall_low, fall_high);
 
-    if (rate_only != 0) run_rate(1'b1, sweep, pairs);
-    if (rate_only != 1) run_rate(1'b0, sweep, pairs);
+    if (rate_only != 0) run_rate(1'b1, sweep, pairs, drawn);
+    if (rate_only != 1) run_rate(1'b0, sweep, pairs, drawn);
 
     $display("cases run: %0d", cases);
     $display("failures = %0d", failures);
