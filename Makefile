@@ -9,6 +9,7 @@ BENCHES := presel psrr ripple power startup
 all: cosim
 
 include mk/logic.mk
+include mk/layout.mk
 
 # one bench at one corner
 $(BENCHES):

@@ -9,7 +9,7 @@ xc_tap_top r1 rfin cap_cmim w=15.2u l=15.2u       $ 0.35 pF
 xc_tap_bot rfin vssa cap_cmim w=28.2u l=28.2u     $ 1.2 pF, ratio 3.4 to the top part
 
 * resonator 1, with L1 outside (8 nH to vssa)
-xc1 r1 vssa cap_cmim w=11.5u l=11.5u              $ 0.2 pF, with the tap and Ck tunes r1 to 2.44 GHz
+xc1 r1 vssa cap_cmim w=11.3u l=11.3u              $ 0.2 pF, with the tap and Ck tunes r1 to 2.44 GHz
 
 * coupling
 * Ck is about 70 fF. A single plate that small would depend on its stray
@@ -29,13 +29,14 @@ xrk2 ck_a ck_b vssa rhigh w=0.5u l=34u
 xrk3 ck_b ck_c vssa rhigh w=0.5u l=34u
 
 * resonator 2, with L2 outside (8 nH to vb)
-xc2 r2 vssa cap_cmim w=17.2u l=17.2u              $ 0.45 pF, Q1's input capacitance makes up the rest
+xc2 r2 vssa cap_cmim w=17.05u l=17.05u             $ 0.45 pF, Q1's input capacitance makes up the rest
 
 * vb bypass
-xcvb1 vb vssa cap_cmim w=57.7u l=57.7u            $ 4 x 5 pF
-xcvb2 vb vssa cap_cmim w=57.7u l=57.7u
-xcvb3 vb vssa cap_cmim w=57.7u l=57.7u
-xcvb4 vb vssa cap_cmim w=57.7u l=57.7u
+* Four units of 69.7 um x 47.8 um fill the bottom edge of the drawn core.
+xcvb1 vb vssa cap_cmim w=69.7u l=47.8u            $ 4 x 5 pF
+xcvb2 vb vssa cap_cmim w=69.7u l=47.8u
+xcvb3 vb vssa cap_cmim w=69.7u l=47.8u
+xcvb4 vb vssa cap_cmim w=69.7u l=47.8u
 
 * detector and replica
 * L2 returns Q1's base to vb, so the bias noise is common to both sides.
@@ -45,16 +46,16 @@ xq2 det_n vb vssa vssa npn13G2 Nx=4 selft=0       $ matched to Q1
 * collector loads
 * 22 kohm, Ic RL = 0.18 V at 8 uA. With 44 kohm the preselector's 12 dB drove bbout into
 * clipping at -40 dBm, and DOUT fell 0.86 us after the carrier.
-xrl_p vdda det_p vssa rhigh w=0.5u l=6.75u        $ 22 kohm
-xrl_n vdda det_n vssa rhigh w=0.5u l=6.75u
+* Each load is two segments in parallel, drawn interleaved p n n p. Two 13.61 um
+* segments give the same resistance as one of 6.75 um, heads included.
+xrl_p1 vdda det_p vssa rhigh w=0.5u l=13.61u      $ 22 kohm with xrl_p2
+xrl_p2 vdda det_p vssa rhigh w=0.5u l=13.61u
+xrl_n1 vdda det_n vssa rhigh w=0.5u l=13.61u
+xrl_n2 vdda det_n vssa rhigh w=0.5u l=13.61u
 
 * collector bypass to vdda
 * 3.9 pF plus bbamp's 1.6 pF Cin puts the detector pole near 1.3 MHz with 22 kohm.
 xcc_p det_p vdda cap_cmim w=51u l=51u
 xcc_n det_n vdda cap_cmim w=51u l=51u
 
-* wire estimates
-cwire_rfin rfin vssa 15f
-cwire_r1 r1 vssa 15f
-cwire_r2 r2 vssa 15f
 .ends rf_core
