@@ -48,3 +48,58 @@ The burst is the longest run. One tt run on one core took 37.5 minutes of CPU wi
 | correlator | a clean 0x2A after a damaged 0x16 woke 0x54 | a lost first bit puts the slot grid one bit late | after a first slot that reads 110, later slots need an exact match |
 | correlator | the first tt burst read 111111 for 111010 | with 44 kohm loads DOUT fell 0.86 us after the carrier, and five samples (0.625 us) after the rise read a zero bit while DOUT was still high | loads halved, and bits read six samples after the rise |
 | benches | ripple toggles printed as 0.003 | `>` in the control language redirected to a file named 0.5 | `gt`, `lt`, `and`, `or` |
+
+## Drawn core
+
+rf_core is drawn by layout/rf_core.py from the kit's PCells (cmim, npn13G2, rhigh, ptap1, via_stack), placed one at a time. `make layout` writes build/layout/rf_core.gds and the picture doc/rf_core_layout.png. The resonators sit in one row, left to right: the tap capacitors with RFIN, C1, the four Ck units with their bleeds in a band underneath, and C2. The detector pair follows on the right, and the four vb bypass units fill the bottom edge, with their common bottom plate as the vssa sheet that every ground strap drops to. The pins for L1 (r1) and L2 (r2, vb) are on the top edge of the resonator row. The core is 298.0 um x 146.1 um, 43,541 um² (rf_core.area_um2 from `signoff run signoff/rf_core.toml`).
+
+| Port | Layer | Place |
+|---|---|---|
+| rfin | TopMetal1 | top plate of the shunt tap capacitor |
+| r1 | TopMetal1 | top plate of C1, top edge |
+| r2 | TopMetal1 | top plate of C2, top edge |
+| vb | TopMetal1 | strap beside C2, top edge; also the bypass top plates |
+| det_p, det_n | TopMetal1 | top plates of the two collector capacitors |
+| vdda | Metal5 | bottom plates of the collector capacitors |
+| vssa | Metal5 | bottom plate of the vb bypass |
+
+The RF nets stay on TopMetal1 and Metal5, except the three bleed leads, which run on Metal2 along the band under the string. Q1 and Q2 are placed side by side in the same orientation between three ptap1 ties, so each transistor sees the same ties and metal, mirrored about the pair's axis. Each load is now two 13.61 um rhigh segments in parallel, drawn interleaved p n n p; two such segments have the resistance of the former single 6.75 um segment, heads included, and the schematic has the same segments so that LVS compares them one to one. The collector capacitors are mirror images about the same axis, and det_p and det_n climb to them on mirrored TopMetal1 risers. The vb bypass units are 69.7 um x 47.8 um instead of square, to fill the bottom edge with the same area (within 0.1%).
+
+Extraction is capacitance only, 245.7 fF of wiring in all. The core's own estimates (15 fF on rfin, r1 and r2) are gone from the schematic.
+
+| Net | Extracted | To |
+|---|---|---|
+| r1 | 7.5 fF, 2.0 fF, 1.5 fF | vssa, rfin, ck_a |
+| r2 | 14.2 fF, 0.8 fF | vssa, vb |
+| ck_a, ck_b, ck_c | 6.8 fF each | vssa |
+| det_p / det_n | 10.37 / 10.34 fF, 5.0 fF each | vssa, vdda |
+
+With the extracted core and the old C1 and C2 the passband centre sat 0.87% low at tt. C1 went from 11.5 to 11.3 um and C2 from 17.2 to 17.05 um, which balances the two cap corners. The figures below come from `signoff sim signoff/prelume.toml presel --corner X` on the extracted layout, with bias and the inductors from their schematics.
+
+| Corner | presel.gain_db | rej_900m_db | rej_1g8_db | centre_error_pct |
+|---|---|---|---|---|
+| tt | 12.24 | 62.6 | 26.9 | 0.18 |
+| ss_cold | 11.48 | 59.8 | 22.5 | 4.66 |
+| ff_hot | 10.94 | 63.5 | 29.2 | 5.03 |
+
+The 4% centre stretch is still missed at both cap corners, since every tank capacitor is a MIM and the corners move it by about 4.85% either way. Meeting it needs roughly a quarter of each resonator's capacitance in a form that does not follow the MIM corner, or a trim that moves each tank's capacitance by about 3% either way. In scratch runs on the extracted layout, C1 and C2 made smaller by that much (10.82 um and 16.69 um) gave 3.03% at ss_cold, and larger (11.75 um and 17.4 um) gave 3.33% at ff_hot. No trim is built.
+
+signoff/rf_core.toml holds the core alone: DRC, LVS, extraction, its preselector gain with the inductors lumped and a 2 uA diode (one npn13G2 unit) as the bench's vb bias (benches/rf_core_gain.sp, 12.24, 11.48 and 10.94 dB at tt, ss_cold and ff_hot, about 1.6 s of CPU a corner), and the rows of the project's own layout check.
+
+### Layout rule check
+
+scripts/layout_rules.py measures LU.b and the wide-metal spacings on the GDS and prints counts (`make layout-rules`). It codes the rules as the kit's deck does, with two differences. An npn13G2 is drawn under pSD, so the deck finds no N+ Activ in it, yet its collector is an n region in the substrate, so the script counts its TRANS area as N+ too, and only a tie with a contact counts. Its reach is grown with a polygon inscribed in the circle, so it never overstates. For the spacings, the deck checks each layer against its own wide part, and that misses two wide lines that face each other. Two 0.5 um Metal1 lines 0.2 um apart over 3 um pass the kit's deck and signoff's drc, and break M1.e (0.22 um). The script checks the wide part's outline against every edge of the layer, and finds them. On rf_core it finds nothing, and every N+ part lies within 7.15 um of a tie.
+
+### Planted faults
+
+The layout fault tests/faults/rf_core_load_length.patch draws the load segments at the single segment's old 6.75 um, which halves each load; LVS of rf_core reports the length. The schematic fault presel_tap_swap (the two tap capacitors swapped in cells/rf_core.spice) no longer moves a presel row, because the chain now simulates the extracted layout, which keeps the right sizes. On the schematic itself it now leaves presel_rej_1g8 at 15.7 dB at ss_cold, so it would not be caught there either. It moved to signoff/rf_core.toml, where LVS catches it.
+
+### Design failures of the drawn core
+
+| What failed | Cause | Fix |
+|---|---|---|
+| LVS: 22 nets in the layout against 11, most top plates open | a TopMetal1 wire that ends on the MIM edge overlaps only the plate's 0.06 um rim, which the extraction does not join to the top plate | every wire runs 1 um into the MIM |
+| DRC MIM.e at those joints | the wire's end lay on the MIM edge | the same fix |
+| DRC TM1.b, a 1.44 um notch | r1's strap to the bleed band ran in a 5 um gap between two plates | gaps of 6 um |
+| DRC M2.d, M3.d, M4.d | a via stack of 2 x 1 cuts leaves 0.14 um² pads on the middle metals | 2 x 2 cuts |
+| DRC M2.a | a 0.02 um sliver between a bleed's via and its lead | the lead drawn over the via |
