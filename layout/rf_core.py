@@ -56,7 +56,7 @@ def label(layer, text, x, y):
 
 
 class Device:
-    """A PCell placed once, with its Metal1 pins in top-cell coordinates."""
+    """A PCell placed in the top cell, with its shapes in top-cell um."""
 
     def __init__(self, name, params, x, y, rotation=0):
         cell = layout.create_cell(name, "SG13_dev", params)
@@ -184,24 +184,29 @@ x += C2
 # detector pair
 # Q1 and Q2 sit side by side in the same orientation between three substrate ties,
 # mirrored about the axis xc, so each sees the same ties and the same metal.
+TIE = 1.06
+SPACE = 1.0
+npn = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 4}).dbbox()
 xc = x + 20.0 + 54.2
 qy = row_y + 5.5
-q_offset = [-(1.53 + 8.9), 1.53 + 3.35]
-q1 = Device("npn13G2", {"Nx": 4}, xc + q_offset[0], qy)
-q2 = Device("npn13G2", {"Nx": 4}, xc + q_offset[1], qy)
-for tie_x in (xc - 15.84, xc - 0.53, xc + 14.78):
-    Device("ptap1", {"w": "1.06u", "l": "6u"}, tie_x, qy - 3.0)
-    centre = tie_x + 0.53
+q1 = Device("npn13G2", {"Nx": 4}, xc - TIE / 2 - SPACE - npn.right, qy)
+q2 = Device("npn13G2", {"Nx": 4}, xc + TIE / 2 + SPACE - npn.left, qy)
+ties = [q1.box[0] - SPACE - TIE, xc - TIE / 2, q2.box[2] + SPACE]
+for tie_x in ties:
+    Device("ptap1", {"w": f"{TIE}u", "l": "6u"}, tie_x, qy - 3.0)
+    centre = tie_x + TIE / 2
     via("Metal1", "Metal2", centre, qy, 1, 4)
     via("Metal1", "Metal5", centre, qy - 2.2)
     rect(M5, centre - 1.0, vssa_top - 0.5, centre + 1.0, qy - 1.9)
-rect(M2, xc - 15.84, qy - 0.785, xc + 15.84, qy + 0.77)
+emitter = q1.shapes((10, 2))[0]
+rect(M2, ties[0], emitter[1], ties[-1] + TIE, emitter[3])
+base_pin, collector_pin = sorted(q1.shapes((8, 2)), key=lambda box: box[1])
 
 # bases: r2 from the left on TopMetal1, vb straight down from the bypass
 base_y = qy - 4.6
 for q in (q1, q2):
     centre = (q.box[0] + q.box[2]) / 2
-    rect(M1, centre - 0.35, base_y, centre + 0.35, qy - 1.02)
+    rect(M1, centre - 0.35, base_y, centre + 0.35, base_pin[3])
     via("Metal1", "TopMetal1", centre, base_y)
 q1_centre = (q1.box[0] + q1.box[2]) / 2
 q2_centre = (q2.box[0] + q2.box[2]) / 2
@@ -249,11 +254,11 @@ rect(M2, q1_centre - 0.35, drop_y - 0.31, xc - 2.65, drop_y + 0.31)
 rect(M2, xc, drop_y - 0.31, q2_centre + 0.35, drop_y + 0.31)
 for centre in (q1_centre, q2_centre):
     rect(M2, centre - 0.35, collector_y, centre + 0.35, drop_y)
-    rect(M1, centre - 0.35, qy + 1.02, centre + 0.35, collector_y + 0.31)
+    rect(M1, centre - 0.35, collector_pin[1], centre + 0.35, collector_y + 0.31)
     via("Metal1", "Metal2", centre, collector_y, 2, 1)
-riser_x = [xc - 11.355 + 0.35, xc + 11.355 - 0.35]
+riser_x = [collector_pin[0] + 0.35, 2 * xc - collector_pin[0] - 0.35]
 for riser in riser_x:
-    rect(M1, riser - 0.35, qy + 1.02, riser + 0.35, collector_y + 0.5)
+    rect(M1, riser - 0.35, collector_pin[1], riser + 0.35, collector_y + 0.5)
     via("Metal1", "TopMetal1", riser, collector_y + 0.5)
 
 # collector capacitors, mirrored about xc, with vdda on their bottom plates
