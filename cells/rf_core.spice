@@ -9,7 +9,7 @@ xc_tap_top r1 rfin cap_cmim w=15.2u l=15.2u       $ 0.35 pF
 xc_tap_bot rfin vssa cap_cmim w=28.2u l=28.2u     $ 1.2 pF, ratio 3.4 to the top part
 
 * resonator 1, with L1 outside (8 nH to vssa)
-xc1 r1 vssa cap_cmim w=11.3u l=11.3u              $ 0.2 pF, with the tap and Ck tunes r1 to 2.44 GHz
+xc1 r1 vssa cap_cmim w=11.35u l=11.35u            $ 0.2 pF, with the tap and Ck tunes r1 to 2.44 GHz
 
 * coupling
 * Ck is about 70 fF. A single plate that small would depend on its stray
@@ -29,7 +29,7 @@ xrk2 ck_a ck_b vssa rhigh w=0.5u l=34u
 xrk3 ck_b ck_c vssa rhigh w=0.5u l=34u
 
 * resonator 2, with L2 outside (8 nH to vb)
-xc2 r2 vssa cap_cmim w=17.05u l=17.05u             $ 0.45 pF, Q1's input capacitance makes up the rest
+xc2 r2 vssa cap_cmim w=17.08u l=17.08u             $ 0.45 pF, Q1's input capacitance makes up the rest
 
 * vb bypass
 * Four units of 69.7 um x 47.8 um fill the bottom edge of the drawn core.

@@ -21,9 +21,9 @@ LABEL = 25
 # capacitor sides in um, the same as cells/rf_core.spice
 TAP_TOP = 15.2
 TAP_BOT = 28.2
-C1 = 11.3
+C1 = 11.35
 CK = 13.6
-C2 = 17.05
+C2 = 17.08
 CVB_W = 69.7
 CVB_L = 47.8
 CC = 51.0
@@ -155,23 +155,21 @@ for left, right in zip(ck_x[:-1], ck_x[1:]):
 
 # bleeds
 # Each 34 um bleed is longer than the 18.6 um pitch of the string's nodes, so they
-# lie along the band in three rows and return to their node on Metal2.
-via("Metal2", "TopMetal1", nodes[0], band_top - 1.7)
-for node in nodes[1:]:
-    via("Metal2", "Metal5", node, band_top - 1.7)
+# lie along the band in three rows and return to their node on Metal5.
+via("Metal5", "TopMetal1", nodes[0], band_top - 1.7)
 for row in range(3):
     y = band_top - 4.0 - 2.5 * row
     bleed = Device("rhigh", {"w": "0.5u", "l": f"{BLEED}u"}, nodes[row] + 1.0, y + 0.25, 3)
     pins = sorted(bleed.shapes((8, 2)))
     start, end = pins[0], pins[-1]
     for pin in (start, end):
-        via("Metal1", "Metal2", (pin[0] + pin[2]) / 2, y)
+        via("Metal1", "Metal5", (pin[0] + pin[2]) / 2, y)
     start_x = (start[0] + start[2]) / 2
     end_x = (end[0] + end[2]) / 2
-    rect(M2, nodes[row] - 0.35, y - 0.31, start_x + 0.35, y + 0.31)
-    rect(M2, nodes[row] - 0.35, y, nodes[row] + 0.35, band_top - 1.7)
-    rect(M2, nodes[row + 1] - 0.35, y - 0.31, end_x + 0.35, y + 0.31)
-    rect(M2, nodes[row + 1] - 0.35, y, nodes[row + 1] + 0.35, band_top - 1.7)
+    rect(M5, nodes[row] - 0.35, y - 0.31, start_x + 0.35, y + 0.31)
+    rect(M5, nodes[row] - 0.35, y, nodes[row] + 0.35, band_top - 1.7)
+    rect(M5, nodes[row + 1] - 0.35, y - 0.31, end_x + 0.35, y + 0.31)
+    rect(M5, nodes[row + 1] - 0.35, y, nodes[row + 1] + 0.35, band_top - 1.7)
 
 # resonator 2, its pin for L2 on the top edge
 c2_x = x

@@ -63,28 +63,30 @@ rf_core is drawn by layout/rf_core.py from the kit's PCells (cmim, npn13G2, rhig
 | vdda | Metal5 | bottom plates of the collector capacitors |
 | vssa | Metal5 | bottom plate of the vb bypass |
 
-The RF nets stay on TopMetal1 and Metal5, except the three bleed leads, which run on Metal2 along the band under the string. Q1 and Q2 are placed side by side in the same orientation between three ptap1 ties, so each transistor sees the same ties and metal, mirrored about the pair's axis. Each load is now two 13.61 um rhigh segments in parallel, drawn interleaved p n n p; two such segments have the resistance of the former single 6.75 um segment, heads included, and the schematic has the same segments so that LVS compares them one to one. The collector capacitors are mirror images about the same axis, and det_p and det_n climb to them on mirrored TopMetal1 risers. The vb bypass units are 69.7 um x 47.8 um instead of square, to fill the bottom edge with the same area (within 0.1%).
+The RF nets stay on TopMetal1 and Metal5, the bleed leads along the band under the string included. Q1 and Q2 are placed side by side in the same orientation between three ptap1 ties, so each transistor sees the same ties and metal, mirrored about the pair's axis. Each load is now two 13.61 um rhigh segments in parallel, drawn interleaved p n n p; two such segments have the resistance of the former single 6.75 um segment, heads included, and the schematic has the same segments so that LVS compares them one to one. The collector capacitors are mirror images about the same axis, and det_p and det_n climb to them on mirrored TopMetal1 risers. The vb bypass units are 69.7 um x 47.8 um instead of square, to fill the bottom edge with the same area (within 0.1%).
 
-Extraction is capacitance only, 245.7 fF of wiring in all. The core's own estimates (15 fF on rfin, r1 and r2) are gone from the schematic.
+Extraction is capacitance only, 243.4 fF of wiring in all. The core's own estimates (15 fF on rfin, r1 and r2) are gone from the schematic.
 
 | Net | Extracted | To |
 |---|---|---|
-| r1 | 7.5 fF, 2.0 fF, 1.5 fF | vssa, rfin, ck_a |
+| r1 | 7.3 fF, 2.0 fF, 1.5 fF | vssa, rfin, ck_a |
 | r2 | 14.2 fF, 0.8 fF | vssa, vb |
-| ck_a, ck_b, ck_c | 6.8 fF each | vssa |
+| ck_a, ck_b, ck_c | 6.3, 6.0, 6.0 fF | vssa |
 | det_p / det_n | 10.37 / 10.34 fF, 5.0 fF each | vssa, vdda |
 
-With the extracted core and the old C1 and C2 the passband centre sat 0.87% low at tt. C1 went from 11.5 to 11.3 um and C2 from 17.2 to 17.05 um, which balances the two cap corners. The figures below come from `signoff sim signoff/prelume.toml presel --corner X` on the extracted layout, with bias and the inductors from their schematics.
+With the extracted core and the old C1 and C2 the passband centre sat 0.87% low at tt. C1 went from 11.5 to 11.35 um and C2 from 17.2 to 17.08 um, which about balances the two cap corners. The figures below come from `signoff sim signoff/prelume.toml presel --corner X` on the extracted layout, with bias and the inductors from their schematics.
 
 | Corner | presel.gain_db | rej_900m_db | rej_1g8_db | centre_error_pct |
 |---|---|---|---|---|
-| tt | 12.24 | 62.6 | 26.9 | 0.18 |
-| ss_cold | 11.48 | 59.8 | 22.5 | 4.66 |
-| ff_hot | 10.94 | 63.5 | 29.2 | 5.03 |
+| tt | 12.25 | 62.5 | 26.8 | 0.25 |
+| ss_cold | 11.44 | 59.7 | 22.4 | 4.74 |
+| ff_hot | 10.96 | 63.5 | 29.1 | 4.96 |
 
-The 4% centre stretch is still missed at both cap corners, since every tank capacitor is a MIM and the corners move it by about 4.85% either way. Meeting it needs roughly a quarter of each resonator's capacitance in a form that does not follow the MIM corner, or a trim that moves each tank's capacitance by about 3% either way. In scratch runs on the extracted layout, C1 and C2 made smaller by that much (10.82 um and 16.69 um) gave 3.03% at ss_cold, and larger (11.75 um and 17.4 um) gave 3.33% at ff_hot. No trim is built.
+Every bench of the chain now simulates the extracted core. The psrr bench gives -40.1 dB at 1 MHz and -24.1 dB at 5 MHz at tt with it (`signoff sim signoff/prelume.toml psrr --corner tt --samples 0`), as the schematic did.
 
-signoff/rf_core.toml holds the core alone: DRC, LVS, extraction, its preselector gain with the inductors lumped and a 2 uA diode (one npn13G2 unit) as the bench's vb bias (benches/rf_core_gain.sp, 12.24, 11.48 and 10.94 dB at tt, ss_cold and ff_hot, about 1.6 s of CPU a corner), and the rows of the project's own layout check.
+The 4% centre stretch is still missed at both cap corners, since every tank capacitor is a MIM and the corners move it by about 4.85% either way. Meeting it needs roughly a quarter of each resonator's capacitance in a form that does not follow the MIM corner, or a trim that moves each tank's capacitance by about 3% either way. In scratch runs on the extracted layout, C1 and C2 made smaller by that much (10.87 um and 16.72 um) gave 3.11% at ss_cold, and larger (11.81 um and 17.43 um) gave 3.26% at ff_hot. No trim is built.
+
+signoff/rf_core.toml holds the core alone: DRC, LVS, extraction, its preselector gain with the inductors lumped and a 2 uA diode (one npn13G2 unit) as the bench's vb bias (benches/rf_core_gain.sp, 12.25, 11.43 and 10.96 dB at tt, ss_cold and ff_hot, about 2 s of CPU a corner), and the rows of the project's own layout check.
 
 ### Layout rule check
 
@@ -92,7 +94,7 @@ scripts/layout_rules.py measures LU.b and the wide-metal spacings on the GDS and
 
 ### Planted faults
 
-The layout fault tests/faults/rf_core_load_length.patch draws the load segments at the single segment's old 6.75 um, which halves each load; LVS of rf_core reports the length. The schematic fault presel_tap_swap (the two tap capacitors swapped in cells/rf_core.spice) no longer moves a presel row, because the chain now simulates the extracted layout, which keeps the right sizes. On the schematic itself it now leaves presel_rej_1g8 at 15.7 dB at ss_cold, so it would not be caught there either. It moved to signoff/rf_core.toml, where LVS catches it.
+The layout fault tests/faults/rf_core_load_length.patch draws the load segments at the single segment's old 6.75 um, which halves each load; LVS of rf_core reports the length. The schematic fault presel_tap_swap (the two tap capacitors swapped in cells/rf_core.spice) no longer moves a presel row, because the chain now simulates the extracted layout, which keeps the right sizes. Simulated on the schematic (`--schematic`), it still fails presel_gain (5.47 dB) and presel_rej_1g8 (13.97 dB) at ff_hot, but no sign-off row simulates that schematic any more. It moved to signoff/rf_core.toml, where LVS catches it.
 
 ### Design failures of the drawn core
 
