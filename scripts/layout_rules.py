@@ -65,7 +65,7 @@ def region(layout, cell, layer):
 
 
 def circle(radius, dbu):
-    """A polygon inscribed in a circle, so reach is never overstated."""
+    """A polygon inscribed in the circle, so a part beyond the reach is never taken as covered."""
     r = radius / dbu
     points = [db.Point(round(r * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
                        round(r * math.sin(2 * math.pi * k / CIRCLE_POINTS))) for k in range(CIRCLE_POINTS)]

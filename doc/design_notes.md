@@ -90,7 +90,7 @@ signoff/rf_core.toml holds the core alone: DRC, LVS, extraction, its preselector
 
 ### Layout rule check
 
-scripts/layout_rules.py measures LU.b and the wide-metal spacings on the GDS and prints counts (`make layout-rules`). It codes the rules as the kit's deck does, with two differences. An npn13G2 is drawn under pSD, so the deck finds no N+ Activ in it, yet its collector is an n region in the substrate, so the script counts its TRANS area as N+ too, and only a tie with a contact counts. Its reach is grown with a polygon inscribed in the circle, so it never overstates. For the spacings, the deck checks each layer against its own wide part, and that misses two wide lines that face each other. Two 0.5 um Metal1 lines 0.2 um apart over 3 um pass the kit's deck and signoff's drc, and break M1.e (0.22 um). The script checks the wide part's outline against every edge of the layer, and finds them. On rf_core it finds nothing, and every N+ part lies within 7.15 um of a tie.
+scripts/layout_rules.py measures LU.b and the wide-metal spacings on the GDS and prints counts (`make layout-rules`). It codes the rules as the kit's deck does, with two differences. An npn13G2 is drawn under pSD, so the deck finds no N+ Activ in it, yet its collector is an n region in the substrate, so the script counts its TRANS area as N+ too, and only a tie with a contact counts. Ties are grown with a polygon inscribed in the circle, so a part beyond 20 um is never taken as covered. For the spacings, the deck checks each layer against its own wide part, and that misses two wide lines that face each other. Two 0.5 um Metal1 lines 0.2 um apart over 3 um pass the kit's deck and signoff's drc, and break M1.e (0.22 um). The script checks the wide part's outline against every edge of the layer, and finds them. On rf_core it finds nothing, and every N+ part lies within 7.15 um of a tie.
 
 ### Planted faults
 
