@@ -4,7 +4,7 @@ CONFIG  := signoff/prelume.toml
 CORNER  ?= tt
 BENCHES := presel psrr ripple power startup
 
-.PHONY: all test unit signoff pending burst stability plots $(BENCHES)
+.PHONY: all test unit signoff pending burst stability plots convergence crossings $(BENCHES)
 
 all: cosim
 
@@ -32,6 +32,17 @@ signoff: cosim
 
 pending:
 	@cat signoff/pending
+
+# The two targets below stay out of CI; their results are recorded in doc/design_notes.md.
+
+# detector step with the burst's transient settings against a 2 ps step ceiling, tt
+convergence:
+	signoff sim mk/convergence.toml convergence --corner tt --samples 0 -j 1 --out build/convergence
+	python3 scripts/convergence.py build/convergence/spec/convergence/tt/run.log
+
+# shortest bench of each block at the corner crossings, four runs at a time
+crossings: cosim
+	bash mk/crossings.sh
 
 # datasheet plots from the last whole sign-off run
 plots:

@@ -47,6 +47,9 @@ rstb stb_a 0 1meg
 
 .control
 save v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
+* With XSPICE devices in the circuit ngspice truncates with xtrtol (default 1) in place of
+* trtol (7), which doubles the points under the carrier. make convergence checks this setting.
+option xtrtol=7
 * no step ceiling: the carrier's own truncation error keeps the steps near 10 ps while it is on
 tran 1n 17.5u
 wrdata bits.txt v(bit_a) v(stb_a) v(env)
@@ -54,5 +57,6 @@ wrdata chain.txt v(dout) v(bbout) v(xana.thr)
 meas tran step_mv max v(bbout) from=10u to=13u
 meas tran base_mv avg v(bbout) from=5u to=9.5u
 let bbout_step_mv = 1000 * (step_mv - base_mv)
-print bbout_step_mv
+let points = length(time)
+print bbout_step_mv points
 .endc
