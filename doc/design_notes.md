@@ -48,3 +48,66 @@ The burst is the longest run. One tt run on one core took 37.5 minutes of CPU wi
 | correlator | a clean 0x2A after a damaged 0x16 woke 0x54 | a lost first bit puts the slot grid one bit late | after a first slot that reads 110, later slots need an exact match |
 | correlator | the first tt burst read 111111 for 111010 | with 44 kohm loads DOUT fell 0.86 us after the carrier, and five samples (0.625 us) after the rise read a zero bit while DOUT was still high | loads halved, and bits read six samples after the rise |
 | benches | ripple toggles printed as 0.003 | `>` in the control language redirected to a file named 0.5 | `gt`, `lt`, `and`, `or` |
+
+## Transient settings and CI cost
+
+The burst now runs with the options that every bench gets from signoff/prelume.toml (gear, reltol 1e-4, gmin 1e-15), a 1 ns print step with no step ceiling, and `option xtrtol=7` in its control block. The correlator's d_cosim model and its bridges are XSPICE devices, and with them in the circuit ngspice truncates with xtrtol (default 1) in place of trtol (default 7). The run log then says "Reducing trtol to 1 for xspice 'A' devices", and the carrier takes twice the time points. With the option the log says "Override trtol to 7" instead.
+
+We found the node that limits the step with short scratch runs of the burst deck at tt, 0.5 us of carrier from 1 us on, taking the chain apart one piece at a time. The point count stays the same down to rf_core with its inductors and bias, so the carrier in the preselector and detector sets the step, and the baseband blocks only add cost per point.
+
+| Circuit (0.5 us of carrier, tt) | Points under the carrier | CPU s |
+|---|---|---|
+| burst deck, xtrtol at its default | 85,752 | 144 |
+| burst deck, xtrtol=7 | 42,168 | 72 |
+| analog chain, no XSPICE device | 42,129 | 70 |
+| analog chain without threshold and comparator | 42,128 | 48 |
+| rf_core, inductors and bias | 42,130 | 30 |
+
+The burst at each corner (`signoff sim signoff/prelume.toml burst --corner C --samples 0 -j 1`, schematic, one run at a time, CPU time of the whole command):
+
+| Corner | Points | bbout step (mV) | Bit errors | CPU min |
+|---|---|---|---|---|
+| tt | not printed | 323.6 | 0 | 10.3 |
+| ss_cold | 330,900 | 409.6 | 0 | 9.9 |
+| ff_hot | 350,430 | 112.6 | 0 | 10.5 |
+
+A point cost about 1.8 ms in these runs, against the 1.6 ms measured earlier on a quieter machine.
+
+### Convergence
+
+`make convergence` runs benches/convergence.sp at tt: rf_core with its inductors, bias and the amplifier's input capacitors, 1 us of carrier at -40 dBm, and an idle adc_bridge on det_p so that xtrtol applies as in the burst. The deck runs the transient twice, first with the burst's settings and then with a 2 ps step ceiling, and scripts/convergence.py prints both detector steps (det_n - det_p, from the idle level to the last 100 ns of carrier) and fails when they differ by more than 3% of the fine run.
+
+The recorded run (`make convergence`, tt, schematic, 4.3 CPU minutes) gives 10.62 mV in 85k points against 10.30 mV in 530k points, a difference of +3.14%, so the target fails. Scratch runs of the same deck show that no tolerance closes the gap cheaply. The step converges with the step size and hardly with the truncation tolerance:
+
+| Setting (with gear, reltol 1e-4, xtrtol=7 unless stated) | Step (mV) | Points | Against 2 ps |
+|---|---|---|---|
+| burst settings | 10.622 | 85,184 | +3.14% |
+| xtrtol=5 | 10.662 | 96,754 | +3.53% |
+| xtrtol=4 | 10.658 | 105,284 | +3.49% |
+| xtrtol=3 | 10.629 | 118,291 | +3.20% |
+| chgtol=1e-16 | 10.650 | 101,062 | +3.41% |
+| reltol=5e-5 | 10.652 | 110,883 | +3.43% |
+| reltol=3e-5 | 10.596 | 133,079 | +2.89% |
+| 10 ps ceiling | 10.621 | 107,095 | +3.13% |
+| 5 ps ceiling | 10.405 | 212,011 | +1.03% |
+| 2 ps ceiling | 10.299 | 530,011 | reference |
+
+The coarse runs read high, which is what a resonance pulled slightly toward the carrier would do, but we have not shown the mechanism. reltol 3e-5 is inside 3% only by 0.1 point and costs 1.56 times the points, so the burst keeps its settings, and the 3.1% (0.27 dB on the detector step) stays an open item.
+
+### CPU time of CI
+
+Measured with one run of each bench at tt (`signoff sim signoff/prelume.toml BENCH --corner tt --samples 0 -j 1`, schematic, /usr/bin/time around the command), and the burst at its three corners as above. Mismatch samples are counted at the tt cost.
+
+| Bench | CPU min a run | Runs in CI | CPU min |
+|---|---|---|---|
+| presel | 0.03 | 3 + 3 under the planted fault | 0.2 |
+| psrr | 0.04 | 3 + 10 | 0.5 |
+| ripple | 1.50 | 3 + 10 | 19.5 |
+| burst | 10.3 (tt), 9.9, 10.5 | 3 + 5 | 81.9 |
+| power | 0.06 | 1 | 0.1 |
+| stability | 0.05 (rate 0), 0.04 (rate 1) | 6 | 0.3 |
+| startup | 6.1 | 3 | 18.2 |
+| logic | 3.0 | 1 | 3.0 |
+| total as it stands | | | 123.7 |
+
+The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3 CPU minutes at the ripple bench's rate, so the total passes 160 CPU minutes unless that row and the ripple bench are kept short.
