@@ -110,4 +110,54 @@ Measured with one run of each bench at tt (`signoff sim signoff/prelume.toml BEN
 | logic | 3.0 | 1 | 3.0 |
 | total as it stands | | | 123.7 |
 
-The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3 CPU minutes at the ripple bench's rate, so the total passes 160 CPU minutes unless that row and the ripple bench are kept short.
+The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3.3 CPU minutes at the ripple bench's rate, or 43 for its 13 runs. With a DC offset row and a few minutes for the layout checks the whole comes to about 200 CPU minutes, so the 160-minute budget holds only if the rate-switch and ripple runs are kept to a few tens of microseconds.
+
+## Corner crossings
+
+`make crossings` runs the shortest bench of each block once at five corners that mk/crossings.toml adds to the locked three. signoff adds up the corners of a configuration and of the files it includes, so mk/crossings.toml includes signoff/prelume.toml, and the locked corners stay as they are. The file lives outside signoff/ because CI runs every configuration there. Each run has its own folder under build/crossings/CORNER/, and four run at a time, with no mismatch samples.
+
+| Corner | Devices | Supply | Temperature | Passives (res, cap, hbt) |
+|---|---|---|---|---|
+| ss_hot_low | ss | 1.08 V | 85 C | wcs |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| ff_cold_high | ff | 1.32 V | -40 C | bcs |
+| ss_cold_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
+
+The first three cross supply and temperature and keep the passives that go with their process in the locked corners. The last two cross the passives against the transistors, at the supply and temperature of the locked corner of the same process (ss_cold and ff_hot). The benches are presel, stability at rate 0 and 1, psrr, ripple and startup, and startup again with 1 ms and 10 ms supply ramps (`--at ramp=1m`, `--at ramp=10m`). In the startup deck the pulse comes 1.09 ms after the end of the ramp and settle_us counts from that end, so a 10 us ramp gives the locked case unchanged.
+
+The first run on the first cut's schematic (`make crossings`, 135.0 CPU minutes, 34 minutes of wall time):
+
+| Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| presel.gain_db | 11.52 | 10.81 | 10.83 | 10.83 | 11.53 |
+| presel.rej_900m_db | 59.4 | 62.9 | 62.9 | 62.9 | 59.4 |
+| presel.rej_1g8_db | 21.9 | 28.5 | 28.5 | 28.5 | 21.9 |
+| presel.centre_error_pct (stretch, 4) | 4.78 | 5.10 | 5.09 | 5.07 | 4.77 |
+| stability.phase_margin_deg, rate 0 / 1 | 93.1 / 97.4 | 93.7 / 95.0 | 92.0 / 96.8 | 92.2 / 96.8 | 94.2 / 97.4 |
+| stability.gain_margin_db, rate 0 / 1 | 41.2 / 37.7 | 41.5 / 36.7 | 40.7 / 36.6 | 40.6 / 37.0 | 41.3 / 37.1 |
+| psrr.psr_1meg_db | -36.2 | -37.0 | -46.7 | -43.2 | -37.2 |
+| psrr.psr_5meg_db | -22.7 | -23.0 | -25.9 | -25.4 | -23.2 |
+| psrr.thr_offset_mv | 42.1 | 24.6 | 34.7 | 35.1 | 42.4 |
+| ripple.toggles | 0 | 0 | 0 | 0 | 0 |
+| ripple.margin_min_mv | 37.4 | 20.2 | 30.8 | 31.1 | 37.9 |
+| startup.settle_us, 10 us ramp | 0.025 (not judged) | 0 | 0 | 0.39 (not judged) | 0 |
+| startup.settle_us, 1 ms ramp | 563 | 542 | 398 | 24 | 555 |
+| startup.settle_us, 10 ms ramp | 431 | 386 | 293 | 265 | 426 |
+| startup.pulse_sliced, every ramp | 1 | 1 | 1 | 1 | 1 |
+| amplifier inputs (V), 10 us / 1 ms / 10 ms ramp | 0.33 / 0.53 / 0.52 | 0.34 / 0.41 / 0.40 | 0.23 / 0.39 / 0.39 | 0.21 / 0.48 / 0.50 | 0.35 / 0.42 / 0.41 |
+
+Every row is met except the passband centre, a stretch row that the locked corners miss as well. The capacitor corner alone sets it, so ss_cold_bcs reads like ff_hot. With the 10 us ramp at ss_hot_low and ss_cold_bcs the startup row is not judged. settle_us is 0.025 and 0.39 us there, and signoff takes a figure that small against a 1000 us limit for one printed without its unit prefix, so the run exits with an error. The startup bench in signoff/prelume.toml needs `as_printed = ["settle_us"]`, or the same can happen in CI.
+
+The slow ramps confirm the concern of the design review. The power-on pulse ends long before a 1 ms or 10 ms ramp does, and the rest of the ramp leaves both amplifier inputs 60 to 290 mV above where a 10 us ramp leaves them, still equal within 1 mV 1.09 ms after the ramp. bbout and thr sit where they do after the fast ramp, and the -40 dBm pulse is sliced at every corner and ramp.
+
+CPU time a run: startup with a 10 ms ramp 12.7 to 14.2 minutes, with a 1 ms ramp 5.8 to 6.8, with a 10 us ramp 4.9 to 6.0, ripple 1.3 to 1.5, and presel, psrr and stability under 0.1 each.
+
+## Failures met in the CI and crossing work
+
+| Where | What failed | Cause | Fix |
+|---|---|---|---|
+| convergence | the burst's settings give a detector step 3.14% above the 2 ps run, against 3% | the coarse step reads the carrier's detection high, and no tolerance tried closes it below 1.56 times the points | open; the settings stay for the CI budget |
+| startup, crossings | row not judged at ss_hot_low and ss_cold_bcs, 10 us ramp | settle_us of 0.025 and 0.39 us looks to signoff like a missing unit prefix | as_printed on the startup bench, in signoff/prelume.toml |
+| convergence bench | both measures failed on the first run | `meas avg v(det_n, det_p)` does not parse in ngspice | the difference taken into a vector with let first |
+| burst timing run | `signoff sim ... burst --corner tt` started the five mismatch samples beside the typical run | the burst_mismatch row has samples at tt | `--samples 0 -j 1` on every single run, and in both make targets |
