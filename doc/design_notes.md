@@ -67,17 +67,17 @@ The burst at each corner (`signoff sim signoff/prelume.toml burst --corner C --s
 
 | Corner | Points | bbout step (mV) | Bit errors | CPU min |
 |---|---|---|---|---|
-| tt | not printed | 323.6 | 0 | 10.3 |
+| tt | 356,090 | 323.6 | 0 | 9.8 (10.3 in a first run) |
 | ss_cold | 330,900 | 409.6 | 0 | 9.9 |
 | ff_hot | 350,430 | 112.6 | 0 | 10.5 |
 
-A point cost about 1.8 ms in these runs, against the 1.6 ms measured earlier on a quieter machine.
+A point cost 1.65 to 1.8 ms in these runs, which shared the machine with other simulations. The first cut's settings took 708k points for the same burst.
 
 ### Convergence
 
 `make convergence` runs benches/convergence.sp at tt: rf_core with its inductors, bias and the amplifier's input capacitors, 1 us of carrier at -40 dBm, and an idle adc_bridge on det_p so that xtrtol applies as in the burst. The deck runs the transient twice, first with the burst's settings and then with a 2 ps step ceiling, and scripts/convergence.py prints both detector steps (det_n - det_p, from the idle level to the last 100 ns of carrier) and fails when they differ by more than 3% of the fine run.
 
-The recorded run (`make convergence`, tt, schematic, 4.3 CPU minutes) gives 10.62 mV in 85k points against 10.30 mV in 530k points, a difference of +3.14%, so the target fails. Scratch runs of the same deck show that no tolerance closes the gap cheaply. The step converges with the step size and hardly with the truncation tolerance:
+The recorded run (`make convergence`, tt, schematic, 4.4 CPU minutes) gives 10.62 mV in 85k points against 10.30 mV in 530k points, a difference of +3.14%, so the target fails. Scratch runs of the same deck show that no tolerance closes the gap cheaply. The step converges with the step size and hardly with the truncation tolerance:
 
 | Setting (with gear, reltol 1e-4, xtrtol=7 unless stated) | Step (mV) | Points | Against 2 ps |
 |---|---|---|---|
@@ -103,14 +103,14 @@ Measured with one run of each bench at tt (`signoff sim signoff/prelume.toml BEN
 | presel | 0.03 | 3 + 3 under the planted fault | 0.2 |
 | psrr | 0.04 | 3 + 10 | 0.5 |
 | ripple | 1.50 | 3 + 10 | 19.5 |
-| burst | 10.3 (tt), 9.9, 10.5 | 3 + 5 | 81.9 |
+| burst | 9.8 (tt), 9.9, 10.5 | 3 + 5 | 78.5 |
 | power | 0.06 | 1 | 0.1 |
 | stability | 0.05 (rate 0), 0.04 (rate 1) | 6 | 0.3 |
 | startup | 6.1 | 3 | 18.2 |
 | logic | 3.0 | 1 | 3.0 |
-| total as it stands | | | 123.7 |
+| total as it stands | | | 120.3 |
 
-The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3.3 CPU minutes at the ripple bench's rate, or 43 for its 13 runs. With a DC offset row and a few minutes for the layout checks the whole comes to about 200 CPU minutes, so the 160-minute budget holds only if the rate-switch and ripple runs are kept to a few tens of microseconds.
+The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3.3 CPU minutes at the ripple bench's rate, or 43 for its 13 runs. With a DC offset row and a few minutes for the layout checks the whole comes to about 197 CPU minutes, so the 160-minute budget holds only if the rate-switch and ripple runs are kept to a few tens of microseconds.
 
 ## Corner crossings
 
