@@ -103,14 +103,14 @@ Measured with one run of each bench at tt (`signoff sim signoff/prelume.toml BEN
 | presel | 0.03 | 3 + 3 under the planted fault | 0.2 |
 | psrr | 0.04 | 3 + 10 | 0.5 |
 | ripple | 1.50 | 3 + 10 | 19.5 |
-| burst | 9.8 (tt), 9.9, 10.5 | 3 + 5 | 78.5 |
+| burst | 9.8 (tt), 9.9, 10.5 | 3 + 5 | 79.0 |
 | power | 0.06 | 1 | 0.1 |
 | stability | 0.05 (rate 0), 0.04 (rate 1) | 6 | 0.3 |
 | startup | 6.1 | 3 | 18.2 |
 | logic | 3.0 | 1 | 3.0 |
-| total as it stands | | | 120.3 |
+| total as it stands | | | 120.8 |
 
-The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3.3 CPU minutes at the ripple bench's rate, or 43 for its 13 runs. With a DC offset row and a few minutes for the layout checks the whole comes to about 197 CPU minutes, so the 160-minute budget holds only if the rate-switch and ripple runs are kept to a few tens of microseconds.
+The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3.3 CPU minutes at the ripple bench's rate, or 43 for its 13 runs. With a DC offset row and a few minutes for the layout checks the whole comes to about 200 CPU minutes, so the 160-minute budget holds only if the rate-switch and ripple runs are kept to a few tens of microseconds.
 
 ## Corner crossings
 
