@@ -63,7 +63,7 @@ We found the node that limits the step with short scratch runs of the burst deck
 | analog chain without threshold and comparator | 42,128 | 48 |
 | rf_core, inductors and bias | 42,130 | 30 |
 
-The burst at each corner (`signoff sim signoff/prelume.toml burst --corner C --samples 0 -j 1`, schematic, one run at a time, CPU time of the whole command):
+The burst at each corner (`signoff sim signoff/prelume.toml burst --corner C --samples 0 -j 1`, schematic, each corner its own run, CPU time of the whole command):
 
 | Corner | Points | bbout step (mV) | Bit errors | CPU min |
 |---|---|---|---|---|
