@@ -105,3 +105,115 @@ The layout fault tests/faults/rf_core_load_length.patch draws the load segments 
 | DRC TM1.b, a 1.44 um notch | r1's strap to the bleed band ran in a 5 um gap between two plates | gaps of 6 um |
 | DRC M2.d, M3.d, M4.d | a via stack of 2 x 1 cuts leaves 0.14 um² pads on the middle metals | 2 x 2 cuts |
 | DRC M2.a | a 0.02 um sliver between a bleed's via and its lead | the lead drawn over the via |
+## Transient settings and CI cost
+
+The burst now runs with the options that every bench gets from signoff/prelume.toml (gear, reltol 1e-4, gmin 1e-15), a 1 ns print step with no step ceiling, and `option xtrtol=7` in its control block. The correlator's d_cosim model and its bridges are XSPICE devices, and with them in the circuit ngspice truncates with xtrtol (default 1) in place of trtol (default 7). The run log then says "Reducing trtol to 1 for xspice 'A' devices", and the carrier takes twice the time points. With the option the log says "Override trtol to 7" instead.
+
+We found the node that limits the step with short scratch runs of the burst deck at tt, 0.5 us of carrier from 1 us on, taking the chain apart one piece at a time. The point count stays the same down to rf_core with its inductors and bias, so the carrier in the preselector and detector sets the step, and the baseband blocks only add cost per point.
+
+| Circuit (0.5 us of carrier, tt) | Points under the carrier | CPU s |
+|---|---|---|
+| burst deck, xtrtol at its default | 85,752 | 144 |
+| burst deck, xtrtol=7 | 42,168 | 72 |
+| analog chain, no XSPICE device | 42,129 | 70 |
+| analog chain without threshold and comparator | 42,128 | 48 |
+| rf_core, inductors and bias | 42,130 | 30 |
+
+The burst at each corner (`signoff sim signoff/prelume.toml burst --corner C --samples 0 -j 1`, schematic, each corner its own run, CPU time of the whole command):
+
+| Corner | Points | bbout step (mV) | Bit errors | CPU min |
+|---|---|---|---|---|
+| tt | 356,090 | 323.6 | 0 | 9.8 (10.3 in a first run) |
+| ss_cold | 330,900 | 409.6 | 0 | 9.9 |
+| ff_hot | 350,430 | 112.6 | 0 | 10.5 |
+
+A point cost 1.65 to 1.8 ms in these runs, which shared the machine with other simulations. The first cut's settings took 708k points for the same burst.
+
+### Convergence
+
+`make convergence` runs benches/convergence.sp at tt: rf_core with its inductors, bias and the amplifier's input capacitors, 1 us of carrier at -40 dBm, and an idle adc_bridge on det_p so that xtrtol applies as in the burst. The deck runs the transient twice, first with the burst's settings and then with a 2 ps step ceiling, and scripts/convergence.py prints both detector steps (det_n - det_p, from the idle level to the last 100 ns of carrier) and fails when they differ by more than 3% of the fine run.
+
+The recorded run (`make convergence`, tt, schematic, 4.4 CPU minutes) gives 10.62 mV in 85k points against 10.30 mV in 530k points, a difference of +3.14%, so the target fails. Scratch runs of the same deck show that no tolerance closes the gap cheaply. The step converges with the step size and hardly with the truncation tolerance:
+
+| Setting (with gear, reltol 1e-4, xtrtol=7 unless stated) | Step (mV) | Points | Against 2 ps |
+|---|---|---|---|
+| burst settings | 10.622 | 85,184 | +3.14% |
+| xtrtol=5 | 10.662 | 96,754 | +3.53% |
+| xtrtol=4 | 10.658 | 105,284 | +3.49% |
+| xtrtol=3 | 10.629 | 118,291 | +3.20% |
+| chgtol=1e-16 | 10.650 | 101,062 | +3.41% |
+| reltol=5e-5 | 10.652 | 110,883 | +3.43% |
+| reltol=3e-5 | 10.596 | 133,079 | +2.89% |
+| 10 ps ceiling | 10.621 | 107,095 | +3.13% |
+| 5 ps ceiling | 10.405 | 212,011 | +1.03% |
+| 2 ps ceiling | 10.299 | 530,011 | reference |
+
+The coarse runs read high, which is what a resonance pulled slightly toward the carrier would do, but we have not shown the mechanism. reltol 3e-5 is inside 3% only by 0.1 point and costs 1.56 times the points, so the burst keeps its settings, and the 3.1% (0.27 dB on the detector step) stays an open item.
+
+### CPU time of CI
+
+Measured with one run of each bench at tt (`signoff sim signoff/prelume.toml BENCH --corner tt --samples 0 -j 1`, schematic, /usr/bin/time around the command), and the burst at its three corners as above. Mismatch samples are counted at the tt cost.
+
+| Bench | CPU min a run | Runs in CI | CPU min |
+|---|---|---|---|
+| presel | 0.03 | 3 + 3 under the planted fault | 0.2 |
+| psrr | 0.04 | 3 + 10 | 0.5 |
+| ripple | 1.50 | 3 + 10 | 19.5 |
+| burst | 9.8 (tt), 9.9, 10.5 | 3 + 5 | 79.0 |
+| power | 0.06 | 1 | 0.1 |
+| stability | 0.05 (rate 0), 0.04 (rate 1) | 6 | 0.3 |
+| startup | 6.1 | 3 | 18.2 |
+| logic | 3.0 | 1 | 3.0 |
+| total as it stands | | | 120.8 |
+
+The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3.3 CPU minutes at the ripple bench's rate, or 43 for its 13 runs. With a DC offset row and a few minutes for the layout checks the whole comes to about 200 CPU minutes, so the 160-minute budget holds only if the rate-switch and ripple runs are kept to a few tens of microseconds.
+
+## Corner crossings
+
+`make crossings` runs the shortest bench of each block once at five corners that mk/crossings.toml adds to the locked three. signoff adds up the corners of a configuration and of the files it includes, so mk/crossings.toml includes signoff/prelume.toml, and the locked corners stay as they are. The file lives outside signoff/ because CI runs every configuration there. Each run has its own folder under build/crossings/CORNER/, and four run at a time, with no mismatch samples.
+
+| Corner | Devices | Supply | Temperature | Passives (res, cap, hbt) |
+|---|---|---|---|---|
+| ss_hot_low | ss | 1.08 V | 85 C | wcs |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| ff_cold_high | ff | 1.32 V | -40 C | bcs |
+| ss_cold_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
+
+The first three cross supply and temperature and keep the passives that go with their process in the locked corners. The last two cross the passives against the transistors, at the supply and temperature of the locked corner of the same process (ss_cold and ff_hot). The benches are presel, stability at rate 0 and 1, psrr, ripple and startup, and startup again with 1 ms and 10 ms supply ramps (`--at ramp=1m`, `--at ramp=10m`). In the startup deck the pulse comes 1.09 ms after the end of the ramp and settle_us counts from that end, so a 10 us ramp gives the locked case unchanged.
+
+The first run on the first cut's schematic (`make crossings`, 135.0 CPU minutes, 34 minutes of wall time):
+
+| Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| presel.gain_db | 11.52 | 10.81 | 10.83 | 10.83 | 11.53 |
+| presel.rej_900m_db | 59.4 | 62.9 | 62.9 | 62.9 | 59.4 |
+| presel.rej_1g8_db | 21.9 | 28.5 | 28.5 | 28.5 | 21.9 |
+| presel.centre_error_pct (stretch, 4) | 4.78 | 5.10 | 5.09 | 5.07 | 4.77 |
+| stability.phase_margin_deg, rate 0 / 1 | 93.1 / 97.4 | 93.7 / 95.0 | 92.0 / 96.8 | 92.2 / 96.8 | 94.2 / 97.4 |
+| stability.gain_margin_db, rate 0 / 1 | 41.2 / 37.7 | 41.5 / 36.7 | 40.7 / 36.6 | 40.6 / 37.0 | 41.3 / 37.1 |
+| psrr.psr_1meg_db | -36.2 | -37.0 | -46.7 | -43.2 | -37.2 |
+| psrr.psr_5meg_db | -22.7 | -23.0 | -25.9 | -25.4 | -23.2 |
+| psrr.thr_offset_mv | 42.1 | 24.6 | 34.7 | 35.1 | 42.4 |
+| ripple.toggles | 0 | 0 | 0 | 0 | 0 |
+| ripple.margin_min_mv | 37.4 | 20.2 | 30.8 | 31.1 | 37.9 |
+| startup.settle_us, 10 us ramp | 0.025 (not judged) | 0 | 0 | 0.39 (not judged) | 0 |
+| startup.settle_us, 1 ms ramp | 563 | 542 | 398 | 24 | 555 |
+| startup.settle_us, 10 ms ramp | 431 | 386 | 293 | 265 | 426 |
+| startup.pulse_sliced, every ramp | 1 | 1 | 1 | 1 | 1 |
+| amplifier inputs (V), 10 us / 1 ms / 10 ms ramp | 0.33 / 0.53 / 0.52 | 0.34 / 0.41 / 0.40 | 0.23 / 0.39 / 0.39 | 0.21 / 0.48 / 0.50 | 0.35 / 0.42 / 0.41 |
+
+Every row is met except the passband centre, a stretch row that the locked corners miss as well. The capacitor corner alone sets it, so ss_cold_bcs reads like ff_hot. With the 10 us ramp at ss_hot_low and ss_cold_bcs the startup row is not judged. settle_us is 0.025 and 0.39 us there, and signoff takes a figure that small against a 1000 us limit for one printed without its unit prefix, so the run exits with an error. The startup bench in signoff/prelume.toml needs `as_printed = ["settle_us"]`, or the same can happen in CI.
+
+The slow ramps confirm the concern of the design review. The power-on pulse ends long before a 1 ms or 10 ms ramp does, and the rest of the ramp leaves both amplifier inputs 60 to 290 mV above where a 10 us ramp leaves them, still equal within 1 mV 1.09 ms after the ramp. bbout and thr sit where they do after the fast ramp, and the -40 dBm pulse is sliced at every corner and ramp.
+
+CPU time a run: startup with a 10 ms ramp 12.7 to 14.2 minutes, with a 1 ms ramp 5.8 to 6.8, with a 10 us ramp 4.9 to 6.0, ripple 1.3 to 1.5, and presel, psrr and stability under 0.1 each.
+
+## Failures met in the CI and crossing work
+
+| Where | What failed | Cause | Fix |
+|---|---|---|---|
+| convergence | the burst's settings give a detector step 3.14% above the 2 ps run, against 3% | the coarse step reads the carrier's detection high, and no tolerance tried closes it below 1.56 times the points | open; the settings stay for the CI budget |
+| startup, crossings | row not judged at ss_hot_low and ss_cold_bcs, 10 us ramp | settle_us of 0.025 and 0.39 us looks to signoff like a missing unit prefix | as_printed on the startup bench, in signoff/prelume.toml |
+| convergence bench | both measures failed on the first run | `meas avg v(det_n, det_p)` does not parse in ngspice | the difference taken into a vector with let first |
+| burst timing run | `signoff sim ... burst --corner tt` started the five mismatch samples beside the typical run | the burst_mismatch row has samples at tt | `--samples 0 -j 1` on every single run, and in both make targets |
