@@ -1,9 +1,9 @@
-* psrr: VDDA to the slicer input against its threshold, no RF
+* psrr: VDD (VDDA and VDDD together) to the slicer input against its threshold, no RF
 .include ../cells/prelume_analog.spice
 
 * supplies
 vdda vdda 0 dc {vdd} ac 1
-vddd vddd 0 {vdd}
+vddd vddd 0 dc {vdd} ac 1
 iref vdda iref 1u
 rrate rate vdda 1k
 

@@ -1,10 +1,10 @@
-* ripple: slicer toggles in 50 us under a 20 mV, 5 MHz square on VDDA, no RF, 1 Mb/s
+* ripple: slicer toggles in 50 us under a 20 mV, 5 MHz square on VDD (VDDA and VDDD), no RF, 1 Mb/s
 .include ../cells/prelume_analog.spice
 
 * supplies
 * 20 mV steps every 100 ns with 2 ns edges, starting from the no-signal operating point
 vdda vdda 0 pulse({vdd} {vdd + 0.02} 100n 2n 2n 98n 200n)
-vddd vddd 0 {vdd}
+vddd vddd 0 pulse({vdd} {vdd + 0.02} 100n 2n 2n 98n 200n)
 iref vdda iref 1u
 rrate rate vdda 1k
 

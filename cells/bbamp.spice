@@ -2,10 +2,12 @@
 .subckt bbamp det_p det_n out fb iamp rate por vdda vssa
 
 * input and feedback capacitors
-xcin_p det_p inn cap_cmim w=32.4u l=32.4u               $ 1.58 pF
-xcf_p fb inn cap_cmim w=5.72u l=5.72u                   $ 50 fF, Cin/Cf = 31.6 with edges
-xcin_n det_n inp cap_cmim w=32.4u l=32.4u               $ same as the inverting side
-xcf_n inp vssa cap_cmim w=5.72u l=5.72u
+* Cin loads the detector pole, so it is kept small: 0.8 pF puts the pole at about 100 ns with
+* rf_core's 22 kohm and 3.9 pF, which shortens the recovery after a strong burst.
+xcin_p det_p inn cap_cmim w=23u l=23u                   $ 0.8 pF
+xcf_p fb inn cap_cmim w=4.05u l=4.05u                   $ 25 fF, Cin/Cf = 31.6 with edges
+xcin_n det_n inp cap_cmim w=23u l=23u                   $ same as the inverting side
+xcf_n inp vssa cap_cmim w=4.05u l=4.05u
 
 * pseudo-resistors
 * Each input gate leaks about 1 pA (5 pA at ff_hot) into its node, and that current
@@ -16,8 +18,12 @@ xpr_p fb fb inn fb sg13_lv_pmos w=0.15u l=10u
 xpr_n ref ref inp ref sg13_lv_pmos w=0.15u l=10u
 
 * start-up switches
-xsu_p inn por fb vssa sg13_lv_nmos w=0.3u l=0.5u        $ long L: fA off-leakage at Vgs = -0.25 V
-xsu_n inp por ref vssa sg13_lv_nmos w=0.3u l=0.5u
+* PMOS in a well on VDDA, so no junction on the inputs can forward-bias. NMOS switches here
+* put an n+ drain on each input, which clamped inn at -0.2 V in overload and stored the charge.
+xsu_p inn por_n fb vdda sg13_lv_pmos w=2u l=0.13u
+xsu_n inp por_n ref vdda sg13_lv_pmos w=2u l=0.13u
+xpor_p por_n por vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xpor_n por_n por vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
 * bias mirror
 * The bypass keeps the PMOS gates on VDDA at a few MHz. Without it iamp lagged VDDA by 5%
@@ -45,15 +51,20 @@ xmir stage1 mir vssa vssa sg13_lv_nmos w=2u l=2u
 * second stage
 * Currents injected into out above the 1.3 MHz crossover see the open-loop output
 * impedance, so the stage runs at 8 uA to lower it.
-xdrive out stage1 vssa vssa sg13_lv_nmos w=9.0u l=2u    $ 4.5x the mirror: 8 uA load plus 1 uA from the threshold
+* The threshold's offset current is taken out of out again by bias, so the stage carries exactly
+* 4x the mirror at both rates and its input offset does not move when the rate changes.
+xdrive out stage1 vssa vssa sg13_lv_nmos w=8u l=2u      $ 4x the mirror, against the 8 uA load
 xload out iamp vdda vdda sg13_lv_pmos w=16u l=2u        $ 8 uA, wide for a 0.18 V drop at the top of the swing
 
 * Miller capacitors
-xcc stage1 out cap_cmim w=10.3u l=10.3u                 $ 160 fF: 40 MHz with 40 uS
+* The closed loop runs at about a thirtieth of the unity-gain frequency, so the Miller capacitor
+* sets the baseband width at rate 1: 40 fF gives about 4.5 MHz, well above the detector pole.
+xcc stage1 out cap_cmim w=5.1u l=5.1u                   $ 40 fF: 160 MHz with 40 uS
 xcc_slow stage1 miller2 cap_cmim w=10.3u l=10.3u        $ switched in at rate 0
 xcc_on miller2 rate_n out vssa sg13_lv_nmos w=1u l=0.5u $ its Ron puts a zero above 30 MHz
-* The free plate is held at vssa at rate 1, so it cannot float below ground and turn xcc_on on.
-xcc_park miller2 rate vssa vssa sg13_lv_nmos w=0.3u l=0.5u
+* The free plate is held at ref, near the idle level of out, at rate 1. It cannot float below
+* ground and turn xcc_on on, and the plate moves little when the rate changes.
+xcc_park miller2 rate ref vssa sg13_lv_nmos w=0.3u l=0.5u
 
 * rate inverter
 xinv_p rate_n rate vdda vdda sg13_lv_pmos w=0.3u l=0.13u

@@ -1,5 +1,5 @@
 * bias: cascode mirrors from IREF, detector base bias, rate switching, power-on pulse
-.subckt bias iref rate vb iamp icmp ioff ithr por vdda vssa
+.subckt bias iref rate vb iamp icmp ioff isink ithr por vdda vssa
 
 * NMOS reference, wide-swing cascode
 * The two diodes give IREF a path while vcn and the cascodes are still off, at power-up and
@@ -61,12 +61,18 @@ xmn_cmp_c icmp vcn ncm vssa sg13_lv_nmos w=2u l=0.5u
 xmn_thr nth iref vssa vssa sg13_lv_nmos w=1u l=4u          $ 1 unit: 0.25 uA
 xmn_thr_c ithr vcn nth vssa sg13_lv_nmos w=2u l=0.5u
 
-* offset current: 1 uA at rate 1, 0.5 uA at rate 0
-xmp_off0 po0 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ 1 PMOS unit: 0.5 uA, always on
+* offset current: 1 uA at both rates
+* Halving it at rate 0 left thr only 8 mV above bbout at ff_hot.
+xmp_off0 po0 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ 1 PMOS unit: 0.5 uA
 xmp_off0_c ioff vcp po0 vdda sg13_lv_pmos w=2u l=0.5u
-xmp_off1 po1 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ 1 PMOS unit: 0.5 uA, rate 1 only
-xmp_off1_s po1s rateb po1 vdda sg13_lv_pmos w=1u l=0.13u   $ rate switch, on when rateb is low
-xmp_off1_c ioff vcp po1s vdda sg13_lv_pmos w=2u l=0.5u
+xmp_off1 po1 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ second unit
+xmp_off1_c ioff vcp po1 vdda sg13_lv_pmos w=2u l=0.5u
+
+* offset current return, out of bbout
+* Without it the amplifier's second stage sinks the offset current as well as its load, and the
+* ratio between the two changed with the rate, so bbout jumped at every rate change.
+* Not cascoded: bbout idles at 0.21 V at ss_cold.
+xmn_sink isink iref vssa vssa sg13_lv_nmos w=4u l=4u ng=4   $ 4 units: 1 uA
 
 * power-on pulse
 * pnode follows VDDA up through cpor, then a ~60 nA sink pulls it down in about 30 us.

@@ -1,5 +1,5 @@
 * comparator: continuous time, internal hysteresis, kit buffer on VDDD
-.subckt comparator inp inn icmp dout vdda vssa vddd vssd
+.subckt comparator inp inn icmp hold dout vdda vssa vddd vssd
 
 * bias
 xmp_d icmp icmp vdda vdda sg13_lv_pmos w=4u l=2u ng=2       $ 1 uA from the bias block
@@ -22,10 +22,38 @@ xmn_6 nb na vssa vssa sg13_lv_nmos w=2.2u l=4u
 * na falls when inp rises above inn, so the output rises.
 xmp_7 out icmp vdda vdda sg13_lv_pmos w=8u l=2u ng=4        $ 2 uA load
 xmn_8 out na vssa vssa sg13_lv_nmos w=4u l=4u               $ twice xmn_3, against the 2 uA load
+xmn_hold out hold vssa vssa sg13_lv_nmos w=0.5u l=0.13u     $ DOUT held low through a rate change
+xmn_veto out below vssa vssa sg13_lv_nmos w=0.5u l=0.13u     $ DOUT low once bbout falls below peak
 xmp_9 outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u        $ squares the edge for the buffer
 xmn_9 outb out vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xmp_10 outs outb vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xmn_10 outs outb vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+
+* peak-following veto
+* After a strong pulse the detector takes a microsecond to recover from saturation, and bbout stays
+* above thr long after the carrier stops. An NMOS follower holds bbout's peak less one Vgs on cpk,
+* and a small comparator pulls out low once bbout falls below it. cpk decays at about 0.5 V/us,
+* so the peak is gone a few microseconds after a strong burst; at idle pk sits near VSSA.
+xpk_f vdda inp pk vssa sg13_lv_nmos w=8u l=0.5u             $ wide: weak inversion, a small Vgs when cold
+xcpk pk vssa cap_cmim w=18.2u l=18.2u                       $ 0.5 pF
+xpk_b pkb icmp vdda vdda sg13_lv_pmos w=1u l=2u             $ 0.25 uA
+xpk_d pkb pkb vssa vssa sg13_lv_nmos w=1u l=2u
+xpk_s pk pkb vssa vssa sg13_lv_nmos w=1u l=2u               $ 0.25 uA decay
+
+* veto comparator
+* An NMOS pair, because pk and a clipped bbout sit near VDDA. At idle both inputs are too low
+* for it to conduct, and the output stage then rests in the no-veto state.
+xvt_t vtail pkb vssa vssa sg13_lv_nmos w=2u l=2u            $ 0.5 uA tail
+xvt_a veto_a inp vtail vssa sg13_lv_nmos w=4u l=0.5u
+xvt_b veto_b pk vtail vssa sg13_lv_nmos w=4u l=0.5u
+xvt_da veto_a veto_a vdda vdda sg13_lv_pmos w=2u l=1u
+xvt_db veto_b veto_b vdda vdda sg13_lv_pmos w=2u l=1u
+xvt_7 veto pkb vssa vssa sg13_lv_nmos w=2u l=2u             $ 0.5 uA load
+xvt_8 veto veto_b vdda vdda sg13_lv_pmos w=4u l=1u          $ twice xvt_db: veto rises once pk takes over half the tail
+xvt_9p veto_n veto vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xvt_9n veto_n veto vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xvt_10p below veto_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xvt_10n below veto_n vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
 * output
 xbuf dout outs vddd vssd sg13g2_buf_1

@@ -8,12 +8,12 @@ xl1 r1 vssa ind_q15 l=8n
 xl2 r2 vb ind_q15 l=8n
 
 * bias
-xbias iref rate vb iamp icmp ioff ithr por vdda vssa bias
+xbias iref rate vb iamp icmp ioff bbout ithr por vdda vssa bias
 
 * baseband
 xamp det_p det_n bbout fb iamp rate por vdda vssa bbamp
-xthr bbout dout ioff ithr thr rate por vdda vssa threshold
-xcmp bbout thr icmp dout vdda vssa vddd vssd comparator
+xthr bbout dout ioff ithr thr hold rate por vdda vssa threshold
+xcmp bbout thr icmp hold dout vdda vssa vddd vssd comparator
 
 * wire estimates
 * core to amplifier inputs, ~150 um each

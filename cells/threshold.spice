@@ -1,5 +1,5 @@
 * threshold: bbout + I Roff, averaged only while DOUT is low, with a slow leak
-.subckt threshold bbout dout ioff ithr thr rate por vdda vssa
+.subckt threshold bbout dout ioff ithr thr hold rate por vdda vssa
 
 * offset
 * Roff is rhigh of the detector loads' width, so I Roff tracks Ic RL over corners.
@@ -35,6 +35,17 @@ xmp_la dla ioff tleak tleak sg13_lv_pmos w=4u l=4u
 xmp_lb thr thr tleak tleak sg13_lv_pmos w=4u l=4u
 xmn_lla dla dla vssa vssa sg13_lv_nmos w=0.5u l=20u
 xmn_llb thr dla vssa vssa sg13_lv_nmos w=0.5u l=20u
+
+* rate-change hold
+* The amplifier's bias steps eightfold at a rate change. bbout kicks by up to 0.25 V before its
+* loop settles, and its input offset moves, which shifts bbout by up to 35 mV (ff_hot, 0 to 1).
+* hold is high while rate and a slow copy of it differ, a few microseconds. It keeps DOUT low,
+* and it ties thr to the offset node, so the threshold starts again from the new bbout.
+xmp_rd rate_slow rateb vdda vdda sg13_lv_pmos w=0.15u l=40u
+xmn_rd rate_slow rateb vssa vssa sg13_lv_nmos w=0.15u l=80u
+xcrd rate_slow vssa cap_cmim w=36.5u l=36.5u             $ 2 pF
+xhold hold rate rate_slow vdda vssa sg13g2_xor2_1
+xmn_track thr hold ioff vssa sg13_lv_nmos w=0.3u l=1u
 
 * start-up precharge
 * Without it thr starts at 0 V, DOUT sits high and gates the averager off, and only the

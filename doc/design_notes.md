@@ -24,6 +24,32 @@ These notes record where the design departs from the plan, and each design failu
 
 **Simulator option.** Every run uses `gmin=1e-15`. The amplifier's input nodes carry picoamps through their pseudo-resistors, and ngspice's default gmin of 1e-12 S across each junction is of the same size, so it moved the operating point (16.5 degrees of phase margin at ss_cold, rate 1, where the corrected run gives 103 degrees).
 
+## Overload, the eye and rate changes
+
+**What the first cut did.** A -20 dBm burst saturates Q1 (det_p falls to about 25 mV), so bbout clips at the top and the amplifier leaves its loop. Cin then drives inn down with det_p. The start-up switches were NMOS with their n+ drains on inn and inp, and that junction to the substrate clamped inn at about -0.2 V. The charge it let in stayed on inn once the carrier stopped, so inn sat about 0.35 V high, bbout was pinned at VSSA for about 14 us, and the averager pulled thr down meanwhile (scratch run of a 1 us pulse at -20 dBm, tt, first-cut cells: bbout at 7 mV and thr down 70 mV 10 us after the pulse).
+
+**Inputs that keep their charge.** The start-up switches are now PMOS (w = 2 um, l = 0.13 um) in a well on VDDA, driven by an inverted power-on pulse. Nothing on inn or inp can forward-bias any more: in the same scratch run with the new switch inn swings to -0.53 V during the pulse, and comes back with det_p to within a few millivolts of its old level. The pseudo-resistor's p+ source also sits on inn, but its well is on fb, which is at the top of the swing whenever inn goes low.
+
+**Faster recovery.** With the memory gone, the stretch after a strong pulse is set by how fast det_p comes back from saturation, and by the amplifier's own settling out of clipping. Cin is now 0.8 pF and Cf 25 fF (same gain), which moves the detector pole from about 121 ns to about 100 ns, and the Miller capacitor is 40 fF instead of 160 fF. The loop then crosses over at 3.5 MHz at rate 1 (82 degrees of phase margin, 35 dB of gain margin at tt; `signoff sim stability --at rate=0,1` at every corner gives at least 81.6 degrees and 34.4 dB). The price is noise: the slicer input sees 3.8 mV rms at rate 1 and tt from .noise (10 Hz to 100 MHz), against about 2 mV before, most of it the OTA's own noise between 1 and 10 MHz.
+
+**Peak-following veto.** A lone zero after a strong one still closed, because bbout stays clipped until the detector is within about 20 mV of its idle level. The comparator now holds bbout's peak, less one NMOS Vgs, on 0.5 pF (node pk), which decays at about 0.5 V/us. A second, small comparator with an NMOS pair pulls the slicer's gain stage low once bbout falls below pk. For a clipped pulse DOUT then falls when bbout is about 0.4 V below the rail, that is about a tenth of the way back for det_p, and pk is gone 2 us after the burst. At idle pk sits near VSSA and the veto pair does not conduct, so it cannot act on weak signals or noise. The first version of the veto had a PMOS pair, whose tail ran out of headroom with both inputs near VDDA, and it vetoed the whole of a -10 dBm pulse (scratch run, tt).
+
+**Threshold drift.** In the overload runs bbout comes back to within 10 mV of its idle level after a strong burst, and thr moves by a few millivolts upward, the safe direction (`overload` bench, thr_shift_mv). A freeze of the averager while bbout is below idle was therefore not added.
+
+**Rate changes.** Switching RATE from 0 to 1 kicked bbout by 200 to 310 mV above thr in the first cut. Three causes were found by scratch runs without RF. The Miller capacitor's free plate was parked at VSSA at rate 1, and the jump from bbout's level to VSSA coupled into stage1 (now parked at ref, near bbout's idle level). The threshold's offset current halved at rate 0 and returned through the amplifier's second stage, whose ratio to the first stage then changed with the rate (the offset current is now 1 uA at both rates, and bias takes it out of bbout again with a 1 uA sink, so the second stage is exactly four times the mirror). The remaining kick, about 0.1 V at tt and 0.25 V at ff_hot, comes from the eightfold bias step itself, and the amplifier's input offset also moves by about 1 mV, which shifts bbout by up to 35 mV until the high-pass removes it. The threshold block therefore makes a hold pulse while RATE and a slow copy of it differ (an XOR of RATE with a weak inverter on 2 pF, 5.5 to 9.5 us at tt). The hold pulls the slicer's gain stage low and ties thr to the offset node, so the threshold starts again from the new bbout. The `rate_switch` bench counts no slicer toggle over a change each way at every corner.
+
+**Offset at rate 0.** With 1 uA at both rates, thr sits 38 mV above bbout at rate 0 and tt, 57 mV at ss_cold and 21 mV at ff_hot (`signoff sim offset`, op). The limit of the thr_offset_rate0 rows is set for false wakes as follows.
+
+| Part | Source | Value |
+|---|---|---|
+| comparator input pair, 2 x 8 um x 2 um PMOS | 2.2 mV um / sqrt(16 um2), both devices | 0.78 mV |
+| diode loads, 2 x 2 um x 4 um NMOS | 3.9 mV um / sqrt(8 um2), both devices, gm ratio about 1 | 1.95 mV |
+| cross-coupled loads, 2 x 2.2 um x 4 um NMOS | 3.9 mV um / sqrt(8.8 um2), both devices, 1.1 times the gm | 2.05 mV |
+| comparator offset sigma | root sum of squares | 2.9 mV |
+| noise at the slicer input, rate 0 | .noise of v(bbout, thr), 10 Hz to 100 MHz, default solver | 2.1 mV (tt), 2.1 mV (ss_cold), 2.2 mV (ff_hot) |
+
+The threshold's own mismatch is in the figure itself, through the mismatch samples. A false wake at rate 0 needs a noise rise after idle, which starts the correlator, and then at least two of the three preamble ones read high one bit (8 us) apart, which are independent samples of noise that decorrelates in about 2 us. For the worst address (0x00) the rate is about f x exp(-m^2 / 2 sigma^2) x 3 Q(m / sigma)^2, with the rise rate f at most 200 kHz for this spectrum. One false wake in 10 s needs m / sigma of at least 2.8, so the margin is taken as three noise sigmas, 6.6 mV. With three comparator sigmas toward the noise (8.8 mV) the threshold must sit at least 16 mV above bbout.
+
 ## Burst run time
 
 The burst is the longest run. One tt run on one core took 37.5 minutes of CPU with a 20 ps step ceiling (875k time points). Without a ceiling the carrier's own truncation error keeps the steps near 10 ps while it is on and lets them grow to 1 ns in the idle parts, and the run took 26 minutes (708k points); the deck now runs that way. A scratch comparison with relaxed tolerances (trtol = 30) moved the detector's step by about a third, so the tolerances stay. The whole sign-off run makes 51 simulations: presel 3 (and 3 more under the planted fault), psrr 3 + 10, ripple 3 + 10, burst 3 + 5, power 1, stability 6, startup 3, and the logic bench once. On 8 cores it took 27.5 minutes of wall time (197 minutes of CPU), most of it the eight burst runs side by side, so CI runs near its 30-minute aim only with 8 cores; with 2 cores it would take about 1.7 hours.
