@@ -76,9 +76,11 @@ def received_bits(rows, level, begin, end):
 def burst_errors(rows, counts, period, level, gap=None):
     """Errors of each burst, each read against the strobes within its own bits.
 
-    The strobes of a burst are those from half a bit before its first bit up to three quarters of a
+    The strobes of a burst are those from half a bit into its first bit up to three quarters of a
     bit after its last one, which holds every read point from the rise to the end of the next bit.
-    A wrong, missing or extra strobe is one error.
+    An earlier strobe reads DOUT from before the burst could have moved it: it belongs to the slot
+    that the correlator was still reading when the burst began. A wrong, missing or extra strobe is
+    one error.
     """
     gap = 4 * period if gap is None else gap
     starts = burst_starts(rows, period, gap)
@@ -89,7 +91,7 @@ def burst_errors(rows, counts, period, level, gap=None):
     results = []
     for start, count in zip(starts, counts):
         sent = sent_bits(rows, start, count, period)
-        got = received_bits(rows, level, start - 0.5 * period, start + (count + 0.75) * period)
+        got = received_bits(rows, level, start + 0.5 * period, start + (count + 0.75) * period)
         wrong = sum(a != b for a, b in zip(sent, got))
         results.append((wrong + abs(count - len(got)), sent, got))
     return results

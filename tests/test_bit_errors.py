@@ -57,10 +57,12 @@ def test_missing_strobes_count_as_errors(tmp_path):
 
 
 def test_early_lock_shifts_the_stream(tmp_path):
-    # a strobe a whole bit before the burst reads an idle zero first
+    # a strobe a whole bit before the burst reads an idle zero first, and the last bit is never read
     errors, sent, got = count(tmp_path, waveform("111010", "011101", first_strobe=START - 0.4 * PERIOD))
-    assert sent == [1, 1, 1, 0, 1, 0] and got == [0, 1, 1, 1, 0, 1]
-    assert errors == 4
+    assert sent == [1, 1, 1, 0, 1, 0] and got == [1, 1, 1, 0, 1]
+    assert errors == 1
+    errors, sent, got = count(tmp_path, waveform("101100", "010110", first_strobe=START - 0.4 * PERIOD))
+    assert got == [1, 0, 1, 1, 0] and errors == 1
 
 
 def test_sent_bits_follow_the_envelope(tmp_path):
@@ -145,6 +147,13 @@ def test_strobes_between_bursts_are_not_counted(tmp_path):
     # the correlator reads the rest of the first slot as zeros
     idle = [STRONG + 0.9e-6 + k * PERIOD for k in range(3, 12)]
     text = bursts([(STRONG, "101", "101", 0.9e-6), (WEAK, "101", "101", 1.0e-6)], idle_strobes=idle)
+    assert count_bursts(tmp_path, text, [3, 3]) == [0, 0]
+
+
+def test_strobe_of_the_previous_slot_is_not_counted(tmp_path):
+    # the strong burst's slot still strobes 0.16 bit into the weak burst, before the restart
+    idle = [STRONG + 0.9e-6 + k * PERIOD for k in range(3, 13)] + [WEAK + 0.16e-6]
+    text = bursts([(STRONG, "101", "101", 0.9e-6), (WEAK, "101", "101", 1.16e-6)], idle_strobes=idle)
     assert count_bursts(tmp_path, text, [3, 3]) == [0, 0]
 
 
