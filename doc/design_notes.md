@@ -34,7 +34,14 @@ These notes record where the design departs from the plan, and each design failu
 
 **Peak-following veto.** A lone zero after a strong one still closed, because bbout stays clipped until the detector is within about 20 mV of its idle level. The comparator now holds bbout's peak, less one NMOS Vgs, on 0.5 pF (node pk), which decays at about 0.5 V/us. A second, small comparator with an NMOS pair pulls the slicer's gain stage low once bbout falls below pk. For a clipped pulse DOUT then falls when bbout is about 0.4 V below the rail, that is about a tenth of the way back for det_p, and pk is gone 2 us after the burst. At idle pk sits near VSSA and the veto pair does not conduct, so it cannot act on weak signals or noise. The first version of the veto had a PMOS pair, whose tail ran out of headroom with both inputs near VDDA, and it vetoed the whole of a -10 dBm pulse (scratch run, tt).
 
-**Threshold drift.** In the overload runs bbout comes back to within 10 mV of its idle level after a strong burst, and thr moves by a few millivolts upward, the safe direction (`overload` bench, thr_shift_mv). A freeze of the averager while bbout is below idle was therefore not added.
+**Overload row.** The `overload` bench sends 101 at -10 dBm from 10 us, after the correlator's idle guard since reset, and 101 at -40 dBm from 23 us, 10 us after the strong burst ends, with the correlator co-simulated and `option xtrtol=7`. benches/bit_errors.py counts each burst against the strobes from half a bit into it to three quarters of a bit after its last bit. The results on the schematic are below.
+
+| Corner | Strong 101 at -10 dBm | Weak 101 at -40 dBm | Fall after the last strong one | thr 10 us after the strong burst |
+|---|---|---|---|---|
+| tt | 0 errors | 0 errors | 0.46 us | 4.0 mV lower |
+| ss_cold | 1 error (the zero read as one) | 0 errors | 0.76 us | 11.1 mV lower |
+
+At ss_cold the lone zero is lost: DOUT falls 0.95 us after the first strong one and rises again 0.08 us later, and after the burst a 0.23 us stray pulse follows at 14.5 us, once the veto has let go while bbout is still settling above the lowered thr. The detector recovers more slowly there (RL and the collector capacitors are both at their high corner, and vb falls by about 0.2 V during a -10 dBm burst), and the veto acts later because pk sits one cold Vgs below a rail of 1.08 V. This row is not met yet at ss_cold. The likely next steps are a freeze of the averager while bbout is below idle, which the stray pulse shows is needed after all, and a veto level that does not depend on a Vgs. The strong run costs about 412k time points (225k for the -10 dBm burst, 173k for the -40 dBm one); each run took about 18 CPU minutes on a loaded machine, which at the usual 1.6 ms a point is about 11 minutes.
 
 **Rate changes.** Switching RATE from 0 to 1 kicked bbout by 200 to 310 mV above thr in the first cut. Three causes were found by scratch runs without RF. The Miller capacitor's free plate was parked at VSSA at rate 1, and the jump from bbout's level to VSSA coupled into stage1 (now parked at ref, near bbout's idle level). The threshold's offset current halved at rate 0 and returned through the amplifier's second stage, whose ratio to the first stage then changed with the rate (the offset current is now 1 uA at both rates, and bias takes it out of bbout again with a 1 uA sink, so the second stage is exactly four times the mirror). The remaining kick, about 0.1 V at tt and 0.25 V at ff_hot, comes from the eightfold bias step itself, and the amplifier's input offset also moves by about 1 mV, which shifts bbout by up to 35 mV until the high-pass removes it. The threshold block therefore makes a hold pulse while RATE and a slow copy of it differ (an XOR of RATE with a weak inverter on 2 pF, 5.5 to 9.5 us at tt). The hold pulls the slicer's gain stage low and ties thr to the offset node, so the threshold starts again from the new bbout. The `rate_switch` bench counts no slicer toggle over a change each way at every corner.
 
@@ -74,3 +81,11 @@ The burst is the longest run. One tt run on one core took 37.5 minutes of CPU wi
 | correlator | a clean 0x2A after a damaged 0x16 woke 0x54 | a lost first bit puts the slot grid one bit late | after a first slot that reads 110, later slots need an exact match |
 | correlator | the first tt burst read 111111 for 111010 | with 44 kohm loads DOUT fell 0.86 us after the carrier, and five samples (0.625 us) after the rise read a zero bit while DOUT was still high | loads halved, and bits read six samples after the rise |
 | benches | ripple toggles printed as 0.003 | `>` in the control language redirected to a file named 0.5 | `gt`, `lt`, `and`, `or` |
+| bbamp | after a -20 dBm pulse bbout pinned at VSSA for about 14 us and the -40 dBm burst lost | the NMOS start-up switches' n+ drains on inn and inp clamped inn at -0.2 V and stored the charge | PMOS start-up switches in a well on VDDA |
+| comparator | a lone zero after a -20 dBm one was never sliced (DOUT high for 4 us over 101) | bbout stays clipped until the detector is back within about 20 mV of idle | faster detector pole and amplifier, and the peak-following veto |
+| comparator | the veto cut a -10 dBm pulse to 75 ns | its PMOS pair had no headroom with pk and bbout near VDDA, and the starved pair read as a veto | NMOS pair, whose starved state is no veto |
+| bbamp, bias | bbout kicked 0.2 to 0.3 V above thr at a change from rate 0 to 1 | Miller plate parked at VSSA, and the offset current changed the second stage's ratio with rate | plate parked at ref, offset current 1 uA at both rates with a 1 uA return from bbout, and a hold pulse |
+| bias | operating point failed at ss_cold, rate 0 | the offset-current return was a quarter of its intended 1 uA (w=4u l=16u ng=4 has the unit's W/L) | four units, w=4u l=4u ng=4 |
+| threshold | after a hold that only froze the averager, thr sat 10 mV under bbout at ff_hot | the amplifier's input offset moves by about 1 mV with the rate, which shifts bbout by 33 mV | the hold ties thr to the offset node, so it starts again from the new bbout |
+| benches | the first overload run lost the whole strong burst | it began 2 us in, before the correlator had seen 8.5 bit periods of silence after reset | the strong burst begins at 10 us |
+| benches | a clean weak burst after a strong one counted 4 errors | bit_errors counted the previous slot's last strobe, 0.16 bit into the weak burst | a burst's strobes start half a bit into it |
