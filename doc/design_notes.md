@@ -30,7 +30,7 @@ These notes record where the design departs from the plan, and each design failu
 
 **Inputs that keep their charge.** The start-up switches are now PMOS (w = 2 um, l = 0.13 um) in a well on VDDA, driven by an inverted power-on pulse. Nothing on inn or inp can forward-bias any more. In the same scratch run with the new switch inn swings to -0.53 V during the pulse, the amplifier is back in its loop as soon as det_p has recovered, and 7 us after the pulse bbout is 12 mV below its idle level instead of pinned at VSSA. The pseudo-resistor's p+ source also sits on inn, but its well is on fb, which is at the top of the swing whenever inn goes low.
 
-**Faster recovery.** With the memory gone, the stretch after a strong pulse is set by how fast det_p comes back from saturation, and by the amplifier's own settling out of clipping. Cin is now 0.8 pF and Cf 25 fF (same gain), which moves the detector pole from about 121 ns to about 100 ns, and the Miller capacitor is 40 fF instead of 160 fF. The loop then crosses over at 3.5 MHz at rate 1 (82 degrees of phase margin, 35 dB of gain margin at tt; `signoff sim stability --at rate=0,1` at every corner gives at least 81.6 degrees and 34.4 dB). The price is noise: the slicer input sees 3.8 mV rms at rate 1 and tt from .noise (10 Hz to 100 MHz), against about 2 mV before, most of it the OTA's own noise between 1 and 10 MHz.
+**Faster recovery.** With the memory gone, the stretch after a strong pulse is set by how fast det_p comes back from saturation, and by the amplifier's own settling out of clipping. Cin is now 0.8 pF and Cf 25 fF (same gain), which moves the detector pole from about 121 ns to about 100 ns, and the Miller capacitor is 40 fF instead of 160 fF. The loop then crosses over at 3.5 MHz at rate 1 (82 degrees of phase margin and 35 dB of gain margin at tt; `signoff sim stability --at rate=0,1` at every corner gives at least 81.2 degrees and 34.4 dB). The price is noise: the slicer input sees 3.8 mV rms at rate 1 and tt from .noise (10 Hz to 100 MHz), against about 2 mV before, most of it the OTA's own noise between 1 and 10 MHz.
 
 **Peak-following veto.** A lone zero after a strong one still closed, because bbout stays clipped until the detector is within about 20 mV of its idle level. The comparator now holds bbout's peak, less one NMOS Vgs, on 0.5 pF (node pk), which decays at about 0.5 V/us. A second, small comparator with an NMOS pair pulls the slicer's gain stage low once bbout falls below pk. For a clipped pulse at tt DOUT then falls once bbout is back at about 0.8 V, that is once det_p is within about 17 mV of its idle level rather than 1.3 mV, and pk is gone 2 us after the burst. At idle pk sits near VSSA and the veto pair does not conduct, so it cannot act on weak signals or noise. The first version of the veto had a PMOS pair, whose tail ran out of headroom with both inputs near VDDA, and it vetoed the whole of a -10 dBm pulse (scratch run, tt).
 
@@ -40,8 +40,9 @@ These notes record where the design departs from the plan, and each design failu
 |---|---|---|---|---|
 | tt | 0 errors | 0 errors | 0.46 us | 4.0 mV lower |
 | ss_cold | 1 error (the zero read as one) | 0 errors | 0.76 us | 11.1 mV lower |
+| ff_hot | 0 errors | 0 errors | 0.26 us | 17.4 mV lower |
 
-At ss_cold the lone zero is lost: DOUT falls 0.95 us after the first strong one and rises again 0.08 us later, and after the burst a 0.23 us stray pulse follows at 14.5 us, once the veto has let go while bbout is still settling above the lowered thr. The detector recovers more slowly there (RL and the collector capacitors are both at their high corner, and vb falls by about 0.2 V during a -10 dBm burst), and the veto acts later because pk sits one cold Vgs below a rail of 1.08 V. This row is not met yet at ss_cold. The likely next steps are a freeze of the averager while bbout is below idle, which the stray pulse shows is needed after all, and a veto level that does not depend on a Vgs. One overload run costs about 412k time points (225k for the -10 dBm burst, 173k for the -40 dBm one); each run took about 18 CPU minutes on a loaded machine, which at the usual 1.6 ms a point is about 11 minutes.
+At ss_cold the lone zero is lost: DOUT falls 0.95 us after the first strong one and rises again 0.08 us later, and after the burst a 0.23 us stray pulse follows at 14.5 us, once the veto has let go while bbout is still settling above the lowered thr. The detector recovers more slowly there (RL and the collector capacitors are both at their high corner, and vb falls by about 0.2 V during a -10 dBm burst), and the veto acts later because pk sits one cold Vgs below a rail of 1.08 V. This row is not met yet at ss_cold. At ff_hot thr ends 17 mV lower after the strong burst, which leaves it only about 8 mV above bbout until the averager catches up, so the freeze below matters there too. The likely next steps are a freeze of the averager while bbout is below idle, which the stray pulse shows is needed after all, and a veto level that does not depend on a Vgs. One overload run costs about 412k time points (225k for the -10 dBm burst, 173k for the -40 dBm one); each run took about 18 CPU minutes on a loaded machine, which at the usual 1.6 ms a point is about 11 minutes.
 
 **Eye and read point.** The delays below come from DOUT against the carrier in the overload runs (benches/eye_delays.py on their chain.txt), in bit periods at rate 1. The first rise follows idle; the later ones follow a lone zero. The eye bench (benches/eye.sp, 10110 at one level, `signoff sim ... eye --corner C --at dbm=-42`) has no row and is meant for the levels and the rate that the overload runs do not cover; it has not been run yet.
 
@@ -51,8 +52,10 @@ At ss_cold the lone zero is lost: DOUT falls 0.95 us after the first strong one 
 | tt | -40 dBm | 0.101 | 0.101 | 0.394 to 0.398 |
 | ss_cold | -10 dBm | 0.032 | 0.032 | 0.756 to 0.954 (zero lost) |
 | ss_cold | -40 dBm | 0.118 | 0.118 | 0.448 to 0.450 |
+| ff_hot | -10 dBm | 0.033 | 0.042 | 0.252 to 0.255 |
+| ff_hot | -40 dBm | 0.118 | 0.119 | 0.285 to 0.290 |
 
-A bit is read between (SAMPLE_PHASE - 1)/8 and SAMPLE_PHASE/8 of a bit after the first rise, as the two-flop synchroniser and the sample clock place it. The read must come after the latest fall and rise of its own bit and before the earliest edge of the next, which the script turns into the phases that fit. Without the ss_cold -10 dBm case the measured delays allow 5 to 7, so the six samples of the correlator stay in the middle of the eye, and rtl/correlator.sv needs no change. Still to be measured: -42 dBm, ff_hot, the levels between -40 and -10 dBm, and rate 0, where the first cut gave 0.04 bit for the rise and 0.61 bit for the fall of a single 8 us bit at -40 dBm.
+A bit is read between (SAMPLE_PHASE - 1)/8 and SAMPLE_PHASE/8 of a bit after the first rise, as the two-flop synchroniser and the sample clock place it. The read must come after the latest fall and rise of its own bit and before the earliest edge of the next, which the script turns into the phases that fit. Without the ss_cold -10 dBm case the measured delays allow 5 to 7, so the six samples of the correlator stay in the middle of the eye, and rtl/correlator.sv needs no change. Still to be measured: -42 dBm, the levels between -40 and -10 dBm, and rate 0, where the first cut gave 0.04 bit for the rise and 0.61 bit for the fall of a single 8 us bit at -40 dBm.
 
 **Rate changes.** Switching RATE from 0 to 1 kicked bbout by 200 to 310 mV above thr in the first cut. Three causes were found by scratch runs without RF. The Miller capacitor's free plate was parked at VSSA at rate 1, and the jump from bbout's level to VSSA coupled into stage1 (now parked at ref, near bbout's idle level). The threshold's offset current halved at rate 0 and returned through the amplifier's second stage, whose ratio to the first stage then changed with the rate (the offset current is now 1 uA at both rates, and bias takes it out of bbout again with a 1 uA sink, so the second stage is exactly four times the mirror). The remaining kick, about 0.1 V at tt and 0.25 V at ff_hot, comes from the eightfold bias step itself, and the amplifier's input offset also moves by about 1 mV, which shifts bbout by up to 35 mV until the high-pass removes it. The threshold block therefore makes a hold pulse while RATE and a slow copy of it differ (an XOR of RATE with a weak inverter on 2 pF, 5.5 to 9.5 us at tt). The hold pulls the slicer's gain stage low and ties thr to the offset node, so the threshold starts again from the new bbout. The `rate_switch` bench counts no slicer toggle over a change each way at every corner.
 
