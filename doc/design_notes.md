@@ -42,7 +42,7 @@ These notes record where the design departs from the plan, and each design failu
 | ss_cold | 1 error (the zero read as one) | 0 errors | 0.76 us | 11.1 mV lower |
 | ff_hot | 0 errors | 0 errors | 0.26 us | 17.4 mV lower |
 
-At ss_cold the lone zero is lost: DOUT falls 0.95 us after the first strong one and rises again 0.08 us later, and after the burst a 0.23 us stray pulse follows at 14.5 us, once the veto has let go while bbout is still settling above the lowered thr. The detector recovers more slowly there (RL and the collector capacitors are both at their high corner, and vb falls by about 0.2 V during a -10 dBm burst), and the veto acts later because pk sits one cold Vgs below a rail of 1.08 V. This row is not met yet at ss_cold. At ff_hot thr ends 17 mV lower after the strong burst, most of its 25 mV offset there, until the averager catches up. The likely next steps are a freeze of the averager while bbout is below idle, which the stray pulse shows is needed after all, and a veto level that does not depend on a Vgs. One overload run costs about 412k time points (225k for the -10 dBm burst, 173k for the -40 dBm one); each run took about 18 CPU minutes on a loaded machine, which at the usual 1.6 ms a point is about 11 minutes.
+At ss_cold the lone zero is lost: DOUT falls 0.95 us after the first strong one and rises again 0.08 us later, and after the burst a 0.23 us stray pulse follows at 14.5 us, once the veto has let go while bbout is still settling above the lowered thr. The detector recovers more slowly there (RL and the collector capacitors are both at their high corner, and vb falls by about 0.2 V during a -10 dBm burst), and the veto acts later because pk sits one cold Vgs below a rail of 1.08 V. This row is not met yet at ss_cold. The same bench at -20 dBm (`--at max_dbm=-20`, ss_cold) reads both bursts without error, with the last strong fall 0.71 us after the carrier and thr 0.8 mV higher, so -20 dBm is the maximum input level that every corner has shown so far (tt and ff_hot were run at -10 dBm only). At ff_hot thr ends 17 mV lower after the strong burst, most of its 25 mV offset there, until the averager catches up. The likely next steps are a freeze of the averager while bbout is below idle, which the stray pulse shows is needed after all, and a veto level that does not depend on a Vgs. One overload run costs about 412k time points (225k for the -10 dBm burst, 173k for the -40 dBm one); each run took about 18 CPU minutes on a loaded machine, which at the usual 1.6 ms a point is about 11 minutes.
 
 **Eye and read point.** The delays below come from DOUT against the carrier in the overload runs (benches/eye_delays.py on their chain.txt), in bit periods at rate 1. The first rise follows idle; the later ones follow a lone zero. The eye bench (benches/eye.sp, 10110 at one level, `signoff sim ... eye --corner C --at dbm=-42`) has no row and is meant for the levels and the rate that the overload runs do not cover; it has not been run yet.
 
