@@ -52,10 +52,11 @@ At ss_cold the lone zero is lost: DOUT falls 0.95 us after the first strong one 
 | tt | -40 dBm | 0.101 | 0.101 | 0.394 to 0.398 |
 | ss_cold | -10 dBm | 0.032 | 0.032 | 0.756 to 0.954 (zero lost) |
 | ss_cold | -40 dBm | 0.118 | 0.118 | 0.448 to 0.450 |
+| ss_cold | -20 dBm | 0.035 | 0.032 | 0.703 to 0.706 |
 | ff_hot | -10 dBm | 0.033 | 0.042 | 0.252 to 0.255 |
 | ff_hot | -40 dBm | 0.118 | 0.119 | 0.285 to 0.290 |
 
-A bit is read between (SAMPLE_PHASE - 1)/8 and SAMPLE_PHASE/8 of a bit after the first rise, as the two-flop synchroniser and the sample clock place it. The read must come after the latest fall and rise of its own bit and before the earliest edge of the next, which the script turns into the phases that fit. Without the ss_cold -10 dBm case the measured delays allow 5 to 7, so the six samples of the correlator stay in the middle of the eye, and rtl/correlator.sv needs no change. Still to be measured: -42 dBm, the levels between -40 and -10 dBm, and rate 0, where the first cut gave 0.04 bit for the rise and 0.61 bit for the fall of a single 8 us bit at -40 dBm.
+A bit is read between (SAMPLE_PHASE - 1)/8 and SAMPLE_PHASE/8 of a bit after the first rise, as the two-flop synchroniser and the sample clock place it. The read must come after the latest fall and rise of its own bit and before the earliest edge of the next, which the script turns into the phases that fit. At tt and ff_hot the measured delays allow 5 to 8. With the ss_cold run at -20 dBm (falls of 0.71 bit) only 7 fits, so the chain needs SAMPLE_PHASE = 7 for a -20 dBm maximum at every corner; the correlator still reads 6, which passed every run here but with the ss_cold -20 dBm zero read only about 0.05 bit after DOUT fell. Still to be measured: -42 dBm, the levels between -40 and -10 dBm, and rate 0, where the first cut gave 0.04 bit for the rise and 0.61 bit for the fall of a single 8 us bit at -40 dBm.
 
 **Rate changes.** Switching RATE from 0 to 1 kicked bbout by 200 to 310 mV above thr in the first cut. Three causes were found by scratch runs without RF. The Miller capacitor's free plate was parked at VSSA at rate 1, and the jump from bbout's level to VSSA coupled into stage1 (now parked at ref, near bbout's idle level). The threshold's offset current halved at rate 0 and returned through the amplifier's second stage, whose ratio to the first stage then changed with the rate (the offset current is now 1 uA at both rates, and bias takes it out of bbout again with a 1 uA sink, so the second stage is exactly four times the mirror). The remaining kick, about 0.1 V at tt and 0.25 V at ff_hot, comes from the eightfold bias step itself, and the amplifier's input offset also moves by about 1 mV, which shifts bbout by up to 35 mV until the high-pass removes it. The threshold block therefore makes a hold pulse while RATE and a slow copy of it differ (an XOR of RATE with a weak inverter on 2 pF, 5.5 to 9.5 us at tt). The hold pulls the slicer's gain stage low and ties thr to the offset node, so the threshold starts again from the new bbout. The `rate_switch` bench counts no slicer toggle over a change each way at every corner.
 
