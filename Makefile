@@ -2,9 +2,9 @@
 
 CONFIG  := signoff/prelume.toml
 CORNER  ?= tt
-BENCHES := presel psrr ripple power startup
+BENCHES := presel psrr ripple power startup rate_switch offset
 
-.PHONY: all test unit signoff pending burst stability plots convergence crossings $(BENCHES)
+.PHONY: all test unit signoff pending burst overload stability plots convergence crossings eye $(BENCHES)
 
 all: cosim
 
@@ -18,8 +18,8 @@ $(BENCHES):
 stability:
 	signoff sim $(CONFIG) stability --corner $(CORNER) --at rate=0,1
 
-burst: cosim
-	signoff sim $(CONFIG) burst --corner $(CORNER)
+burst overload: cosim layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # every check: the measurement scripts, then the sign-off of each configuration, whose logic bench runs `make logic`
 test: unit signoff
@@ -27,22 +27,29 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
 	@cat signoff/pending
 
-# The two targets below stay out of CI; their results are recorded in doc/design_notes.md.
+# The targets below stay out of CI; their results are recorded in doc/design_notes.md.
 
 # detector step with the burst's transient settings against a 2 ps step ceiling, tt
-convergence:
+convergence: layout
 	signoff sim mk/convergence.toml convergence --corner tt --samples 0 -j 1 --out build/convergence
 	python3 scripts/convergence.py build/convergence/spec/convergence/tt/run.log
 
+# DOUT delays against the carrier for 10110 at one level and rate (make eye CORNER=ss_cold DBM=-20 RATE=1)
+DBM  ?= -42
+RATE ?= 1
+eye: layout
+	signoff sim mk/eye.toml eye --corner $(CORNER) --at dbm=$(DBM) --at rate=$(RATE) --samples 0 -j 1 \
+	    --out build/eye/$(CORNER)_$(DBM)_$(RATE)
+
 # shortest bench of each block at the corner crossings, four runs at a time
-crossings: cosim
+crossings: cosim layout
 	bash mk/crossings.sh
 
 # datasheet plots from the last whole sign-off run

@@ -3,6 +3,7 @@
 .param dbm = -40
 .param rate = 1
 .param bit = {rate > 0.5 ? 1u : 8u}
+.csparam t_stop = {2u + 6.5 * bit}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -14,7 +15,8 @@ rrate rate_src rate 1k
 * antenna: 10110 from 2 us, available power from 50 ohm, 10 ns envelope edges
 * The first pulse follows idle, the second a lone zero; the first falls after a lone one,
 * the second after two ones.
-.param emf_pk = {sqrt(8 * 50 * 1e-3 * pow(10, dbm / 10))}
+.param level_dbm = {dbm}
+.param emf_pk = {sqrt(8 * 50 * 1e-3 * pow(10, level_dbm / 10))}
 venv env 0 pwl(0 0 2u 0 {2u + 10n} 1 {2u + bit} 1 {2u + bit + 10n} 0 {2u + 2 * bit} 0 {2u + 2 * bit + 10n} 1
 + {2u + 4 * bit} 1 {2u + 4 * bit + 10n} 0)
 brf emf 0 v = {emf_pk} * v(env) * sin(2 * pi * 2.44e9 * time)
@@ -24,6 +26,6 @@ xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
 
 .control
 save v(env) v(dout)
-tran 1n {2u + 6.5 * bit}
+tran 1n $&t_stop
 wrdata chain.txt v(dout) v(env)
 .endc

@@ -77,14 +77,15 @@ def read_window(first_rise, rise, fall):
     """Read points, in samples after the first rise, that fall inside the eye.
 
     Each argument is a (least, most) pair in bit periods: the first rise after idle, any later rise
-    and any fall. A bit is read between (phase - 1) / 8 and phase / 8 of a bit after the first rise,
-    as the correlator's two-flop synchroniser and sample clock place it. The read must come after
+    and any fall. A bit is read between phase / 8 and (phase + 1) / 8 of a bit after the first rise:
+    the correlator reads DOUT as its first synchroniser flop sampled it, phase clocks after the clock
+    edge that first sampled the rise, and that edge comes up to one clock after the rise. The read must come after
     the latest fall and rise of its own bit and before the earliest edge of the next one.
     """
     earliest = max(fall[1], rise[1]) - first_rise[0]
     latest = 1 + min(fall[0], rise[0]) - first_rise[1]
     return [phase for phase in range(1, 2 * SAMPLES_PER_BIT)
-            if (phase - 1) / SAMPLES_PER_BIT > earliest and phase / SAMPLES_PER_BIT < latest]
+            if phase / SAMPLES_PER_BIT > earliest and (phase + 1) / SAMPLES_PER_BIT < latest]
 
 
 def main(argv=None):

@@ -1,6 +1,6 @@
 * overload: 101 at the maximum input level, then 101 at -40 dBm 10 us later, correlator co-simulated
 .include ../cells/prelume_analog.spice
-.param max_dbm = -10
+.param max_dbm = -20
 .param level_dbm = {max_dbm}
 
 * supplies

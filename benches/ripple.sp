@@ -15,7 +15,9 @@ xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
 
 .control
 save v(dout) v(vddd) v(bbout) v(xana.thr)
-tran 1n 50u
+* The print step is also the step ceiling. 4 ns keeps about 25 points on each 100 ns
+* half-period, and the 2 ns edges are breakpoints of the source.
+tran 4n 50u
 let high = v(dout) gt 0.5 * v(vddd)
 let steps = length(high)
 let edges = abs(high[1,steps - 1] - high[0,steps - 2])

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against
 the specification, and fixed where a finding held. A second review of the revised plan added
-cases S1 to S5. Each row gives the failing case, how serious it is, what was done about it, and
+cases S1 to S5, and a review of the first cut, run on a clean clone and given cases of its own
+(a strong burst before a weak one, a convergence run, an independent check of the correlator
+with drawn delays), added V1 to V12. Each row gives the failing case, how serious it is, what was done about it, and
 the run that covers it now or the later run that will. Runs named ``signoff sim BENCH`` are
 ``signoff sim signoff/prelume.toml BENCH --corner CORNER``; their figures are in
 ``doc/design_notes.md`` with the netlist they came from.
@@ -115,9 +117,10 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - At ss_cold well above sensitivity bbout clips, and DOUT falls over a bit late, so a
        lone zero between ones is lost and a strong frame never wakes the node.
      - serious
-     - Not built yet. The plan is a clamp between det_p and det_n, a stated maximum input
-       level, and an alternating pattern run there at every corner.
-     - pending (``strong_input``)
+     - The amplifier inputs keep their charge under overload, a peak-following veto ends
+       DOUT once bbout falls from its peak, and the maximum input level is stated as
+       -20 dBm (V1, V2).
+     - ``overload`` row at every corner
    * - S4
      - The start-up row could pass with the amplifier pinned: the supply ramp couples about
        0.8 V onto the OTA inputs through Cin, and the pseudo-resistors need milliseconds to
@@ -135,3 +138,94 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        of DOUT low before it accepts a frame.
      - ``make logic``: reset released in the last preamble bit of a frame for 0xE5 at node
        0x50
+   * - V1
+     - A -20 dBm burst then a -40 dBm burst 5 us later (tt, ss_cold): Q1 saturates, Cin drives
+       inn below VSSA where the start-up switch's n+ drain clamps it, bbout stays pinned at
+       VSSA for about 14 us, thr drifts 90 mV down and the weak burst is lost.
+     - serious
+     - PMOS start-up switches in a well on VDDA, so nothing on inn or inp can forward-bias;
+       faster detector pole and amplifier (Cin 0.8 pF, Miller 40 fF); peak-following veto in
+       the comparator. Maximum input level -20 dBm. The averager is still not frozen while
+       bbout is below idle, and -10 dBm loses the lone zero at ss_cold.
+     - ``overload`` row at every corner: 101 at -20 dBm, then 101 at -40 dBm 10 us later
+   * - V2
+     - DOUT falls up to 0.85 bit after the carrier while rises spread over 0.1 to 0.3 bit,
+       so a read 0.75 bit after the first rise landed in the next bit in 552 of 9816 frames.
+     - serious
+     - The stretch is bounded by the veto and the faster baseband. Measured delays at 1 Mb/s
+       from -42 dBm to -20 dBm are rises of 0.03 to 0.12 bit and falls of 0.25 to 0.71 bit,
+       which leave one read point at every corner, six samples after the first rise, which
+       the correlator keeps. The logic bench draws both delays afresh for every pulse.
+     - ``make logic`` (drawn-delay cases at both rates); ``overload`` and ``burst`` rows;
+       ``make eye``. Rate 0 delays are not measured yet (pending ``eye_rate0``)
+   * - V3
+     - CI took 176 CPU minutes, 152 of them in eight burst runs of 708k points, about
+       90 minutes on two cores before any new row.
+     - serious
+     - ``option xtrtol=7`` in the burst and overload decks halves the carrier's points;
+       shorter startup pulse and ripple step ceiling. .ci/run prints its CPU minutes against a
+       budget of 160.
+     - ``cpu_minutes`` printed by .ci/run; ``make convergence``
+   * - V4
+     - psrr and ripple drove VDDA alone, while the specification's VDD also feeds VDDD.
+     - minor
+     - Both benches drive VDDA and VDDD together.
+     - psrr and ripple rows
+   * - V5
+     - The datasheet gave 44 kohm detector loads; the design has 22 kohm.
+     - minor
+     - Corrected in the datasheet.
+     - datasheet
+   * - V6
+     - The passband centre moves about 5% at the cap corners, since every tank capacitor is a
+       MIM.
+     - stretch
+     - Not met. It needs about a quarter of each tank in capacitance that does not follow the
+       MIM corner, or a trim of about 3%.
+     - presel_centre (stretch), listed in ``signoff/pending``
+   * - V7
+     - An overload row with the weak frame 5 bit periods after the strong one tests nothing,
+       because the correlator drops a frame that is neither back to back nor after 8.5 bit
+       periods of silence.
+     - serious
+     - The weak burst starts 10 us after the strong one ends, and the strong one 10 us after
+       reset.
+     - ``overload`` row
+   * - V8
+     - Budgeting by time points alone, with full frames in the overload row, put CI near 190
+       CPU minutes before the model, flow and layout.
+     - serious
+     - Budget by points times cost per point; the overload bench carries 4 us of carrier
+       (101 and 101); full frames stay a make target.
+     - ``cpu_minutes`` printed by .ci/run
+   * - V9
+     - A peak-following threshold that decays over frames keeps a weak frame under it for
+       tens of microseconds at ff_hot, and a symmetric limiter across Cf returns its charge in
+       over a millisecond.
+     - serious
+     - Neither is used. The veto holds bbout's peak less one Vgs on 0.5 pF, which decays at
+       about 0.5 V/us and acts on the slicer only, never on the threshold.
+     - ``overload`` row at every corner
+   * - V10
+     - The power-on pulse ends about 30 us after vcn rises, long before a 1 ms supply ramp
+       ends, so the rest of the ramp couples onto the OTA inputs with the switches open.
+     - moderate
+     - No change: with 1 ms and 10 ms ramps the inputs sit 60 to 290 mV above their usual
+       level but equal, and a -40 dBm pulse is sliced at every crossing.
+     - ``make crossings`` (startup with 1 ms and 10 ms ramps)
+   * - V11
+     - RATE from 0 to 1 without RF kicks bbout 200 to 310 mV above thr and makes one false
+       DOUT pulse of about 0.8 us at every corner.
+     - moderate
+     - Miller plate parked at ref, offset current 1 uA at both rates with a 1 uA return from
+       bbout, and a hold of a few microseconds after each rate change that holds DOUT low and
+       restarts thr from the new bbout.
+     - ``rate_switch`` row at every corner
+   * - V12
+     - At RATE = 0 thr sat 18 mV above bbout at tt and 7.8 mV at ff_hot, which a 3-sigma
+       slicer offset overturns.
+     - serious
+     - The offset current stays 1 uA at rate 0. The limit, 16 mV, is three comparator
+       offset sigmas plus three noise sigmas at rate 0, derived in ``doc/design_notes.md``.
+     - ``thr_offset_rate0`` rows at every corner and over 10 mismatch samples; model false
+       wakes at 125 kb/s later (pending ``model``)

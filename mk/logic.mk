@@ -31,15 +31,19 @@ define run_bench
 	     $(LOGIC_DIR)/$(3)_rate1.log $(LOGIC_DIR)/$(3)_rate0.log
 endef
 
+# DOUT delays on the chain, in bit periods: rises 0.03 to 0.12 and falls 0.25 to 0.71 from the overload and
+# eye runs at 1 Mb/s, -42 dBm to the -20 dBm maximum, every corner. Each pulse of the drawn cases takes its own.
+DELAYS := +rise_low=0.03 +rise_high=0.15 +fall_low=0.25 +fall_high=0.71
+
 logic: $(LOGIC_DIR)/correlator_tb.vvp $(LOGIC_DIR)/correlator_reset_tb.vvp
-	$(call run_bench,+sweep=32 +pairs=32,+sweep=8 +pairs=8,bench)
+	$(call run_bench,+sweep=32 +pairs=32 +drawn=64 $(DELAYS),+sweep=8 +pairs=8 +drawn=8 $(DELAYS),bench)
 	@$(VVP) -n $(LOGIC_DIR)/correlator_reset_tb.vvp > $(LOGIC_DIR)/reset.log 2>&1
 	@grep '^unknown output' $(LOGIC_DIR)/reset.log || true
 	@grep '^unknown_outputs = ' $(LOGIC_DIR)/reset.log || { echo "reset test did not finish"; exit 1; }
 
 # every address to every node at both rates, and a larger sample of back-to-back pairs
 logic-sweep: $(LOGIC_DIR)/correlator_tb.vvp
-	$(call run_bench,+sweep=256 +pairs=1024,+sweep=256 +pairs=128,sweep)
+	$(call run_bench,+sweep=256 +pairs=1024 +drawn=1024 $(DELAYS),+sweep=256 +pairs=128 +drawn=128 $(DELAYS),sweep)
 
 # d_cosim with Icarus loads the compiled design by path, from the folder that ngspice runs in.
 cosim: $(COSIM_DIR)/correlator.vvp

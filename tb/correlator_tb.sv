@@ -400,11 +400,12 @@ module correlator_tb;
     if (!$value$plusargs("pairs=%d", pairs)) pairs = 32;
     if (!$value$plusargs("rate=%d", rate_only)) rate_only = -1;
     if (!$value$plusargs("drawn=%d", drawn)) drawn = 0;
-    if (!$value$plusargs("rise_low=%f", rise_low)) rise_low = 0.1;
-    if (!$value$plusargs("rise_high=%f", rise_high)) rise_high = 0.3;
-    if (!$value$plusargs("fall_low=%f", fall_low)) fall_low = 0.3;
-    if (!$value$plusargs("fall_high=%f", fall_high)) fall_high = 0.85;
-    $display("drawn delays: rise %0.3f to %0.3f, fall %0.3f to %0.3f bit", rise_low, rise_high, fall_low, fall_high);
+    if (drawn > 0) begin
+      if (!($value$plusargs("rise_low=%f", rise_low) && $value$plusargs("rise_high=%f", rise_high) &&
+            $value$plusargs("fall_low=%f", fall_low) && $value$plusargs("fall_high=%f", fall_high)))
+        $fatal(1, "drawn cases need +rise_low, +rise_high, +fall_low and +fall_high, in bit periods");
+      $display("drawn delays: rise %0.3f to %0.3f, fall %0.3f to %0.3f bit", rise_low, rise_high, fall_low, fall_high);
+    end
 
     if (rate_only != 0) run_rate(1'b1, sweep, pairs, drawn);
     if (rate_only != 1) run_rate(1'b0, sweep, pairs, drawn);

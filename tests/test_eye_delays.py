@@ -60,11 +60,11 @@ def test_lost_pulse_fails(tmp_path):
 
 
 def test_read_window():
-    assert eye_delays.read_window((0.1, 0.3), (0.05, 0.2), (0.3, 0.45)) == [4, 5]
+    assert eye_delays.read_window((0.1, 0.3), (0.05, 0.2), (0.3, 0.45)) == [3, 4]
     assert eye_delays.read_window((0.1, 0.3), (0.05, 0.2), (0.3, 0.6)) == []
     # a later first rise lets the read come earlier
-    assert eye_delays.read_window((0.1, 0.1), (0.1, 0.1), (0.3, 0.3)) == [3, 4, 5, 6, 7]
-    assert eye_delays.read_window((0.3, 0.3), (0.1, 0.1), (0.3, 0.3)) == [2, 3, 4, 5, 6]
+    assert eye_delays.read_window((0.1, 0.1), (0.1, 0.1), (0.3, 0.3)) == [2, 3, 4, 5, 6]
+    assert eye_delays.read_window((0.3, 0.3), (0.1, 0.1), (0.3, 0.3)) == [1, 2, 3, 4, 5]
 
 
 def run(tmp_path, *files):
@@ -84,7 +84,7 @@ def test_command_line_worst_over_files(tmp_path):
         assert float(figures["rise_first_max_bits"]) == pytest.approx(0.20, abs=0.01)
         assert float(figures["fall_min_bits"]) == pytest.approx(0.30, abs=0.01)
         assert float(figures["fall_max_bits"]) == pytest.approx(0.45, abs=0.01)
-        assert figures["read_phase_min"] == "4" and figures["read_phase_max"] == "6"
+        assert figures["read_phase_min"] == "3" and figures["read_phase_max"] == "5"
 
 
 def test_command_line_closed_eye_fails(tmp_path):

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes record where the design departs from the plan, and each design failure met so far with its cause and fix. Figures name the run that made them. Every figure here comes from the schematic (kit devices with junction areas from the kit's subcircuits and estimated wire loads); nothing is drawn or extracted yet, and the system model does not exist yet.
+These notes record where the design departs from the plan, and each design failure met so far with its cause and fix. Figures name the run that made them. rf_core is drawn (layout/rf_core.py) and every bench of the chain simulates its extracted netlist (capacitance only) since the section "Drawn core" below; the other blocks are schematics of kit devices with junction areas from the kit's subcircuits and estimated wire loads. Figures from runs made before the core was drawn say so. The system model does not exist yet.
 
 ## Departures from the plan
 
@@ -56,7 +56,7 @@ At ss_cold the lone zero is lost: DOUT falls 0.95 us after the first strong one 
 | ff_hot | -10 dBm | 0.033 | 0.042 | 0.252 to 0.255 |
 | ff_hot | -40 dBm | 0.118 | 0.119 | 0.285 to 0.290 |
 
-A bit is read between (SAMPLE_PHASE - 1)/8 and SAMPLE_PHASE/8 of a bit after the first rise, as the two-flop synchroniser and the sample clock place it. The read must come after the latest fall and rise of its own bit and before the earliest edge of the next, which the script turns into the phases that fit. At tt and ff_hot the measured delays allow 5 to 8. With the ss_cold run at -20 dBm (falls of 0.71 bit) only 7 fits, so the chain needs SAMPLE_PHASE = 7 for a -20 dBm maximum at every corner; the correlator still reads 6, which passed every run here but with the ss_cold -20 dBm zero read only about 0.05 bit after DOUT fell. Still to be measured: -42 dBm, the levels between -40 and -10 dBm, and rate 0, where the first cut gave 0.04 bit for the rise and 0.61 bit for the fall of a single 8 us bit at -40 dBm.
+A bit is read between SAMPLE_PHASE/8 and (SAMPLE_PHASE + 1)/8 of a bit after the first rise, because the correlator reads DOUT as its first synchroniser flop sampled it, SAMPLE_PHASE clocks after the edge that first sampled the rise. The read must come after the latest fall and rise of its own bit and before the earliest edge of the next, which benches/eye_delays.py turns into the phases that fit. At tt and ff_hot the measured delays allow 4 to 7. The ss_cold run at -20 dBm (falls of 0.71 bit after a first rise of 0.035 bit) allows only 6, the read point that the correlator already has, which then lands 0.04 to 0.17 bit after DOUT has fallen and at least 0.12 bit before the next rise. A first version of the script placed the read one clock early and asked for 7, which would have put the read of a zero as late as 0.003 bit before the next rise.
 
 **Rate changes.** Switching RATE from 0 to 1 kicked bbout by 200 to 310 mV above thr in the first cut. Three causes were found by scratch runs without RF. The Miller capacitor's free plate was parked at VSSA at rate 1, and the jump from bbout's level to VSSA coupled into stage1 (now parked at ref, near bbout's idle level). The threshold's offset current halved at rate 0 and returned through the amplifier's second stage, whose ratio to the first stage then changed with the rate (the offset current is now 1 uA at both rates, and bias takes it out of bbout again with a 1 uA sink, so the second stage is exactly four times the mirror). The remaining kick, about 0.1 V at tt and 0.25 V at ff_hot, comes from the eightfold bias step itself, and the amplifier's input offset also moves by about 1 mV, which shifts bbout by up to 35 mV until the high-pass removes it. The threshold block therefore makes a hold pulse while RATE and a slow copy of it differ (an XOR of RATE with a weak inverter on 2 pF, 5.5 to 9.5 us at tt). The hold pulls the slicer's gain stage low and ties thr to the offset node, so the threshold starts again from the new bbout. The `rate_switch` bench counts no slicer toggle over a change each way at every corner.
 
@@ -71,10 +71,6 @@ A bit is read between (SAMPLE_PHASE - 1)/8 and SAMPLE_PHASE/8 of a bit after the
 | noise at the slicer input, rate 0 | .noise of v(bbout, thr), 10 Hz to 100 MHz, default solver | 2.1 mV (tt), 2.1 mV (ss_cold), 2.2 mV (ff_hot) |
 
 The threshold's own mismatch is in the figure itself, through the mismatch samples. A false wake at rate 0 needs a noise rise after idle, which starts the correlator, and then at least two of the three preamble ones read high one bit (8 us) apart, which are independent samples of noise that decorrelates in about 2 us. For the worst address (0x00) the rate is about f x exp(-m^2 / 2 sigma^2) x 3 Q(m / sigma)^2, with the rise rate f at most 200 kHz for this spectrum. One false wake in 10 s needs m / sigma of at least 2.8, so the margin is taken as three noise sigmas, 6.6 mV. With three comparator sigmas toward the noise (8.8 mV) the threshold must sit at least 16 mV above bbout.
-
-## Burst run time
-
-The burst is the longest run. One tt run on one core took 37.5 minutes of CPU with a 20 ps step ceiling (875k time points). Without a ceiling the carrier's own truncation error keeps the steps near 10 ps while it is on and lets them grow to 1 ns in the idle parts, and the run took 26 minutes (708k points); the deck now runs that way. A scratch comparison with relaxed tolerances (trtol = 30) moved the detector's step by about a third, so the tolerances stay. The whole sign-off run makes 51 simulations: presel 3 (and 3 more under the planted fault), psrr 3 + 10, ripple 3 + 10, burst 3 + 5, power 1, stability 6, startup 3, and the logic bench once. On 8 cores it took 27.5 minutes of wall time (197 minutes of CPU), most of it the eight burst runs side by side, so CI runs near its 30-minute aim only with 8 cores; with 2 cores it would take about 1.7 hours.
 
 ## Design failures
 
@@ -161,6 +157,7 @@ The layout fault tests/faults/rf_core_load_length.patch draws the load segments 
 | DRC TM1.b, a 1.44 um notch | r1's strap to the bleed band ran in a 5 um gap between two plates | gaps of 6 um |
 | DRC M2.d, M3.d, M4.d | a via stack of 2 x 1 cuts leaves 0.14 um² pads on the middle metals | 2 x 2 cuts |
 | DRC M2.a | a 0.02 um sliver between a bleed's via and its lead | the lead drawn over the via |
+
 ## Transient settings and CI cost
 
 The burst now runs with the options that every bench gets from signoff/prelume.toml (gear, reltol 1e-4, gmin 1e-15), a 1 ns print step with no step ceiling, and `option xtrtol=7` in its control block. The correlator's d_cosim model and its bridges are XSPICE devices, and with them in the circuit ngspice truncates with xtrtol (default 1) in place of trtol (default 7). The run log then says "Reducing trtol to 1 for xspice 'A' devices", and the carrier takes twice the time points. With the option the log says "Override trtol to 7" instead.
