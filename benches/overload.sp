@@ -1,4 +1,4 @@
-* overload: 101 at the maximum input level, then 101 at -40 dBm 10 us later, correlator co-simulated
+* overload: 101 at the maximum input level, then 100 at -40 dBm 10 us later, correlator co-simulated
 .include ../cells/prelume_analog.spice
 .param max_dbm = -20
 .param level_dbm = {max_dbm}
@@ -16,7 +16,7 @@ rrate rate vdda 1k
 .param emf_strong = {sqrt(8 * 50 * 1e-3 * pow(10, level_dbm / 10))}
 .param emf_weak = {sqrt(8 * 50 * 1e-7)}
 venv_strong env_strong 0 pwl(0 0 10u 0 10.01u 1 11u 1 11.01u 0 12u 0 12.01u 1 13u 1 13.01u 0)
-venv_weak env_weak 0 pwl(0 0 23u 0 23.01u 1 24u 1 24.01u 0 25u 0 25.01u 1 26u 1 26.01u 0)
+venv_weak env_weak 0 pwl(0 0 23u 0 23.01u 1 24u 1 24.01u 0)
 brf emf 0 v = ({emf_strong} * v(env_strong) + {emf_weak} * v(env_weak)) * sin(2 * pi * 2.44e9 * time)
 rsrc emf rfin 50
 

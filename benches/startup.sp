@@ -9,11 +9,11 @@ vddd vddd 0 pwl(0 0 {ramp} {vdd})
 iref vdda iref 1u
 rrate rate vdda 1k
 
-* antenna: 1 us of carrier at -40 dBm available from 50 ohm, 1.09 ms after the ramp ends.
-* DOUT rises about 0.1 us after the carrier, and every us of carrier costs about 86k points.
+* antenna: 0.5 us of carrier at -40 dBm available from 50 ohm, 1.09 ms after the ramp ends.
+* DOUT rises about 0.12 us after the carrier, and every us of carrier costs about 86k points.
 .param emf_pk = {sqrt(8 * 50 * 1e-7)}
 .param pulse_at = {ramp + 1.09m}
-venv env 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10n} 1 {pulse_at + 1.01u} 1 {pulse_at + 1.02u} 0)
+venv env 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10n} 1 {pulse_at + 0.51u} 1 {pulse_at + 0.52u} 0)
 brf emf 0 v = {emf_pk} * v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc emf rfin 50
 
@@ -21,10 +21,12 @@ xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
 
 .control
 save v(dout) v(vddd) v(bbout) v(xana.thr) v(xana.xamp.inn) v(xana.xamp.inp) v(env)
-let t_stop = ramp + 1.0915m
+let t_stop = ramp + 1.091m
 let t_ref = ramp + 1.089m
 let t_pulse = ramp + 1.09m
-tran 20n $&t_stop 0 20n
+* A 50 ns ceiling resolves the settling, which takes microseconds, and DOUT edges refine the step
+* by themselves.
+tran 50n $&t_stop 0 50n
 * settled: bbout, thr and both amplifier inputs stay within 20 mV of their final
 * values, and DOUT stays low, up to the pulse
 let window = (time gt ramp) and (time lt t_ref)
@@ -38,7 +40,7 @@ let last_bad = vecmax(time * window * (moving or high))
 let settle_us = 1e6 * (last_bad gt ramp) * abs(last_bad - ramp)
 print settle_us
 print bbout_ref
-let pulse = (time gt t_pulse) and (time lt t_pulse + 1.5u)
+let pulse = (time gt t_pulse) and (time lt t_pulse + 1u)
 let pulse_sliced = vecmax(pulse * high)
 print pulse_sliced
 .endc

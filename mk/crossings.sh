@@ -15,6 +15,8 @@ runs=(
     "startup startup"
     "ripple ripple"
     "psrr psrr"
+    "rate_switch rate_switch"
+    "offset offset"
     "stability_rate0 stability --at rate=0"
     "stability_rate1 stability --at rate=1"
     "presel presel"

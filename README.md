@@ -10,9 +10,9 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
                                                                   |
         [ bbamp: Cin/Cf = 31.6, two-stage Miller OTA ]<-----------+
                           | bbout
-        [ threshold: bbout + I Roff, averaged while DOUT is low ]-- thr --+
-                          |                                               |
-        [ comparator: hysteresis, kit buffer on VDDD ]<-------------------+--> DOUT --> correlator --> WAKE
+        [ threshold: bbout + I Roff, averaged while DOUT is low, RATE hold ]-- thr --+
+                          |                                                          |
+        [ comparator: hysteresis, peak-following veto, kit buffer ]<-----------------+--> DOUT --> correlator --> WAKE
         [ bias: cascode mirrors from IREF = 1 uA, vb, RATE, power-on pulse ] --> every block
 ```
 
@@ -54,20 +54,25 @@ The table is spec/table.md of the CI run of this first cut (`.ci/run` on a fresh
 
 ## Use
 
-`make burst` runs the whole chain at the typical corner, with the correlator co-simulated, and prints its figures. `make test` runs every check: the tests of the measurement scripts, the correlator's bench and reset test, and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench at one corner (`make presel CORNER=ss_cold`).
+`make test` runs every check: the tests of the measurement scripts and the layout rule check, the correlator's bench and reset test, and `signoff run` on each configuration in `signoff/` (the whole chain in `prelume.toml`, the drawn core in `rf_core.toml`). `make layout` draws the RF core into build/layout/rf_core.gds, which the sign-off reads. `make BENCH` runs one bench at one corner (`make presel CORNER=ss_cold`, likewise burst, overload, psrr, ripple, power, startup, rate_switch, offset and stability).
+
+Design runs outside CI, whose results are in doc/design_notes.md: `make crossings` (the shortest bench of each block at the corner crossings), `make convergence` (the burst's transient settings against a 2 ps step ceiling), `make eye CORNER=ss_cold DBM=-20 RATE=1` (DOUT delays against the carrier) and `make logic-sweep` (every address at both rates).
 
 The sign-off command `signoff` is a tool that the project needs. It is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in `signoff/pending`, which CI prints.
 
-Other tools used: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog 13, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Other tools used: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog 13, Python 3 with pytest, KLayout's Python module with the kit's PCells, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and `prelume_analog`, the level that wires them |
+| layout/ | the script that draws rf_core from the kit's PCells |
+| scripts/ | the layout rule check (LU.b and wide-metal spacing), the convergence comparison and the datasheet plots |
+| mk/ | make fragments, and the configurations of the design runs outside CI (crossings, convergence, eye) |
 | rtl/ | the correlator |
-| benches/ | ngspice decks of the sign-off benches, and the burst's bit counter |
+| benches/ | ngspice decks of the benches, the bit counter and the eye-delay script |
 | tb/ | the correlator's Icarus benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (chain and drawn core), the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, test decks in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | datasheet, design notes, design review, attempts on unmet rows |

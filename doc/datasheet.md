@@ -1,6 +1,6 @@
 # Prelume datasheet
 
-Prelume is a 2.44 GHz on-off-keyed wake-up receiver for IHP SG13G2. It wakes a sleeping transceiver when it receives preamble 1110 and its own 8-bit address with at most one bit error, at 1 Mb/s (RATE = 1) or 125 kb/s (RATE = 0). This issue of the datasheet describes the first cut: every block is a schematic of kit devices, nothing is drawn yet, and the system model that will give the sensitivity and false-wake figures does not exist yet.
+Prelume is a 2.44 GHz on-off-keyed wake-up receiver for IHP SG13G2. It wakes a sleeping transceiver when it receives preamble 1110 and its own 8-bit address with at most one bit error, at 1 Mb/s (RATE = 1) or 125 kb/s (RATE = 0). The RF core (preselector capacitors and detector pair) is drawn and every figure of the chain below comes from its extracted netlist; the baseband blocks are schematics of kit devices. The system model that will give the sensitivity and false-wake figures does not exist yet.
 
 ## Ports
 
@@ -20,13 +20,19 @@ Prelume is a 2.44 GHz on-off-keyed wake-up receiver for IHP SG13G2. It wakes a s
 
 ## Operation
 
-The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up toward 1 kohm, so the detector base sees about 12 dB more voltage than the antenna's available source voltage. Q1 (npn13G2, 8 uA) detects the envelope on a 44 kohm rhigh load; Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 set by MIM capacitors, with a pseudo-resistor high-pass far below 1 kHz, and its output bbout idles near 0.28 V and rises with a carrier.
+The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up toward 1 kohm, so the detector base sees about 12 dB more voltage than the antenna's available source voltage. Q1 (npn13G2, 8 uA) detects the envelope on a 22 kohm rhigh load; Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 set by MIM capacitors (0.8 pF and 25 fF), with a pseudo-resistor high-pass far below 1 kHz, and its output bbout idles near 0.28 V and rises with a carrier. Its loop crosses over at about 3.5 MHz at RATE = 1.
 
-The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a copy of IREF, so the offset tracks the signal over process and temperature (about 39 mV at tt, 54 mV at ss_cold and 25 mV at ff_hot, from `signoff sim psrr`). A transconductor averages that node onto 10 pF only while DOUT is low, so the threshold follows the no-carrier level of bbout and not the mean of the data. The comparator has about 5 mV of hysteresis.
+The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a copy of IREF, so the offset tracks the signal over process and temperature (about 39 mV at tt, 54 mV at ss_cold and 25 mV at ff_hot, from `signoff sim psrr`). A transconductor averages that node onto 10 pF only while DOUT is low, so the threshold follows the no-carrier level of bbout and not the mean of the data. The comparator has about 5 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; at idle and for weak signals that node sits near VSSA and does nothing. For a few microseconds after each change of RATE the threshold block holds DOUT low and restarts the threshold from the new bbout.
 
 The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 us at 1 Mb/s) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted.
 
 After power-up the bias block makes a pulse of 30 to 40 us, which shorts the amplifier's pseudo-resistors and precharges the threshold.
+
+## Input range
+
+The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At -10 dBm the same holds at tt and ff_hot, but at ss_cold the detector recovers too slowly and a lone zero after a one is lost, so -10 dBm is not guaranteed.
+
+At 1 Mb/s DOUT rises 0.03 to 0.14 bit after the carrier and falls 0.25 to 0.71 bit after it stops, over -42 dBm to -20 dBm and every corner. The correlator reads each bit six samples (0.75 to 0.875 bit) after the first rise of a frame, which sits inside that eye at every level. The delays at 125 kb/s have not been measured on this chain yet.
 
 ## Figures
 
