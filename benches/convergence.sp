@@ -5,11 +5,12 @@ vdda vdda 0 {vdd}
 iref vdda iref 1u
 * The bias outputs that feed other blocks are parked on the rail that they would
 * normally pull against, as in the presel bench.
-xbias iref vdda vb iamp icmp ioff ithr por vdda 0 bias
+xbias iref vdda vb iamp icmp ioff isink ithr por vdda 0 bias
 vpark_amp iamp vdda 0
 vpark_cmp icmp vdda 0
 vpark_thr ithr vdda 0
 vpark_off ioff 0 0
+vpark_sink isink vdda 0
 
 * antenna: 1 us of carrier at -40 dBm available from 50 ohm, 10 ns envelope edges
 .param emf_pk = {sqrt(8 * 50 * 1e-7)}

@@ -5,11 +5,12 @@ vdda vdda 0 {vdd}
 iref vdda iref 1u
 * The bias outputs that feed other blocks are parked on the rail that they would
 * normally pull against, so every node has a DC path.
-xbias iref vdda vb iamp icmp ioff ithr por vdda 0 bias
+xbias iref vdda vb iamp icmp ioff isink ithr por vdda 0 bias
 vpark_amp iamp vdda 0
 vpark_cmp icmp vdda 0
 vpark_thr ithr vdda 0
 vpark_off ioff 0 0
+vpark_sink isink vdda 0
 
 * RF source: 2 V EMF behind 50 ohm, so the available voltage is 1 V
 vrf src 0 dc 0 ac 2
