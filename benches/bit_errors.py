@@ -7,30 +7,15 @@ and its received ones are BIT at the rising edges of BIT_STB within its own bits
 """
 
 import argparse
-import math
 import os
 import sys
-from pathlib import Path
+
+from wrdata import read_vectors
 
 
 def read_columns(path):
     """Rows of (time, bit, strobe, envelope) from a wrdata file of three vectors."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 6:
-            raise ValueError(f"{path}:{number}: expected 6 columns, found {len(words)}")
-        values = [float(word) for word in words]
-        if not all(map(math.isfinite, values)):
-            raise ValueError(f"{path}:{number}: a value is not finite")
-        if not values[0] == values[2] == values[4]:
-            raise ValueError(f"{path}:{number}: the three vectors are on different time points")
-        rows.append((values[0], values[1], values[3], values[5]))
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no waveform")
-    return rows
+    return read_vectors(path, 3)
 
 
 def burst_starts(rows, period, gap):

@@ -6,32 +6,17 @@ DOUT pulse that starts while it is on; a zero swallowed by a stretched pulse is 
 """
 
 import argparse
-import math
 import os
 import sys
-from pathlib import Path
+
+from wrdata import read_vectors
 
 SAMPLES_PER_BIT = 8
 
 
 def read_columns(path):
     """Rows of (time, dout, envelope) from a wrdata file of two vectors."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 4:
-            raise ValueError(f"{path}:{number}: expected 4 columns, found {len(words)}")
-        values = [float(word) for word in words]
-        if not all(map(math.isfinite, values)):
-            raise ValueError(f"{path}:{number}: a value is not finite")
-        if values[0] != values[2]:
-            raise ValueError(f"{path}:{number}: the two vectors are on different time points")
-        rows.append((values[0], values[1], values[3]))
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no waveform")
-    return rows
+    return read_vectors(path, 2)
 
 
 def edges(times, values, level):
