@@ -153,7 +153,7 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        so a read 0.75 bit after the first rise landed in the next bit in 552 of 9816 frames.
      - serious
      - The stretch is bounded by the veto and the faster baseband. Measured delays at 1 Mb/s
-       from -42 dBm to -20 dBm are rises of 0.03 to 0.12 bit and falls of 0.25 to 0.71 bit,
+       from -42 dBm to -20 dBm are rises of 0.03 to 0.15 bit and falls of 0.23 to 0.71 bit,
        which leave one read point at every corner, six samples after the first rise, which
        the correlator keeps. The logic bench draws both delays afresh for every pulse.
      - ``make logic`` (drawn-delay cases at both rates); ``overload`` and ``burst`` rows;
@@ -210,8 +210,10 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - The power-on pulse ends about 30 us after vcn rises, long before a 1 ms supply ramp
        ends, so the rest of the ramp couples onto the OTA inputs with the switches open.
      - moderate
-     - No change: with 1 ms and 10 ms ramps the inputs sit 60 to 290 mV above their usual
-       level but equal, and a -40 dBm pulse is sliced at every crossing.
+     - No change: with 1 ms and 10 ms ramps the inputs sit up to 0.2 V above their usual
+       level but equal, the slicer settles within 530 us, and a -40 dBm pulse is sliced at
+       every crossing. The crossings found one miss of their own, supply rejection at 5 MHz
+       at ss_hot_low (-18.5 dB), listed as ``crossing_psr_5meg``.
      - ``make crossings`` (startup with 1 ms and 10 ms ramps)
    * - V11
      - RATE from 0 to 1 without RF kicks bbout 200 to 310 mV above thr and makes one false

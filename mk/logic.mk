@@ -31,9 +31,9 @@ define run_bench
 	     $(LOGIC_DIR)/$(3)_rate1.log $(LOGIC_DIR)/$(3)_rate0.log
 endef
 
-# DOUT delays on the chain, in bit periods: rises 0.03 to 0.12 and falls 0.25 to 0.71 from the overload and
-# eye runs at 1 Mb/s, -42 dBm to the -20 dBm maximum, every corner. Each pulse of the drawn cases takes its own.
-DELAYS := +rise_low=0.03 +rise_high=0.15 +fall_low=0.25 +fall_high=0.71
+# DOUT delays on the chain, in bit periods: rises 0.03 to 0.15 and falls 0.23 to 0.71 from the overload and
+# eye runs at 1 Mb/s, -42 dBm to the -20 dBm maximum. Each pulse of the drawn cases takes its own.
+DELAYS := +rise_low=0.03 +rise_high=0.15 +fall_low=0.23 +fall_high=0.71
 
 logic: $(LOGIC_DIR)/correlator_tb.vvp $(LOGIC_DIR)/correlator_reset_tb.vvp
 	$(call run_bench,+sweep=32 +pairs=32 +drawn=64 $(DELAYS),+sweep=8 +pairs=8 +drawn=8 $(DELAYS),bench)

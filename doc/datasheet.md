@@ -30,9 +30,9 @@ After power-up the bias block makes a pulse of 30 to 40 us, which shorts the amp
 
 ## Input range
 
-The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At -10 dBm the same holds at tt and ff_hot, but at ss_cold the detector recovers too slowly and a lone zero after a one is lost, so -10 dBm is not guaranteed.
+The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At -10 dBm the same held at tt and ff_hot in runs with the schematic of the RF core, but at ss_cold the detector recovers too slowly and a lone zero after a one is lost, so -10 dBm is not guaranteed.
 
-At 1 Mb/s DOUT rises 0.03 to 0.14 bit after the carrier and falls 0.25 to 0.71 bit after it stops, over -42 dBm to -20 dBm and every corner. The correlator reads each bit six samples (0.75 to 0.875 bit) after the first rise of a frame, which sits inside that eye at every level. The delays at 125 kb/s have not been measured on this chain yet.
+At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.71 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot, of which -42 dBm at tt and ss_cold only; design notes, "Eye and read point"). The correlator reads each bit six samples (0.75 to 0.875 bit) after the first rise of a frame, which sits inside that eye at every level. The delays at 125 kb/s have not been measured on this chain yet.
 
 ## Figures
 
