@@ -118,6 +118,9 @@ The threshold's own mismatch is in the figure itself, through the mismatch sampl
 | threshold | after a hold that only froze the averager, thr sat 10 mV under bbout at ff_hot | the amplifier's input offset moves by about 1 mV with the rate, which shifts bbout by 33 mV | the hold ties thr to the offset node, so it starts again from the new bbout |
 | benches | the first overload run lost the whole strong burst | it began 2 us in, before the correlator had seen 8.5 bit periods of silence after reset | the strong burst begins at 10 us |
 | benches | a clean weak burst after a strong one counted 4 errors | bit_errors counted the previous slot's last strobe, 0.16 bit into the weak burst | a burst's strobes start half a bit into it |
+| benches | presel and convergence stopped with "too few parameters for subcircuit bias" | the bias block gained its offset-return port, and these two decks instantiate bias directly | the port added and parked on VDDA; found by the convergence run before CI |
+| benches | the eye bench never ran | `tran 1n {2u + 6.5 * bit}` in the control block, where braces are not evaluated, and `dbm` used bare inside an expression that signoff sets by name | the stop time as a .csparam, and the level through `level_dbm = {dbm}` |
+| benches | eye_delays asked for read point 7 at ss_cold, -20 dBm | it placed the read one clock early: the read samples DOUT SAMPLE_PHASE clocks after the edge that first saw the rise, which is up to a clock after the rise | window from SAMPLE_PHASE/8 to (SAMPLE_PHASE + 1)/8 after the rise; 6 is the only fit there |
 
 ## Drawn core
 
