@@ -6,8 +6,10 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 iref vdda iref 1u
 
-* RATE from the rate-0 operating point, up at 10 us and down at 30 us, 2 ns edges through 1 kohm
-vrate rate_src 0 pwl(0 0 10u 0 10.002u {vdd} 30u {vdd} 30.002u 0)
+* RATE from the rate-1 operating point, down at 10 us and up again at 30 us, 2 ns edges through 1 kohm
+* The transient's own operating point at rate 0 did not converge at ss_cold, so the run starts at
+* rate 1, whose operating point every other bench shares, and spends 20 us at rate 0 before going up.
+vrate rate_src 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 30u 0 30.002u {vdd})
 rrate rate_src rate 1k
 
 * antenna port, terminated
