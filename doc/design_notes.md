@@ -226,21 +226,25 @@ The coarse runs read high, which is what a resonance pulled slightly toward the 
 
 ### CPU time of CI
 
-Measured with one run of each bench at tt (`signoff sim signoff/prelume.toml BENCH --corner tt --samples 0 -j 1`, schematic, /usr/bin/time around the command), and the burst at its three corners as above. Mismatch samples are counted at the tt cost.
+The table below gives the CPU time of one run of each bench on the final circuits (`signoff sim signoff/prelume.toml BENCH --corner C --samples 0 -j 1`, extracted rf_core, /usr/bin/time around the command, 2026-12-25, several runs side by side on 8 cores), and the runs that CI makes. Mismatch samples are counted at the tt cost.
 
 | Bench | CPU min a run | Runs in CI | CPU min |
 |---|---|---|---|
-| presel | 0.03 | 3 + 3 under the planted fault | 0.2 |
+| presel | 0.03 | 3 | 0.1 |
 | psrr | 0.04 | 3 + 10 | 0.5 |
-| ripple | 1.50 | 3 + 10 | 19.5 |
-| burst | 9.8 (tt), 9.9, 10.5 | 3 + 5 | 79.0 |
-| power | 0.06 | 1 | 0.1 |
-| stability | 0.05 (rate 0), 0.04 (rate 1) | 6 | 0.3 |
-| startup | 6.1 | 3 | 18.2 |
-| logic | 3.0 | 1 | 3.0 |
-| total as it stands | | | 120.8 |
+| ripple (4 ns ceiling) | 1.16 | 3 + 10 | 15.1 |
+| burst | 14.2 (tt, twice) | 3 + 5 | 114 |
+| power | 0.09 | 1 | 0.1 |
+| stability | 0.05 | 6 | 0.3 |
+| startup (50 ns ceiling) | 3.8 with a 1 us pulse, less with the 0.5 us one | 3 | about 10 |
+| overload (weak burst 101) | 16.4 to 17.4 | 3 | about 40 with the weak burst now a lone one |
+| rate_switch | 0.25 | 3 | 0.8 |
+| offset | 0.05 | 3 + 10 | 0.7 |
+| logic | 3.7 | 1 | 3.7 |
+| rf_core (area and own rules), rf_core.toml | under 0.5 | | 0.5 |
+| total | | | about 185 |
 
-The first CI run of the whole flow measured the ripple runs at 9 and the startup runs at 13 CPU minutes, so these single runs on a loaded machine may read high. The rows being added come to about 30 CPU minutes for the overload runs (3 x 10), 13 runs each of the rate-switch and rate-0 offset rows and the drawn core's DRC, LVS and extraction. A rate-switch run of about 110 us without RF would cost about 3.3 CPU minutes at the ripple bench's rate, or 43 for its 13 runs. With a DC offset row and a few minutes for the layout checks the whole comes to about 200 CPU minutes, so the 160-minute budget holds only if the rate-switch and ripple runs are kept to a few tens of microseconds.
+The first whole CI run of these circuits (`.ci/run` on a clean clone, 2026-12-25, 8 cores) printed 169.9 CPU minutes, with the rate_switch run at ss_cold void and rf_core.toml not reached. That is over the budget of 160. The burst carries 356k time points as before, but a point now costs about 2.4 ms against 1.65 ms in the first cut, because the veto comparator, the rate hold with its XOR and the PMOS start-up switches add devices to every point, and the extracted core adds its wiring capacitances. Two runs of the burst at tt, one beside seven other simulations and one beside at most three, took 14.4 and 14.2 CPU minutes, so the machine's load is not the cause. The saving left is in the cost of a point: fewer devices in the veto and hold, or a cheaper hold than a kit XOR. It is listed as ci_budget in signoff/pending.
 
 ## Corner crossings
 
