@@ -78,7 +78,7 @@ Over every row the rises span 0.03 to 0.15 bit and the falls 0.23 to 0.71 bit, a
 
 **Rate changes.** Switching RATE from 0 to 1 kicked bbout by 200 to 310 mV above thr in the first cut. Three causes were found by scratch runs without RF. The Miller capacitor's free plate was parked at VSSA at rate 1, and the jump from bbout's level to VSSA coupled into stage1 (now parked at ref, near bbout's idle level). The threshold's offset current halved at rate 0 and returned through the amplifier's second stage, whose ratio to the first stage then changed with the rate (the offset current is now 1 uA at both rates, and bias takes it out of bbout again with a 1 uA sink, so the second stage is exactly four times the mirror). The remaining kick, about 0.1 V at tt and 0.25 V at ff_hot, comes from the eightfold bias step itself, and the amplifier's input offset also moves by about 1 mV, which shifts bbout by up to 35 mV until the high-pass removes it. The threshold block therefore makes a hold pulse while RATE and a slow copy of it differ (an XOR of RATE with a weak inverter on 2 pF, 5.5 to 9.5 us at tt). The hold pulls the slicer's gain stage low and ties thr to the offset node, so the threshold starts again from the new bbout. The `rate_switch` bench counts no slicer toggle over a change each way at every corner.
 
-**Offset at rate 0.** With 1 uA at both rates, thr sits 38 mV above bbout at rate 0 and tt, 57 mV at ss_cold and 21 mV at ff_hot (`signoff sim offset`, op). The limit of the thr_offset_rate0 rows is set for false wakes as follows.
+**Offset at rate 0.** With 1 uA at both rates, thr sits 38 mV above bbout at rate 0 and tt and 21 mV at ff_hot (`signoff sim offset`, op). At ss_cold, and in mismatch sample 10 at tt, the rate-0 operating point does not converge (gmin and source stepping both fail), and ngspice falls back to a transient op from a supply ramp, which settles in another state: the CI runs print 190.5 mV at ss_cold and 23.1 mV for that sample. A transient that starts at rate 1 and switches to rate 0 at 5 us gives 55.4 mV at ss_cold, 36.0 mV at tt and 16.7 mV at ff_hot at 40 us, with bbout still settling from the rate change (scratch runs of a transient version of the deck, extracted core). The offset bench needs a path to the rate-0 point that converges, and that fails when it does not; until then this stays in signoff/pending (offset_op). The rate-0 noise figures below came from the same op runs, so the one at ss_cold is not trustworthy either. The limit of the thr_offset_rate0 rows is set for false wakes as follows.
 
 | Part | Source | Value |
 |---|---|---|
