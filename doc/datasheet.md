@@ -36,23 +36,31 @@ At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.71 b
 
 ## Figures
 
-From the whole sign-off run of the first cut (`signoff run signoff/prelume.toml`, schematic netlists, 2026-12-24), at tt, ss_cold and ff_hot:
+From the CI run of 2026-12-25 (`signoff run signoff/prelume.toml` on a fresh clone): the RF core is its extracted netlist, the baseband blocks are schematics. The offset at RATE = 0 at ss_cold comes from ngspice's transient-op fallback, because the rate-0 operating point does not converge there; a transient from rate 1 gives 55.4 mV (design notes, "Offset at rate 0").
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Preselector gain to detector base (dB) | 12.1 | 11.5 | 10.8 | at least 6 |
-| Rejection at 900 MHz (dB) | 62.0 | 59.4 | 62.9 | at least 30 |
-| Rejection at 1.8 GHz (dB) | 26.2 | 21.9 | 28.5 | at least 15 |
-| Passband centre error (%) | 0.23 | 4.80 | 5.12 | at most 4 (stretch) |
-| Detector noise det_p - det_n at 1 MHz (nV/sqrt(Hz)) | 46.0 | 49.9 | 38.5 | |
-| Step at bbout, -40 dBm burst (mV) | 320 | 586 | 112 | |
-| Threshold offset I Roff (mV) | 39.0 | 57.6 | 24.7 | |
+| Preselector gain to detector base (dB) | 12.2 | 11.4 | 11.0 | at least 6 |
+| Rejection at 900 MHz (dB) | 62.5 | 59.7 | 63.5 | at least 30 |
+| Rejection at 1.8 GHz (dB) | 26.8 | 22.4 | 29.1 | at least 15 |
+| Passband centre error (%) | 0.25 | 4.74 | 4.96 | at most 4 (stretch) |
+| Detector noise det_p - det_n at 1 MHz (nV/sqrt(Hz)) | 48.1 | 54.0 | 39.0 |  |
+| Step at bbout, -40 dBm burst (mV) | 326 | 398 | 116 |  |
+| Threshold offset at RATE = 1 (mV) | 39.0 | 57.7 | 24.7 |  |
+| Threshold offset at RATE = 0 (mV) | 37.8 | 190.5 | 21.2 | at least 16 |
 | Bit errors, 6 us burst at -40 dBm | 0 | 0 | 0 | 0 |
-| Supply rejection 1 MHz / 5 MHz (dB) | -40.3 / -24.1 | -42.0 / -25.3 | -37.9 / -23.3 | at most -20 |
-| Analog power (uW) | 52.2 | | | at most 100 |
+| Bit errors, 101 at -20 dBm then 100 at -40 dBm | 0 | 0 | 0 | 0 |
+| Slicer toggles over a RATE change each way | 0 | 0 | 0 | 0 |
+| Supply rejection 1 MHz / 5 MHz (dB) | -36.4 / -22.3 | -38.2 / -23.6 | -35.6 / -21.7 | at most -20 |
+| Phase margin, RATE = 0 / 1 (deg) | 93.3 / 81.6 | 93.3 / 81.3 | 96.4 / 81.2 | at least 60 |
+| Gain margin, RATE = 0 / 1 (dB) | 39.0 / 35.4 | 39.1 / 34.4 | 39.4 / 35.6 | at least 10 |
+| Start-up settling after a 10 us ramp (us) | 12.3 | 9.4 | 204.2 | at most 1000 |
+| Analog power (uW) | 53.5 |  |  | at most 100 |
 
-The threshold offset over the ten mismatch samples of the psrr rows at tt is 39.6 mV mean with 2.4 mV sigma. The ten samples of the psrr rows give at worst -27.7 dB at 1 MHz and -23.2 dB at 5 MHz, and the five burst samples have no bit error. The loop phase margin is 92.6 degrees or more and the gain margin 36.4 dB or more at both rates and every corner. Sensitivity and false-wake rate wait for the system model.
+Over the mismatch samples at tt the supply rejection is at worst -24.7 dB at 1 MHz and -21.9 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits at least 23.1 mV above bbout at RATE = 0 (sample 10, from the same fallback as ss_cold). The maximum input level is -20 dBm (above). The core is 298 x 146 um (43,541 um2) with 243 fF of extracted wiring. Sensitivity and false-wake rate wait for the system model.
 
 ![Preselector gain](presel_gain.png)
 
 ![Burst at tt](burst_tt.png)
+
+![Layout of rf_core](rf_core_layout.png)

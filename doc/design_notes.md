@@ -244,7 +244,7 @@ The table below gives the CPU time of one run of each bench on the final circuit
 | rf_core (area and own rules), rf_core.toml | under 0.5 | | 0.5 |
 | total | | | about 185 |
 
-The first whole CI run of these circuits (`.ci/run` on a clean clone, 2026-12-25, 8 cores) printed 169.9 CPU minutes, with the rate_switch run at ss_cold void and rf_core.toml not reached. That is over the budget of 160. The burst carries 356k time points as before, but a point now costs about 2.4 ms against 1.65 ms in the first cut, because the veto comparator, the rate hold with its XOR and the PMOS start-up switches add devices to every point, and the extracted core adds its wiring capacitances. Two runs of the burst at tt, one beside seven other simulations and one beside at most three, took 14.4 and 14.2 CPU minutes, so the machine's load is not the cause. The saving left is in the cost of a point: fewer devices in the veto and hold, or a cheaper hold than a kit XOR. It is listed as ci_budget in signoff/pending.
+The clean CI run of these circuits (`.ci/run` on a clean clone, 2026-12-25, 8 cores, green with SIGNOFF OPEN for the chain and SIGNOFF PASS for the core) printed 210.6 CPU minutes; an earlier run, which stopped at a void rate_switch run and shared the machine with `make crossings`, printed 169.9. Both are over the budget of 160, and 210.6 is about 105 minutes of wall time on 2 cores, close to CI's limit of 120. The burst carries 356k time points as before, but a point now costs about 2.4 ms against 1.65 ms in the first cut, because the veto comparator, the rate hold with its XOR and the PMOS start-up switches add devices to every point, and the extracted core adds its wiring capacitances. Two runs of the burst at tt, one beside seven other simulations and one beside at most three, took 14.4 and 14.2 CPU minutes, so the machine's load is not the cause. The saving left is in the cost of a point: fewer devices in the veto and hold, or a cheaper hold than a kit XOR. It is listed as ci_budget in signoff/pending.
 
 ## Corner crossings
 
