@@ -50,8 +50,10 @@ save v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
 * With XSPICE devices in the circuit ngspice truncates with xtrtol (default 1) in place of
 * trtol (7), which doubles the points under the carrier. make convergence checks this setting.
 option xtrtol=7
-* no step ceiling: the carrier's own truncation error keeps the steps near 10 ps while it is on
-tran 1n 17.5u
+* The carrier's own truncation error keeps the steps near 10 ps while it is on. Without it the
+* 5 ns ceiling holds: the clock's 2 ns edges are breakpoints, and the idle 13.5 us then takes
+* a third of the points that a 1 ns ceiling gave.
+tran 5n 17.5u
 wrdata bits.txt v(bit_a) v(stb_a) v(env)
 wrdata chain.txt v(dout) v(bbout) v(xana.thr)
 meas tran step_mv max v(bbout) from=10u to=13u

@@ -37,7 +37,7 @@ save v(det_p) v(det_n)
 option xtrtol=7
 
 * burst settings
-tran 1n 1.06u
+tran 5n 1.06u
 let det = v(det_n) - v(det_p)
 meas tran base_burst avg det from=10n to=45n
 meas tran end_burst avg det from=0.96u to=1.06u

@@ -58,7 +58,8 @@ rstb stb_a 0 1meg
 * the code models would otherwise cut trtol to 1 and double the carrier's time points
 option xtrtol=7
 save v(emf) v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
-tran 1n 26.8u
+* 5 ns ceiling while no carrier is on, as in the burst
+tran 5n 26.8u
 wrdata bits.txt v(bit_a) v(stb_a) v(env)
 * DOUT against the carrier, for benches/eye_delays.py outside CI
 wrdata chain.txt v(dout) v(env)
@@ -72,4 +73,11 @@ meas tran thr_before find v(xana.thr) at=9.9u
 meas tran thr_after find v(xana.thr) at=22.9u
 let thr_shift_mv = 1000 * (thr_after - thr_before)
 print thr_shift_mv
+* thr follows bbout's own slow return after the burst; the margin between them is what the weak
+* burst and the noise see
+meas tran bbout_before find v(bbout) at=9.9u
+meas tran bbout_after find v(bbout) at=22.9u
+let margin_before_mv = 1000 * (thr_before - bbout_before)
+let margin_after_mv = 1000 * (thr_after - bbout_after)
+print margin_before_mv margin_after_mv
 .endc

@@ -9,11 +9,12 @@ vddd vddd 0 pwl(0 0 {ramp} {vdd})
 iref vdda iref 1u
 rrate rate vdda 1k
 
-* antenna: 0.5 us of carrier at -40 dBm available from 50 ohm, 1.09 ms after the ramp ends.
-* DOUT rises about 0.12 us after the carrier, and every us of carrier costs about 86k points.
+* antenna: 0.3 us of carrier at -40 dBm available from 50 ohm, 1.09 ms after the ramp ends.
+* DOUT rises 0.03 to 0.15 us after the carrier over levels and corners (make eye), and every us of
+* carrier costs about 86k points.
 .param emf_pk = {sqrt(8 * 50 * 1e-7)}
 .param pulse_at = {ramp + 1.09m}
-venv env 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10n} 1 {pulse_at + 0.51u} 1 {pulse_at + 0.52u} 0)
+venv env 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10n} 1 {pulse_at + 0.31u} 1 {pulse_at + 0.32u} 0)
 brf emf 0 v = {emf_pk} * v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc emf rfin 50
 

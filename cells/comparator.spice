@@ -1,4 +1,4 @@
-* comparator: continuous time, internal hysteresis, kit buffer on VDDD
+* comparator: continuous time, internal hysteresis, kit inverter on VDDD
 .subckt comparator inp inn icmp hold dout vdda vssa vddd vssd
 
 * bias
@@ -23,11 +23,9 @@ xmn_6 nb na vssa vssa sg13_lv_nmos w=2.2u l=4u
 xmp_7 out icmp vdda vdda sg13_lv_pmos w=8u l=2u ng=4        $ 2 uA load
 xmn_8 out na vssa vssa sg13_lv_nmos w=4u l=4u               $ twice xmn_3, against the 2 uA load
 xmn_hold out hold vssa vssa sg13_lv_nmos w=0.5u l=0.13u     $ DOUT held low through a rate change
-xmn_veto out below vssa vssa sg13_lv_nmos w=0.5u l=0.13u     $ DOUT low once bbout falls below peak
-xmp_9 outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u        $ squares the edge for the buffer
+xmn_veto out veto vssa vssa sg13_lv_nmos w=0.5u l=0.13u      $ DOUT low once bbout falls below peak
+xmp_9 outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u        $ squares the edge for the output inverter
 xmn_9 outb out vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xmp_10 outs outb vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xmn_10 outs outb vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
 * peak-following veto
 * After a strong pulse the detector takes a microsecond to recover from saturation, and bbout stays
@@ -50,11 +48,11 @@ xvt_da veto_a veto_a vdda vdda sg13_lv_pmos w=2u l=1u
 xvt_db veto_b veto_b vdda vdda sg13_lv_pmos w=2u l=1u
 xvt_7 veto pkb vssa vssa sg13_lv_nmos w=2u l=2u             $ 0.5 uA load
 xvt_8 veto veto_b vdda vdda sg13_lv_pmos w=4u l=1u          $ twice xvt_db: veto rises once pk takes over half the tail
-xvt_9p veto_n veto vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xvt_9n veto_n veto vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xvt_10p below veto_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xvt_10n below veto_n vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* veto swings from rail to rail once the pair decides and drives xmn_veto directly; at idle
+* xvt_7 holds it at VSSA.
 
 * output
-xbuf dout outs vddd vssd sg13g2_buf_1
+* One kit inverter on VDDD drives DOUT from the squared edge; each device here is evaluated at
+* every carrier time point of the chain benches, so the stage is kept to one cell.
+xinv dout outb vddd vssd sg13g2_inv_1
 .ends comparator

@@ -51,8 +51,7 @@ for run in "${runs[@]}"; do
     for corner in $corners; do
         folder=$out/$corner/$name
         status=$(cat "$folder.rc" 2>/dev/null || echo missing)
-        minutes=$(awk 'function seconds(t) { split(t, part, "m"); sub("s", "", part[2]); return part[1] * 60 + part[2] }
-                       NR == 2 { printf "%.1f", (seconds($1) + seconds($2)) / 60 }' "$folder.cpu" 2>/dev/null)
+        minutes=$(awk -f scripts/cpu_minutes.awk "$folder.cpu" 2>/dev/null | sed 's/.* = //')
         echo "-- $name at $corner: exit $status, ${minutes:-?} CPU minutes"
         grep -v '^Not a sign-off' "$folder.log" || true
         [ "$status" = 0 ] || failed=$((failed + 1))
@@ -60,8 +59,7 @@ for run in "${runs[@]}"; do
 done
 
 times > "$out/all.cpu"
-awk 'function seconds(t) { split(t, part, "m"); sub("s", "", part[2]); return part[1] * 60 + part[2] }
-     { total += seconds($1) + seconds($2) } END { printf "crossings_cpu_minutes = %.1f\n", total / 60 }' "$out/all.cpu"
+awk -v name=crossings_cpu_minutes -f scripts/cpu_minutes.awk "$out/all.cpu" || failed=$((failed + 1))
 if [ "$failed" -gt 0 ]; then
     echo "crossings: $failed runs failed" >&2
     exit 1
