@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 the specification, and fixed where a finding held. A second review of the revised plan added
 cases S1 to S5, and a review of the first cut, run on a clean clone and given cases of its own
 (a strong burst before a weak one, a convergence run, an independent check of the correlator
-with drawn delays), added V1 to V12. Each row gives the failing case, how serious it is, what was done about it, and
+with drawn delays), added V1 to V12, and the work on CI's cost added V14 (V13 of that review, the shifted address, waits for the datasheet). Each row gives the failing case, how serious it is, what was done about it, and
 the run that covers it now or the later run that will. Runs named ``signoff sim BENCH`` are
 ``signoff sim signoff/prelume.toml BENCH --corner CORNER``; their figures are in
 ``doc/design_notes.md`` with the netlist they came from.
@@ -145,9 +145,12 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - serious
      - PMOS start-up switches in a well on VDDA, so nothing on inn or inp can forward-bias;
        faster detector pole and amplifier (Cin 0.8 pF, Miller 40 fF); peak-following veto in
-       the comparator. Maximum input level -20 dBm. The averager is still not frozen while
-       bbout is below idle, and -10 dBm loses the lone zero at ss_cold.
-     - ``overload`` row at every corner: 101 at -20 dBm, then 101 at -40 dBm 10 us later
+       the comparator. Maximum input level -20 dBm. After the burst thr follows bbout's slow
+       return, and thr - bbout stays at or above its idle value (ff_hot: 24.7 mV before,
+       28.3 mV 10 us after), so the averager is not frozen. -10 dBm loses the lone zero at
+       ss_cold.
+     - ``overload`` row at every corner: 101 at -20 dBm, then a lone one at -40 dBm 10 us
+       later; the bench prints margin_before_mv and margin_after_mv
    * - V2
      - DOUT falls up to 0.85 bit after the carrier while rises spread over 0.1 to 0.3 bit,
        so a read 0.75 bit after the first rise landed in the next bit in 552 of 9816 frames.
@@ -163,8 +166,8 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        90 minutes on two cores before any new row.
      - serious
      - ``option xtrtol=7`` in the burst and overload decks halves the carrier's points;
-       shorter startup pulse and ripple step ceiling. .ci/run prints its CPU minutes against a
-       budget of 160.
+       shorter startup pulse, ripple step ceiling and idle step ceiling; ten devices fewer
+       at every carrier point. .ci/run prints its CPU minutes against a budget of 160.
      - ``cpu_minutes`` printed by .ci/run; ``make convergence``
    * - V4
      - psrr and ripple drove VDDA alone, while the specification's VDD also feeds VDDD.
@@ -231,3 +234,12 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        offset sigmas plus three noise sigmas at rate 0, derived in ``doc/design_notes.md``.
      - ``thr_offset_rate0`` rows at every corner and over 10 mismatch samples; model false
        wakes at 125 kb/s later (pending ``model``)
+   * - V14
+     - An operating point that gmin and source stepping cannot reach is taken from ngspice's
+       transient fallback without an error: the offset bench printed 190.5 mV at ss_cold
+       (57.0 mV from a DC solve), and after the device cuts sample 2 of psrr and ripple
+       fell back as well (29.2 mV against 39.6 mV).
+     - serious
+     - gminfactor 2 in signoff/prelume.toml, with which every offset and psrr run reaches
+       its DC point; every deck's post fails the run on the fallback.
+     - ``benches/op_check.py`` after every deck bench in CI; its tests

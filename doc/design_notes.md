@@ -54,7 +54,7 @@ At -20 dBm on the extracted core, with the weak burst still 101 (`signoff sim si
 | ss_cold | 0 errors | 0 errors | 0.71 us | 1.2 mV higher | 17.4 |
 | ff_hot | 0 errors | 0 errors | 0.24 us | 38.5 mV lower | 16.5 |
 
-At ff_hot thr ends 38 mV lower 10 us after the strong burst, more than its 25 mV offset there, and the weak one is still read; bbout was not written out, so the margin left at that moment is not known. This is the drift that a freeze of the averager would remove. The weak burst was then cut to a lone one, because every microsecond of carrier costs about 86k points, and one such run now costs about 330k points.
+At ff_hot thr ends 38 mV lower 10 us after the strong burst, more than its 25 mV offset there, and the weak one is still read. A scratch run of the ff_hot overload deck with bbout, thr, pk and the amplifier inputs written out (2026-12-25, before the device cuts of "CPU time of CI" below, which leave these nodes as they were: thr_shift_mv -38.47 against -38.49) shows that thr follows bbout rather than drifting away from it. bbout falls to 0.086 V 0.5 us after the burst, while the veto holds DOUT low, and then comes back slowly: 0.197 V at 14 us, 0.274 V at 17 us and 0.305 V at 22.9 us, still 42 mV under its idle level of 0.348 V. The amplifier's inputs are back within 1 mV of their idle levels by 14 us, so the slow part is in what drives the amplifier; we have not found which node holds it. The averager follows that return. thr - bbout is 24.7 mV before the burst, 134 mV at 14.5 us, 59.7 mV at 18 us, 28.3 mV at 22.9 us and 24.7 mV again at 26 us, so the margin that the weak burst and the noise see is never below its idle value once the veto lets go. A freeze of the averager is therefore not needed for the margin, and none was added. The overload bench now prints margin_before_mv and margin_after_mv (thr - bbout at 9.9 and 22.9 us) beside thr_shift_mv. The weak burst was then cut to a lone one, because every microsecond of carrier costs about 86k points, and one such run now costs about 330k points.
 
 **Eye and read point.** The delays below are DOUT against the carrier, in bit periods at rate 1, from benches/eye_delays.py on the chain.txt that the overload and eye benches write. The first rise follows idle, the later ones follow a lone zero. The extracted rows come from the -20 dBm overload runs above (their weak pulses give the -40 dBm rows) and from the eye bench at -42 dBm (`make eye CORNER=C DBM=-42`, 10110 with no correlator); the schematic rows come from the first -10 dBm overload runs.
 
@@ -78,7 +78,7 @@ Over every row the rises span 0.03 to 0.15 bit and the falls 0.23 to 0.71 bit, a
 
 **Rate changes.** Switching RATE from 0 to 1 kicked bbout by 200 to 310 mV above thr in the first cut. Three causes were found by scratch runs without RF. The Miller capacitor's free plate was parked at VSSA at rate 1, and the jump from bbout's level to VSSA coupled into stage1 (now parked at ref, near bbout's idle level). The threshold's offset current halved at rate 0 and returned through the amplifier's second stage, whose ratio to the first stage then changed with the rate (the offset current is now 1 uA at both rates, and bias takes it out of bbout again with a 1 uA sink, so the second stage is exactly four times the mirror). The remaining kick, about 0.1 V at tt and 0.25 V at ff_hot, comes from the eightfold bias step itself, and the amplifier's input offset also moves by about 1 mV, which shifts bbout by up to 35 mV until the high-pass removes it. The threshold block therefore makes a hold pulse while RATE and a slow copy of it differ (an XOR of RATE with a weak inverter on 2 pF, 5.5 to 9.5 us at tt). The hold pulls the slicer's gain stage low and ties thr to the offset node, so the threshold starts again from the new bbout. The `rate_switch` bench counts no slicer toggle over a change each way at every corner.
 
-**Offset at rate 0.** With 1 uA at both rates, thr sits 38 mV above bbout at rate 0 and tt and 21 mV at ff_hot (`signoff sim offset`, op). At ss_cold, and in mismatch sample 10 at tt, the rate-0 operating point does not converge (gmin and source stepping both fail), and ngspice falls back to a transient op from a supply ramp, which settles in another state: the CI runs print 190.5 mV at ss_cold and 23.1 mV for that sample. A transient that starts at rate 1 and switches to rate 0 at 5 us gives 55.4 mV at ss_cold, 36.0 mV at tt and 16.7 mV at ff_hot at 40 us, with bbout still settling from the rate change (scratch runs of a transient version of the deck, extracted core). The offset bench needs a path to the rate-0 point that converges, and that fails when it does not; until then this stays in signoff/pending (offset_op). The rate-0 noise figures below came from the same op runs, so the one at ss_cold is not trustworthy either. The limit of the thr_offset_rate0 rows is set for false wakes as follows.
+**Offset at rate 0.** With 1 uA at both rates, thr sits 37.8 mV above bbout at rate 0 and tt, 57.0 mV at ss_cold, 21.2 mV at ff_hot and 34.9 to 40.2 mV in the ten tt mismatch samples (`signoff sim signoff/prelume.toml offset`, op, 2026-12-25, after the device cuts of "CPU time of CI"). In the first CI runs of this bench the rate-0 operating point did not converge at ss_cold and in mismatch sample 10 (gmin and source stepping both failed), and ngspice fell back to a transient op from a supply ramp, which stopped in another state and printed 190.5 mV and 23.1 mV without any error. A transient that starts at rate 1 and switches to rate 0 gave 55.4 mV at ss_cold, 36.0 mV at tt and 16.7 mV at ff_hot 35 us after the switch, with bbout still settling (scratch runs), so those two op figures were wrong. With the cuts the failures moved: a CI run of the new circuit fell back in mismatch sample 2 of psrr and ripple, and there the fallback state gave thr - bbout 29.2 mV against 39.6 mV from a DC solve. Newton's path, not the circuit, decides it (op-only scratch runs of the CI decks): on the old circuit at ss_cold, rate 0, dynamic gmin stepping reaches the DC point with gminfactor 2 (57.0 mV) but not with 1.5, 3 or the default 10, nor with gmin 1e-12; in psrr's sample 2 of the new circuit gminfactor 2 or 3 and gmin 1e-12 reach it (39.6 mV), while gminsteps 100, srcsteps 100, itl6 200, itl1 1000 and gshunt 1e-15 all fall back. Two things now stand: every deck bench has benches/op_check.py as its post, which fails the run when its log shows ngspice's transient fallback (four tests), and signoff/prelume.toml sets gminfactor 2, with which every offset and psrr run of the new circuit (three corners and ten samples each) reaches its DC point. The rate-0 noise figures below come from those runs. The limit of the thr_offset_rate0 rows is set for false wakes as follows.
 
 | Part | Source | Value |
 |---|---|---|
@@ -86,9 +86,9 @@ Over every row the rises span 0.03 to 0.15 bit and the falls 0.23 to 0.71 bit, a
 | diode loads, 2 x 2 um x 4 um NMOS | 3.9 mV um / sqrt(8 um2), both devices, gm ratio about 1 | 1.95 mV |
 | cross-coupled loads, 2 x 2.2 um x 4 um NMOS | 3.9 mV um / sqrt(8.8 um2), both devices, 1.1 times the gm | 2.05 mV |
 | comparator offset sigma | root sum of squares | 2.9 mV |
-| noise at the slicer input, rate 0 | .noise of v(bbout, thr), 10 Hz to 100 MHz, default solver | 2.1 mV (tt), 2.1 mV (ss_cold), 2.2 mV (ff_hot) |
+| noise at the slicer input, rate 0 | .noise of v(bbout, thr), 10 Hz to 100 MHz, default solver | 2.04 mV (tt), 2.02 mV (ss_cold), 2.02 mV (ff_hot), 2.01 to 2.17 mV in the tt samples |
 
-The threshold's own mismatch is in the figure itself, through the mismatch samples. A false wake at rate 0 needs a noise rise after idle, which starts the correlator, and then at least two of the three preamble ones read high one bit (8 us) apart, which are independent samples of noise that decorrelates in about 2 us. For the worst address (0x00) the rate is about f x exp(-m^2 / 2 sigma^2) x 3 Q(m / sigma)^2, with the rise rate f at most 200 kHz for this spectrum. One false wake in 10 s needs m / sigma of at least 2.8, so the margin is taken as three noise sigmas, 6.6 mV. With three comparator sigmas toward the noise (8.8 mV) the threshold must sit at least 16 mV above bbout.
+The threshold's own mismatch is in the figure itself, through the mismatch samples. A false wake at rate 0 needs a noise rise after idle, which starts the correlator, and then at least two of the three preamble ones read high one bit (8 us) apart, which are independent samples of noise that decorrelates in about 2 us. For the worst address (0x00) the rate is about f x exp(-m^2 / 2 sigma^2) x 3 Q(m / sigma)^2, with the rise rate f at most 200 kHz for this spectrum. One false wake in 10 s needs m / sigma of at least 2.8, so the margin is taken as three noise sigmas of 2.2 mV, 6.6 mV. With three comparator sigmas toward the noise (8.8 mV) the threshold must sit at least 16 mV above bbout.
 
 ## Design failures
 
@@ -245,6 +245,29 @@ The table below gives the CPU time of one run of each bench on the final circuit
 | total | | | about 185 |
 
 The clean CI run of these circuits (`.ci/run` on a clean clone, 2026-12-25, 8 cores, green with SIGNOFF OPEN for the chain and SIGNOFF PASS for the core) printed 210.6 CPU minutes; an earlier run, which stopped at a void rate_switch run and shared the machine with `make crossings`, printed 169.9. Both are over the budget of 160, and 210.6 is about 105 minutes of wall time on 2 cores, close to CI's limit of 120. The burst carries 356k time points as before, but a point now costs about 2.4 ms against 1.65 ms in the first cut, because the veto comparator, the rate hold with its XOR and the PMOS start-up switches add devices to every point, and the extracted core adds its wiring capacitances. Two runs of the burst at tt, one beside seven other simulations and one beside at most three, took 14.4 and 14.2 CPU minutes, so the machine's load is not the cause. The saving left is in the cost of a point: fewer devices in the veto and hold, or a cheaper hold than a kit XOR. It is listed as ci_budget in signoff/pending.
+
+### Cost of a time point
+
+Scratch runs on 2026-12-25 looked for the cost of a carrier point before any device was cut. The deck was the burst's (extracted core, tt, gear, reltol 1e-4, xtrtol=7) with the carrier from 50 ns or 2 us, run with ngspice's `rusage all`; CPU seconds are /usr/bin/time around ngspice, with up to eight runs side by side.
+
+- Device evaluation is 88% of the time (load 94 s of 107 s for 0.6 us of carrier); factor and solve take 6%. Small decks with 50 devices each, driven by a 100 MHz sine, put one evaluation of the kit's PSP MOSFET at 3.9 us, of the HBT at 2.1 us and of the rhigh resistor at 0.7 us; capacitors and linear resistors cost next to nothing. The 125 MOSFETs of the chain at that time make about 0.49 ms of the 0.56 ms that a Newton iteration took.
+- A point takes 2.5 iterations, and 30% of the tried points are rejected by the truncation test, so an accepted point costs about 2 ms. vntol 1e-5 or 1e-4 and abstol 1e-11 left the iteration count as it was (within 0.3%). `option bypass=1` changes nothing, because the kit's MOSFETs and resistors are OSDI models, which ngspice does not bypass. KLU took 16% longer than the default solver. `maxord` 3 and 4 with gear gave the same points as 2.
+- The step under the carrier is set by capacitors whose charge is the carrier alone (no DC charge), such as the matching capacitors on rfin and r1: gear's truncation test then asks for (w h)^3 < 12 trtol reltol, that is about 31 points a carrier period with trtol 7 and reltol 1e-4, and the runs take 34. A step ceiling of 12, 14 or 17 ps cut the rejections to 14% to 26% of the tried points but added accepted points (59.4k, 55.7k and 53.6k against 51.6k), and the CPU time did not fall (108 to 112 s against 106 to 109 s for the deck without one).
+- Looser settings move the detected level. With the whole chain, bbout rose by 323.4 mV in the first 0.6 us of carrier with the burst's settings, by 262.4 mV with reltol 3e-4 and by 38.6 mV with reltol 1e-3. `make convergence`-style runs of the detector alone against the 2 ps ceiling (10.604 mV): xtrtol=10 gives 10.073 mV (-5.0%, 25% fewer points), xtrtol=14 gives 8.819 mV (-16.8%), trapezoidal integration gives 11.239 mV (+6.0%, 33% fewer points), and trapezoidal integration with xmu 0.45 takes the chain's bbout rise down to 188.0 mV. So the burst's settings stay, and the cost has to come out of the devices or the benches.
+- The machine's load does not change the cost in a way that can be seen through its noise: the same 0.6 us deck took 107 to 127 CPU s in eight runs side by side (mean 115) and 125 and 137 s in two runs side by side.
+
+What changed:
+
+| Change | MOSFETs at every point | Where it shows |
+|---|---|---|
+| bias: its rate inverter drove nothing since the rate switch moved into the cascode's drain; removed | -2 | power 53.48 uW as before (tt) |
+| comparator: out went through two inverters and the kit's two-stage buffer to DOUT; now one inverter and the kit inverter sg13g2_inv_1 on VDDD | -4 | same polarity, two stages fewer |
+| comparator: the veto node swings from rail to rail once the pair decides, so it drives the pull-down on out directly, without its two inverters | -4 | overload at every corner, eye delays below |
+| burst, overload: 5 ns step ceiling while no carrier is on (was 1 ns) | | burst 346k points instead of 356k |
+| ripple: 10 ns step ceiling (was 4 ns) | | 25% fewer points; toggles 0 and margin 34.68 / 20.17 mV at tt / ff_hot as with 4 ns |
+| startup: 0.3 us of carrier (was 0.5 us) | | DOUT rises 0.03 to 0.15 us after the carrier |
+
+The chain now has 115 MOSFETs. With the new circuit (`signoff sim signoff/prelume.toml BENCH --corner C --samples 0 -j 1`, eight runs side by side), the overload row reads 0 errors at tt, ss_cold and ff_hot, with strong stretches of 0.467, 0.714 and 0.233 us (0.467, 0.711 and 0.235 before) and thr shifts of -7.4, +1.2 and -38.5 mV as before; the eye from those runs (benches/eye_delays.py) has rises of 0.029 to 0.115 bit and falls of 0.228 to 0.711 bit, inside the ranges that the logic bench draws, and read phase 6 is still the only one that fits ss_cold. burst at tt reads 0 errors, startup settles in 12.3, 9.4 and 204.2 us at tt, ss_cold and ff_hot and slices its pulse, and rate_switch makes no toggle at any corner. `make convergence` on the new circuit with the 5 ns print step gives 10.797 mV against 10.621 mV, +1.65%.
 
 ## Corner crossings
 
