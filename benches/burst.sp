@@ -48,8 +48,9 @@ rstb stb_a 0 1meg
 .control
 save v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
 * With XSPICE devices in the circuit ngspice truncates with xtrtol (default 1) in place of
-* trtol (7), which doubles the points under the carrier. make convergence checks this setting.
-option xtrtol=7
+* trtol (7), which doubles the points under the carrier. 10 puts the detector step nearest the
+* 2 ps run of make convergence (-0.6%, against +1.7% with 7) with 14% fewer points.
+option xtrtol=10
 * The carrier's own truncation error keeps the steps near 10 ps while it is on. Without it the
 * 5 ns ceiling holds: the clock's 2 ns edges are breakpoints, and the idle 13.5 us then takes
 * a third of the points that a 1 ns ceiling gave.

@@ -34,7 +34,7 @@ awatch [det_p] [det_d] watch
 
 .control
 save v(det_p) v(det_n)
-option xtrtol=7
+option xtrtol=10
 
 * burst settings
 tran 5n 1.06u

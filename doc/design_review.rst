@@ -165,7 +165,7 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - CI took 176 CPU minutes, 152 of them in eight burst runs of 708k points, about
        90 minutes on two cores before any new row.
      - serious
-     - ``option xtrtol=7`` in the burst and overload decks halves the carrier's points;
+     - ``option xtrtol=10`` in the burst and overload decks more than halves the carrier's points;
        shorter startup pulse, ripple step ceiling and idle step ceiling; ten devices fewer
        at every carrier point. .ci/run prints its CPU minutes against a budget of 160.
      - ``cpu_minutes`` printed by .ci/run; ``make convergence``

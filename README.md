@@ -12,7 +12,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
                           | bbout
         [ threshold: bbout + I Roff, averaged while DOUT is low, RATE hold ]-- thr --+
                           |                                                          |
-        [ comparator: hysteresis, peak-following veto, kit buffer ]<-----------------+--> DOUT --> correlator --> WAKE
+        [ comparator: hysteresis, peak-following veto, kit inverter ]<-----------------+--> DOUT --> correlator --> WAKE
         [ bias: cascode mirrors from IREF = 1 uA, vb, RATE, power-on pulse ] --> every block
 ```
 
