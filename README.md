@@ -18,7 +18,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
 
 ## Results
 
-The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clone, which runs `make test` and so `signoff run` on signoff/prelume.toml and signoff/rf_core.toml; verdict SIGNOFF OPEN for the chain, SIGNOFF PASS for the drawn core; 210.6 CPU minutes). signoff labels every row "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model and flow rows wait for the system model and the flow script. Rows not met or not built, and figures that CI does not gate, stand in signoff/pending.
+The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clone, which runs `make test` and so `signoff run` on signoff/prelume.toml and signoff/rf_core.toml; verdict SIGNOFF OPEN for the chain, SIGNOFF PASS for the drawn core; 155.4 CPU minutes). signoff labels every row "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model and flow rows wait for the system model and the flow script. Rows not met or not built, and figures that CI does not gate, stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -26,10 +26,10 @@ The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clo
 | Rejection at 900 MHz against the gain at 2.44 GHz | at least 30 | 59.703 | dB | ss_cold | 59.703 | 63.476 | met on the schematic |
 | Rejection at 1.8 GHz against the gain at 2.44 GHz | at least 15 | 22.373 | dB | ss_cold | 22.373 | 29.142 | met on the schematic |
 | Passband centre sqrt(fl*fu) within 4% of 2.44 GHz | at most 4 | 4.9646 | % | ff_hot | 0.2471 | 4.9646 | missed on the schematic (stretch) |
-| VDD to slicer input against its threshold at 1 MHz | at most -20 | -35.603 | dB | ff_hot | -38.219 | -35.603 | met on the schematic |
+| VDD to slicer input against its threshold at 1 MHz | at most -20 | -35.603 | dB | ff_hot | -38.218 | -35.603 | met on the schematic |
 | VDD to slicer input against its threshold at 5 MHz | at most -20 | -21.672 | dB | ff_hot | -23.585 | -21.672 | met on the schematic |
-| VDD to slicer input at 1 MHz, every mismatch sample | at most -20 | -24.661 | dB | tt sample 6 | -56.469 | -24.661 | met on the schematic |
-| VDD to slicer input at 5 MHz, every mismatch sample | at most -20 | -21.886 | dB | tt sample 2 | -22.542 | -21.886 | met on the schematic |
+| VDD to slicer input at 1 MHz, every mismatch sample | at most -20 | -23.425 | dB | tt sample 6 | -52.154 | -23.425 | met on the schematic |
+| VDD to slicer input at 5 MHz, every mismatch sample | at most -20 | -21.89 | dB | tt sample 10 | -22.679 | -21.89 | met on the schematic |
 | Slicer toggles in 50 us without RF under 20 mV, 5 MHz supply ripple | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles under supply ripple, every mismatch sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -38,7 +38,7 @@ The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clo
 | Analog power at 1.2 V, 27 C, 1 Mb/s | at most 100 | 53.484 | uW | tt | 53.484 | 53.484 | met on the schematic |
 | Baseband amplifier loop phase margin, both rates | at least 60 | 81.181 | deg | ff_hot rate=1 | 81.181 | 96.382 | met on the schematic |
 | Baseband amplifier loop gain margin, both rates | at least 10 | 34.435 | dB | ss_cold rate=1 | 34.435 | 39.388 | met on the schematic |
-| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 204.22 | us | ff_hot | 9.3835 | 204.22 | met on the schematic |
+| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 204.24 | us | ff_hot | 9.3835 | 204.24 | met on the schematic |
 | Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 |  | dBm |  |  |  | not measured |
 | False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 |  |  |  |  |  | not measured |
 | Model baseband step at -40 dBm against the transistors | at most 1.5 |  | dB |  |  |  | not measured |
@@ -53,8 +53,8 @@ The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clo
 | A -40 dBm pulse 1.1 ms after the supply ramp is sliced | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Bit errors in 101 at the maximum input level and in 100 at -40 dBm 10 us after it | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles over a change of RATE each way, no RF | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Threshold above bbout at RATE = 0, no RF | at least 16 | 21.168 | mV | ff_hot | 21.168 | 190.52 | met on the schematic |
-| Threshold above bbout at RATE = 0, no RF, mismatch samples | at least 16 | 23.061 | mV | tt sample 10 | 23.061 | 39.821 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF | at least 16 | 21.168 | mV | ff_hot | 21.168 | 56.963 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF, mismatch samples | at least 16 | 34.899 | mV | tt sample 6 | 34.899 | 40.226 | met on the schematic |
 
 ## Use
 

@@ -36,7 +36,7 @@ At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.71 b
 
 ## Figures
 
-From the CI run of 2026-12-25 (`signoff run signoff/prelume.toml` on a fresh clone): the RF core is its extracted netlist, the baseband blocks are schematics. The offset at RATE = 0 at ss_cold comes from ngspice's transient-op fallback, because the rate-0 operating point does not converge there; a transient from rate 1 gives 55.4 mV (design notes, "Offset at rate 0").
+From the CI run of 2026-12-25 (`signoff run signoff/prelume.toml` on a fresh clone): the RF core is its extracted netlist, the baseband blocks are schematics. Every operating point in it comes from a DC solve (benches/op_check.py after each deck).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -45,9 +45,9 @@ From the CI run of 2026-12-25 (`signoff run signoff/prelume.toml` on a fresh clo
 | Rejection at 1.8 GHz (dB) | 26.8 | 22.4 | 29.1 | at least 15 |
 | Passband centre error (%) | 0.25 | 4.74 | 4.96 | at most 4 (stretch) |
 | Detector noise det_p - det_n at 1 MHz (nV/sqrt(Hz)) | 48.1 | 54.0 | 39.0 |  |
-| Step at bbout, -40 dBm burst (mV) | 326 | 398 | 116 |  |
+| Step at bbout, -40 dBm burst (mV) | 319 | 346 | 116 |  |
 | Threshold offset at RATE = 1 (mV) | 39.0 | 57.7 | 24.7 |  |
-| Threshold offset at RATE = 0 (mV) | 37.8 | 190.5 | 21.2 | at least 16 |
+| Threshold offset at RATE = 0 (mV) | 37.8 | 57.0 | 21.2 | at least 16 |
 | Bit errors, 6 us burst at -40 dBm | 0 | 0 | 0 | 0 |
 | Bit errors, 101 at -20 dBm then 100 at -40 dBm | 0 | 0 | 0 | 0 |
 | Slicer toggles over a RATE change each way | 0 | 0 | 0 | 0 |
@@ -57,7 +57,7 @@ From the CI run of 2026-12-25 (`signoff run signoff/prelume.toml` on a fresh clo
 | Start-up settling after a 10 us ramp (us) | 12.3 | 9.4 | 204.2 | at most 1000 |
 | Analog power (uW) | 53.5 |  |  | at most 100 |
 
-Over the mismatch samples at tt the supply rejection is at worst -24.7 dB at 1 MHz and -21.9 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits at least 23.1 mV above bbout at RATE = 0 (sample 10, from the same fallback as ss_cold). The maximum input level is -20 dBm (above). The core is 298 x 146 um (43,541 um2) with 243 fF of extracted wiring. Sensitivity and false-wake rate wait for the system model.
+Over the mismatch samples at tt the supply rejection is at worst -23.4 dB at 1 MHz and -21.9 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits at least 34.9 mV above bbout at RATE = 0. The maximum input level is -20 dBm (above). The core is 298 x 146 um (43,541 um2) with 243 fF of extracted wiring. Sensitivity and false-wake rate wait for the system model.
 
 ![Preselector gain](presel_gain.png)
 

@@ -226,25 +226,20 @@ The coarse runs read high, which is what a resonance pulled slightly toward the 
 
 ### CPU time of CI
 
-The table below gives the CPU time of one run of each bench on the final circuits (`signoff sim signoff/prelume.toml BENCH --corner C --samples 0 -j 1`, extracted rf_core, /usr/bin/time around the command, 2026-12-25, several runs side by side on 8 cores), and the runs that CI makes. Mismatch samples are counted at the tt cost.
+The clean CI run of the present circuits (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25 10:30 to 11:00, 8 cores, nothing else running on the machine; green, SIGNOFF OPEN for the chain with only the model and flow rows open, SIGNOFF PASS for the drawn core) printed 155.4 CPU minutes, inside the budget of 160, which is about 80 minutes of wall time on 2 cores. The table gives the wall time of its runs, from each run folder's first and last file; each run is one single-threaded ngspice with at most eight on eight cores, so the wall time stands for its CPU time.
 
-| Bench | CPU min a run | Runs in CI | CPU min |
-|---|---|---|---|
-| presel | 0.03 | 3 | 0.1 |
-| psrr | 0.04 | 3 + 10 | 0.5 |
-| ripple (4 ns ceiling) | 1.16 | 3 + 10 | 15.1 |
-| burst | 14.2 (tt, twice) | 3 + 5 | 114 |
-| power | 0.09 | 1 | 0.1 |
-| stability | 0.05 | 6 | 0.3 |
-| startup (50 ns ceiling) | 3.8 with a 1 us pulse, less with the 0.5 us one | 3 | about 10 |
-| overload (weak burst 101) | 16.4 to 17.4 | 3 | about 40 with the weak burst now a lone one |
-| rate_switch | 0.25 | 3 | 0.8 |
-| offset | 0.05 | 3 + 10 | 0.7 |
-| logic | 3.7 | 1 | 3.7 |
-| rf_core (area and own rules), rf_core.toml | under 0.5 | | 0.5 |
-| total | | | about 185 |
+| Bench | Points a run | Minutes a run | Runs in CI | Minutes |
+|---|---|---|---|---|
+| burst (xtrtol 10, 5 ns idle ceiling) | 281k to 301k | 12.3 on average | 3 + 5 | 98.6 |
+| overload | 242k to 247k | 11.2 on average | 3 | 33.7 |
+| ripple (10 ns ceiling) | about 25k | 0.94 | 3 + 10 | 12.2 |
+| startup (0.3 us pulse) | | 1.6 | 3 | 4.9 |
+| logic (Icarus) | | about 3.7 | 1 | 3.7 |
+| rate_switch | | 0.3 | 3 | 1.0 |
+| offset, psrr, stability, power, presel | | under 0.05 | 36 | 1.1 |
+| rf_core.toml, layout, extraction, tests, build | | | | the rest, about 0.5 |
 
-The clean CI run of these circuits (`.ci/run` on a clean clone, 2026-12-25, 8 cores, green with SIGNOFF OPEN for the chain and SIGNOFF PASS for the core) printed 210.6 CPU minutes; an earlier run, which stopped at a void rate_switch run and shared the machine with `make crossings`, printed 169.9. Both are over the budget of 160, and 210.6 is about 105 minutes of wall time on 2 cores, close to CI's limit of 120. The burst carries 356k time points as before, but a point now costs about 2.4 ms against 1.65 ms in the first cut, because the veto comparator, the rate hold with its XOR and the PMOS start-up switches add devices to every point, and the extracted core adds its wiring capacitances. Two runs of the burst at tt, one beside seven other simulations and one beside at most three, took 14.4 and 14.2 CPU minutes, so the machine's load is not the cause. The saving left is in the cost of a point: fewer devices in the veto and hold, or a cheaper hold than a kit XOR. It is listed as ci_budget in signoff/pending.
+A point of the chain costs about 2.5 ms here. The earlier clean runs printed 210.6 CPU minutes (xtrtol 7, 1 ns print step, 125 MOSFETs) and 181.7 (after the device and bench cuts, with other simulations running beside it). One burst run at tt is 12.3 minutes, not the 9 that the plan asked for: the carrier points are down from 708k in the first cut to 300k, but a point costs half as much again as then, because the veto, the rate hold and the PMOS start-up switches add devices to every point.
 
 ### Cost of a time point
 
@@ -344,6 +339,8 @@ The recorded run on the final circuits (`make crossings` with CROSSING_JOBS=3, 2
 
 Every row is met at the crossings except one. At ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) the supply rejection at 5 MHz is -18.5 dB against -20 dB. The first cut gave -22.7 dB there; the wider baseband of the overload work (Miller capacitor 160 to 40 fF, crossover about 3.5 MHz) leaves less loop gain at 5 MHz, so supply current injected into bbout is suppressed less, and the ff crossings at high temperature sit within 0.7 dB of the limit as well. The locked corners still meet the row. Mending it needs more loop gain at 5 MHz or less injection into bbout, which has not been tried, and it is listed in signoff/pending as crossing_psr_5meg until then. The slow ramps leave the amplifier inputs up to 0.2 V above where a 10 us ramp leaves them, still equal, and the -40 dBm pulse is sliced at every corner and ramp, so the power-on pulse is not tied to a supply detector.
 
+
+The run was repeated on the present circuits (`CROSSING_JOBS=8 make crossings`, 2026-12-25 11:03: the device cuts, the 0.3 us startup pulse and 10 ns ripple ceiling, gminfactor 2 and benches/op_check.py after every deck; 51.9 CPU minutes). Every one of the 50 runs reached its operating point by a DC solve. presel, psrr, rate_switch and startup give the figures of the table above to the digits shown (startup 25 / 530 / 378 us at ss_hot_low, 91 / 437 / 278 us at ff_hot_wcs), and stability and ripple differ only at ss_cold_bcs (phase margin 92.5 / 80.4 degrees, gain margin 38.7 / 34.9 dB at rate 0 / 1) and in ripple's margin at ff_hot_wcs (37.7 mV); the one miss is again psr_5meg at ss_hot_low, -18.50 dB, with the stretch row presel_centre. offset reads 39.6, 21.0, 34.2, 34.5 and 38.9 mV at rate 0 (ss_cold_bcs was 38.5 mV in the run above), and the rate-0 noise at the slicer input is 1.81 to 2.21 mV; at ss_hot_low that is 0.01 mV above the 2.2 mV on which the limit of 16 mV is built, while the offset there is 39.6 mV.
 ## Failures met in the CI and crossing work
 
 | Where | What failed | Cause | Fix |
@@ -352,3 +349,5 @@ Every row is met at the crossings except one. At ss_hot_low (ss devices, 1.08 V,
 | startup, crossings | row not judged at ss_hot_low and ss_cold_bcs, 10 us ramp | settle_us of 0.025 and 0.39 us looks to signoff like a missing unit prefix | as_printed on the startup bench, in signoff/prelume.toml |
 | convergence bench | both measures failed on the first run | `meas avg v(det_n, det_p)` does not parse in ngspice | the difference taken into a vector with let first |
 | burst timing run | `signoff sim ... burst --corner tt` started the five mismatch samples beside the typical run | the burst_mismatch row has samples at tt | `--samples 0 -j 1` on every single run, and in both make targets |
+| offset, psrr, ripple, burst | operating points taken from ngspice's transient fallback without an error (offset at ss_cold and sample 10 in the first CI runs; psrr, ripple and burst sample 2 after the device cuts), with figures from another state | gmin and source stepping fail on the nanoamp nodes with gmin 1e-15; which runs fail moves with small changes to the circuit | gminfactor 2, with which all 66 operating points of a CI run solve (op-only scratch runs of every CI deck); benches/op_check.py after every deck fails a run that falls back |
+| bias | a rate inverter drove nothing, and cost two device evaluations at every carrier point | left behind when the rate switch moved into the cascode's drain | removed |
