@@ -18,7 +18,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
 
 ## Results
 
-The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clone, which runs `make test` and so `signoff run` on signoff/prelume.toml and signoff/rf_core.toml; verdict SIGNOFF OPEN for the chain, SIGNOFF PASS for the drawn core; 155.4 CPU minutes). signoff labels every row "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model and flow rows wait for the system model and the flow script. Rows not met or not built, and figures that CI does not gate, stand in signoff/pending.
+The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clone, which runs `make test` and so `signoff run` on signoff/prelume.toml and signoff/rf_core.toml; verdict SIGNOFF OPEN for the chain, SIGNOFF PASS for the drawn core; 155.4 CPU minutes; a second clean run of the commit that brought this table printed the same table in 149.6 CPU minutes). signoff labels every row "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model and flow rows wait for the system model and the flow script. Rows not met or not built, and figures that CI does not gate, stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -226,7 +226,7 @@ The coarse runs read high, which is what a resonance pulled slightly toward the 
 
 ### CPU time of CI
 
-The clean CI run of the present circuits (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25 10:30 to 11:00, 8 cores, nothing else running on the machine; green, SIGNOFF OPEN for the chain with only the model and flow rows open, SIGNOFF PASS for the drawn core) printed 155.4 CPU minutes, inside the budget of 160, which is about 80 minutes of wall time on 2 cores. The table gives the wall time of its runs, from each run folder's first and last file; each run is one single-threaded ngspice with at most eight on eight cores, so the wall time stands for its CPU time.
+The clean CI run of the present circuits (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25 10:30 to 11:00, 8 cores, nothing else running on the machine; green, SIGNOFF OPEN for the chain with only the model and flow rows open, SIGNOFF PASS for the drawn core) printed 155.4 CPU minutes, inside the budget of 160, which is about 80 minutes of wall time on 2 cores. A second clean run of the next commit, which changed only README.md, doc/ and signoff/pending (2026-12-25 11:13 to 11:42), printed 149.6 CPU minutes with the same results table. The table gives the wall time of its runs, from each run folder's first and last file; each run is one single-threaded ngspice with at most eight on eight cores, so the wall time stands for its CPU time.
 
 | Bench | Points a run | Minutes a run | Runs in CI | Minutes |
 |---|---|---|---|---|
@@ -273,7 +273,7 @@ What changed:
 | ripple: 10 ns step ceiling (was 4 ns) | | 25% fewer points; toggles 0 and margin 34.68 / 20.17 mV at tt / ff_hot as with 4 ns |
 | startup: 0.3 us of carrier (was 0.5 us) | | DOUT rises 0.03 to 0.15 us after the carrier |
 
-The chain now has 115 MOSFETs. With the new circuit (`signoff sim signoff/prelume.toml BENCH --corner C --samples 0 -j 1`, eight runs side by side), the overload row reads 0 errors at tt, ss_cold and ff_hot, with strong stretches of 0.467, 0.714 and 0.233 us (0.467, 0.711 and 0.235 before) and thr shifts of -7.4, +1.2 and -38.5 mV as before; the eye from those runs (benches/eye_delays.py) has rises of 0.029 to 0.115 bit and falls of 0.228 to 0.711 bit, inside the ranges that the logic bench draws, and read phase 6 is still the only one that fits ss_cold. burst at tt reads 0 errors, startup settles in 12.3, 9.4 and 204.2 us at tt, ss_cold and ff_hot and slices its pulse, and rate_switch makes no toggle at any corner. `make convergence` on the new circuit with the 5 ns print step gives 10.797 mV against 10.621 mV, +1.65%.
+The chain now has 115 MOSFETs. With the new circuit and still xtrtol 7 (`signoff sim signoff/prelume.toml BENCH --corner C --samples 0 -j 1`, eight runs side by side), the overload row reads 0 errors at tt, ss_cold and ff_hot, with strong stretches of 0.467, 0.714 and 0.233 us (0.467, 0.711 and 0.235 before) and thr shifts of -7.4, +1.2 and -38.5 mV as before; the eye from those runs (benches/eye_delays.py) has rises of 0.029 to 0.115 bit and falls of 0.228 to 0.711 bit, inside the ranges that the logic bench draws, and read phase 6 is still the only one that fits ss_cold. burst at tt reads 0 errors, startup settles in 12.3, 9.4 and 204.2 us at tt, ss_cold and ff_hot and slices its pulse, and rate_switch makes no toggle at any corner. `make convergence` on the new circuit with the 5 ns print step gives 10.797 mV against 10.621 mV, +1.65%. After the move to xtrtol 10, the same kind of runs read 0 errors in the overload at ss_cold and ff_hot and in the burst at ss_cold (281k points against 331k before), with an eye at ss_cold of rises 0.030 to 0.122 bit and falls 0.461 to 0.707 bit (read phase 6 again the only fit); the CI run below covers every corner and sample.
 
 ## Corner crossings
 
