@@ -35,7 +35,6 @@ xmp_start_l sbias vcn vdda vdda sg13_lv_pmos w=0.15u l=20u $ weak, so vcn in ope
 xmn_start_l sbias vcn vssa vssa sg13_lv_nmos w=2u l=0.13u
 xmn_start vgp sbias vssa vssa sg13_lv_nmos w=0.15u l=1u
 
-
 * detector base bias: 2 uA into an Nx=1 diode, mirrored 1:4 by Q1 and Q2
 * No cascode here, because at ss_cold the diode sits near 0.8 V and leaves 0.28 V for the source.
 * The resistor and the vb bypass in rf_core filter the diode's supply ripple above about 200 kHz.
