@@ -54,7 +54,7 @@ At -20 dBm on the extracted core, with the weak burst still 101 (`signoff sim si
 | ss_cold | 0 errors | 0 errors | 0.71 us | 1.2 mV higher | 17.4 |
 | ff_hot | 0 errors | 0 errors | 0.24 us | 38.5 mV lower | 16.5 |
 
-At ff_hot thr ends 38 mV lower 10 us after the strong burst, more than its 25 mV offset there, and the weak one is still read. A scratch run of the ff_hot overload deck with bbout, thr, pk and the amplifier inputs written out (2026-12-25, before the device cuts of "CPU time of CI" below, which leave these nodes as they were: thr_shift_mv -38.47 against -38.49) shows that thr follows bbout rather than drifting away from it. bbout falls to 0.086 V 0.5 us after the burst, while the veto holds DOUT low, and then comes back slowly: 0.197 V at 14 us, 0.274 V at 17 us and 0.305 V at 22.9 us, still 42 mV under its idle level of 0.348 V. The amplifier's inputs are back within 1 mV of their idle levels by 14 us, so the slow part is in what drives the amplifier; we have not found which node holds it. The averager follows that return. thr - bbout is 24.7 mV before the burst, 134 mV at 14.5 us, 59.7 mV at 18 us, 28.3 mV at 22.9 us and 24.7 mV again at 26 us, so the margin that the weak burst and the noise see is never below its idle value once the veto lets go. A freeze of the averager is therefore not needed for the margin, and none was added. The overload bench now prints margin_before_mv and margin_after_mv (thr - bbout at 9.9 and 22.9 us) beside thr_shift_mv. The weak burst was then cut to a lone one, because every microsecond of carrier costs about 86k points, and one such run now costs about 330k points.
+At ff_hot thr ends 38 mV lower 10 us after the strong burst, more than its 25 mV offset there, and the weak one is still read. A scratch run of the ff_hot overload deck with bbout, thr, pk and the amplifier inputs written out (extracted rf_core, schematic baseband, 2026-12-25, before the device cuts of "CPU time of CI" below, which leave these nodes as they were: thr_shift_mv -38.47 against -38.49) shows that thr follows bbout rather than drifting away from it. bbout falls to 0.086 V 0.5 us after the burst, while the veto holds DOUT low, and then comes back slowly: 0.197 V at 14 us, 0.274 V at 17 us and 0.305 V at 22.9 us, still 42 mV under its idle level of 0.348 V. The amplifier's inputs are back within 1 mV of their idle levels by 14 us, so the slow part is in what drives the amplifier; we have not found which node holds it. The averager follows that return. thr - bbout is 24.7 mV before the burst, 134 mV at 14.5 us, 59.7 mV at 18 us, 28.3 mV at 22.9 us and 24.7 mV again at 26 us, so the margin that the weak burst and the noise see is never below its idle value once the veto lets go. A freeze of the averager is therefore not needed for the margin, and none was added. The overload bench now prints margin_before_mv and margin_after_mv (thr - bbout at 9.9 and 22.9 us) beside thr_shift_mv. The weak burst was then cut to a lone one, because every microsecond of carrier costs about 86k points, and one such run now costs about 330k points.
 
 **Eye and read point.** The delays below are DOUT against the carrier, in bit periods at rate 1, from benches/eye_delays.py on the chain.txt that the overload and eye benches write. The first rise follows idle, the later ones follow a lone zero. The extracted rows come from the -20 dBm overload runs above (their weak pulses give the -40 dBm rows) and from the eye bench at -42 dBm (`make eye CORNER=C DBM=-42`, 10110 with no correlator); the schematic rows come from the first -10 dBm overload runs.
 
@@ -243,7 +243,7 @@ A point of the chain costs about 2.5 ms here. The earlier clean runs printed 210
 
 ### Cost of a time point
 
-Scratch runs on 2026-12-25 looked for the cost of a carrier point before any device was cut. The deck was the burst's (extracted core, tt, gear, reltol 1e-4, xtrtol=7) with the carrier from 50 ns or 2 us, run with ngspice's `rusage all`; CPU seconds are /usr/bin/time around ngspice, with up to eight runs side by side.
+Scratch runs on 2026-12-25 looked for the cost of a carrier point before any device was cut. The deck was the burst's (extracted core, schematic baseband, tt, gear, reltol 1e-4, xtrtol=7) with the carrier from 50 ns or 2 us, run with ngspice's `rusage all`; CPU seconds are /usr/bin/time around ngspice, with up to eight runs side by side.
 
 - Device evaluation is 88% of the time (load 94 s of 107 s for 0.6 us of carrier); factor and solve take 6%. Small decks with 50 devices each, driven by a 100 MHz sine, put one evaluation of the kit's PSP MOSFET at 3.9 us, of the HBT at 2.1 us and of the rhigh resistor at 0.7 us; capacitors and linear resistors cost next to nothing. The 125 MOSFETs of the chain at that time make about 0.49 ms of the 0.56 ms that a Newton iteration took.
 - A point takes 2.5 iterations, and 30% of the tried points are rejected by the truncation test, so an accepted point costs about 2 ms. vntol 1e-5 or 1e-4 and abstol 1e-11 left the iteration count as it was (within 0.3%). `option bypass=1` changes nothing, because the kit's MOSFETs and resistors are OSDI models, which ngspice does not bypass. KLU took 16% longer than the default solver. `maxord` 3 and 4 with gear gave the same points as 2.
@@ -340,7 +340,7 @@ The recorded run on the final circuits (`make crossings` with CROSSING_JOBS=3, 2
 Every row is met at the crossings except one. At ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) the supply rejection at 5 MHz is -18.5 dB against -20 dB. The first cut gave -22.7 dB there; the wider baseband of the overload work (Miller capacitor 160 to 40 fF, crossover about 3.5 MHz) leaves less loop gain at 5 MHz, so supply current injected into bbout is suppressed less, and the ff crossings at high temperature sit within 0.7 dB of the limit as well. The locked corners still meet the row. Mending it needs more loop gain at 5 MHz or less injection into bbout, which has not been tried, and it is listed in signoff/pending as crossing_psr_5meg until then. The slow ramps leave the amplifier inputs up to 0.2 V above where a 10 us ramp leaves them, still equal, and the -40 dBm pulse is sliced at every corner and ramp, so the power-on pulse is not tied to a supply detector.
 
 
-The run was repeated on the present circuits (`CROSSING_JOBS=8 make crossings`, 2026-12-25 11:03: the device cuts, the 0.3 us startup pulse and 10 ns ripple ceiling, gminfactor 2 and benches/op_check.py after every deck; 51.9 CPU minutes). Every one of the 50 runs reached its operating point by a DC solve. presel, psrr, rate_switch and startup give the figures of the table above to the digits shown (startup 25 / 530 / 378 us at ss_hot_low, 91 / 437 / 278 us at ff_hot_wcs), and stability and ripple differ only at ss_cold_bcs (phase margin 92.5 / 80.4 degrees, gain margin 38.7 / 34.9 dB at rate 0 / 1) and in ripple's margin at ff_hot_wcs (37.7 mV); the one miss is again psr_5meg at ss_hot_low, -18.50 dB, with the stretch row presel_centre. offset reads 39.6, 21.0, 34.2, 34.5 and 38.9 mV at rate 0 (ss_cold_bcs was 38.5 mV in the run above), and the rate-0 noise at the slicer input is 1.81 to 2.21 mV; at ss_hot_low that is 0.01 mV above the 2.2 mV on which the limit of 16 mV is built, while the offset there is 39.6 mV.
+The run was repeated on the present circuits (`CROSSING_JOBS=8 make crossings`, 2026-12-25 11:03, extracted rf_core and schematic baseband: the device cuts, the 0.3 us startup pulse and 10 ns ripple ceiling, gminfactor 2 and benches/op_check.py after every deck; 51.9 CPU minutes). Every one of the 50 runs reached its operating point by a DC solve. presel, psrr, rate_switch and startup give the figures of the table above to the digits shown (startup 25 / 530 / 378 us at ss_hot_low, 91 / 437 / 278 us at ff_hot_wcs), and stability and ripple differ only at ss_cold_bcs (phase margin 92.5 / 80.4 degrees, gain margin 38.7 / 34.9 dB at rate 0 / 1) and in ripple's margin at ff_hot_wcs (37.7 mV); the one miss is again psr_5meg at ss_hot_low, -18.50 dB, with the stretch row presel_centre. offset reads 39.6, 21.0, 34.2, 34.5 and 38.9 mV at rate 0 (ss_cold_bcs was 38.5 mV in the run above), and the rate-0 noise at the slicer input is 1.81 to 2.21 mV; at ss_hot_low that is 0.01 mV above the 2.2 mV on which the limit of 16 mV is built, while the offset there is 39.6 mV.
 ## Failures met in the CI and crossing work
 
 | Where | What failed | Cause | Fix |
