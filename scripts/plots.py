@@ -50,6 +50,25 @@ def burst(runs, out):
     fig.savefig(out / "burst_tt.png")
 
 
+def ber(runs, out):
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for rate, style in ((1, "-"), (0, "--")):
+        for corner, colour in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C2")):
+            table = np.loadtxt(runs / "model" / corner / f"ber_rate{rate}.csv", delimiter=",", skiprows=1, ndmin=2)
+            shown = table[(table[:, 0] > -60) & (table[:, 0] < -33)]
+            label = f"{corner}, {'1 Mb/s' if rate else '125 kb/s'}"
+            axis.semilogy(shown[:, 0], np.maximum(shown[:, 1], 1e-5), style, color=colour, marker=".", label=label)
+    axis.axhline(1e-3, color="grey", linewidth=0.5)
+    axis.axvline(-42, color="grey", linewidth=0.5)
+    axis.set_ylim(1e-5, 1)
+    axis.set_xlabel("input level (dBm)")
+    axis.set_ylabel("bit error rate")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "ber_model.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/prelume/spec", help="the spec folder of a sign-off run")
@@ -59,6 +78,7 @@ def main(argv=None):
     try:
         presel(runs, out)
         burst(runs, out)
+        ber(runs, out)
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

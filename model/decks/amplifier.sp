@@ -1,0 +1,45 @@
+* amplifier: gain and band from det_n - det_p to bbout, and the output limits
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+iref vdda iref 1u
+vrate rate_src 0 {vdd}
+rrate rate_src rate 1k
+
+* detector outputs at their idle level, driven in antiphase
+vdet_p det_p 0 dc {vdd - 0.35} ac 0.5 180 pwl(0 {vdd - 0.35} 1u {vdd - 0.35} 6u {vdd - 0.375} 8u {vdd - 0.375}
++ 16u {vdd - 0.335} 18u {vdd - 0.335})
+vdet_n det_n 0 dc {vdd - 0.35} ac 0.5 pwl(0 {vdd - 0.35} 1u {vdd - 0.35} 6u {vdd - 0.325} 8u {vdd - 0.325}
++ 16u {vdd - 0.365} 18u {vdd - 0.365})
+
+* the blocks as in prelume_analog, without the RF core
+xbias iref rate vb iamp icmp ioff bbout ithr por vdda 0 bias
+xamp det_p det_n bbout bbout iamp rate por vdda 0 bbamp
+xthr bbout dout ioff ithr thr hold rate por vdda 0 threshold
+xcmp bbout thr icmp hold dout vdda 0 vddd 0 comparator
+cwire_bbout bbout 0 30f
+cwire_thr thr 0 15f
+cwire_dout dout 0 20f
+cwire_iamp iamp 0 20f
+cwire_ioff ioff 0 20f
+
+.control
+op
+let bbout_idle = v(bbout)
+print bbout_idle
+ac dec 40 10 100meg
+wrdata amplifier_rate1.txt v(bbout)
+
+* The differential input ramps to +50 mV, then to -30 mV, far enough to pin bbout at each rail.
+* The slopes keep the amplifier in its loop until it gets there.
+tran 20n 18u
+meas tran bbout_high max v(bbout) from=6u to=8u
+meas tran bbout_low min v(bbout) from=16u to=18u
+print bbout_high bbout_low
+
+alter vrate dc=0
+op
+ac dec 40 10 100meg
+wrdata amplifier_rate0.txt v(bbout)
+.endc
+.end

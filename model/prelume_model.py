@@ -1,0 +1,653 @@
+#!/usr/bin/env python3
+"""Prelume system model at one corner: block runs through ngspice, then long OOK streams.
+
+The blocks are simulated at the corner that signoff sets ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and
+their figures feed a baseband model of the receiver: detector step and pole, amplifier gain, band
+and rails, gated averager, slicer offset and hysteresis, and the correlator's read point. Random
+OOK streams through that model give the bit error rate at both rates, and Rice's formula on the
+.noise spectrum gives the false-wake rate. The noise is an estimate from .noise: ngspice's devices
+are silent in a transient.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+
+CLOCK_HZ = 8e6
+RATES = {1: 1e-6, 0: 8e-6}              # bit period at RATE = 1 and RATE = 0
+READ_PHASE = 0.75                       # six of eight samples after the first rise
+DETECTOR_DBM = (-48.0, -45.0, -42.0, -39.0)
+DETECTOR_PULSE = 0.3e-6
+DETECTOR_GAP = 0.6e-6
+STEP_DBM = -40.0
+STEP_WIDTH = 0.5e-6                     # carrier of the transistor step run
+TARGET_BER = 1e-3
+SIGMAS = 3.0
+SEED = 20261225
+SLICER_BAND = 16e6                      # noise band that the slicer is taken to follow
+
+
+class ModelError(Exception):
+    pass
+
+
+# ngspice runs
+
+def deck_text(name, params, header, netlist, decks=DECKS):
+    """The deck body of model/decks/NAME.sp behind the corner's models, cells and parameters."""
+    title, _, body = (decks / f"{name}.sp").read_text().partition("\n")
+    lines = [title, f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'cells' / 'prelume_analog.spice'}"]
+    lines += [f".param {key} = {value!r}" for key, value in params.items()]
+    return "\n".join(lines) + "\n" + body
+
+
+def run_deck(name, workdir, header, netlist, params=None, decks=DECKS):
+    """Run one deck in workdir and return its log; any ngspice failure raises."""
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text(name, params or {}, header, netlist, decks))
+    before = os.times()
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    after = os.times()
+    seconds = after.children_user + after.children_system - before.children_user - before.children_system
+    print(f"{name}: {seconds:.1f} CPU s", file=sys.stderr)
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise ModelError(f"{name}: ngspice exited with {status} (see {log})")
+    if "Simulation executed from .control section" not in text:
+        raise ModelError(f"{name}: the run did not finish its control block (see {log})")
+    if "Transient op started" in text:
+        raise ModelError(f"{name}: an operating point came from ngspice's transient fallback (see {log})")
+    for line in text.splitlines():
+        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
+            raise ModelError(f"{name}: {line.strip()} (see {log})")
+    return text
+
+
+def printed(log, name):
+    """The value that a run printed as 'name = value'."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
+    found = pattern.findall(log)
+    if not found:
+        raise ModelError(f"the run printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ModelError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite")
+    return value
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file as an array; every line must hold the expected numbers."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as err:
+        raise ModelError(f"{path}: {err.strerror or err}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise ModelError(f"{path}:{number}: expected {columns} columns, found {len(words)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number") from None
+    table = np.array(rows)
+    if len(table) < 2 or not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: no usable data")
+    return table
+
+
+# blocks
+
+def emf_peak(dbm):
+    """EMF amplitude behind 50 ohm for an available power in dBm: P = (V/2)^2 / (2 R)."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def preselector(log):
+    """Gain from available source voltage to Q1's base at 2.44 GHz, dB (AC run)."""
+    return printed(log, "presel_gain_db")
+
+
+def fit_pulse(time, value, start, width):
+    """Final value and time constant of a first-order rise A (1 - exp(-t / tau)) over one pulse.
+
+    The baseline is the mean over the 50 ns before the pulse. tau is searched on a log grid and A
+    follows by least squares at each tau.
+    """
+    before = (time > start - 50e-9) & (time <= start)
+    during = (time > start + 10e-9) & (time <= start + width)
+    if before.sum() < 2 or during.sum() < 10:
+        raise ModelError("the detector run has too few points on a pulse")
+    baseline = value[before].mean()
+    # 300 points on a uniform grid are plenty for two parameters and keep the search fast
+    elapsed = np.linspace(10e-9, width, 300)
+    rise = np.interp(start + elapsed, time[during], value[during]) - baseline
+    best = None
+    for tau in np.geomspace(5e-9, 2e-6, 400):
+        shape = 1 - np.exp(-elapsed / tau)
+        final = np.dot(shape, rise) / np.dot(shape, shape)
+        error = np.sum((rise - final * shape) ** 2)
+        if best is None or error < best[0]:
+            best = (error, final, tau)
+    return best[1], best[2]
+
+
+def detector(table, starts):
+    """Step of det_n - det_p and its pole, from the short carrier pulses of the detector run.
+
+    The collector current follows the envelope's square at once; RL and the collector capacitance
+    make the pole. Below about one Vt of base swing the step goes as the input power.
+    """
+    time, value = table[:, 0], table[:, 1]
+    steps, taus = [], []
+    for start in starts:
+        step, tau = fit_pulse(time, value, start, DETECTOR_PULSE)
+        if step <= 0:
+            raise ModelError(f"the detector step at {start * 1e6:.2f} us is not positive")
+        steps.append(step)
+        taus.append(tau)
+    return np.array(steps), float(np.median(taus))
+
+
+def detector_step(levels_dbm, steps, dbm):
+    """Step at any level: straight lines in log(step) against dBm, extended from the end segments."""
+    logs = np.log10(steps)
+    index = int(np.clip(np.searchsorted(levels_dbm, dbm) - 1, 0, len(levels_dbm) - 2))
+    slope = (logs[index + 1] - logs[index]) / (levels_dbm[index + 1] - levels_dbm[index])
+    return 10 ** (logs[index] + slope * (dbm - levels_dbm[index]))
+
+
+def corner_frequencies(frequency, magnitude, low_pass):
+    """Peak gain and the -3 dB frequencies of a band-pass (only the upper one for a low-pass),
+    interpolated in log frequency."""
+    peak = int(np.argmax(magnitude))
+    gain = magnitude[peak]
+    edge = gain / math.sqrt(2)
+
+    def between(first, second):
+        share = (magnitude[first] - edge) / (magnitude[first] - magnitude[second])
+        return float(frequency[first] * (frequency[second] / frequency[first]) ** share)
+
+    upper = np.nonzero(magnitude[peak:] < edge)[0]
+    if len(upper) == 0:
+        raise ModelError("the response never falls 3 dB above its peak")
+    high = between(peak + upper[0] - 1, peak + upper[0])
+    if low_pass:
+        return gain, None, high
+    lower = np.nonzero(magnitude[:peak] < edge)[0]
+    if len(lower) == 0:
+        raise ModelError("the response never falls 3 dB below its peak")
+    low = between(lower[-1] + 1, lower[-1])
+    return gain, low, high
+
+
+def amplifier(table):
+    """Gain from det_n - det_p to bbout and its band, from the AC run (one pole at each edge)."""
+    frequency = table[:, 0]
+    magnitude = np.hypot(table[:, 1], table[:, 2])
+    gain, low, high = corner_frequencies(frequency, magnitude, low_pass=False)
+    return {"gain": gain, "f_low": low, "f_high": high}
+
+
+def averager(table):
+    """Time constant of thr following bbout, from the AC run: tau = 1 / (2 pi f_3dB)."""
+    frequency = table[:, 0]
+    magnitude = np.hypot(table[:, 1], table[:, 2])
+    _, _, corner = corner_frequencies(frequency, magnitude, low_pass=True)
+    return 1 / (2 * math.pi * corner)
+
+
+def noise_moments(table, band=SLICER_BAND):
+    """Variance and Rice's zero-crossing rate of the slicer-input noise from its .noise spectrum.
+
+    m0 = integral S df and m2 = integral f^2 S df up to band, S one-sided in V^2/Hz; the rate of
+    upward crossings of the mean is sqrt(m2 / m0) (Rice, "Mathematical analysis of random noise",
+    section 3.3). The amplifier's noise reaches past 10 MHz, which m2 weighs heavily, so the band
+    is cut where the slicer stops following.
+    """
+    inside = table[:, 0] <= band
+    frequency, density = table[inside, 0], table[inside, 1] ** 2
+    m0 = np.trapezoid(density, frequency)
+    m2 = np.trapezoid(frequency ** 2 * density, frequency)
+    if m0 <= 0 or m2 <= 0:
+        raise ModelError("the noise spectrum is empty")
+    return m0, math.sqrt(m2 / m0)
+
+
+def rice_rate(level, variance, zero_rate):
+    """Upward crossings of level per second: nu0 exp(-u^2 / (2 sigma^2))."""
+    return zero_rate * math.exp(-level * level / (2 * variance))
+
+
+def q_function(x):
+    """Gaussian tail probability Q(x) = erfc(x / sqrt 2) / 2."""
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+# mismatch
+
+def kit_coefficients(kit_file):
+    """Pelgrom coefficients of the kit's lv MOSFETs: delvto in V um and factuo as a fraction um."""
+    text = Path(kit_file).read_text()
+    values = {}
+    for device in ("nmos", "pmos"):
+        for name in ("delvto", "factuo"):
+            found = re.search(rf"^\.param\s+sg13g2_lv_{device}_{name}_mm\s*=\s*(\S+)", text, re.MULTILINE)
+            if not found:
+                raise ModelError(f"{kit_file}: no {device} {name} mismatch coefficient")
+            values[device, name] = float(found.group(1))
+    return values
+
+
+def device_sizes(netlist, cell, names):
+    """W and L in um of the named instances of one subcircuit of the netlist."""
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ModelError(f"the netlist has no subcircuit {cell}")
+    sizes = {}
+    for name in names:
+        line = re.search(rf"^{name}\s.*$", body.group(0), re.MULTILINE | re.IGNORECASE)
+        if not line:
+            raise ModelError(f"{cell} has no device {name}")
+        width = re.search(r"\bw\s*=\s*([\d.]+)u", line.group(0))
+        length = re.search(r"\bl\s*=\s*([\d.]+)u", line.group(0))
+        if not width or not length:
+            raise ModelError(f"{cell}.{name}: no w or l in um")
+        sizes[name] = (float(width.group(1)), float(length.group(1)))
+    return sizes
+
+
+def current_error(gm, ids, width, length, coefficients, kind):
+    """Sigma of a device's drain current from mismatch: (gm A_vt)^2 + (I A_beta)^2 over W L."""
+    area = width * length
+    threshold = coefficients[kind, "delvto"] / math.sqrt(area)
+    factor = coefficients[kind, "factuo"] / math.sqrt(area)
+    return math.hypot(gm * threshold, abs(ids) * factor)
+
+
+def input_offset(inputs, loads):
+    """Input-referred offset sigma of a differential stage: every current error over the input gm."""
+    gm_in = np.mean([gm for gm, _ in inputs])
+    errors = [error for _, error in inputs] + [error for _, error in loads]
+    return math.sqrt(sum(error ** 2 for error in errors)) / gm_in
+
+
+def slicer_offset_sigma(log, netlist, kit_file, offset):
+    """Sigma of the slicer's offset: comparator pair and loads, averager and leak pairs, I and Roff.
+
+    thr - bbout = I Roff + the averager's offset, and the comparator's offset adds to it. The main
+    and leak transconductors share thr, so their offsets mix in proportion to their gm.
+    """
+    coefficients = kit_coefficients(kit_file)
+    comparator = device_sizes(netlist, "comparator", ["xmp_1", "xmp_2", "xmn_3", "xmn_4", "xmn_5", "xmn_6"])
+    threshold = device_sizes(netlist, "threshold", ["xmp_a", "xmp_b", "xmn_la", "xmn_lb",
+                                                    "xmp_la", "xmp_lb", "xmn_lla", "xmn_llb", "xroff"])
+    bias = device_sizes(netlist, "bias", ["xmp_off0", "xmp_off1"])
+
+    def point(block, name, kind, sizes):
+        base = f"@n.xana.{block}.{name}.nsg13_lv_{kind}"
+        gm, ids = printed(log, f"{base}[gm]"), printed(log, f"{base}[ids]")
+        return gm, current_error(gm, ids, *sizes[name], coefficients, kind), ids
+
+    def stage(block, names, sizes):
+        return [point(block, name, kind, sizes)[:2] for name, kind in names]
+
+    comparator_sigma = input_offset(stage("xcmp", [("xmp_1", "pmos"), ("xmp_2", "pmos")], comparator),
+                                    stage("xcmp", [(n, "nmos") for n in ("xmn_3", "xmn_4", "xmn_5", "xmn_6")],
+                                          comparator))
+    main_in = stage("xthr", [("xmp_a", "pmos"), ("xmp_b", "pmos")], threshold)
+    leak_in = stage("xthr", [("xmp_la", "pmos"), ("xmp_lb", "pmos")], threshold)
+    main_sigma = input_offset(main_in, stage("xthr", [("xmn_la", "nmos"), ("xmn_lb", "nmos")], threshold))
+    leak_sigma = input_offset(leak_in, stage("xthr", [("xmn_lla", "nmos"), ("xmn_llb", "nmos")], threshold))
+    gm_main, gm_leak = main_in[0][0], leak_in[0][0]
+    averager_sigma = math.hypot(gm_main * main_sigma, gm_leak * leak_sigma) / (gm_main + gm_leak)
+
+    # I: the two PMOS units against their ideal copy of the reference
+    units = [point("xbias", name, "pmos", bias) for name in ("xmp_off0", "xmp_off1")]
+    current_sigma = math.hypot(units[0][1], units[1][1]) / abs(units[0][2] + units[1][2])
+
+    # Roff: rhigh sheet, width and length terms, each area- or edge-scaled (r3_cmc smm_* of the kit)
+    width, length = threshold["xroff"]
+    resistor_sigma = math.sqrt((0.05 / math.sqrt(width * length)) ** 2 + (0.01 / (width - 0.04)) ** 2
+                               + (0.01 / length) ** 2)
+
+    threshold_sigma = math.hypot(offset * math.hypot(current_sigma, resistor_sigma), averager_sigma)
+    return {"comparator": comparator_sigma, "threshold": threshold_sigma,
+            "total": math.hypot(comparator_sigma, threshold_sigma)}
+
+
+# baseband streams
+
+class Baseband:
+    """The receiver's baseband at one corner and rate, as first-order sections and a slicer."""
+
+    def __init__(self, corner, rate):
+        self.period = RATES[rate]
+        self.levels = corner["detector_dbm"]
+        self.steps = corner["detector_steps"]
+        self.tau_detector = corner["tau_detector"]
+        self.amplifier = corner["amplifier"][rate]
+        self.idle = corner["bbout_idle"][rate]
+        self.high, self.low = corner["bbout_high"], corner["bbout_low"]
+        self.tau_average = corner["tau_average"][rate]
+        self.tau_leak = corner["tau_leak"]
+        self.offset = corner["offset"][rate]
+        self.trip_up, self.trip_down = corner["trip_up"], corner["trip_down"]
+        self.variance, self.zero_rate = corner["noise"][rate]
+        self.spectrum = corner["spectrum"][rate]
+        # 31 ns steps at 1 Mb/s carry the noise up to SLICER_BAND; 125 ns at 125 kb/s carry 98% of it
+        self.samples_per_bit = 32 if rate else 64
+
+    def run(self, envelope, dbm, offset, noise, dt):
+        """bbout and DOUT for carrier envelopes (streams x samples, 0 or 1) sampled every dt, bbout
+        relative to idle: detector pole, amplifier band, rails, averager gated by DOUT, leak, and
+        the slicer's hysteresis."""
+        streams, samples = envelope.shape
+        step = 0.0 if dbm is None else detector_step(self.levels, self.steps, dbm)
+        a_det = 1 - math.exp(-dt / self.tau_detector)
+        a_high = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_high"])
+        a_low = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_low"])
+        a_avg = 1 - math.exp(-dt / self.tau_average)
+        a_leak = 1 - math.exp(-dt / self.tau_leak)
+        top, bottom = self.high - self.idle, self.low - self.idle
+        det = np.zeros(streams)
+        band = np.zeros(streams)
+        slow = np.zeros(streams)
+        average = np.zeros(streams)
+        dout = np.zeros(streams, dtype=bool)
+        out_bbout = np.empty((streams, samples))
+        out_dout = np.empty((streams, samples), dtype=bool)
+        for index in range(samples):
+            det += (step * envelope[:, index] - det) * a_det
+            band += (self.amplifier["gain"] * det - band) * a_high
+            slow += (band - slow) * a_low
+            bbout = np.clip(band - slow, bottom, top)
+            average += (bbout - average) * (a_avg * ~dout + a_leak)
+            level = bbout - average - offset + (0 if noise is None else noise[:, index])
+            dout = np.where(level > self.trip_up, True, np.where(level < self.trip_down, False, dout))
+            out_bbout[:, index] = bbout
+            out_dout[:, index] = dout
+        return out_bbout, out_dout
+
+    def noise(self, streams, samples, dt, generator):
+        """Gaussian noise with the .noise spectrum: white noise shaped in frequency, sqrt(S fs / 2)."""
+        white = generator.standard_normal((streams, samples))
+        frequency = np.fft.rfftfreq(samples, dt)
+        table_f, table_s = self.spectrum
+        density = np.interp(frequency, table_f, table_s ** 2, left=0.0, right=0.0)
+        density[frequency > SLICER_BAND] = 0.0
+        shaped = np.fft.rfft(white, axis=1) * np.sqrt(density / (2 * dt))
+        return np.fft.irfft(shaped, n=samples, axis=1)
+
+
+def read_bits(dout, per_bit, lead_bits, count, phases):
+    """Bits as the correlator reads them: READ_PHASE plus one clock's quantisation after the first
+    rise of DOUT, then one bit apart. A stream with no rise reads zeros."""
+    streams, samples = dout.shape
+    rises = dout[:, 1:] & ~dout[:, :-1]
+    first = np.where(rises.any(axis=1), rises.argmax(axis=1) + 1, -1)
+    got = np.zeros((streams, count), dtype=bool)
+    for stream in range(streams):
+        if first[stream] < 0:
+            continue
+        start = first[stream] + int(round((READ_PHASE + phases[stream] / 8) * per_bit))
+        points = start + per_bit * np.arange(count)
+        inside = points < samples
+        got[stream, inside] = dout[stream, points[inside]]
+    return got
+
+
+def bit_error_rate(band, dbm, offset, streams, count, generator, samples_per_bit):
+    """Bit errors over random streams that start with a one after idle, at one input level."""
+    dt = band.period / samples_per_bit
+    lead = 2
+    data = generator.integers(0, 2, size=(streams, count)).astype(bool)
+    data[:, 0] = True
+    bits = np.concatenate([np.zeros((streams, lead), dtype=bool), data, np.zeros((streams, 1), dtype=bool)],
+                          axis=1)
+    envelope = np.repeat(bits, samples_per_bit, axis=1)
+    noise = band.noise(streams, envelope.shape[1], dt, generator)
+    _, dout = band.run(envelope, dbm, offset, noise, dt)
+    phases = generator.random(streams)
+    got = read_bits(dout[:, lead * samples_per_bit - 1:], samples_per_bit, lead, count, phases)
+    return float(np.mean(got != data))
+
+
+def sensitivity(band, offset, streams, count, seed, lowest=-60.0, highest=-33.0, resolution=0.05):
+    """Lowest level whose bit error rate is under TARGET_BER, by bisection in dBm, and every
+    level tried with its rate. The same seed at every level keeps the rate monotonic in level.
+
+    The detector is characterised from -48 to -39 dBm, so the search stops at -33 dBm, where the
+    square law is already stretched; a rate still above the target there is reported as -33 dBm,
+    which fails the specification's row."""
+    tried = {}
+
+    def rate(dbm):
+        tried[dbm] = bit_error_rate(band, dbm, offset, streams, count, np.random.default_rng(seed),
+                                    band.samples_per_bit)
+        return tried[dbm]
+
+    if rate(lowest) < TARGET_BER:
+        raise ModelError(f"the bit error rate is under {TARGET_BER:g} at {lowest} dBm")
+    if rate(highest) >= TARGET_BER:
+        print(f"prelume_model: the bit error rate is {tried[highest]:.3g} at {highest} dBm, the top of the "
+              "model's range", file=sys.stderr)
+        return highest, sorted(tried.items())
+    while highest - lowest > resolution:
+        middle = (lowest + highest) / 2
+        if rate(middle) < TARGET_BER:
+            highest = middle
+        else:
+            lowest = middle
+    return highest, sorted(tried.items())
+
+
+# correlator
+
+def pattern(address):
+    return (0b1110 << 8) | address
+
+
+def wake_probability(address, high):
+    """Chance that one slot wakes the node when each read bit is one with probability high, alone.
+
+    The slot wakes on at most one error against {1110, ADDR}, or in the first slot on the eleven
+    bits after a lost first preamble bit read exactly.
+    """
+    ones = bin(pattern(address)).count("1")
+    low = 1 - high
+    full = (high ** ones * low ** (12 - ones) + ones * high ** (ones - 1) * low ** (13 - ones)
+            + (12 - ones) * high ** (ones + 1) * low ** (11 - ones))
+    early = high ** (ones - 1) * low ** (12 - ones)
+    return min(1.0, full + early)
+
+
+def worst_address(high, addresses):
+    """The address whose node wakes most easily on noise."""
+    worst = None
+    for address in addresses:
+        chance = wake_probability(address, high)
+        if worst is None or chance > worst[1] or (chance == worst[1] and address < worst[0]):
+            worst = (address, chance)
+    return worst[0]
+
+
+def false_wakes(band, offset, seconds=10.0):
+    """False wakes in seconds with no RF: slot starts at Rice's rate of crossing the upper trip
+    point, times the wake chance of the worst address, with DOUT high at a read point bounded by
+    the chance that the noise is above the lower trip point."""
+    sigma = math.sqrt(band.variance)
+    starts = rice_rate(offset + band.trip_up, band.variance, band.zero_rate)
+    high = q_function((offset + band.trip_down) / sigma)
+    worst = worst_address(high, range(256))
+    return seconds * starts * wake_probability(worst, high), worst, starts, high
+
+
+def check_crossings(band, offset, generator, streams=64, seconds=2e-3):
+    """Counted noise crossings of the upper trip point against Rice's rate, with the threshold
+    lowered so that enough of them occur; returns the ratio counted / Rice."""
+    dt = 1 / (4 * SLICER_BAND)
+    samples = int(seconds / dt)
+    noise = band.noise(streams, samples, dt, generator)
+    level = offset + band.trip_up
+    above = noise > level
+    counted = np.count_nonzero(above[:, 1:] & ~above[:, :-1]) / (streams * samples * dt)
+    return counted / rice_rate(level, band.variance, band.zero_rate), counted
+
+
+# figures
+
+def step_error(band, trace, width):
+    """Model step at bbout at the end of one carrier pulse against the transistors', in dB."""
+    time, bbout = trace[:, 0], trace[:, 1]
+    on = trace[:, 2] > 0.5
+    if not on.any():
+        raise ModelError("the step run has no carrier")
+    start = time[np.argmax(on)]
+    before = (time > start - 50e-9) & (time <= start)
+    if before.sum() < 2 or time[-1] < start + 0.9 * width:
+        raise ModelError("the step run does not hold the whole pulse")
+    transistor = bbout[-1] - bbout[before].mean()
+    dt = 1e-9
+    envelope = np.ones((1, int(round(width / dt))))
+    response, _ = band.run(envelope, STEP_DBM, band.offset, None, dt)
+    model = response[0, -1]
+    if transistor <= 0 or model <= 0:
+        raise ModelError("a step at bbout is not positive")
+    return 20 * math.log10(model / transistor), model, transistor
+
+
+def characterise(workdir, header, netlist, vdd):
+    """Every block run at this corner, reduced to the model's parameters."""
+    corner = {}
+    log = run_deck("presel", workdir, header, netlist)
+    corner["presel_gain_db"] = preselector(log)
+
+    starts = [0.2e-6 + index * (DETECTOR_PULSE + DETECTOR_GAP) for index in range(len(DETECTOR_DBM))]
+    params = {f"dbm_{index + 1}": dbm for index, dbm in enumerate(DETECTOR_DBM)}
+    params.update({f"t{index + 1}": start for index, start in enumerate(starts)})
+    params["width"] = DETECTOR_PULSE
+    run_deck("detector", workdir, header, netlist, params)
+    steps, tau = detector(read_table(workdir / "detector.txt", 4)[:, [0, 1]], starts)
+    corner.update(detector_dbm=np.array(DETECTOR_DBM), detector_steps=steps, tau_detector=tau)
+
+    log = run_deck("chain_idle", workdir, header, netlist)
+    corner["bbout_idle"] = {rate: printed(log, f"bbout_idle_rate{rate}") for rate in RATES}
+    corner["offset"] = {rate: printed(log, f"thr_idle_rate{rate}") - corner["bbout_idle"][rate] for rate in RATES}
+    corner["spectrum"], corner["noise"] = {}, {}
+    for rate in RATES:
+        table = read_table(workdir / f"noise_rate{rate}.txt", 2)
+        corner["spectrum"][rate] = (table[:, 0], table[:, 1])
+        corner["noise"][rate] = noise_moments(table)
+    kit_file = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+    corner["sigma"] = slicer_offset_sigma(log, netlist, kit_file, corner["offset"][1])
+
+    log = run_deck("amplifier", workdir, header, netlist)
+    corner["amplifier"] = {rate: amplifier(read_table(workdir / f"amplifier_rate{rate}.txt", 3)) for rate in RATES}
+    corner["bbout_high"], corner["bbout_low"] = printed(log, "bbout_high"), printed(log, "bbout_low")
+
+    run_deck("threshold", workdir, header, netlist, {"bbout_idle": corner["bbout_idle"][1]})
+    corner["tau_average"] = {1: averager(read_table(workdir / "threshold_on_rate1.txt", 3)),
+                             0: averager(read_table(workdir / "threshold_on_rate0.txt", 3))}
+    corner["tau_leak"] = averager(read_table(workdir / "threshold_off_rate1.txt", 3))
+
+    log = run_deck("comparator", workdir, header, netlist,
+                   {"thr_idle": corner["bbout_idle"][1] + corner["offset"][1]})
+    corner["trip_up"] = printed(log, "trip_up_mv") / 1000
+    corner["trip_down"] = printed(log, "trip_down_mv") / 1000
+
+    run_deck("chain_step", workdir, header, netlist,
+             {"step_dbm": STEP_DBM, "t_on": 0.1e-6, "width": STEP_WIDTH})
+    corner["step_trace"] = read_table(workdir / "chain_step.txt", 4)[:, [0, 1, 3]]
+    return corner
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--streams", type=int, default=256, help="parallel random streams at each level")
+    parser.add_argument("--bits", type=int, default=200, help="bits in each stream")
+    args = parser.parse_args(argv)
+    try:
+        workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as err:
+        print(f"prelume_model: the corner is not set ({err})", file=sys.stderr)
+        return 1
+    try:
+        corner = characterise(workdir, header, netlist, vdd)
+        figures = evaluate(corner, args.streams, args.bits, workdir)
+    except ModelError as err:
+        print(f"prelume_model: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def evaluate(corner, streams, count, workdir):
+    """The model's figures at this corner from its block parameters."""
+    sigma = corner["sigma"]["total"]
+    figures = {"presel_gain_db": corner["presel_gain_db"],
+               "detector_step_42_mv": 1000 * detector_step(corner["detector_dbm"], corner["detector_steps"], -42.0),
+               "detector_tau_ns": 1e9 * corner["tau_detector"],
+               "amp_gain_db": 20 * math.log10(corner["amplifier"][1]["gain"]),
+               "amp_band_mhz": corner["amplifier"][1]["f_high"] / 1e6,
+               "amp_highpass_hz": corner["amplifier"][1]["f_low"],
+               "bbout_high_v": corner["bbout_high"], "bbout_low_v": corner["bbout_low"],
+               "offset_mv": 1000 * corner["offset"][1], "offset_125k_mv": 1000 * corner["offset"][0],
+               "offset_sigma_mv": 1000 * sigma,
+               "comparator_sigma_mv": 1000 * corner["sigma"]["comparator"],
+               "threshold_sigma_mv": 1000 * corner["sigma"]["threshold"],
+               "hysteresis_mv": 1000 * (corner["trip_up"] - corner["trip_down"]),
+               "noise_uv": 1e6 * math.sqrt(corner["noise"][1][0]),
+               "noise_125k_uv": 1e6 * math.sqrt(corner["noise"][0][0]),
+               "averager_us": 1e6 * corner["tau_average"][1]}
+
+    for rate, suffix in ((1, ""), (0, "_125k")):
+        band = Baseband(corner, rate)
+        found, curve = sensitivity(band, band.offset + SIGMAS * sigma, streams, count, SEED + rate)
+        figures[f"sensitivity{suffix}_dbm"] = found
+        with open(workdir / f"ber_rate{rate}.csv", "w") as out:
+            out.write("dbm,ber\n")
+            out.writelines(f"{dbm:.1f},{ber:.6g}\n" for dbm, ber in curve)
+
+        wakes, worst, starts, high = false_wakes(band, band.offset - SIGMAS * sigma)
+        figures[f"false_wakes{suffix}_per_10s"] = wakes
+        figures[f"worst_address{suffix}"] = worst
+        figures[f"slicer_rises{suffix}_per_10s"] = 10 * starts
+
+        lowered = SIGMAS * math.sqrt(band.variance) - band.trip_up
+        ratio, _ = check_crossings(band, lowered, np.random.default_rng(SEED + 10 + rate))
+        if not 0.8 <= ratio <= 1.25:
+            raise ModelError(f"counted noise crossings are {ratio:.2f} times Rice's rate at rate {rate}")
+        figures[f"rice_check{suffix}"] = ratio
+
+    error, model, transistor = step_error(Baseband(corner, 1), corner["step_trace"], STEP_WIDTH)
+    figures["step_model_mv"] = 1000 * model
+    figures["step_transistor_mv"] = 1000 * transistor
+    figures["step_error_db"] = abs(error)
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())
