@@ -4,7 +4,7 @@ CONFIG  := signoff/prelume.toml
 CORNER  ?= tt
 BENCHES := presel psrr ripple power startup rate_switch offset
 
-.PHONY: all test unit signoff pending burst overload stability plots convergence crossings eye $(BENCHES)
+.PHONY: all test unit signoff pending flow burst overload stability plots convergence crossings eye $(BENCHES)
 
 all: cosim
 
@@ -33,6 +33,10 @@ signoff: cosim layout
 
 pending:
 	@cat signoff/pending
+
+# correlator through the stock OpenROAD flow into build/flow, with its slack, power and DRC figures
+flow:
+	bash flow/run.sh
 
 # The targets below stay out of CI; their results are recorded in doc/design_notes.md.
 
