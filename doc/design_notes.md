@@ -351,3 +351,68 @@ The run was repeated on the present circuits (`CROSSING_JOBS=8 make crossings`, 
 | burst timing run | `signoff sim ... burst --corner tt` started the five mismatch samples beside the typical run | the burst_mismatch row has samples at tt | `--samples 0 -j 1` on every single run, and in both make targets |
 | offset, psrr, ripple, burst | operating points taken from ngspice's transient fallback without an error (offset at ss_cold and sample 10 in the first CI runs; psrr, ripple and burst sample 2 after the device cuts), with figures from another state | gmin and source stepping fail on the nanoamp nodes with gmin 1e-15; which runs fail moves with small changes to the circuit | gminfactor 2, with which all 66 operating points of a CI run solve (op-only scratch runs of every CI deck); benches/op_check.py after every deck fails a run that falls back |
 | bias | a rate inverter drove nothing, and cost two device evaluations at every carrier point | left behind when the rate switch moved into the cascode's drain | removed |
+
+## Correlator through the stock flow
+
+`make flow` (and the bench `flow` in signoff/prelume.toml) runs flow/run.sh. The script takes rtl/correlator.sv through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, settings in flow/config.mk, constraints in flow/constraint.sdc) into build/flow, from synthesis to the final GDS. It then times the routed design in one OpenSTA session for each corner, with only that corner's Liberty loaded and the flow's extracted parasitics (6_final.spef), reports power in a third session at the typical library, and runs the kit's KLayout DRC on 6_final.gds on one thread. scripts/flow_figures.py reads those reports and prints the figures. It fails on a missing report, a missing section, a line it cannot read, or a check_setup complaint, and its tests are in tests/test_flow_figures.py.
+
+### Settings
+
+| Setting | Value | Why |
+|---|---|---|
+| Clock | 125 ns (8 MHz), uncertainty 0.25 ns for setup and 0.05 ns for hold | the correlator's clock |
+| CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform | the flow repairs setup and hold at both, not at one |
+| Derate | 5% early and late on cell and net delays, in the SDC | the specification's derate, seen by the flow and by the timing sessions alike |
+| HOLD_SLACK_MARGIN | 0.1 ns | the flow's parasitics are estimates until the end |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree's leaves and root too |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid (0.48 um sites, 3.78 um rows) |
+| FASTROUTE_TCL | layer adjustment 0.3, where the platform has 0.05 | global routing leaves more room, so detailed routing has fewer conflicts to repair |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 | no decap cells |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.65 | a small block with room for the clock tree and hold buffers |
+| NUM_CORES | 1 (FLOW_CORES in run.sh) | two threads cost more CPU time for the same wall time (see below) |
+
+The ports are constrained as follows.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| CLK | the clock, driven by sg13g2_buf_4 | |
+| ADDR, RATE | input delay 0 to 25 ns | host registers on the same clock, with a fifth of the period left to the host's logic and wiring. The pins are static in use but keep their checks. |
+| WAKE, BIT, BIT_STB | output delay 0 to 25 ns, 10 fF load | captured by the host on the same clock |
+| DOUT | driven by sg13g2_inv_1, at most 2 ns to its flop, no hold check | asynchronous from the slicer's kit inverter, into the two-flop synchroniser |
+| RST_N | at most 2 ns to its flops, no hold or removal check | asynchronous reset into the reset synchroniser |
+
+The only exception is the last pair of rows. DOUT and RST_N have no clock relation, so a setup or hold check against clk would mean nothing. We bound their delay with set_max_delay -ignore_clock_latency and drop their hold checks with set_false_path -hold.
+
+### Results
+
+The figures come from `make flow` on commit c00c670 (2026-12-25), on the routed layout with the parasitics that the flow extracted (OpenRCX).
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack, 5% derate (ns) | 1.647 | 1.856 |
+| Worst hold slack, 5% derate (ns) | 0.349 | 0.117 |
+
+The worst setup slack belongs to the 2 ns bound on RST_N to the reset synchroniser. The worst hold slack is the prescale counter's own loop at the fast corner. The worst setup path of the clock group itself, ADDR[7] to WAKE, has 96.6 ns of slack at slow.
+
+| Figure | Value |
+|---|---|
+| Violations after detailed routing | 0 (62, 29 and 21 in the first three iterations, 0 after the fourth) |
+| Antenna violations after detailed routing | 0 nets |
+| Errors of the kit's DRC on 6_final.gds (main and extra rules, density off) | 0 |
+| Cells | 275, with 44 flip-flops, 9 clock buffers and 7 hold buffers (fill cells aside) |
+| Cell area | 4385 um2 |
+| Core area | 9812 um2, 45% used |
+| Die | 135.4 um by 135.4 um, with the flow's 17.5 um margins for the power ring |
+| Power at the typical library (1.20 V, 25 C), 8 MHz | 32.3 uW: 22.4 flip-flops, 5.7 clock tree, 4.2 other logic |
+
+The power is OpenSTA's vectorless estimate from the final netlist and its parasitics. Its workload is random bits at 1 Mb/s on DOUT, which toggles once in 16 clocks, with ADDR, RATE and RST_N steady. With DOUT steady it reads 24.5 uW, and with DOUT toggling twice as often 33.0 uW (scratch sessions on the same design), so most of it is the clock into the 44 flip-flops.
+
+One run of `make flow` took 149.7 s of user and 17.8 s of system time (2.8 CPU minutes, `/usr/bin/time -v`, 2 minutes 42 s of wall time, while other simulations shared the machine). An earlier run of the same script gave 146.0 s (2.4 CPU minutes). With two threads for the flow the script took 155.0 s for the same wall time, so it runs on one. The flow's own steps take about 58 s of it, mostly detailed routing (31 s) and global routing (11 s). The kit's DRC takes about 55 s, and the rest is make starting each step and the three timing sessions.
+
+The rows flow_violations, flow_setup, flow_hold, flow_drc and logic_power were judged by `signoff sim signoff/prelume.toml flow --corner tt --samples 0 -j 1`, which printed every one of them met (logic_power is only reported). `signoff run --only` selects whole groups, and the group spec holds every bench of the chain, so it was not run. No failure was met in the flow itself, and the first run routed clean.
+
+### Planted logic fault
+
+tests/faults/correlator_guard_bound.patch compares the zero-run counter with the guard length by > instead of >=. The counter stops at GUARD_BITS, so while the slot chain runs no rise can start a new frame, and a frame sent eight idle bits after another one is missed. `make -s logic` on a patched copy of the tree gives 18 failures, every case with eight idle bits between two frames at both rates, against 0 on the clean tree (3.7 CPU minutes each). signoff's fault run of logic_bench on its own patched copy gave the same 18 (`signoff run signoff/prelume.toml --only faults -j 2`). That command also starts a clean run of every spec bench to compare against, so it was stopped once the patched run had finished.
+
+The flow bench and the fault's rerun of the logic bench add about 6.5 CPU minutes to CI. The last two clean CI runs printed 149.6 and 155.4 CPU minutes, so CI will be near or just over its budget of 160. CI has not been run with them.
