@@ -11,7 +11,8 @@ fail() { echo "flow: $*" >&2; exit 2; }
 for tool in openroad yosys klayout; do
     command -v "$tool" >/dev/null || fail "$tool is not on PATH"
 done
-[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the OpenROAD flow"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || fail "the OpenROAD flow is missing under $FLOW_HOME"
 drc_runner=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 [ -f "$drc_runner" ] || fail "the kit's DRC runner is missing: $drc_runner"
 lib_dir=$FLOW_HOME/platforms/ihp-sg13g2/lib
