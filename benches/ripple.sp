@@ -16,9 +16,10 @@ xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
 .control
 save v(dout) v(vddd) v(bbout) v(xana.thr)
 * The print step is also the step ceiling. The 2 ns edges are breakpoints of the source, and the
-* truncation error sets the step after each of them; 10 ns leaves at least 10 points on each
-* 100 ns half-period (toggles and margin as with a 4 ns ceiling at tt and ff_hot, 25% fewer points).
-tran 10n 50u
+* truncation error sets the step after each of them. At 20 ns the ceiling hardly binds: at tt it
+* gives the margin of a 10 ns ceiling within 0.01 mV, with 10% fewer points, and 40 ns gives the
+* same run again.
+tran 20n 50u
 let high = v(dout) gt 0.5 * v(vddd)
 let steps = length(high)
 let edges = abs(high[1,steps - 1] - high[0,steps - 2])

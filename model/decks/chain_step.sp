@@ -15,8 +15,6 @@ rsrc emf rfin 50
 xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
 
 .control
-* trtol 10 as xtrtol in the burst: within 0.6% of the 2 ps run of make convergence, 14% fewer points
-option trtol=10
 save v(env) v(bbout)
 tran 5n $&t_stop
 wrdata chain_step.txt v(bbout) v(env)
