@@ -167,6 +167,14 @@ module correlator_tb;
     return kind == DRAWN ? draw(fall_low, fall_high) * bit_ns : stretch_fall(kind);
   endfunction
 
+  // Each DOUT edge waits in a process of its own, because under Verilator an intra-assignment delay in procedural
+  // code blocks the caller. In Icarus the update still lands in the NBA region, as dout <= #(delay) would.
+  task automatic drive(input real delay_ns, input logic value);
+    fork
+      #(delay_ns) dout <= value;
+    join_none
+  endtask
+
   task automatic play(input real offset_ns, input int kind);
     logic previous;
     real  longest;
@@ -176,11 +184,11 @@ module correlator_tb;
     longest = 0.0;
     for (int i = 0; i < length; i++) begin
       if (i == shift_at) #(shift_ns);
-      if (stream[i] && !previous) dout <= #(rise_delay(kind)) 1'b1;
+      if (stream[i] && !previous) drive(rise_delay(kind), 1'b1);
       if (!stream[i] && previous) begin
         delay = fall_delay(kind);
         if (delay > longest) longest = delay;
-        dout <= #(delay) 1'b0;
+        drive(delay, 1'b0);
       end
       previous = stream[i];
       #(bit_ns);
