@@ -416,3 +416,35 @@ The rows flow_violations, flow_setup, flow_hold, flow_drc and logic_power were j
 tests/faults/correlator_guard_bound.patch compares the zero-run counter with the guard length by > instead of >=. The counter stops at GUARD_BITS, so while the slot chain runs no rise can start a new frame, and a frame sent eight idle bits after another one is missed. `make -s logic` on a patched copy of the tree gives 18 failures, every case with eight idle bits between two frames at both rates, against 0 on the clean tree (3.7 CPU minutes each). signoff's fault run of logic_bench on its own patched copy gave the same 18 (`signoff run signoff/prelume.toml --only faults -j 2`). That command also starts a clean run of every spec bench to compare against, so it was stopped once the patched run had finished.
 
 The flow bench and the fault's rerun of the logic bench add about 6.5 CPU minutes to CI. The last two clean CI runs printed 149.6 and 155.4 CPU minutes, so CI will be near or just over its budget of 160. CI has not been run with them.
+
+## Self-checking bench under Verilator
+
+`make logic` builds tb/correlator_tb.sv and rtl/correlator.sv with Verilator 5.046 (`--binary`, one build job, Verilator's default -Os for g++ 12.4) into build/logic/verilator, and runs the binary at both rates side by side with the same plusargs as before. The reset test stays in Icarus, because Verilator has only two states and cannot show an unknown output. `make logic-sweep` uses the same build. `make logic-icarus` runs the self-checking bench in Icarus with the CI cases, outside CI, so that the two simulators can be compared whenever the bench or the correlator changes.
+
+### Change to the testbench
+
+Under Verilator an intra-assignment delay in procedural code (`dout <= #(delay) 1'b1`) blocks the calling process for the delay, so every later bit of the case would move. Each DOUT edge is now handed to a small task, `drive`, which forks a process that waits for the delay and then assigns DOUT, and does not join it. The cases, their order, the seeds and the draws are unchanged. In Icarus the update still lands in the NBA region at the same time, and on the clean tree the Icarus logs of both rates match those from before the change line for line, except for the line number in the `$finish` message.
+
+Verilator runs that delayed assignment as a blocking one (its INITIALDLY warning, which mk/logic.mk turns off with WIDTHEXPAND for the 8-bit literals passed as int and ZERODLY for the runtime delays). The order could only matter if a DOUT edge fell on a rising clock edge, and none does. Every case starts 3.1 + n ns after a rising edge, bit periods, shifts and fixed stretches are whole nanoseconds, and the drawn delays move in steps of 0.12 ns or multiples of it, so every DOUT edge and every reset release lies at least 20 ps off the clock's rising edges.
+
+### Comparison
+
+All runs are from this branch on 2026-12-25, on the clean tree and on a copy with tests/faults/correlator_guard_bound.patch applied (`patch -p1`), each from an empty build/logic. CPU time is user plus system from `/usr/bin/time -v`, build included.
+
+| Tree | Command | Simulator | Cases (1 Mb/s, 125 kb/s) | failures | CPU s |
+|---|---|---|---|---|---|
+| clean, before the change | `make -s logic` | Icarus 13.0 | 282, 74 | 0 | 226.7 |
+| clean | `make -s logic` | Verilator, reset test in Icarus | 282, 74 | 0 | 59.4 |
+| clean | `make -s logic-icarus` | Icarus, no reset test | 282, 74 | 0 | 241.1 |
+| patched | `make -s logic` | Verilator, reset test in Icarus | 282, 74 | 18 | 57.4 |
+| patched | `make -s logic-icarus` | Icarus, no reset test | 282, 74 | 18 | 224.9 |
+
+On the patched copy both simulators print the same 126 FAIL lines in the same order, the 18 cases with eight idle bits between two frames, at both rates. `unknown_outputs = 0` in both `make -s logic` runs.
+
+A scratch copy of the bench that also printed the simulation time and the whole 256-bit WAKE vector at every check gave identical lines in both simulators for all 356 cases of the clean tree (Icarus 102.4 and 142.0 CPU s at 1 Mb/s and 125 kb/s, Verilator 2.8 and 6.2 s), so the nodes see the same DOUT at the same picosecond in both.
+
+`make -s logic-sweep` under Verilator gives 2458 and 634 cases with 0 failures in 53.7 CPU s, with the binary already built. The sweep has not been run in Icarus on this commit.
+
+### CPU time
+
+`make -s logic` falls from 226.7 to 59.4 CPU s on the clean tree, 74% less. The Verilator build takes about 50 s of it (46.9 s user and 3.0 s system in a scratch build), because Verilator generates about 7 MB of C++ with each of the 256 nodes specialised to its own address. The two runs take 2.6 and 5.3 s. A scratch build with -O2 took 74.9 CPU s and its runs were no faster (3.9 and 5.9 s), so the default is kept. CI runs the bench twice, clean and with the planted fault, so its share of CI falls from about 7.4 to about 2 CPU minutes. CI has not been run with this change.
