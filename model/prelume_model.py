@@ -55,22 +55,24 @@ def run_deck(name, workdir, header, netlist, params=None, decks=DECKS):
     """Run one deck in workdir and return its log; any ngspice failure raises."""
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
+    messages = workdir / f"{name}.err"
     deck.write_text(deck_text(name, params or {}, header, netlist, decks))
     before = os.times()
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+    # ngspice's notes go to stderr unbuffered and would split the printed lines if both shared a file
+    with open(log, "w") as out, open(messages, "w") as err:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=err).returncode
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
     print(f"{name}: {seconds:.1f} CPU s", file=sys.stderr)
     text = log.read_text(errors="replace")
+    notes = messages.read_text(errors="replace")
     if status != 0:
         raise ModelError(f"{name}: ngspice exited with {status} (see {log})")
     if "Simulation executed from .control section" not in text:
         raise ModelError(f"{name}: the run did not finish its control block (see {log})")
-    if "Transient op started" in text:
+    if "Transient op started" in text + notes:
         raise ModelError(f"{name}: an operating point came from ngspice's transient fallback (see {log})")
-    for line in text.splitlines():
+    for line in (text + notes).splitlines():
         if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
             raise ModelError(f"{name}: {line.strip()} (see {log})")
     return text
@@ -301,7 +303,7 @@ def slicer_offset_sigma(log, netlist, kit_file, offset):
     comparator = device_sizes(netlist, "comparator", ["xmp_1", "xmp_2", "xmn_3", "xmn_4", "xmn_5", "xmn_6"])
     threshold = device_sizes(netlist, "threshold", ["xmp_a", "xmp_b", "xmn_la", "xmn_lb",
                                                     "xmp_la", "xmp_lb", "xmn_lla", "xmn_llb", "xroff"])
-    bias = device_sizes(netlist, "bias", ["xmp_off0", "xmp_off1"])
+    bias = device_sizes(netlist, "bias", ["xmp_off", "xmp_ref"])
 
     def point(block, name, kind, sizes):
         base = f"@n.xana.{block}.{name}.nsg13_lv_{kind}"
@@ -321,9 +323,9 @@ def slicer_offset_sigma(log, netlist, kit_file, offset):
     gm_main, gm_leak = main_in[0][0], leak_in[0][0]
     averager_sigma = math.hypot(gm_main * main_sigma, gm_leak * leak_sigma) / (gm_main + gm_leak)
 
-    # I: the two PMOS units against their ideal copy of the reference
-    units = [point("xbias", name, "pmos", bias) for name in ("xmp_off0", "xmp_off1")]
-    current_sigma = math.hypot(units[0][1], units[1][1]) / abs(units[0][2] + units[1][2])
+    # I: the offset copy against the reference that sets vgp
+    copy, reference = (point("xbias", name, "pmos", bias) for name in ("xmp_off", "xmp_ref"))
+    current_sigma = math.hypot(copy[1] / copy[2], reference[1] / reference[2])
 
     # Roff: rhigh sheet, width and length terms, each area- or edge-scaled (r3_cmc smm_* of the kit)
     width, length = threshold["xroff"]
