@@ -59,8 +59,10 @@ xmn_thr_c ithr vcn nth vssa sg13_lv_nmos w=2u l=0.5u
 
 * offset current: 1 uA at both rates
 * Halving it at rate 0 left thr only 8 mV above bbout at ff_hot.
-xmp_off po vgp vdda vdda sg13_lv_pmos w=4u l=4u ng=2       $ 2 PMOS units: 1 uA, the reference's own size
-xmp_off_c ioff vcp po vdda sg13_lv_pmos w=4u l=0.5u ng=2
+xmp_off0 po0 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ 1 PMOS unit: 0.5 uA
+xmp_off0_c ioff vcp po0 vdda sg13_lv_pmos w=2u l=0.5u
+xmp_off1 po1 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ second unit
+xmp_off1_c ioff vcp po1 vdda sg13_lv_pmos w=2u l=0.5u
 
 * offset current return, out of bbout
 * Without it the amplifier's second stage sinks the offset current as well as its load, and the

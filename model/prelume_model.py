@@ -29,7 +29,7 @@ DETECTOR_DBM = (-48.0, -45.0, -42.0, -39.0)
 DETECTOR_PULSE = 0.3e-6
 DETECTOR_GAP = 0.6e-6
 STEP_DBM = -40.0
-STEP_WIDTH = 0.4e-6                     # carrier of the transistor step run
+STEP_WIDTH = 0.3e-6                     # carrier of the transistor step run
 TARGET_BER = 1e-3
 SIGMAS = 3.0
 SEED = 20261225
@@ -51,11 +51,12 @@ def deck_text(name, params, header, netlist, decks=DECKS):
     return "\n".join(lines) + "\n" + body
 
 
-def run_deck(name, workdir, header, netlist, params=None, decks=DECKS):
-    """Run one deck in workdir and return its log; any ngspice failure raises."""
-    deck = workdir / f"{name}.sp"
-    log = workdir / f"{name}.log"
-    messages = workdir / f"{name}.err"
+def run_deck(name, workdir, header, netlist, params=None, decks=DECKS, tag=""):
+    """Run one deck in workdir and return its log; any ngspice failure raises. tag tells apart the
+    files of runs of one deck with other parameters."""
+    deck = workdir / f"{name}{tag}.sp"
+    log = workdir / f"{name}{tag}.log"
+    messages = workdir / f"{name}{tag}.err"
     deck.write_text(deck_text(name, params or {}, header, netlist, decks))
     before = os.times()
     # ngspice's notes go to stderr unbuffered and would split the printed lines if both shared a file
@@ -303,7 +304,7 @@ def slicer_offset_sigma(log, netlist, kit_file, offset):
     comparator = device_sizes(netlist, "comparator", ["xmp_1", "xmp_2", "xmn_3", "xmn_4", "xmn_5", "xmn_6"])
     threshold = device_sizes(netlist, "threshold", ["xmp_a", "xmp_b", "xmn_la", "xmn_lb",
                                                     "xmp_la", "xmp_lb", "xmn_lla", "xmn_llb", "xroff"])
-    bias = device_sizes(netlist, "bias", ["xmp_off", "xmp_ref"])
+    bias = device_sizes(netlist, "bias", ["xmp_off0", "xmp_off1", "xmp_ref"])
 
     def point(block, name, kind, sizes):
         base = f"@n.xana.{block}.{name}.nsg13_lv_{kind}"
@@ -323,9 +324,11 @@ def slicer_offset_sigma(log, netlist, kit_file, offset):
     gm_main, gm_leak = main_in[0][0], leak_in[0][0]
     averager_sigma = math.hypot(gm_main * main_sigma, gm_leak * leak_sigma) / (gm_main + gm_leak)
 
-    # I: the offset copy against the reference that sets vgp
-    copy, reference = (point("xbias", name, "pmos", bias) for name in ("xmp_off", "xmp_ref"))
-    current_sigma = math.hypot(copy[1] / copy[2], reference[1] / reference[2])
+    # I: the two PMOS units of the offset copy against the reference that sets vgp
+    units = [point("xbias", name, "pmos", bias) for name in ("xmp_off0", "xmp_off1")]
+    reference = point("xbias", "xmp_ref", "pmos", bias)
+    current_sigma = math.hypot(math.hypot(units[0][1], units[1][1]) / abs(units[0][2] + units[1][2]),
+                               reference[1] / abs(reference[2]))
 
     # Roff: rhigh sheet, width and length terms, each area- or edge-scaled (r3_cmc smm_* of the kit)
     width, length = threshold["xroff"]
@@ -563,9 +566,14 @@ def characterise(workdir, header, netlist, vdd):
     kit_file = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
     corner["sigma"] = slicer_offset_sigma(log, netlist, kit_file, corner["offset"][1])
 
-    log = run_deck("amplifier", workdir, header, netlist)
-    corner["amplifier"] = {rate: amplifier(read_table(workdir / f"amplifier_rate{rate}.txt", 3)) for rate in RATES}
-    corner["bbout_high"], corner["bbout_low"] = printed(log, "bbout_high"), printed(log, "bbout_low")
+    # Each rate from its own operating point: after an alter from rate 1, the rate-0 point was left to
+    # ngspice's transient fallback at ss_cold.
+    corner["amplifier"] = {}
+    for rate in RATES:
+        log = run_deck("amplifier", workdir, header, netlist, {"rate": rate}, tag=f"_rate{rate}")
+        corner["amplifier"][rate] = amplifier(read_table(workdir / "amplifier.txt", 3))
+        if rate == 1:
+            corner["bbout_high"], corner["bbout_low"] = printed(log, "bbout_high"), printed(log, "bbout_low")
 
     run_deck("threshold", workdir, header, netlist, {"bbout_idle": corner["bbout_idle"][1]})
     corner["tau_average"] = {1: averager(read_table(workdir / "threshold_on_rate1.txt", 3)),

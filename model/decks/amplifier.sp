@@ -1,9 +1,9 @@
-* amplifier: gain and band from det_n - det_p to bbout, and the output limits
+* amplifier: gain and band from det_n - det_p to bbout at one rate, and the output limits
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 iref vdda iref 1u
-vrate rate_src 0 {vdd}
+vrate rate_src 0 {rate * vdd}
 rrate rate_src rate 1k
 
 * detector outputs at their idle level, driven in antiphase
@@ -28,7 +28,7 @@ op
 let bbout_idle = v(bbout)
 print bbout_idle
 ac dec 40 10 100meg
-wrdata amplifier_rate1.txt v(bbout)
+wrdata amplifier.txt v(bbout)
 
 * The differential input ramps to +50 mV, then to -30 mV, far enough to pin bbout at each rail.
 * The slopes keep the amplifier in its loop until it gets there.
@@ -36,10 +36,5 @@ tran 20n 18u
 meas tran bbout_high max v(bbout) from=6u to=8u
 meas tran bbout_low min v(bbout) from=16u to=18u
 print bbout_high bbout_low
-
-alter vrate dc=0
-op
-ac dec 40 10 100meg
-wrdata amplifier_rate0.txt v(bbout)
 .endc
 .end

@@ -30,7 +30,8 @@ print @n.xana.xthr.xmp_la.nsg13_lv_pmos[gm] @n.xana.xthr.xmp_la.nsg13_lv_pmos[id
 print @n.xana.xthr.xmp_lb.nsg13_lv_pmos[gm] @n.xana.xthr.xmp_lb.nsg13_lv_pmos[ids]
 print @n.xana.xthr.xmn_lla.nsg13_lv_nmos[gm] @n.xana.xthr.xmn_lla.nsg13_lv_nmos[ids]
 print @n.xana.xthr.xmn_llb.nsg13_lv_nmos[gm] @n.xana.xthr.xmn_llb.nsg13_lv_nmos[ids]
-print @n.xana.xbias.xmp_off.nsg13_lv_pmos[gm] @n.xana.xbias.xmp_off.nsg13_lv_pmos[ids]
+print @n.xana.xbias.xmp_off0.nsg13_lv_pmos[gm] @n.xana.xbias.xmp_off0.nsg13_lv_pmos[ids]
+print @n.xana.xbias.xmp_off1.nsg13_lv_pmos[gm] @n.xana.xbias.xmp_off1.nsg13_lv_pmos[ids]
 print @n.xana.xbias.xmp_ref.nsg13_lv_pmos[gm] @n.xana.xbias.xmp_ref.nsg13_lv_pmos[ids]
 
 * .noise needs the default sparse solver; KLU gives wrong spectra
