@@ -571,7 +571,12 @@ def characterise(workdir, header, netlist, vdd):
     corner["amplifier"] = {}
     for rate in RATES:
         log = run_deck("amplifier", workdir, header, netlist, {"rate": rate}, tag=f"_rate{rate}")
-        corner["amplifier"][rate] = amplifier(read_table(workdir / "amplifier.txt", 3))
+        response = workdir / f"amplifier_rate{rate}.txt"
+        try:
+            (workdir / "amplifier.txt").replace(response)
+        except OSError as err:
+            raise ModelError(f"amplifier at rate {rate}: {err.strerror or err}") from None
+        corner["amplifier"][rate] = amplifier(read_table(response, 3))
         if rate == 1:
             corner["bbout_high"], corner["bbout_low"] = printed(log, "bbout_high"), printed(log, "bbout_low")
 
