@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 the specification, and fixed where a finding held. A second review of the revised plan added
 cases S1 to S5, and a review of the first cut, run on a clean clone and given cases of its own
 (a strong burst before a weak one, a convergence run, an independent check of the correlator
-with drawn delays), added V1 to V12, and the work on CI's cost added V14 (V13 of that review, the shifted address, waits for the datasheet). Each row gives the failing case, how serious it is, what was done about it, and
+with drawn delays), added V1 to V13, and the work on CI's cost added V14. The system model's runs added V15 to
+V18. Each row gives the failing case, how serious it is, what was done about it, and
 the run that covers it now or the later run that will. Runs named ``signoff sim BENCH`` are
 ``signoff sim signoff/prelume.toml BENCH --corner CORNER``; their figures are in
 ``doc/design_notes.md`` with the netlist they came from.
@@ -32,15 +33,15 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - serious
      - L2 returns to vb, which also biases Q2, so the bias noise is common to both outputs.
        No base resistors.
-     - ``det_noise_nv`` from the .noise run of ``signoff sim presel``; model sensitivity
-       later
+     - ``det_noise_nv`` from the .noise run of ``signoff sim presel``; sensitivity row of
+       the model at every corner, whose noise comes from .noise of the whole chain
    * - R3
      - A fixed offset against rhigh loads that move 0.65 to 1.45 of nominal gave 3 to 9 false
        wakes in 10 s at ss_cold.
      - serious
      - Offset made as I Roff with Roff the same rhigh strip as RL.
-     - ``thr_offset_mv`` printed by ``signoff sim psrr`` at each corner; model false wakes
-       later
+     - ``thr_offset_mv`` printed by ``signoff sim psrr`` at each corner; false_wake row of
+       the model at every corner (ss_cold 8.6e-110 in 10 s)
    * - R4
      - A sourced and a sunk 0.1 uA copy, differenced through the megohm averager, moved the
        threshold by 10 to 30 mV sigma.
@@ -55,15 +56,16 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - serious
      - Ic RL of 0.35 V at tt, bbout idles near 0.25 V, and the model clips at limits from a
        DC sweep.
-     - model_step, when the model bench is built (pending)
+     - model_step row at every corner (0.15 to 0.53 dB); the model clips at rails from a
+       ramp of the amplifier's input
    * - R6
      - A plain 100 us average settles at half the step under random data (bit error rate
        near 0.35 at -42 dBm).
      - serious
      - The averager integrates only while DOUT is low, with an always-on leak ten times
        slower.
-     - ``signoff sim burst`` at tt through the gated averager; model sensitivity on long
-       streams later
+     - ``signoff sim burst`` at tt through the gated averager; sensitivity row of the model
+       on 256 streams of 200 random bits
    * - R7
      - With preamble 1010 a sliding correlator matched {1010, 0x00} eight bits into a frame
        for 0x0A, so most nodes woke on other nodes' frames.
@@ -83,12 +85,14 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        the -47 dBm step sits under it.
      - moderate
      - RATE lowers the averager's transconductance by 8 and halves the offset current.
-     - model sensitivity_125k, later
+     - sensitivity_125k (stretch), not met: the offset stays 1 uA at rate 0 (V11, V12), and
+       the stretch is listed in ``signoff/pending`` with its attempts
    * - R10
      - The comparator offset was budgeted from one device's AVT and left out the loads.
      - moderate
      - Pair and loads both counted, sized for 3 mV.
-     - sampled ripple and burst rows; comparator offset in the model later
+     - sampled ripple and burst rows; the model's offset sigma from the kit's coefficients
+       at the operating points (1.5 to 1.8 mV for the comparator)
    * - R11
      - The CI table counted runs per row, not per corner, sample and planted fault.
      - moderate
@@ -160,7 +164,8 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        which leave one read point at every corner, six samples after the first rise, which
        the correlator keeps. The logic bench draws both delays afresh for every pulse.
      - ``make logic`` (drawn-delay cases at both rates); ``overload`` and ``burst`` rows;
-       ``make eye``. Rate 0 delays are not measured yet (pending ``eye_rate0``)
+       ``make eye``. Rate 0 delays are measured only at tt and -40 dBm (``make burst125k``;
+       pending ``eye_rate0``)
    * - V3
      - CI took 176 CPU minutes, 152 of them in eight burst runs of 708k points, about
        90 minutes on two cores before any new row.
@@ -232,8 +237,17 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - serious
      - The offset current stays 1 uA at rate 0. The limit, 16 mV, is three comparator
        offset sigmas plus three noise sigmas at rate 0, derived in ``doc/design_notes.md``.
-     - ``thr_offset_rate0`` rows at every corner and over 10 mismatch samples; model false
-       wakes at 125 kb/s later (pending ``model``)
+     - ``thr_offset_rate0`` rows at every corner and over 10 mismatch samples;
+       false_wake_125k row of the model at every corner
+   * - V13
+     - A frame whose preamble bit 0 or bit 2 is received as 0 also wakes the node whose address
+       is the frame's shifted by one bit (node 01's frame with bit 0 lost wakes node 02, node
+       ff's with bit 2 lost wakes node 7f), with one error in its own reading.
+     - minor
+     - A property of accepting one error, not a fault. The datasheet states it with the rule
+       for choosing addresses on one network: at least three bits apart, and none another
+       shifted by one bit.
+     - datasheet; logic bench cases marked as either verdict
    * - V14
      - An operating point that gmin and source stepping cannot reach is taken from ngspice's
        transient fallback without an error: the offset bench printed 190.5 mV at ss_cold
@@ -243,3 +257,43 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - gminfactor 2 in signoff/prelume.toml, with which every offset and psrr run reaches
        its DC point; every deck's post fails the run on the fallback.
      - ``benches/op_check.py`` after every deck bench in CI; its tests
+   * - V15
+     - The amplifier's high-pass corner at ff_hot is 5.5 kHz at rate 1 and 4.3 kHz at rate 0,
+       against the specification's 1 kHz: the PMOS start-up switches leak across the
+       pseudo-resistors, and the input pair's gate leakage biases the single pseudo-resistor
+       to a low resistance.
+     - moderate
+     - Not changed. Smaller switches give 2.65 kHz and 0.3 dB more sensitivity at ff_hot;
+       without switches the corner is 2.2 kHz. It decides the 125 kb/s stretch at ff_hot.
+     - amp_highpass_hz printed by the model at every corner; ``highpass_ff_hot`` in
+       ``signoff/pending``
+   * - V16
+     - The chain's transient settings were shown converged at tt only. At ss_cold the burst's
+       settings give a detector step 45% below a 2 ps run (11.3 against 20.7 mV), and ngspice's
+       default trtol 37% below, so every chain transient there is driven about 2.6 dB softer
+       than its label; ff_hot is +2.9%.
+     - serious
+     - No change within the CI budget (a 5 ps ceiling is within 4% at 2.9 times the points).
+       The burst and the read point are not at risk at ss_cold; the overload row there is
+       weaker than its label. The model's detector and step runs use one setting, so the
+       model agrees with the chain and is pessimistic at ss_cold.
+     - convergence deck at ss_cold and ff_hot (scratch runs, doc/design_notes.md);
+       ``convergence_ss_cold`` in ``signoff/pending``
+   * - V17
+     - Small device cuts for CPU time left operating points to the transient fallback: one
+       two-unit offset copy (model amplifier deck at ss_cold, rate 0), bbamp's rate inverter
+       shared with the threshold (offset bench, tt sample 5), a pass-gate hold gate
+       (rate_switch at ss_cold).
+     - moderate
+     - All three reverted; the circuit stays as it was verified. Every deck's post and the
+       model fail a run that falls back.
+     - ``benches/op_check.py`` after every deck; the model's own check of its ngspice notes
+   * - V18
+     - Long random data at 125 kb/s: the always-on leak (154 us at tt, 19 bits) lifts thr
+       through a run of ones while the high-pass lowers bbout, and at ff_hot the -47 dBm step
+       (about 23 mV) is under the rate-0 offset plus three sigmas.
+     - stretch
+     - Not met (-44.5 dBm at tt, -44.9 at ss_cold, worse than -33 at ff_hot). A quarter-speed
+       leak, a quarter of the high-pass and three quarters of the offset together reach
+       -47.2 dBm at tt in the model, but not ff_hot.
+     - sensitivity_125k (stretch); ``doc/attempts/sensitivity_125k.md``

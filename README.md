@@ -58,13 +58,13 @@ The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clo
 
 ## Use
 
-`make test` runs every check: the tests of the measurement scripts and the layout rule check, the correlator's bench and reset test, and `signoff run` on each configuration in `signoff/` (the whole chain in `prelume.toml`, the drawn core in `rf_core.toml`). `make layout` draws the RF core into build/layout/rf_core.gds, which the sign-off reads. `make BENCH` runs one bench at one corner (`make presel CORNER=ss_cold`, likewise burst, overload, psrr, ripple, power, startup, rate_switch, offset and stability).
+`make test` runs every check: the tests of the measurement scripts, the model and the layout rule check, and `signoff run` on each configuration in `signoff/` (the whole chain, the system model, the correlator's benches and its stock flow in `prelume.toml`; the drawn core in `rf_core.toml`). `make layout` draws the RF core into build/layout/rf_core.gds, which the sign-off reads. `make BENCH` runs one bench at one corner (`make presel CORNER=ss_cold`, likewise burst, overload, psrr, ripple, power, startup, rate_switch, offset and stability). `make logic` runs the correlator's self-checking bench (Verilator) and its reset test (Icarus), and `make flow` takes the correlator through the kit's stock OpenROAD flow. The system model runs as `signoff sim signoff/prelume.toml model --corner tt`.
 
-Design runs outside CI, whose results are in doc/design_notes.md: `make crossings` (the shortest bench of each block at the corner crossings), `make convergence` (the burst's transient settings against a 2 ps step ceiling), `make eye CORNER=ss_cold DBM=-20 RATE=1` (DOUT delays against the carrier) and `make logic-sweep` (every address at both rates).
+Design runs outside CI, whose results are in doc/design_notes.md: `make frame` (a full 12-bit frame at -40 dBm for the node's own address and for one two bits away), `make burst125k` (the burst's bits at 125 kb/s through the chain), `make crossings` (the shortest bench of each block at the corner crossings), `make convergence` (the burst's transient settings against a 2 ps step ceiling), `make eye CORNER=ss_cold DBM=-20 RATE=1` (DOUT delays against the carrier), `make logic-sweep` (every address at both rates) and `make logic-icarus` (the self-checking bench in Icarus, to compare with Verilator).
 
-The sign-off command `signoff` is a tool that the project needs. It is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in `signoff/pending`, which CI prints.
+The sign-off command `signoff` is a tool that the project needs. It is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in `signoff/pending`, which CI prints, with the attempts on each in doc/attempts/.
 
-Other tools used: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog 13, Python 3 with pytest, KLayout's Python module with the kit's PCells, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Other tools used: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog 13, Verilator 5.046, OpenROAD and Yosys with the OpenROAD flow scripts (`$FLOW_HOME`), KLayout with its Python module and the kit's PCells and DRC decks, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -72,11 +72,13 @@ Other tools used: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog 13
 |---|---|
 | cells/ | one SPICE subcircuit per block, and `prelume_analog`, the level that wires them |
 | layout/ | the script that draws rf_core from the kit's PCells |
-| scripts/ | the layout rule check (LU.b and wide-metal spacing), the convergence comparison and the datasheet plots |
-| mk/ | make fragments, and the configurations of the design runs outside CI (crossings, convergence, eye) |
+| scripts/ | the layout rule check (LU.b and wide-metal spacing), the flow's figures, the convergence comparison, the CPU sum of CI and the datasheet's plots and table |
+| model/ | the system model and the decks of its block runs |
+| flow/ | the correlator's stock-flow settings, constraints and run script |
+| mk/ | make fragments, and the configurations of the design runs outside CI (crossings, convergence, eye, frame, burst125k) |
 | rtl/ | the correlator |
 | benches/ | ngspice decks of the benches, the bit counter and the eye-delay script |
-| tb/ | the correlator's Icarus benches |
+| tb/ | the correlator's self-checking bench (Verilator, and Icarus outside CI) and reset test (Icarus) |
 | signoff/ | the sign-off configurations (chain and drawn core), the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, test decks in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | datasheet, design notes, design review, attempts on unmet rows |

@@ -12,7 +12,7 @@ These notes record where the design departs from the plan, and each design failu
 
 **Detector base bias.** vb is a diode-connected npn13G2 (Nx = 1) fed 2 uA by a plain long-channel PMOS, without a cascode. At ss_cold the diode sits near 0.78 V, which leaves too little of 1.08 V for a cascode. Q1 and Q2 (Nx = 4) carry 8.0, 7.9 and 8.5 uA at tt, ss_cold and ff_hot.
 
-**Amplifier pseudo-resistors.** Each side uses one diode-connected PMOS that conducts in the direction of the input gates' leakage, since a back-to-back pair needed about 0.5 V to pass 0.3 pA at -40 C and starved the tail. The high-pass corner is set by that leakage, about 80 Hz at ff_hot and lower elsewhere. The reference feed of the amplifier keeps 0.5 uA at rate 0 (the rest of the OTA divides by 8), so bbout idles at the same level at both rates: 0.28 V at tt, 0.21 V at ss_cold and 0.35 V at ff_hot.
+**Amplifier pseudo-resistors.** Each side uses one diode-connected PMOS that conducts in the direction of the input gates' leakage, since a back-to-back pair needed about 0.5 V to pass 0.3 pA at -40 C and starved the tail. The high-pass corner is set by that leakage and by the off-state leakage of the start-up switches across the pseudo-resistors: 570 Hz at tt, 170 Hz at ss_cold and 5.5 kHz at ff_hot at rate 1 (the model's amplifier runs, see System model). An earlier figure of 80 Hz at ff_hot predates the PMOS start-up switches. The reference feed of the amplifier keeps 0.5 uA at rate 0 (the rest of the OTA divides by 8), so bbout idles at the same level at both rates: 0.28 V at tt, 0.21 V at ss_cold and 0.35 V at ff_hot.
 
 **Threshold averager.** The averager is a subthreshold transconductor whose output is thr itself, on a 10 pF capacitor: about 12 us at rate 1 and eight times longer at rate 0, with an always-on leak of about 3 nA. The plan's 50 us would need tail currents of a few nanoamps, and at ff_hot an lv NMOS leaks about 10 nA per square at zero gate voltage (see the failures below). Because the averager works only while DOUT is low, bbout is then at its no-carrier level, so the shorter time constant does not follow the data.
 
@@ -351,6 +351,59 @@ The run was repeated on the present circuits (`CROSSING_JOBS=8 make crossings`, 
 | burst timing run | `signoff sim ... burst --corner tt` started the five mismatch samples beside the typical run | the burst_mismatch row has samples at tt | `--samples 0 -j 1` on every single run, and in both make targets |
 | offset, psrr, ripple, burst | operating points taken from ngspice's transient fallback without an error (offset at ss_cold and sample 10 in the first CI runs; psrr, ripple and burst sample 2 after the device cuts), with figures from another state | gmin and source stepping fail on the nanoamp nodes with gmin 1e-15; which runs fail moves with small changes to the circuit | gminfactor 2, with which all 66 operating points of a CI run solve (op-only scratch runs of every CI deck); benches/op_check.py after every deck fails a run that falls back |
 | bias | a rate inverter drove nothing, and cost two device evaluations at every carrier point | left behind when the rate switch moved into the cascode's drain | removed |
+
+## System model
+
+model/prelume_model.py is the command bench `model` of signoff/prelume.toml. At each corner it simulates the blocks through the corner's header and netlist (extracted rf_core, schematic baseband), reduces each run to a few parameters, and streams random OOK data through a baseband model built from them. It exits non-zero when a run fails, when an operating point came from ngspice's transient fallback, or when a figure cannot be read. Its decks are in model/decks/.
+
+| Deck | What it gives the model |
+|---|---|
+| presel | gain from the available source voltage to Q1's base at 2.44 GHz (AC) |
+| detector | det_n - det_p for four 0.3 us carrier pulses at -48, -45, -42 and -39 dBm; a first-order fit of each gives the step and the detector pole |
+| chain_idle | the whole chain without RF at both rates: bbout and thr at idle, so the offset I Roff; the .noise spectrum of bbout - thr; gm and drain current of the devices whose mismatch sets the slicer offset |
+| amplifier (each rate) | gain and -3 dB edges from det_n - det_p to bbout (AC); the rails of bbout from a slow ramp of the input |
+| threshold | the averager's time constant with DOUT low at both rates, and the leak's with DOUT high (AC from bbout to thr) |
+| comparator | trip points of bbout against thr, rising and falling (slow triangle) |
+| chain_step | the whole chain from its idle operating point, one -40 dBm carrier pulse of 0.3 us |
+
+The detector deck biases vb with the bias block's own diode and 30 kohm rhigh, fed by an ideal 2 uA copy. With the whole bias block the same deck took 137 CPU seconds instead of 10, because its MOSFETs are evaluated at every carrier point.
+
+The baseband model is a chain of first-order sections sampled 32 times a bit at 1 Mb/s and 64 times at 125 kb/s: the detector step at the input level (straight lines in log step against dBm between the four levels, the end segments extended) through the detector pole, the amplifier's gain, upper pole and high-pass, bbout clipped at its rails, an averager that follows bbout only while DOUT is low plus an always-on leak, and the slicer with its two trip points. Gaussian noise with the .noise spectrum up to 16 MHz is added at the slicer input. We take 16 MHz as the band that the slicer follows: it holds 97% of the noise power at rate 1 and 99% at rate 0, while the rest of the spectrum reaches past 30 MHz and would set Rice's rate on its own. The correlator reads each bit 0.75 bit plus up to one clock after the first DOUT rise of the stream.
+
+- Sensitivity: 256 streams of 200 random bits, each starting with a one after idle, with the slicer offset raised by three sigma. The level for a bit error rate of 1e-3 is found by bisection to 0.05 dB with the same seed at every level, so the rate falls monotonically with the level. The search stops at -33 dBm, 6 dB above the highest detector level; a rate still above 1e-3 there is printed as -33 dBm.
+- False wakes: no RF, the offset lowered by three sigma. A slot starts at every upward crossing of the upper trip point, at Rice's rate sqrt(m2/m0) exp(-u^2 / 2 m0) from the spectrum's moments. A bit then reads one with at most the chance that the noise is above the lower trip point, and the wake chance of each address follows from the correlator's rule (at most one error, or the eleven bits after a lost first bit read exactly). The worst address is 0x00 at every corner. The count is checked by a noise stream at a threshold lowered to three noise sigmas, whose counted crossings must lie within 0.8 to 1.25 of Rice's rate; they were 0.92 to 0.94 in every run, a little low because a sampled stream misses some crossings.
+- Offset sigma: the kit's Pelgrom coefficients (delvto and factuo in sg13g2_moslv_mismatch.lib) over each device's W L, times gm and drain current from chain_idle, referred to the input of the comparator pair and of the averager's pair, plus the offset current (its two PMOS units and the reference) and Roff (rhigh's sheet, width and length terms). Values below 1e-300 print as 0.
+- Step: the model's bbout at the end of a 0.3 us pulse at -40 dBm against chain_step's. The pulse is short because the planted fault reruns the whole bench at every corner; the comparison is made at the same instant in both, while bbout is still rising (60% to 90% of its final step).
+
+Figures from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` on the committed circuits, 2026-12-25 (extracted rf_core, schematic baseband; the noise is an estimate from .noise):
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Sensitivity at 1 Mb/s (dBm) | -45.81 | -45.02 | -42.57 | at most -42 |
+| Sensitivity at 125 kb/s (dBm) | -44.52 | -44.94 | above -33 | at most -47 (stretch) |
+| False wakes in 10 s, 1 Mb/s | 4.1e-39 | 8.6e-110 | 1.2e-6 | at most 1 |
+| False wakes in 10 s, 125 kb/s | 2.0e-129 | under 1e-300 | 2.4e-22 | at most 1 (project row) |
+| Step at bbout after 0.3 us, model / transistors (mV) | 284.9 / 289.9 | 297.4 / 304.8 | 105.9 / 112.5 | |
+| Step error (dB) | 0.15 | 0.21 | 0.53 | at most 1.5 |
+| Noise at the slicer input, rate 1 / 0 (mV rms) | 3.69 / 2.03 | 3.59 / 2.02 | 3.82 / 2.02 | |
+| Offset I Roff, rate 1 / 0 (mV) | 39.0 / 37.8 | 57.7 / 57.0 | 24.7 / 21.2 | |
+| Offset sigma, comparator / threshold / total (mV) | 1.64 / 1.71 / 2.37 | 1.83 / 2.19 / 2.85 | 1.53 / 1.38 / 2.06 | |
+| Hysteresis (mV) | 7.3 | 7.8 | 3.8 | |
+| Amplifier gain (dB), upper edge (MHz), high-pass (Hz), rate 1 | 29.5, 4.04, 568 | 29.6, 4.27, 168 | 29.5, 4.09, 5549 | |
+| Detector pole (ns) | 126 | 207 | 75 | |
+
+Sensitivity is set by the offset, as planned: at -42 dBm the step at bbout is about 200 mV at tt against an offset of 39 mV plus three sigmas of 7 mV, and at ff_hot about 70 mV against 25 plus 6 mV, with 3.8 mV of noise. Over the ten mismatch samples of the offset bench the threshold's own offset spreads with a sigma of 1.8 mV at tt (`signoff sim offset`, rate 0), close to the 1.71 mV that the model takes from the coefficients.
+
+At 125 kb/s the stretch is missed at every corner. At tt and ss_cold the always-on leak (154 us at tt, 19 bits at this rate) lifts thr during a run of ones and the high-pass drops bbout meanwhile, so in long random data the ones fall toward the threshold. At ff_hot the high-pass sits at 4.3 kHz at rate 0 (5.5 kHz at rate 1), and at -47 dBm the step of about 23 mV is under the 21 mV offset plus three sigmas, so the row is out of reach there whatever the dynamics; doc/attempts/sensitivity_125k.md has the attempts.
+
+Two findings of the model's runs:
+
+- The high-pass corner at ff_hot is 5.5 kHz at rate 1, not the 80 Hz in "Amplifier pseudo-resistors" above, and above the specification's 1 kHz. Without the start-up switches it is 2.2 kHz (scratch AC runs of the amplifier deck at ff_hot), so the off-state leakage of the 2 um x 0.13 um PMOS switches sets most of it and the input pair's gate leakage through the single pseudo-resistor the rest. Switches of 0.3 um x 1 um bring it to 2.65 kHz. It costs little at 1 Mb/s, where the model's sensitivity at ff_hot includes it, and decides the 125 kb/s stretch at ff_hot.
+- The transient settings of the chain converge at tt and ff_hot but not at ss_cold. `make convergence`'s deck at ss_cold (scratch run with `--corner ss_cold`) gives a detector step of 11.33 mV with the burst's settings against 20.71 mV with a 2 ps ceiling; ff_hot gives 3.901 against 3.790 mV (+2.9%). Scratch runs at ss_cold: xtrtol 7, 13.04 mV; xtrtol 3, 16.40 mV; trapezoidal, 16.02 mV; a 10 ps ceiling, 17.04 mV; 5 ps, 19.97 mV; no RF, 0.00 mV. So every chain transient at ss_cold sees about 55% of the detected signal that it should (about 2.6 dB less input). The model's detector deck and chain_step use ngspice's default trtol of 7 and agree with each other, so the model's figures at ss_cold are pessimistic in the same way; at tt and ff_hot its detector steps lie within 3% of the 2 ps runs. Finer settings in CI would cost two to three times the points. The burst's margin at ss_cold and the read point are not at risk, since a stronger signal only widens DOUT's pulses within the measured delays, but the -20 dBm overload case at ss_cold is driven about 2.6 dB softer than its label (listed in signoff/pending as `convergence_ss_cold`).
+
+The planted fault tests/faults/threshold_roff_length.patch draws Roff at 8 um instead of 12 um. The offset at ff_hot falls to 15.8 mV, the model then gives 5,800 false wakes in 10 s there (scratch run of the patched netlist at ff_hot), and the fault's row is false_wake. A first version at 6 um left the chain's rate-0 operating point to the transient fallback at ff_hot, and a crash does not count as a catch. A slip of the comparator pair to 0.2 um length moved the false-wake figure only to 0.015, and one Cf drawn 4.5 um square to -41.94 dBm, too close to the limit to be a sure catch.
+
+One model run takes about 80 CPU seconds: chain_step about 51, the detector 10, the other decks 10, the streams about 10.
 
 ## Correlator through the stock flow
 

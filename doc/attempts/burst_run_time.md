@@ -1,0 +1,18 @@
+# burst_run_time
+
+The plan aims for about 9 CPU minutes for one tt burst run. Best figure: 12.3 CPU minutes a run on average over the eight burst runs of the clean CI run of 1cc51e9 (300k points, about 2.5 ms a point).
+
+## Analysis
+
+The burst carries 4 us of carrier (1110 10 at 1 Mb/s). Gear's truncation test on the RF capacitors asks for about 31 points a carrier period at reltol 1e-4, so the carrier takes about 73k points a microsecond with xtrtol 10. A point costs 2.5 Newton iterations, 30% of the tried points are rejected, and each iteration evaluates 115 MOSFETs at about 3.9 us each, which is nearly all of the cost (doc/design_notes.md, Cost of a time point).
+
+## Attempts
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | xtrtol 7, then 10, in the burst (the code models had cut trtol to 1) | 708k points to 300k; 26 to 12.3 CPU minutes a run |
+| 2 | ten devices fewer at every point (rate inverter, output stage, veto drive) | about 8% less a point; kept |
+| 3 | step ceilings of 12 to 17 ps, trapezoidal integration, looser reltol, KLU, bypass, vntol, abstol, maxord | no gain, or the detected level moved by 6% to 19%; none kept |
+| 4 | four or six more devices fewer (one offset copy, a shared rate inverter, an 8- or 6-device hold gate) | each left an operating point to ngspice's transient fallback in some bench or sample; reverted |
+
+The remaining lever is fewer MOSFETs in the chain, and the operating points move with every such change. Out of reach within this design. The CI as a whole stays inside its budget.
