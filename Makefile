@@ -4,7 +4,7 @@ CONFIG  := signoff/prelume.toml
 CORNER  ?= tt
 BENCHES := presel psrr ripple power startup rate_switch offset
 
-.PHONY: all test unit signoff pending burst overload stability plots convergence crossings eye $(BENCHES)
+.PHONY: all test unit signoff pending burst overload stability plots convergence crossings eye frame burst125k $(BENCHES)
 
 all: cosim
 
@@ -51,6 +51,25 @@ eye: layout
 # shortest bench of each block at the corner crossings, four runs at a time
 crossings: cosim layout
 	bash mk/crossings.sh
+
+# a 12-bit frame at -40 dBm, tt, for the own address 0xA5 and for 0x21, two bits away, side by side;
+# the frame_wake row of mk/frame.toml fails a run that wakes wrongly, and each log ends with the
+# CPU time of its case from the shell's times
+FRAME_CASES := own=165 other=33
+
+frame: cosim layout
+	@mkdir -p build/frame
+	@for item in $(FRAME_CASES); do \
+	    ( signoff sim mk/frame.toml frame --corner tt --at addr=$${item#*=} --samples 0 -j 1 \
+	          --out build/frame/$${item%=*}; echo "exit status $$?"; times ) > build/frame/$${item%=*}.log 2>&1 & \
+	done; wait
+	@for item in $(FRAME_CASES); do cat build/frame/$${item%=*}.log; done
+	@for item in $(FRAME_CASES); do grep -q '^exit status 0$$' build/frame/$${item%=*}.log || \
+	    { echo "frame: the $${item%=*} case failed"; exit 1; }; done
+
+# the burst at 125 kb/s, RATE = 0, tt, with the DOUT delays at that rate
+burst125k: cosim layout
+	signoff sim mk/burst125k.toml burst125k --corner tt --samples 0 -j 1 --out build/burst125k
 
 # datasheet plots from the last whole sign-off run
 plots:
