@@ -29,7 +29,7 @@ DETECTOR_DBM = (-48.0, -45.0, -42.0, -39.0)
 DETECTOR_PULSE = 0.3e-6
 DETECTOR_GAP = 0.6e-6
 STEP_DBM = -40.0
-STEP_WIDTH = 0.3e-6                     # carrier of the transistor step run
+STEP_WIDTH = 0.2e-6                     # carrier of the transistor step run
 TARGET_BER = 1e-3
 SIGMAS = 3.0
 SEED = 20261225
@@ -404,7 +404,7 @@ class Baseband:
         return np.fft.irfft(shaped, n=samples, axis=1)
 
 
-def read_bits(dout, per_bit, lead_bits, count, phases):
+def read_bits(dout, per_bit, count, phases):
     """Bits as the correlator reads them: READ_PHASE plus one clock's quantisation after the first
     rise of DOUT, then one bit apart. A stream with no rise reads zeros."""
     streams, samples = dout.shape
@@ -433,7 +433,7 @@ def bit_error_rate(band, dbm, offset, streams, count, generator, samples_per_bit
     noise = band.noise(streams, envelope.shape[1], dt, generator)
     _, dout = band.run(envelope, dbm, offset, noise, dt)
     phases = generator.random(streams)
-    got = read_bits(dout[:, lead * samples_per_bit - 1:], samples_per_bit, lead, count, phases)
+    got = read_bits(dout[:, lead * samples_per_bit - 1:], samples_per_bit, count, phases)
     return float(np.mean(got != data))
 
 
@@ -541,7 +541,7 @@ def step_error(band, trace, width):
     return 20 * math.log10(model / transistor), model, transistor
 
 
-def characterise(workdir, header, netlist, vdd):
+def characterise(workdir, header, netlist):
     """Every block run at this corner, reduced to the model's parameters."""
     corner = {}
     log = run_deck("presel", workdir, header, netlist)
@@ -570,7 +570,7 @@ def characterise(workdir, header, netlist, vdd):
     # ngspice's transient fallback at ss_cold.
     corner["amplifier"] = {}
     for rate in RATES:
-        log = run_deck("amplifier", workdir, header, netlist, {"rate": rate}, tag=f"_rate{rate}")
+        log = run_deck("amplifier", workdir, header, netlist, {"rate": rate, "rails": rate}, tag=f"_rate{rate}")
         response = workdir / f"amplifier_rate{rate}.txt"
         try:
             (workdir / "amplifier.txt").replace(response)
@@ -604,12 +604,11 @@ def main(argv=None):
     try:
         workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as err:
+    except KeyError as err:
         print(f"prelume_model: the corner is not set ({err})", file=sys.stderr)
         return 1
     try:
-        corner = characterise(workdir, header, netlist, vdd)
+        corner = characterise(workdir, header, netlist)
         figures = evaluate(corner, args.streams, args.bits, workdir)
     except ModelError as err:
         print(f"prelume_model: {err}", file=sys.stderr)

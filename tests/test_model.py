@@ -137,9 +137,9 @@ def test_read_bits_at_the_correlator_phase():
     for index, bit in enumerate(sent):
         if bit:
             dout[0, index * per_bit + 3:(index + 1) * per_bit + 16] = True
-    got = model.read_bits(dout, per_bit, 0, len(sent), np.zeros(1))
+    got = model.read_bits(dout, per_bit, len(sent), np.zeros(1))
     assert list(got[0]) == list(sent)
-    late = model.read_bits(dout[:, :], per_bit, 0, len(sent), np.full(1, 0.999))
+    late = model.read_bits(dout, per_bit, len(sent), np.full(1, 0.999))
     assert list(late[0]) == list(sent)
 
 

@@ -23,6 +23,8 @@ cwire_dout dout 0 20f
 cwire_iamp iamp 0 20f
 cwire_ioff ioff 0 20f
 
+.csparam rails = {rails}
+
 .control
 op
 let bbout_idle = v(bbout)
@@ -31,10 +33,12 @@ ac dec 40 10 100meg
 wrdata amplifier.txt v(bbout)
 
 * The differential input ramps to +50 mV, then to -30 mV, far enough to pin bbout at each rail.
-* The slopes keep the amplifier in its loop until it gets there.
-tran 20n 18u
-meas tran bbout_high max v(bbout) from=6u to=8u
-meas tran bbout_low min v(bbout) from=16u to=18u
-print bbout_high bbout_low
+* The slopes keep the amplifier in its loop until it gets there. The rails are taken at rate 1 only.
+if rails > 0.5
+  tran 20n 18u
+  meas tran bbout_high max v(bbout) from=6u to=8u
+  meas tran bbout_low min v(bbout) from=16u to=18u
+  print bbout_high bbout_low
+end
 .endc
 .end

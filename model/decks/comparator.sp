@@ -21,7 +21,7 @@ cwire_dout dout 0 20f
 .csparam thr_ref = {thr_idle}
 
 .control
-tran 5n 21u
+tran 20n 21u
 meas tran trip_up find v(bbout) when v(dout)=$&half rise=1
 meas tran trip_down find v(bbout) when v(dout)=$&half fall=1
 let trip_up_mv = 1000 * (trip_up - thr_ref)

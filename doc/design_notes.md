@@ -1,6 +1,6 @@
 # Design notes
 
-These notes record where the design departs from the plan, and each design failure met so far with its cause and fix. Figures name the run that made them. rf_core is drawn (layout/rf_core.py) and every bench of the chain simulates its extracted netlist (capacitance only) since the section "Drawn core" below; the other blocks are schematics of kit devices with junction areas from the kit's subcircuits and estimated wire loads. Figures from runs made before the core was drawn say so. The system model does not exist yet.
+These notes record where the design departs from the plan, and each design failure met so far with its cause and fix. Figures name the run that made them. rf_core is drawn (layout/rf_core.py) and every bench of the chain simulates its extracted netlist (capacitance only) since the section "Drawn core" below; the other blocks are schematics of kit devices with junction areas from the kit's subcircuits and estimated wire loads. Figures from runs made before the core was drawn say so. The system model (section System model) takes its parameters from block runs at each corner, and the correlator has been through the kit's stock OpenROAD flow.
 
 ## Departures from the plan
 
@@ -364,7 +364,7 @@ model/prelume_model.py is the command bench `model` of signoff/prelume.toml. At 
 | amplifier (each rate) | gain and -3 dB edges from det_n - det_p to bbout (AC); the rails of bbout from a slow ramp of the input |
 | threshold | the averager's time constant with DOUT low at both rates, and the leak's with DOUT high (AC from bbout to thr) |
 | comparator | trip points of bbout against thr, rising and falling (slow triangle) |
-| chain_step | the whole chain from its idle operating point, one -40 dBm carrier pulse of 0.3 us |
+| chain_step | the whole chain from its idle operating point, one -40 dBm carrier pulse of 0.2 us |
 
 The detector deck biases vb with the bias block's own diode and 30 kohm rhigh, fed by an ideal 2 uA copy. With the whole bias block the same deck took 137 CPU seconds instead of 10, because its MOSFETs are evaluated at every carrier point.
 
@@ -373,7 +373,7 @@ The baseband model is a chain of first-order sections sampled 32 times a bit at 
 - Sensitivity: 256 streams of 200 random bits, each starting with a one after idle, with the slicer offset raised by three sigma. The level for a bit error rate of 1e-3 is found by bisection to 0.05 dB with the same seed at every level, so the rate falls monotonically with the level. The search stops at -33 dBm, 6 dB above the highest detector level; a rate still above 1e-3 there is printed as -33 dBm.
 - False wakes: no RF, the offset lowered by three sigma. A slot starts at every upward crossing of the upper trip point, at Rice's rate sqrt(m2/m0) exp(-u^2 / 2 m0) from the spectrum's moments. A bit then reads one with at most the chance that the noise is above the lower trip point, and the wake chance of each address follows from the correlator's rule (at most one error, or the eleven bits after a lost first bit read exactly). The worst address is 0x00 at every corner. The count is checked by a noise stream at a threshold lowered to three noise sigmas, whose counted crossings must lie within 0.8 to 1.25 of Rice's rate; they were 0.92 to 0.94 in every run, a little low because a sampled stream misses some crossings.
 - Offset sigma: the kit's Pelgrom coefficients (delvto and factuo in sg13g2_moslv_mismatch.lib) over each device's W L, times gm and drain current from chain_idle, referred to the input of the comparator pair and of the averager's pair, plus the offset current (its two PMOS units and the reference) and Roff (rhigh's sheet, width and length terms). Values below 1e-300 print as 0.
-- Step: the model's bbout at the end of a 0.3 us pulse at -40 dBm against chain_step's. The pulse is short because the planted fault reruns the whole bench at every corner; the comparison is made at the same instant in both, while bbout is still rising (60% to 90% of its final step).
+- Step: the model's bbout at the end of a 0.2 us pulse at -40 dBm against chain_step's. The pulse is short because the planted fault reruns the whole bench at every corner, so the bench runs six times in CI; the comparison is made at the same instant in both, while bbout is still rising (about 60% of its final step at ss_cold, 75% at tt and 90% at ff_hot). The first 0.2 us of carrier cost the most points: 0.2 us took 16.9k points and 55 CPU s at tt, 0.3 us 25.3k points and 67 s.
 
 Figures from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` on the committed circuits, 2026-12-25 (extracted rf_core, schematic baseband; the noise is an estimate from .noise):
 
@@ -383,8 +383,8 @@ Figures from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1
 | Sensitivity at 125 kb/s (dBm) | -44.52 | -44.94 | above -33 | at most -47 (stretch) |
 | False wakes in 10 s, 1 Mb/s | 4.1e-39 | 8.6e-110 | 1.2e-6 | at most 1 |
 | False wakes in 10 s, 125 kb/s | 2.0e-129 | under 1e-300 | 2.4e-22 | at most 1 (project row) |
-| Step at bbout after 0.3 us, model / transistors (mV) | 284.9 / 289.9 | 297.4 / 304.8 | 105.9 / 112.5 | |
-| Step error (dB) | 0.15 | 0.21 | 0.53 | at most 1.5 |
+| Step at bbout after 0.2 us, model / transistors (mV) | 232.4 / 239.2 | 224.0 / 233.4 | 95.3 / 102.4 | |
+| Step error (dB) | 0.25 | 0.36 | 0.63 | at most 1.5 |
 | Noise at the slicer input, rate 1 / 0 (mV rms) | 3.69 / 2.03 | 3.59 / 2.02 | 3.82 / 2.02 | |
 | Offset I Roff, rate 1 / 0 (mV) | 39.0 / 37.8 | 57.7 / 57.0 | 24.7 / 21.2 | |
 | Offset sigma, comparator / threshold / total (mV) | 1.64 / 1.71 / 2.37 | 1.83 / 2.19 / 2.85 | 1.53 / 1.38 / 2.06 | |
@@ -403,7 +403,21 @@ Two findings of the model's runs:
 
 The planted fault tests/faults/threshold_roff_length.patch draws Roff at 8 um instead of 12 um. The offset at ff_hot falls to 15.8 mV, the model then gives 5,800 false wakes in 10 s there (scratch run of the patched netlist at ff_hot), and the fault's row is false_wake. A first version at 6 um left the chain's rate-0 operating point to the transient fallback at ff_hot, and a crash does not count as a catch. A slip of the comparator pair to 0.2 um length moved the false-wake figure only to 0.015, and one Cf drawn 4.5 um square to -41.94 dBm, too close to the limit to be a sure catch.
 
-One model run takes about 80 CPU seconds: chain_step about 51, the detector 10, the other decks 10, the streams about 10.
+One model run takes about 90 CPU seconds: chain_step about 55, the detector 10 to 14, the other decks 10, the streams about 10.
+
+### Failures met in the model work
+
+| Where | What failed | Cause | Fix |
+|---|---|---|---|
+| model, detector deck | 137 CPU s for 1.2 us of carrier | the bias block's MOSFETs are evaluated at every carrier point | vb from the bias block's own diode and rhigh fed by an ideal 2 uA copy (10 s) |
+| model, detector fit | 36 s of Python at each corner | the first-order fit searched 400 time constants over 26k points a pulse | the pulse resampled to 300 points first |
+| model, chain_idle | a device's drain current was not found at ss_cold | ngspice's notes go to stderr unbuffered and split a printed line in the shared log | stdout and stderr to separate files, both checked for errors and the fallback |
+| model, noise check | counted crossings were 0.59 of Rice's rate | m2 weighs the spectrum's tail past 10 MHz, which a sampled stream cannot carry | spectrum cut at 16 MHz for both Rice's rate and the streams (97% of the noise power) |
+| model, sensitivity search | no crossing of 1e-3 between -70 and -20 dBm at ss_cold | the square law extended far past the detector runs gave volts of step and false ones after long runs of ones | the search stops at -33 dBm |
+| model, chain_step | step error 1.29 dB at ss_cold with trtol 10 | trtol 10 is converged at tt only; at ss_cold it lowered the transistors' step by 13% | ngspice's default trtol, the same as the detector deck |
+| model, amplifier deck | rate-0 operating point from the transient fallback at ss_cold | the op after an alter from rate 1, with a merged offset copy in bias | each rate from its own run of the deck; the bias change reverted |
+| model fault | Roff at 6 um left the chain's rate-0 operating point to the fallback at ff_hot | a crash is not a catch | Roff at 8 um, caught by false_wake at ff_hot (5,800 in 10 s) |
+| bias, threshold, bbamp | one offset copy, a shared rate inverter and a smaller hold gate each left an operating point to the fallback (model at ss_cold, offset sample 5 at tt, rate_switch at ss_cold) | which operating points solve moves with small changes to the netlist (V14, V17) | all three reverted |
 
 ## Correlator through the stock flow
 
