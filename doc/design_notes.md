@@ -351,3 +351,44 @@ The run was repeated on the present circuits (`CROSSING_JOBS=8 make crossings`, 
 | burst timing run | `signoff sim ... burst --corner tt` started the five mismatch samples beside the typical run | the burst_mismatch row has samples at tt | `--samples 0 -j 1` on every single run, and in both make targets |
 | offset, psrr, ripple, burst | operating points taken from ngspice's transient fallback without an error (offset at ss_cold and sample 10 in the first CI runs; psrr, ripple and burst sample 2 after the device cuts), with figures from another state | gmin and source stepping fail on the nanoamp nodes with gmin 1e-15; which runs fail moves with small changes to the circuit | gminfactor 2, with which all 66 operating points of a CI run solve (op-only scratch runs of every CI deck); benches/op_check.py after every deck fails a run that falls back |
 | bias | a rate inverter drove nothing, and cost two device evaluations at every carrier point | left behind when the rate switch moved into the cascode's drain | removed |
+
+## Full frame and 125 kb/s burst
+
+Two runs outside CI take the whole chain through a complete frame and through the burst at the low rate. Both decks are built like benches/burst.sp: the extracted rf_core (capacitance only) with the baseband blocks as schematics, the correlator co-simulated through d_cosim with node address 0xA5 tied, the transient started from the no-signal operating point at tt, `option xtrtol=10`, and the 5 ns print step as the only step ceiling, so the idle stretches stay coarse and the carrier sets its own steps.
+
+### Full frame at 1 Mb/s
+
+`make frame` runs benches/frame.sp twice side by side, as `signoff sim mk/frame.toml frame --corner tt --at addr=165 --samples 0 -j 1 --out build/frame/own` and the same with `addr=33` into build/frame/other. The frame is the preamble 1110 followed by the sent address, most significant bit first, at -40 dBm from 10 us, after the correlator's idle guard since reset. Each address bit ramps from the level of the bit before, so a run of ones is one carrier pulse.
+
+The foreign address is 0x21. It differs from 0xA5 in bits 7 and 2, it has only two ones (5 us of carrier against 7 us for 0xA5), and it is none of the one-bit shifts of 0xA5 (0x4A, 0x4B, 0x52, 0xD2), which the correlator may take for its own address after a lost preamble bit. Its frame also holds a run of four zeros before a lone one.
+
+The deck prints wake (WAKE at the end of the run), wake_before_frame, and wake_error, which is 1 when WAKE does not match whether the frame carries 0xA5 or when WAKE rose before the frame. The row frame_wake in mk/frame.toml holds wake_error at 0, so a wrong decision fails the run and the target. We first tried one row per case with `at = {addr = ...}`, but `signoff sim` judges every row on every run of its bench and ignores the row's `at` (a probe bench showed each row judged on both cases), so the expected value is worked out in the deck instead. bit_errors.py runs with `--gap 10e-6`, since its default gap of four bit periods would split the 0x21 frame at its four zeros.
+
+| Sent address | Bits sent | Bits received | Bit errors | WAKE | bbout step | Points | CPU min |
+|---|---|---|---|---|---|---|---|
+| 0xA5 | 111010100101 | 111010100101 | 0 | 1 | 318.8 mV | 522,089 | 19.1 |
+| 0x21 | 111000100001 | 111000100001 | 0 | 0 | 318.8 mV | 375,186 | 13.6 |
+
+Neither run woke before its frame, and both operating points came from a DC solve. The CPU time of each case is the `times` line that the target writes at the end of build/frame/NAME.log, and the whole `make frame` took 32.7 CPU minutes (/usr/bin/time) in 19.3 minutes of wall time, beside the 125 kb/s run. A microsecond of carrier costs about 73k points and 2.7 CPU minutes. benches/eye_delays.py on each run's chain.txt (`python3 benches/eye_delays.py --period 1e-6 --file build/frame/own/spec/frame/tt_addr_165.0/chain.txt`) gives a first rise of 0.098 bit, later rises of 0.099 to 0.102 bit and falls of 0.398 to 0.421 bit over the five pulses of the 0xA5 frame, and read phases 3 to 7. The 0x21 frame gives the same first rise and falls of 0.409 to 0.421 bit.
+
+### Burst at 125 kb/s
+
+`make burst125k` runs benches/burst125k.sp as `signoff sim mk/burst125k.toml burst125k --corner tt --samples 0 -j 1 --out build/burst125k`. It sends the burst's six bits, 1110 and then 10, at 8 us a bit and -40 dBm, with the RATE pin pulled low through 1 kohm and the correlator's rate input tied low. At RATE = 0 the correlator samples DOUT once every eight clocks, so its raw idle guard of 68 samples lasts 68 us. The burst therefore starts at 80 us, one bit period after the guard has run out since the reset at 0.5 us, and the run stops at 136 us. The post is benches/op_check.py, then `bit_errors.py --bits 6 --period 8e-6` and `eye_delays.py --period 8e-6` on the run's own traces.
+
+| Figure | Value |
+|---|---|
+| Bits sent / received | 111010 / 111010 |
+| Bit errors | 0 |
+| bbout step, first pulse against the idle level | 312.7 mV |
+| DOUT rise after idle | 0.042 bit (0.33 us) |
+| DOUT rise after a lone zero | 0.047 bit (0.38 us) |
+| DOUT fall after three ones / after a lone one | 0.282 / 0.270 bit (2.26 / 2.16 us) |
+| Read phases inside the eye | 2 to 7 |
+| Points | 2,376,100 |
+| CPU time | 91.5 min |
+
+These are the first DOUT delays at rate 0 on this chain. They lie inside the ranges that the logic bench draws at both rates (rises 0.03 to 0.15 bit, falls 0.23 to 0.71 bit), and read phase 6 sits well inside the eye. Nearly all of the points lie under the 32 us of carrier (about 73k points a microsecond, as at 1 Mb/s), while the 104 us without carrier take about 40k. The run shared the machine with the two frame runs for its first 19 minutes and with other simulations throughout, and its traces take about 430 MB (bits.txt and chain.txt).
+
+### Checks before the runs
+
+Two shortened copies of the decks, kept under build/ and not in the repository, were run once before the runs above. The 125 kb/s deck with 0.2 us of carrier at 80 us and the stop at 82 us (1.5 CPU minutes, 49,424 points) parsed, solved its operating point and wrote both traces, and DOUT rose 0.038 us after the carrier at RATE = 0. Its bit count failed as it had to, because the run ends before the burst's bits. The frame deck with 0.1 us of carrier and the stop at 11 us ran at `addr=33` and `addr=165` (0.5 CPU minutes each), which printed wake_error 0 and 1 with WAKE low in both and so confirmed the deck's address test. The address bits of the envelope were checked for 0x00, 0x21, 0x5A, 0xA5 and 0xFF in small ngspice decks of the envelope source alone.
