@@ -384,10 +384,10 @@ Neither run woke before its frame, and both operating points came from a DC solv
 | DOUT rise after a lone zero | 0.047 bit (0.38 us) |
 | DOUT fall after three ones / after a lone one | 0.282 / 0.270 bit (2.26 / 2.16 us) |
 | Read phases inside the eye | 2 to 7 |
-| Points | 2,376,100 |
+| Points | 2,376,087 |
 | CPU time | 91.5 min |
 
-These are the first DOUT delays at rate 0 on this chain. They lie inside the ranges that the logic bench draws at both rates (rises 0.03 to 0.15 bit, falls 0.23 to 0.71 bit), and read phase 6 sits well inside the eye. Nearly all of the points lie under the 32 us of carrier (about 73k points a microsecond, as at 1 Mb/s), while the 104 us without carrier take about 40k. The run shared the machine with the two frame runs for its first 19 minutes and with other simulations throughout, and its traces take about 430 MB (bits.txt and chain.txt).
+These are the first DOUT delays at rate 0 on this chain. They lie inside the ranges that the logic bench draws at both rates (rises 0.03 to 0.15 bit, falls 0.23 to 0.71 bit), and read phase 6 sits well inside the eye. Nearly all of the points lie under the 32 us of carrier (about 73k points a microsecond, as at 1 Mb/s), while the 104 us without carrier take about 45k. The run shared the machine with the two frame runs for its first 19 minutes and with other simulations throughout, and its traces take about 430 MB (bits.txt and chain.txt).
 
 ### Checks before the runs
 
