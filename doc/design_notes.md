@@ -74,7 +74,7 @@ At ff_hot thr ends 38 mV lower 10 us after the strong burst, more than its 25 mV
 
 A bit is read between SAMPLE_PHASE/8 and (SAMPLE_PHASE + 1)/8 of a bit after the first rise, because the correlator reads DOUT as its first synchroniser flop sampled it, SAMPLE_PHASE clocks after the edge that first sampled the rise. The read must come after the latest fall and rise of its own bit and before the earliest edge of the next, which benches/eye_delays.py turns into the phases that fit. Within a frame the level is the same for every pulse, so the eye is taken level by level. At -42 dBm every phase from 3 to 7 fits, and the ss_cold run at -20 dBm (falls of 0.71 bit after a first rise of 0.035 bit) allows only 6, the read point that the correlator already has. There the read lands 0.04 to 0.17 bit after DOUT has fallen and at least 0.12 bit before the next rise. A first version of the script placed the read one clock early and asked for 7, which would have put the read of a zero as late as 0.003 bit before the next rise.
 
-Over every row the rises span 0.03 to 0.15 bit and the falls 0.23 to 0.71 bit, and the logic bench draws each pulse's delays afresh within those ranges at both rates (`make logic`). The delays at rate 0 have not been measured on this chain: the eye bench at rate 0 carries 24 us of carrier, about an hour of CPU a run. The first cut gave 0.04 bit for the rise and 0.61 bit for the fall of a single 8 us bit at -40 dBm, inside the same ranges.
+Over every row the rises span 0.03 to 0.15 bit and the falls 0.23 to 0.71 bit, and the logic bench draws each pulse's delays afresh within those ranges at both rates (`make logic`). At rate 0 the delays are measured only at tt and -40 dBm, by `make burst125k` (see Full frame and 125 kb/s burst): rises of 0.042 and 0.047 bit and falls of 0.270 and 0.282 bit, inside the same ranges. Other levels and corners at rate 0 are not measured, because a run there carries eight times the carrier of one at 1 Mb/s (the 125 kb/s burst took 91.5 CPU minutes).
 
 **Rate changes.** Switching RATE from 0 to 1 kicked bbout by 200 to 310 mV above thr in the first cut. Three causes were found by scratch runs without RF. The Miller capacitor's free plate was parked at VSSA at rate 1, and the jump from bbout's level to VSSA coupled into stage1 (now parked at ref, near bbout's idle level). The threshold's offset current halved at rate 0 and returned through the amplifier's second stage, whose ratio to the first stage then changed with the rate (the offset current is now 1 uA at both rates, and bias takes it out of bbout again with a 1 uA sink, so the second stage is exactly four times the mirror). The remaining kick, about 0.1 V at tt and 0.25 V at ff_hot, comes from the eightfold bias step itself, and the amplifier's input offset also moves by about 1 mV, which shifts bbout by up to 35 mV until the high-pass removes it. The threshold block therefore makes a hold pulse while RATE and a slow copy of it differ (an XOR of RATE with a weak inverter on 2 pF, 5.5 to 9.5 us at tt). The hold pulls the slicer's gain stage low and ties thr to the offset node, so the threshold starts again from the new bbout. The `rate_switch` bench counts no slicer toggle over a change each way at every corner.
 
@@ -515,3 +515,44 @@ A scratch copy of the bench that also printed the simulation time and the whole 
 ### CPU time
 
 `make -s logic` falls from 226.7 to 59.4 CPU s on the clean tree, 74% less. The Verilator build takes about 50 s of it (46.9 s user and 3.0 s system in a scratch build), because Verilator generates about 7 MB of C++ with each of the 256 nodes specialised to its own address. The two runs take 2.6 and 5.3 s. A scratch build with -O2 took 74.9 CPU s and its runs were no faster (3.9 and 5.9 s), so the default is kept. CI runs the bench twice, clean and with the planted fault, so its share of CI falls from about 7.4 to about 2 CPU minutes. CI has not been run with this change.
+
+## Full frame and 125 kb/s burst
+
+Two runs outside CI take the whole chain through a complete frame and through the burst at the low rate. Both decks are built like benches/burst.sp: the extracted rf_core (capacitance only) with the baseband blocks as schematics, the correlator co-simulated through d_cosim with node address 0xA5 tied, the transient started from the no-signal operating point at tt, `option xtrtol=10`, and the 5 ns print step as the only step ceiling, so the idle stretches stay coarse and the carrier sets its own steps.
+
+### Full frame at 1 Mb/s
+
+`make frame` runs benches/frame.sp twice side by side, as `signoff sim mk/frame.toml frame --corner tt --at addr=165 --samples 0 -j 1 --out build/frame/own` and the same with `addr=33` into build/frame/other. The frame is the preamble 1110 followed by the sent address, most significant bit first, at -40 dBm from 10 us, after the correlator's idle guard since reset. Each address bit ramps from the level of the bit before, so a run of ones is one carrier pulse.
+
+The foreign address is 0x21. It differs from 0xA5 in bits 7 and 2, it has only two ones (5 us of carrier against 7 us for 0xA5), and it is none of the one-bit shifts of 0xA5 (0x4A, 0x4B, 0x52, 0xD2), which the correlator may take for its own address after a lost preamble bit. Its frame also holds a run of four zeros before a lone one.
+
+The deck prints wake (WAKE at the end of the run), wake_before_frame, and wake_error, which is 1 when WAKE does not match whether the frame carries 0xA5 or when WAKE rose before the frame. The row frame_wake in mk/frame.toml holds wake_error at 0, so a wrong decision fails the run and the target. We first tried one row per case with `at = {addr = ...}`, but `signoff sim` judges every row on every run of its bench and ignores the row's `at` (a probe bench showed each row judged on both cases), so the expected value is worked out in the deck instead. bit_errors.py runs with `--gap 10e-6`, since its default gap of four bit periods would split the 0x21 frame at its four zeros.
+
+| Sent address | Bits sent | Bits received | Bit errors | WAKE | bbout step | Points | CPU min |
+|---|---|---|---|---|---|---|---|
+| 0xA5 | 111010100101 | 111010100101 | 0 | 1 | 318.8 mV | 522,089 | 19.1 |
+| 0x21 | 111000100001 | 111000100001 | 0 | 0 | 318.8 mV | 375,186 | 13.6 |
+
+Neither run woke before its frame, and both operating points came from a DC solve. The CPU time of each case is the `times` line that the target writes at the end of build/frame/NAME.log, and the whole `make frame` took 32.7 CPU minutes (/usr/bin/time) in 19.3 minutes of wall time, beside the 125 kb/s run. A microsecond of carrier costs about 73k points and 2.7 CPU minutes. benches/eye_delays.py on each run's chain.txt (`python3 benches/eye_delays.py --period 1e-6 --file build/frame/own/spec/frame/tt_addr_165.0/chain.txt`) gives a first rise of 0.098 bit, later rises of 0.099 to 0.102 bit and falls of 0.398 to 0.421 bit over the five pulses of the 0xA5 frame, and read phases 3 to 7. The 0x21 frame gives the same first rise and falls of 0.409 to 0.421 bit.
+
+### Burst at 125 kb/s
+
+`make burst125k` runs benches/burst125k.sp as `signoff sim mk/burst125k.toml burst125k --corner tt --samples 0 -j 1 --out build/burst125k`. It sends the burst's six bits, 1110 and then 10, at 8 us a bit and -40 dBm, with the RATE pin pulled low through 1 kohm and the correlator's rate input tied low. At RATE = 0 the correlator samples DOUT once every eight clocks, so its raw idle guard of 68 samples lasts 68 us. The burst therefore starts at 80 us, one bit period after the guard has run out since the reset at 0.5 us, and the run stops at 136 us. The post is benches/op_check.py, then `bit_errors.py --bits 6 --period 8e-6` and `eye_delays.py --period 8e-6` on the run's own traces.
+
+| Figure | Value |
+|---|---|
+| Bits sent / received | 111010 / 111010 |
+| Bit errors | 0 |
+| bbout step, first pulse against the idle level | 312.7 mV |
+| DOUT rise after idle | 0.042 bit (0.33 us) |
+| DOUT rise after a lone zero | 0.047 bit (0.38 us) |
+| DOUT fall after three ones / after a lone one | 0.282 / 0.270 bit (2.26 / 2.16 us) |
+| Read phases inside the eye | 2 to 7 |
+| Points | 2,376,087 |
+| CPU time | 91.5 min |
+
+These are the first DOUT delays at rate 0 on this chain. They lie inside the ranges that the logic bench draws at both rates (rises 0.03 to 0.15 bit, falls 0.23 to 0.71 bit), and read phase 6 sits well inside the eye. Nearly all of the points lie under the 32 us of carrier (about 73k points a microsecond, as at 1 Mb/s), while the 104 us without carrier take about 45k. The run shared the machine with the two frame runs for its first 19 minutes and with other simulations throughout, and its traces take about 430 MB (bits.txt and chain.txt).
+
+### Checks before the runs
+
+Two shortened copies of the decks, kept under build/ and not in the repository, were run once before the runs above. The 125 kb/s deck with 0.2 us of carrier at 80 us and the stop at 82 us (1.5 CPU minutes, 49,424 points) parsed, solved its operating point and wrote both traces, and DOUT rose 0.038 us after the carrier at RATE = 0. Its bit count failed as it had to, because the run ends before the burst's bits. The frame deck with 0.1 us of carrier and the stop at 11 us ran at `addr=33` and `addr=165` (0.5 CPU minutes each), which printed wake_error 0 and 1 with WAKE low in both and so confirmed the deck's address test. The address bits of the envelope were checked for 0x00, 0x21, 0x5A, 0xA5 and 0xFF in small ngspice decks of the envelope source alone.
