@@ -18,7 +18,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
 
 ## Results
 
-The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clone, which runs `make test` and so `signoff run` on signoff/prelume.toml and signoff/rf_core.toml; verdict SIGNOFF OPEN for the chain, SIGNOFF PASS for the drawn core; 155.4 CPU minutes; a second clean run of the commit that brought this table printed the same table in 149.6 CPU minutes). signoff labels every row "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model and flow rows wait for the system model and the flow script. Rows not met or not built, and figures that CI does not gate, stand in signoff/pending.
+The table is spec/table.md of the CI run of 2026-12-25 (14:26 to 14:55) on commit b1c4855 (`.ci/run` on a fresh clone with an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml and signoff/rf_core.toml; verdict SIGNOFF PASS for both; 146.4 CPU minutes). The chain passes because every locked row that gates is met; the two stretch rows missed gate nothing, and they and the other figures not met are listed in signoff/pending, which the sign-off does not judge. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, and the flow rows from the correlator's stock flow. Stretch rows gate nothing; they and every other figure not met stand in signoff/pending, with their attempts in doc/attempts/.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,18 +38,20 @@ The table is spec/table.md of the CI run of 2026-12-25 (`.ci/run` on a fresh clo
 | Analog power at 1.2 V, 27 C, 1 Mb/s | at most 100 | 53.484 | uW | tt | 53.484 | 53.484 | met on the schematic |
 | Baseband amplifier loop phase margin, both rates | at least 60 | 81.181 | deg | ff_hot rate=1 | 81.181 | 96.382 | met on the schematic |
 | Baseband amplifier loop gain margin, both rates | at least 10 | 34.435 | dB | ss_cold rate=1 | 34.435 | 39.388 | met on the schematic |
-| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 204.24 | us | ff_hot | 9.3835 | 204.24 | met on the schematic |
-| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 |  | dBm |  |  |  | not measured |
-| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 |  |  |  |  |  | not measured |
-| Model baseband step at -40 dBm against the transistors | at most 1.5 |  | dB |  |  |  | not measured |
-| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 |  | dBm |  |  |  | not measured (stretch) |
+| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 204.04 | us | ff_hot | 9.2586 | 204.04 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -42.571 | dBm | ff_hot | -45.815 | -42.571 | met on the schematic |
+| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.1934e-06 |  | ff_hot | 8.4576e-110 | 1.1934e-06 | met on the schematic |
+| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.6303 | dB | ff_hot | 0.25125 | 0.6303 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -33 | dBm | ff_hot | -44.944 | -33 | missed on the schematic (stretch) |
 | Self-checking correlator bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Correlator power at 8 MHz, reported | no limit |  | uW |  |  |  | not measured (stretch) |
+| Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 1.6466 | ns | tt | 1.6466 | 1.6466 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1167 | ns | tt | 0.1167 | 0.1167 | met |
+| Correlator power at 8 MHz, reported | no limit | 32.294 | uW | tt | 32.294 | 32.294 | measured (stretch) |
 | Area of the drawn RF core, reported | no limit | 43541 | um2 | the bounding box of rf_core | 43541 | 43541 | measured (stretch) |
+| Errors of the kit's KLayout DRC on the flow's final GDS, density rules aside | at most 0 | 0 |  | tt | 0 | 0 | met |
+| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.9767e-129 |  | tt | 0 | 2.4834e-22 | met on the schematic |
 | A -40 dBm pulse 1.1 ms after the supply ramp is sliced | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Bit errors in 101 at the maximum input level and in 100 at -40 dBm 10 us after it | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles over a change of RATE each way, no RF | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |

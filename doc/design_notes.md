@@ -241,6 +241,8 @@ The clean CI run of the present circuits (`.ci/run` on a fresh clone with an emp
 
 A point of the chain costs about 2.5 ms here. The earlier clean runs printed 210.6 CPU minutes (xtrtol 7, 1 ns print step, 125 MOSFETs) and 181.7 (after the device and bench cuts, with other simulations running beside it). One burst run at tt is 12.3 minutes, not the 9 that the plan asked for: the carrier points are down from 708k in the first cut to 300k, but a point costs half as much again as then, because the veto, the rate hold and the PMOS start-up switches add devices to every point.
 
+The clean CI run of b1c4855 (`.ci/run` on a fresh clone with a copy of shared beside it, CI=true and an empty HOME, 2026-12-25 14:26 to 14:55, nothing else running on the 8-core machine) added the system model at three corners, its planted fault at three more, the correlator's stock flow and the logic fault's rerun. It printed cpu_minutes = 146.4, with SIGNOFF PASS for both configurations and 131 tests passed. Against the earlier runs, the ripple ceiling of 20 ns saves about 2 minutes (0.69 minutes a run), the startup ceiling of 200 ns about 1 (1.1 minutes a run), and the Verilator bench about 2.8 on each of its two runs. A model run took 53 to 58 CPU seconds of ngspice in CI, of which chain_step 35 s, plus the streams in Python. The burst runs took about 11 minutes each (299k points at tt) and the overload runs about 10.5.
+
 ### Cost of a time point
 
 Scratch runs on 2026-12-25 looked for the cost of a carrier point before any device was cut. The deck was the burst's (extracted core, schematic baseband, tt, gear, reltol 1e-4, xtrtol=7) with the carrier from 50 ns or 2 us, run with ngspice's `rusage all`; CPU seconds are /usr/bin/time around ngspice, with up to eight runs side by side.
@@ -482,7 +484,7 @@ The rows flow_violations, flow_setup, flow_hold, flow_drc and logic_power were j
 
 tests/faults/correlator_guard_bound.patch compares the zero-run counter with the guard length by > instead of >=. The counter stops at GUARD_BITS, so while the slot chain runs no rise can start a new frame, and a frame sent eight idle bits after another one is missed. `make -s logic` on a patched copy of the tree gives 18 failures, every case with eight idle bits between two frames at both rates, against 0 on the clean tree (3.7 CPU minutes each). signoff's fault run of logic_bench on its own patched copy gave the same 18 (`signoff run signoff/prelume.toml --only faults -j 2`). That command also starts a clean run of every spec bench to compare against, so it was stopped once the patched run had finished.
 
-The flow bench and the fault's rerun of the logic bench add about 6.5 CPU minutes to CI. The last two clean CI runs printed 149.6 and 155.4 CPU minutes, so CI will be near or just over its budget of 160. CI has not been run with them.
+The flow bench costs about 2.7 CPU minutes a run. The clean CI run of b1c4855 (see CPU time of CI) printed 146.4 CPU minutes with the flow, the model and both new faults in it; by then the logic bench ran under Verilator (below).
 
 ## Self-checking bench under Verilator
 
@@ -514,7 +516,7 @@ A scratch copy of the bench that also printed the simulation time and the whole 
 
 ### CPU time
 
-`make -s logic` falls from 226.7 to 59.4 CPU s on the clean tree, 74% less. The Verilator build takes about 50 s of it (46.9 s user and 3.0 s system in a scratch build), because Verilator generates about 7 MB of C++ with each of the 256 nodes specialised to its own address. The two runs take 2.6 and 5.3 s. A scratch build with -O2 took 74.9 CPU s and its runs were no faster (3.9 and 5.9 s), so the default is kept. CI runs the bench twice, clean and with the planted fault, so its share of CI falls from about 7.4 to about 2 CPU minutes. CI has not been run with this change.
+`make -s logic` falls from 226.7 to 59.4 CPU s on the clean tree, 74% less. The Verilator build takes about 50 s of it (46.9 s user and 3.0 s system in a scratch build), because Verilator generates about 7 MB of C++ with each of the 256 nodes specialised to its own address. The two runs take 2.6 and 5.3 s. A scratch build with -O2 took 74.9 CPU s and its runs were no faster (3.9 and 5.9 s), so the default is kept. CI runs the bench twice, clean and with the planted fault, so its share of CI falls from about 7.4 to about 2 CPU minutes. In the clean CI run of b1c4855 the logic bench's run folder spans 0.9 minutes.
 
 ## Full frame and 125 kb/s burst
 

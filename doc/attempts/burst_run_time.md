@@ -1,6 +1,6 @@
 # burst_run_time
 
-The plan aims for about 9 CPU minutes for one tt burst run. Best figure: 12.3 CPU minutes a run on average over the eight burst runs of the clean CI run of 1cc51e9 (300k points, about 2.5 ms a point).
+The plan aims for about 9 CPU minutes for one tt burst run. Best figure: 12.3 CPU minutes a run on average over the eight burst runs of the clean CI run of 1cc51e9 (300k points, about 2.5 ms a point). In the clean CI run of b1c4855 each burst run folder spans about 11 minutes of one thread (299k points at tt).
 
 ## Analysis
 
