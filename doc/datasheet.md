@@ -24,7 +24,7 @@ The RF core (preselector capacitors and detector pair) is drawn, and every figur
 
 The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up toward 1 kohm, so the detector base sees 11 to 12 dB more voltage than the antenna's available source voltage. Q1 (npn13G2, 8 uA) detects the envelope on a 22 kohm rhigh load with 3.9 pF to VDDA, a pole of 75 to 210 ns over the corners. Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 (30 dB) set by MIM capacitors (0.8 pF and 25 fF) and a bandwidth of about 4 MHz. Pseudo-resistors set its high-pass corner, 570 Hz at tt and 170 Hz at ss_cold but 5.5 kHz at ff_hot, because the input gates and the start-up switches leak more when hot. bbout idles near 0.28 V (0.21 V at ss_cold, 0.35 V at ff_hot) and rises with a carrier.
 
-The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a 1 uA copy of IREF, so the offset tracks the signal over process and temperature (39 mV at tt, 58 mV at ss_cold and 25 mV at ff_hot). A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 9 us at 1 Mb/s, so the threshold follows the no-carrier level of bbout and not the mean of the data. An always-on leak (about 150 us) lets it follow bbout while DOUT is high. The comparator has 4 to 8 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; at idle and for weak signals that node sits near VSSA and does nothing. For a few microseconds after each change of RATE the threshold block holds DOUT low and restarts the threshold from the new bbout.
+The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a 1 uA copy of IREF, so the offset tracks the signal over process and temperature (39 mV at tt, 58 mV at ss_cold and 25 mV at ff_hot). A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 9 us at 1 Mb/s, so the threshold follows the no-carrier level of bbout and not the mean of the data. An always-on leak (100 to 230 us over the corners) lets it follow bbout while DOUT is high. The comparator has 4 to 8 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; at idle and for weak signals that node sits near VSSA and does nothing. For a few microseconds after each change of RATE the threshold block holds DOUT low and restarts the threshold from the new bbout.
 
 The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 to 0.875 bit) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted. WAKE stays high until RST_N.
 
