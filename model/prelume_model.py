@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Prelume system model at one corner: block runs through ngspice, then long OOK streams whose noise is an estimate from .noise."""
+"""Prelume system model at one corner: block runs through ngspice, then long OOK streams.
+
+The blocks are simulated at the corner that signoff sets ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and
+their figures feed a baseband model of the receiver: detector step and pole, amplifier gain, band
+and rails, gated averager, slicer offset and hysteresis, and the correlator's read point. Random
+OOK streams through that model give the bit error rate at both rates, and Rice's formula on the
+.noise spectrum gives the false-wake rate. The noise is an estimate from .noise: ngspice's devices
+are silent in a transient.
+"""
 
 import argparse
 import math
@@ -14,6 +22,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
+CLOCK_HZ = 8e6
 RATES = {1: 1e-6, 0: 8e-6}              # bit period at RATE = 1 and RATE = 0
 READ_PHASE = 0.75                       # six of eight samples after the first rise
 DETECTOR_DBM = (-48.0, -45.0, -42.0, -39.0)
