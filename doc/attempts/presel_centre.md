@@ -16,4 +16,21 @@ Each is `signoff sim signoff/prelume.toml presel --corner C --schematic --sample
 | 1 | a quarter of C1 as an inverted PMOS gate (gate on r1, which sits at 0 V, body at VDDA) and a quarter of C2 as an inverted NMOS gate (r2 sits at vb, about 0.8 V) | 0.93 / 2.79 / 4.99 % | 7.9% | 11.77 dB |
 | 2 | half of C1 and of C2 as those gates | 0.08 / 2.48 / 2.76 % | 5.2% | 11.94 dB |
 
-Attempt 2 meets the row on the schematic at all three corners, with the gain (11.2 to 12.5 dB) and the rejections (60.5 dB at 900 MHz and 23.6 dB at 1.8 GHz at worst) still met. So the row is not out of reach. It is not in the product yet, because the drawn core would need both MOS devices, their wells and ties, a new extraction and a retune of C1 and C2, and every chain bench would evaluate two more MOSFETs at each carrier point.
+Attempt 2 meets the row on the schematic at all three corners, with the gain (11.2 to 12.5 dB) and the rejections (60.5 dB at 900 MHz and 23.6 dB at 1.8 GHz at worst) still met.
+
+## Attempt 3, drawn and extracted, not adopted
+
+Both gates were drawn into a copy of the core (layout/rf_core.py on a side branch: each MOS a kit PCell above its MIM, gate fingers on a poly bar strapped to the MIM's top plate, an ntap1 in the PMOS's n-well and a ptap1 beside the NMOS), C1 and C2 were cut to 6.9 um and 11.5 um so that each node keeps its total, and `signoff run signoff/rf_core.toml` passed DRC, LVS, extraction and both planted faults on it.
+
+| Run (extracted core, `signoff sim signoff/prelume.toml presel --corner C --samples 0 -j 1`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C1 8.0 um, C2 12.1 um, 1 um fingers | 2.48 % (low) | 5.05 % (low) | 0.23 % (high) |
+| C1 6.8 um, C2 11.35 um, 1 um fingers | 0.15 % (low) | 2.64 % (low) | 2.48 % (high) |
+| C1 6.9 um, C2 11.5 um, 5 um fingers | 0.14 % (high) | 2.42 % (low) | 2.84 % (high) |
+
+With the last sizes the gain is 12.13, 12.60 and 11.60 dB and the rejections at least 61.0 dB at 900 MHz and 24.6 dB at 1.8 GHz, and psrr (ss_cold), burst (tt, 0 bit errors), overload (ss_cold, 0 bit errors) and rate_switch (ss_cold) met their rows with every operating point from a DC solve. The row is therefore reachable, and the variant stays out of the product for two reasons:
+
+- The extracted netlist holds one device per finger, and every one is evaluated at each carrier point. With 1 um fingers (60 devices) the burst took 986.8 CPU s against 671.8 s for the committed core, side by side; with 5 um fingers (12 devices) 762.5 s, and the overload about 20% more than in CI. Over CI's eight burst and three overload runs that is 15 to 20 CPU minutes more than the 146.4 of the last clean run, which breaks the budget of 160.
+- The kit's quasi-static MOS models give the gates a Q of about 6100 (PMOS) and 410 (NMOS) at 2.44 GHz, because they leave out the channel's distributed resistance, so the simulated gain with the gates in the tanks is optimistic by an amount not measured here.
+
+The row stays listed. A variant with fewer, shorter fingers, or a CI that spends less elsewhere, would let it in.
