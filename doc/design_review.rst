@@ -188,8 +188,9 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - The passband centre moves about 5% at the cap corners, since every tank capacitor is a
        MIM.
      - stretch
-     - Not met. It needs about a quarter of each tank in capacitance that does not follow the
-       MIM corner, or a trim of about 3%.
+     - Not met. Half of C1 and C2 as inverted MOS gates meets it on a drawn and extracted
+       variant (2.84% at worst), which stays out: its extracted fingers add 15 to 20 CPU
+       minutes to CI, and the models leave out the gates' channel resistance.
      - presel_centre (stretch), listed in ``signoff/pending``
    * - V7
      - An overload row with the weak frame 5 bit periods after the strong one tests nothing,
