@@ -394,7 +394,7 @@ Figures from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1
 | Amplifier gain (dB), upper edge (MHz), high-pass (Hz), rate 1 | 29.5, 4.04, 568 | 29.6, 4.27, 168 | 29.5, 4.09, 5549 | |
 | Detector pole (ns) | 126 | 207 | 75 | |
 
-Sensitivity is set by the offset, as planned: at -42 dBm the step at bbout is about 200 mV at tt against an offset of 39 mV plus three sigmas of 7 mV, and at ff_hot about 70 mV against 25 plus 6 mV, with 3.8 mV of noise. Over the ten mismatch samples of the offset bench the threshold's own offset spreads with a sigma of 1.8 mV at tt (`signoff sim offset`, rate 0), close to the 1.71 mV that the model takes from the coefficients.
+Sensitivity is set by the offset, as planned: at -42 dBm the step at bbout is about 200 mV at tt against an offset of 39 mV plus three sigmas of 7 mV, and at ff_hot about 70 mV against 25 plus 6 mV, with 3.8 mV of noise. Over the ten mismatch samples of the offset bench in the CI run of b1c4855 (rate 0, tt) the threshold's own offset lies between 34.9 and 40.2 mV with a sigma of 1.54 mV, close to the 1.71 mV that the model takes from the coefficients.
 
 At 125 kb/s the stretch is missed at every corner. At tt and ss_cold the always-on leak (154 us at tt, 19 bits at this rate) lifts thr during a run of ones and the high-pass drops bbout meanwhile, so in long random data the ones fall toward the threshold. At ff_hot the high-pass sits at 4.3 kHz at rate 0 (5.5 kHz at rate 1), and at -47 dBm the step of about 23 mV is under the 21 mV offset plus three sigmas, so the row is out of reach there whatever the dynamics; doc/attempts/sensitivity_125k.md has the attempts.
 
