@@ -12,5 +12,6 @@ A bit at 125 kb/s is 8 us, so every pulse carries eight times the carrier of one
 |---|---|---|
 | 1 | the first cut: one 8 us bit at -40 dBm, tt (scratch run) | rise 0.04 bit, fall 0.61 bit |
 | 2 | `make burst125k`: 1110 10 at 125 kb/s through the chain with the correlator, tt, -40 dBm, 91.5 CPU minutes | 0 bit errors; rises 0.042 and 0.047 bit, falls 0.270 and 0.282 bit; read phases 2 to 7 inside the eye |
+| 3 | the eye bench at RATE = 0 and -20 dBm, the level with the longest stretch, at ss_cold and ff_hot (`signoff sim mk/eye.toml eye --corner C --at dbm=-20 --at rate=0 --samples 0 -j 1`, side by side), 2026-12-25 | no figure: both runs passed the bench's 60-minute limit and signoff stopped them after about 60 CPU minutes each; at -20 dBm a microsecond of carrier takes more points than at -40 dBm |
 
-Only two runs; other levels and corners at rate 0 are not measured. The system model could estimate the delays at every corner, but it has not been checked against the transistors on timing, only on the step, so it is not used for this.
+Other levels and corners at rate 0 are not measured. A run of the eye bench at -20 dBm and rate 0 needs more than an hour of CPU, so a sweep over levels and corners stays out of reach of a design session; the row is listed with the one measured point. The system model could estimate the delays at every corner, but it has not been checked against the transistors on timing, only on the step, so it is not used for this.
