@@ -119,11 +119,6 @@ def read_table(path, columns):
 
 # blocks
 
-def emf_peak(dbm):
-    """EMF amplitude behind 50 ohm for an available power in dBm: P = (V/2)^2 / (2 R)."""
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
-
-
 def preselector(log):
     """Gain from available source voltage to Q1's base at 2.44 GHz, dB (AC run)."""
     return printed(log, "presel_gain_db")
