@@ -638,7 +638,7 @@ def evaluate(corner, streams, count, workdir):
         figures[f"sensitivity{suffix}_dbm"] = found
         with open(workdir / f"ber_rate{rate}.csv", "w") as out:
             out.write("dbm,ber\n")
-            out.writelines(f"{dbm:.1f},{ber:.6g}\n" for dbm, ber in curve)
+            out.writelines(f"{dbm:.3f},{ber:.6g}\n" for dbm, ber in curve)
 
         wakes, worst, starts, high = false_wakes(band, band.offset - SIGMAS * sigma)
         figures[f"false_wakes{suffix}_per_10s"] = wakes
