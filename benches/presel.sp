@@ -39,9 +39,13 @@ meas ac f_high when vdb(r2)=edge fall=last
 let rej_900m_db = gain_db - gain_900m
 let rej_1g8_db = gain_db - gain_1g8
 let centre_error_pct = 100 * abs(sqrt(f_low * f_high) - 2.44g) / 2.44g
+let band_pct = 100 * (f_high - f_low) / 2.44g
+let carrier_below_peak_db = gain_peak - gain_db
 echo "rej_900m_db = $&rej_900m_db"
 echo "rej_1g8_db = $&rej_1g8_db"
 echo "centre_error_pct = $&centre_error_pct"
+echo "band_pct = $&band_pct"
+echo "carrier_below_peak_db = $&carrier_below_peak_db"
 wrdata presel_gain.txt vdb(r2)
 
 * spot noise of det_p - det_n, no RF drive

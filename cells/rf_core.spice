@@ -2,34 +2,35 @@
 .subckt rf_core rfin r1 r2 vb det_p det_n vdda vssa
 
 * input tap
-* The divider steps 50 ohm up to about 1.7 kohm at r1, near 0.9 kohm with L1's
-* loss in parallel. That sets the loaded Q of resonator 1, which with L2's loss
-* gives a -3 dB band of about 14%. The series part also DC-blocks rfin.
-xc_tap_top r1 rfin cap_cmim w=15.2u l=15.2u       $ 0.35 pF
-xc_tap_bot rfin vssa cap_cmim w=28.2u l=28.2u     $ 1.2 pF, ratio 3.4 to the top part
+* The divider steps 50 ohm up to about 1 kohm at r1, which with L1's loss loads
+* resonator 1 to a Q near 5. Resonator 2 keeps the Q of L2 and Q1's input, and the
+* coupling is raised to match, so the -3 dB band is about 23% and the flat top spans
+* the 5% that the MIM corners move the centre. The series part also DC-blocks rfin.
+xc_tap_top r1 rfin cap_cmim w=17.1u l=17.1u       $ 0.44 pF
+xc_tap_bot rfin vssa cap_cmim w=19u l=19u         $ 0.54 pF
 
 * resonator 1, with L1 outside (8 nH to vssa)
-xc1 r1 vssa cap_cmim w=11.35u l=11.35u            $ 0.2 pF, with the tap and Ck tunes r1 to 2.44 GHz
+xc1 r1 vssa cap_cmim w=4.9u l=4.9u                $ trim, about 40 fF with its wiring; the tap makes up the rest
 
 * coupling
-* Ck is about 70 fF. A single plate that small would depend on its stray
-* capacitance, so it is a string of four 0.28 pF units in series.
-xck1 r1 ck_a cap_cmim w=13.6u l=13.6u
-xck2 ck_a ck_b cap_cmim w=13.6u l=13.6u
-xck3 ck_b ck_c cap_cmim w=13.6u l=13.6u
-xck4 ck_c r2 cap_cmim w=13.6u l=13.6u
+* Ck is about 100 fF. A single plate that small would depend on its stray
+* capacitance, so it is a string of four 0.41 pF units in series.
+xck1 r1 ck_a cap_cmim w=16.55u l=16.55u
+xck2 ck_a ck_b cap_cmim w=16.55u l=16.55u
+xck3 ck_b ck_c cap_cmim w=16.55u l=16.55u
+xck4 ck_c r2 cap_cmim w=16.55u l=16.55u
 
 * string bleed
 * The inner nodes of the string need a DC path, or the operating point is singular.
 * The chain ties them to r1 only, because a resistor across the last unit would
-* carry vb's current into L1. At 100 kohm against the 230 ohm of a unit at 2.44 GHz
-* the string's Q stays above 400.
+* carry vb's current into L1. At 100 kohm against the 160 ohm of a unit at 2.44 GHz
+* the string's Q stays above 600.
 xrk1 r1 ck_a vssa rhigh w=0.5u l=34u
 xrk2 ck_a ck_b vssa rhigh w=0.5u l=34u
 xrk3 ck_b ck_c vssa rhigh w=0.5u l=34u
 
 * resonator 2, with L2 outside (8 nH to vb)
-xc2 r2 vssa cap_cmim w=17.08u l=17.08u             $ 0.45 pF, Q1's input capacitance makes up the rest
+xc2 r2 vssa cap_cmim w=16.57u l=16.57u            $ 0.41 pF, Q1's input capacitance makes up the rest
 
 * vb bypass
 * Four units of 69.7 um x 47.8 um fill the bottom edge of the drawn core.

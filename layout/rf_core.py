@@ -19,11 +19,11 @@ M1, M2, M5, TM1 = (8, 0), (10, 0), (67, 0), (126, 0)
 LABEL = 25
 
 # capacitor sides in um, the same as cells/rf_core.spice
-TAP_TOP = 15.2
-TAP_BOT = 28.2
-C1 = 11.35
-CK = 13.6
-C2 = 17.08
+TAP_TOP = 17.1
+TAP_BOT = 19.0
+C1 = 4.9
+CK = 16.55
+C2 = 16.57
 CVB_W = 69.7
 CVB_L = 47.8
 CC = 51.0
@@ -135,13 +135,13 @@ plate_to_plate(x - GAP, x, row_y + TAP_TOP / 2, bottom_plate_left=False)
 x += TAP_TOP + GAP
 c1 = cmim(C1, x, row_y)
 ground_strap(c1, x + C1 / 2)
-rect(TM1, x - GAP - INTO, row_y + 2.0, x + INTO, row_y + C1 - 2.0)
+rect(TM1, x - GAP - INTO, row_y + C1 / 2 - 1.0, x + INTO, row_y + C1 / 2 + 1.0)
 label(TM1, "r1", x + C1 / 2, row_y + C1 - 1.0)
 
 # Ck string
 x += C1 + GAP
 nodes = [x - GAP / 2]
-rect(TM1, x - GAP - INTO, row_y + 2.0, x + INTO, row_y + C1 - 2.0)
+rect(TM1, x - GAP - INTO, row_y + C1 / 2 - 1.0, x + INTO, row_y + C1 / 2 + 1.0)
 rect(TM1, nodes[0] - 1.0, band_top - 2.5, nodes[0] + 1.0, row_y + 3.0)
 ck_x = []
 for unit in range(4):
