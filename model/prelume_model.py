@@ -25,11 +25,21 @@ DECKS = ROOT / "model" / "decks"
 CLOCK_HZ = 8e6
 RATES = {1: 1e-6, 0: 8e-6}              # bit period at RATE = 1 and RATE = 0
 READ_PHASE = 0.75                       # six of eight samples after the first rise
-DETECTOR_DBM = (-48.0, -45.0, -42.0, -39.0)
+DETECTOR_DBM = (-50.0, -48.0, -45.0, -42.0, -39.0, -35.0, -30.0, -25.0, -20.0)
+DETECTOR_LEAD = 50e-9                   # idle before each pulse, the baseline of the fits
 DETECTOR_PULSE = 0.3e-6
-DETECTOR_GAP = 0.6e-6
+DETECTOR_GAP = 0.6e-6                   # decay after each pulse, about 3.5 poles at ss_cold
 STEP_DBM = -40.0
+STEP_LEAD = 50e-9
 STEP_WIDTH = 0.2e-6                     # carrier of the transistor step run
+NO_CEILING = 5e-9                       # the tran step, which is ngspice's default ceiling
+FINE_CEILING = 2e-12                    # step ceiling of the convergence reference
+CONVERGENCE_DBM = (-42.0, -20.0)
+CONVERGENCE_PCT = 3.0
+LOWEST_DBM = -50.0
+MAX_INPUT_DBM = -20.0                   # the specification's maximum input level
+GRID_DB = 1.0
+RESOLUTION_DB = 0.05
 TARGET_BER = 1e-3
 SIGMAS = 3.0
 SEED = 20261225
@@ -38,6 +48,9 @@ SLICER_BAND = 16e6                      # noise band that the slicer is taken to
 
 class ModelError(Exception):
     pass
+
+
+cpu_seconds = {}
 
 
 # ngspice runs
@@ -64,7 +77,8 @@ def run_deck(name, workdir, header, netlist, params=None, decks=DECKS, tag=""):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=err).returncode
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    print(f"{name}: {seconds:.1f} CPU s", file=sys.stderr)
+    cpu_seconds[name + tag] = seconds
+    print(f"{name}{tag}: {seconds:.1f} CPU s", file=sys.stderr)
     text = log.read_text(errors="replace")
     notes = messages.read_text(errors="replace")
     if status != 0:
@@ -148,29 +162,60 @@ def fit_pulse(time, value, start, width):
     return best[1], best[2]
 
 
-def detector(table, starts):
-    """Step of det_n - det_p and its pole, from the short carrier pulses of the detector run.
+def fit_decay(time, value, start, span, baseline):
+    """Time constant of the decay A exp(-t / tau) toward baseline from start over span, searched on
+    the same grid as the rise."""
+    during = (time >= start) & (time <= start + span)
+    if during.sum() < 10:
+        raise ModelError("the detector run has too few points after a pulse")
+    elapsed = np.linspace(0, span, 300)
+    fall = np.interp(start + elapsed, time[during], value[during]) - baseline
+    best = None
+    for tau in np.geomspace(5e-9, 2e-6, 400):
+        shape = np.exp(-elapsed / tau)
+        initial = np.dot(shape, fall) / np.dot(shape, shape)
+        error = np.sum((fall - initial * shape) ** 2)
+        if best is None or error < best[0]:
+            best = (error, tau)
+    return best[1]
 
-    The collector current follows the envelope's square at once; RL and the collector capacitance
-    make the pole. Below about one Vt of base swing the step goes as the input power.
+
+def detector(traces, lead, width, gap):
+    """Step, rise and decay poles of det_n - det_p at each level, and the largest swing seen.
+
+    Each trace is one pulse from the idle operating point, lead before it and gap after it. The
+    rise is fitted as first order although a strong carrier slews it, and the decay is the load's
+    own RC, the same at every level within a few percent.
     """
-    time, value = table[:, 0], table[:, 1]
-    steps, taus = [], []
-    for start in starts:
-        step, tau = fit_pulse(time, value, start, DETECTOR_PULSE)
+    steps, rises, falls, peak = [], [], [], 0.0
+    for time, value in traces:
+        step, rise = fit_pulse(time, value, lead, width)
         if step <= 0:
-            raise ModelError(f"the detector step at {start * 1e6:.2f} us is not positive")
+            raise ModelError(f"the detector step of trace {len(steps) + 1} is not positive")
+        baseline = value[time <= lead].mean()
         steps.append(step)
-        taus.append(tau)
-    return np.array(steps), float(np.median(taus))
+        rises.append(rise)
+        peak = max(peak, float(np.max(value - baseline)))
+        if gap > 0:
+            if time[-1] < lead + width + 0.9 * gap:
+                raise ModelError(f"detector trace {len(steps)} stops before the end of its decay")
+            falls.append(fit_decay(time, value, lead + width + 20e-9, gap - 20e-9, baseline))
+    return {"steps": np.array(steps), "rises": np.array(rises),
+            "fall": float(np.median(falls)) if falls else None, "peak": peak}
+
+
+def between_levels(levels_dbm, values, dbm):
+    """A value at dbm on straight lines in log(value) against dBm between the measured levels. A level
+    outside them is refused: the square law bends well before -20 dBm and no end segment holds."""
+    if not levels_dbm[0] - 1e-9 <= dbm <= levels_dbm[-1] + 1e-9:
+        raise ModelError(f"{dbm:g} dBm is outside the detector's measured {levels_dbm[0]:g} to "
+                         f"{levels_dbm[-1]:g} dBm")
+    return float(10 ** np.interp(dbm, levels_dbm, np.log10(values)))
 
 
 def detector_step(levels_dbm, steps, dbm):
-    """Step at any level: straight lines in log(step) against dBm, extended from the end segments."""
-    logs = np.log10(steps)
-    index = int(np.clip(np.searchsorted(levels_dbm, dbm) - 1, 0, len(levels_dbm) - 2))
-    slope = (logs[index + 1] - logs[index]) / (levels_dbm[index + 1] - levels_dbm[index])
-    return 10 ** (logs[index] + slope * (dbm - levels_dbm[index]))
+    """Step at any level within the measured ones."""
+    return between_levels(levels_dbm, steps, dbm)
 
 
 def corner_frequencies(frequency, magnitude, low_pass):
@@ -344,7 +389,9 @@ class Baseband:
         self.period = RATES[rate]
         self.levels = corner["detector_dbm"]
         self.steps = corner["detector_steps"]
-        self.tau_detector = corner["tau_detector"]
+        self.rises = corner["detector_rises"]
+        self.fall = corner["detector_fall"]
+        self.peak = corner["detector_peak"]
         self.amplifier = corner["amplifier"][rate]
         self.idle = corner["bbout_idle"][rate]
         self.high, self.low = corner["bbout_high"], corner["bbout_low"]
@@ -359,11 +406,15 @@ class Baseband:
 
     def run(self, envelope, dbm, offset, noise, dt):
         """bbout and DOUT for carrier envelopes (streams x samples, 0 or 1) sampled every dt, bbout
-        relative to idle: detector pole, amplifier band, rails, averager gated by DOUT, leak, and
-        the slicer's hysteresis."""
+        relative to idle: detector rise and decay, amplifier band, rails, averager gated by DOUT,
+        leak, and the slicer's hysteresis."""
         streams, samples = envelope.shape
-        step = 0.0 if dbm is None else detector_step(self.levels, self.steps, dbm)
-        a_det = 1 - math.exp(-dt / self.tau_detector)
+        if dbm is None:
+            step, a_rise = 0.0, 0.0
+        else:
+            step = detector_step(self.levels, self.steps, dbm)
+            a_rise = 1 - math.exp(-dt / between_levels(self.levels, self.rises, dbm))
+        a_fall = 1 - math.exp(-dt / self.fall)
         a_high = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_high"])
         a_low = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_low"])
         a_avg = 1 - math.exp(-dt / self.tau_average)
@@ -377,10 +428,15 @@ class Baseband:
         out_bbout = np.empty((streams, samples))
         out_dout = np.empty((streams, samples), dtype=bool)
         for index in range(samples):
-            det += (step * envelope[:, index] - det) * a_det
+            target = step * envelope[:, index]
+            det += (target - det) * np.where(target > det, a_rise, a_fall)
+            np.minimum(det, self.peak, out=det)
             band += (self.amplifier["gain"] * det - band) * a_high
+            # The output stage stops at its rails, so the upper pole's state does too. Left free it
+            # would reach volts on a strong pulse, and the high-pass state would follow it.
+            band = np.clip(band, slow + bottom, slow + top)
             slow += (band - slow) * a_low
-            bbout = np.clip(band - slow, bottom, top)
+            bbout = band - slow
             average += (bbout - average) * (a_avg * ~dout + a_leak)
             level = bbout - average - offset + (0 if noise is None else noise[:, index])
             dout = np.where(level > self.trip_up, True, np.where(level < self.trip_down, False, dout))
@@ -432,33 +488,45 @@ def bit_error_rate(band, dbm, offset, streams, count, generator, samples_per_bit
     return float(np.mean(got != data))
 
 
-def sensitivity(band, offset, streams, count, seed, lowest=-60.0, highest=-33.0, resolution=0.05):
-    """Lowest level whose bit error rate is under TARGET_BER, by bisection in dBm, and every
-    level tried with its rate. The same seed at every level keeps the rate monotonic in level.
+def sensitivity(rate, lowest=LOWEST_DBM, highest=MAX_INPUT_DBM, grid=GRID_DB, resolution=RESOLUTION_DB):
+    """Lowest level from which the bit error rate stays under TARGET_BER up to highest, and every
+    level tried with its rate.
 
-    The detector is characterised from -48 to -39 dBm, so the search stops at -33 dBm, where the
-    square law is already stretched; a rate still above the target there is reported as -33 dBm,
-    which fails the specification's row."""
-    tried = {}
-
-    def rate(dbm):
-        tried[dbm] = bit_error_rate(band, dbm, offset, streams, count, np.random.default_rng(seed),
-                                    band.samples_per_bit)
-        return tried[dbm]
-
-    if rate(lowest) < TARGET_BER:
-        raise ModelError(f"the bit error rate is under {TARGET_BER:g} at {lowest} dBm")
-    if rate(highest) >= TARGET_BER:
-        print(f"prelume_model: the bit error rate is {tried[highest]:.3g} at {highest} dBm, the top of the "
-              "model's range", file=sys.stderr)
-        return highest, sorted(tried.items())
-    while highest - lowest > resolution:
-        middle = (lowest + highest) / 2
-        if rate(middle) < TARGET_BER:
-            highest = middle
+    rate(dbm) is evaluated on a grid from lowest to highest, then bisected between the strongest
+    grid level that fails and the next one. A rate that fails at highest gives highest itself, which
+    fails the specification's row."""
+    count = int(round((highest - lowest) / grid))
+    levels = [lowest + grid * index for index in range(count + 1)]
+    tried = {dbm: rate(dbm) for dbm in levels}
+    failing = [dbm for dbm in levels if tried[dbm] >= TARGET_BER]
+    if not failing:
+        raise ModelError(f"the bit error rate is under {TARGET_BER:g} at {lowest:g} dBm already")
+    low = max(failing)
+    if low >= highest:
+        return highest, tried
+    high = low + grid
+    while high - low > resolution + 1e-9:
+        middle = (low + high) / 2
+        tried[middle] = rate(middle)
+        if tried[middle] < TARGET_BER:
+            high = middle
         else:
-            lowest = middle
-    return highest, sorted(tried.items())
+            low = middle
+    return high, tried
+
+
+def curve_figures(found, tried):
+    """Where the rate curve fails: its strongest failing level, its worst rate from the sensitivity
+    up, and the weakest level under the target, below the strongest failing one when the rate
+    rises again at strong signals."""
+    failing = [dbm for dbm, ber in tried.items() if ber >= TARGET_BER]
+    passing = [dbm for dbm, ber in tried.items() if ber < TARGET_BER]
+    above = [ber for dbm, ber in tried.items() if dbm >= found]
+    figures = {"ber_strongest_fail_dbm": max(failing), "ber_max_above_sensitivity": max(above),
+               "ber_at_max_input": tried[max(tried)]}
+    if passing:
+        figures["ber_weakest_pass_dbm"] = min(passing)
+    return figures
 
 
 # correlator
@@ -516,8 +584,8 @@ def check_crossings(band, offset, generator, streams=64, seconds=2e-3):
 
 # figures
 
-def step_error(band, trace, width):
-    """Model step at bbout at the end of one carrier pulse against the transistors', in dB."""
+def bbout_step(trace, width):
+    """bbout at the end of chain_step's pulse against its mean over the 50 ns before the carrier."""
     time, bbout = trace[:, 0], trace[:, 1]
     on = trace[:, 2] > 0.5
     if not on.any():
@@ -526,7 +594,12 @@ def step_error(band, trace, width):
     before = (time > start - 50e-9) & (time <= start)
     if before.sum() < 2 or time[-1] < start + 0.9 * width:
         raise ModelError("the step run does not hold the whole pulse")
-    transistor = bbout[-1] - bbout[before].mean()
+    return bbout[-1] - bbout[before].mean()
+
+
+def step_error(band, trace, width):
+    """Model step at bbout at the end of one carrier pulse against the transistors', in dB."""
+    transistor = bbout_step(trace, width)
     dt = 1e-9
     envelope = np.ones((1, int(round(width / dt))))
     response, _ = band.run(envelope, STEP_DBM, band.offset, None, dt)
@@ -536,19 +609,29 @@ def step_error(band, trace, width):
     return 20 * math.log10(model / transistor), model, transistor
 
 
+def fall_delay(band, dbm, span=4):
+    """DOUT's fall after a lone one at dbm, in bits after the carrier stops, at the nominal offset
+    and without noise; span bits when DOUT has not fallen by then."""
+    dt = band.period / 1000
+    envelope = np.zeros((1, int((span + 1.1) * 1000)))
+    envelope[0, 100:1100] = 1
+    _, dout = band.run(envelope, dbm, band.offset, None, dt)
+    if not dout[0, :1100].any():
+        raise ModelError(f"a lone one at {dbm:g} dBm is not sliced")
+    low = np.nonzero(~dout[0, 1100:])[0]
+    return min(span, low[0] / 1000) if len(low) else float(span)
+
+
 def characterise(workdir, header, netlist):
     """Every block run at this corner, reduced to the model's parameters."""
     corner = {}
     log = run_deck("presel", workdir, header, netlist)
     corner["presel_gain_db"] = preselector(log)
 
-    starts = [0.2e-6 + index * (DETECTOR_PULSE + DETECTOR_GAP) for index in range(len(DETECTOR_DBM))]
-    params = {f"dbm_{index + 1}": dbm for index, dbm in enumerate(DETECTOR_DBM)}
-    params.update({f"t{index + 1}": start for index, start in enumerate(starts)})
-    params["width"] = DETECTOR_PULSE
-    run_deck("detector", workdir, header, netlist, params)
-    steps, tau = detector(read_table(workdir / "detector.txt", 4)[:, [0, 1]], starts)
-    corner.update(detector_dbm=np.array(DETECTOR_DBM), detector_steps=steps, tau_detector=tau)
+    traces = [detector_trace(workdir, header, netlist, dbm, DETECTOR_GAP, NO_CEILING)[0] for dbm in DETECTOR_DBM]
+    found = detector(traces, DETECTOR_LEAD, DETECTOR_PULSE, DETECTOR_GAP)
+    corner.update(detector_dbm=np.array(DETECTOR_DBM), detector_steps=found["steps"],
+                  detector_rises=found["rises"], detector_fall=found["fall"], detector_peak=found["peak"])
 
     log = run_deck("chain_idle", workdir, header, netlist)
     corner["bbout_idle"] = {rate: printed(log, f"bbout_idle_rate{rate}") for rate in RATES}
@@ -585,16 +668,80 @@ def characterise(workdir, header, netlist):
     corner["trip_up"] = printed(log, "trip_up_mv") / 1000
     corner["trip_down"] = printed(log, "trip_down_mv") / 1000
 
-    run_deck("chain_step", workdir, header, netlist,
-             {"step_dbm": STEP_DBM, "t_on": 0.1e-6, "width": STEP_WIDTH})
-    corner["step_trace"] = read_table(workdir / "chain_step.txt", 4)[:, [0, 1, 3]]
+    corner["step_trace"] = step_trace(workdir, header, netlist, NO_CEILING)[0]
     return corner
+
+
+def detector_trace(workdir, header, netlist, dbm, gap, ceiling, tag=""):
+    """One detector pulse at dbm: time and det_n - det_p, and the run's log."""
+    name = f"_{-dbm:g}dbm{tag}"
+    log = run_deck("detector", workdir, header, netlist,
+                   {"dbm": dbm, "t_on": DETECTOR_LEAD, "width": DETECTOR_PULSE, "gap": gap, "t_max": ceiling},
+                   tag=name)
+    table = workdir / f"detector{name}.txt"
+    try:
+        (workdir / "detector.txt").replace(table)
+    except OSError as err:
+        raise ModelError(f"detector at {dbm:g} dBm: {err.strerror or err}") from None
+    trace = read_table(table, 4)
+    return (trace[:, 0], trace[:, 1]), log
+
+
+def step_trace(workdir, header, netlist, ceiling, tag=""):
+    """chain_step's time, bbout and envelope, and the run's log."""
+    log = run_deck("chain_step", workdir, header, netlist,
+                   {"step_dbm": STEP_DBM, "t_on": STEP_LEAD, "width": STEP_WIDTH, "t_max": ceiling}, tag=tag)
+    table = workdir / f"chain_step{tag}.txt"
+    if tag:
+        try:
+            (workdir / "chain_step.txt").replace(table)
+        except OSError as err:
+            raise ModelError(f"chain_step{tag}: {err.strerror or err}") from None
+    return read_table(table, 4)[:, [0, 1, 3]], log
+
+
+def difference_pct(value, reference):
+    if reference <= 0:
+        raise ModelError(f"the reference {reference:g} is not positive")
+    return 100 * (value - reference) / reference
+
+
+def convergence(workdir, header, netlist):
+    """The detector steps at CONVERGENCE_DBM and chain_step's bbout step with the model's transient
+    settings and under FINE_CEILING, with their differences in percent, points and CPU seconds.
+    The reference runs stop at the end of the carrier, which is all that the steps need."""
+    figures = {}
+    pairs = []
+    for dbm in CONVERGENCE_DBM:
+        name = f"det_step_{-dbm:g}"
+        for tag, gap, ceiling in (("", DETECTOR_GAP, NO_CEILING), ("_fine", 0.0, FINE_CEILING)):
+            (time, value), log = detector_trace(workdir, header, netlist, dbm, gap, ceiling, tag)
+            figures[f"{name}{tag}_mv"] = 1000 * fit_pulse(time, value, DETECTOR_LEAD, DETECTOR_PULSE)[0]
+            figures[f"{name}{tag}_points"] = printed(log, "points")
+            figures[f"{name}{tag}_cpu_s"] = cpu_seconds[f"detector_{-dbm:g}dbm{tag}"]
+        pairs.append(name)
+    for tag, ceiling in (("", NO_CEILING), ("_fine", FINE_CEILING)):
+        trace, log = step_trace(workdir, header, netlist, ceiling, tag)
+        figures[f"bbout_step{tag}_mv"] = 1000 * bbout_step(trace, STEP_WIDTH)
+        figures[f"bbout_step{tag}_points"] = printed(log, "points")
+        figures[f"bbout_step{tag}_cpu_s"] = cpu_seconds[f"chain_step{tag}"]
+    pairs.append("bbout_step")
+    for name in pairs:
+        figures[f"{name}_diff_pct"] = difference_pct(figures[f"{name}_mv"], figures[f"{name}_fine_mv"])
+    return figures, unconverged(figures, pairs)
+
+
+def unconverged(figures, names, limit=CONVERGENCE_PCT):
+    """The names whose NAME_diff_pct lies more than limit from zero, either way."""
+    return [name for name in names if abs(figures[f"{name}_diff_pct"]) > limit]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--streams", type=int, default=256, help="parallel random streams at each level")
     parser.add_argument("--bits", type=int, default=200, help="bits in each stream")
+    parser.add_argument("--convergence", action="store_true",
+                        help=f"only the carrier runs, against a {FINE_CEILING * 1e12:g} ps step ceiling")
     args = parser.parse_args(argv)
     try:
         workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
@@ -603,13 +750,22 @@ def main(argv=None):
         print(f"prelume_model: the corner is not set ({err})", file=sys.stderr)
         return 1
     try:
-        corner = characterise(workdir, header, netlist)
-        figures = evaluate(corner, args.streams, args.bits, workdir)
+        if args.convergence:
+            figures, outside = convergence(workdir, header, netlist)
+        else:
+            figures, outside = evaluate(characterise(workdir, header, netlist), args.streams, args.bits, workdir), []
     except ModelError as err:
         print(f"prelume_model: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    total = os.times()
+    print(f"prelume_model: {sum(cpu_seconds.values()):.1f} CPU s in ngspice, "
+          f"{total.user + total.system:.1f} CPU s in Python", file=sys.stderr)
+    if outside:
+        print(f"prelume_model: {', '.join(outside)} differ by more than {CONVERGENCE_PCT:g}% from the "
+              f"{FINE_CEILING * 1e12:g} ps runs", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -618,7 +774,11 @@ def evaluate(corner, streams, count, workdir):
     sigma = corner["sigma"]["total"]
     figures = {"presel_gain_db": corner["presel_gain_db"],
                "detector_step_42_mv": 1000 * detector_step(corner["detector_dbm"], corner["detector_steps"], -42.0),
-               "detector_tau_ns": 1e9 * corner["tau_detector"],
+               "detector_step_20_mv": 1000 * detector_step(corner["detector_dbm"], corner["detector_steps"], -20.0),
+               "detector_peak_mv": 1000 * corner["detector_peak"],
+               "detector_tau_ns": 1e9 * between_levels(corner["detector_dbm"], corner["detector_rises"], -42.0),
+               "detector_tau_20_ns": 1e9 * between_levels(corner["detector_dbm"], corner["detector_rises"], -20.0),
+               "detector_fall_ns": 1e9 * corner["detector_fall"],
                "amp_gain_db": 20 * math.log10(corner["amplifier"][1]["gain"]),
                "amp_band_mhz": corner["amplifier"][1]["f_high"] / 1e6,
                "amp_highpass_hz": corner["amplifier"][1]["f_low"],
@@ -634,11 +794,21 @@ def evaluate(corner, streams, count, workdir):
 
     for rate, suffix in ((1, ""), (0, "_125k")):
         band = Baseband(corner, rate)
-        found, curve = sensitivity(band, band.offset + SIGMAS * sigma, streams, count, SEED + rate)
+
+        def error_rate(dbm, band=band, rate=rate):
+            return bit_error_rate(band, dbm, band.offset + SIGMAS * sigma, streams, count,
+                                  np.random.default_rng(SEED + rate), band.samples_per_bit)
+
+        found, tried = sensitivity(error_rate)
         figures[f"sensitivity{suffix}_dbm"] = found
+        for name, value in curve_figures(found, tried).items():
+            figures[name.replace("ber_", f"ber{suffix}_", 1)] = value
+        if found >= MAX_INPUT_DBM:
+            print(f"prelume_model: the bit error rate at rate {rate} is {tried[MAX_INPUT_DBM]:.3g} at "
+                  f"{MAX_INPUT_DBM:g} dBm, the maximum input level", file=sys.stderr)
         with open(workdir / f"ber_rate{rate}.csv", "w") as out:
             out.write("dbm,ber\n")
-            out.writelines(f"{dbm:.3f},{ber:.6g}\n" for dbm, ber in curve)
+            out.writelines(f"{dbm:.3f},{ber:.6g}\n" for dbm, ber in sorted(tried.items()))
 
         wakes, worst, starts, high = false_wakes(band, band.offset - SIGMAS * sigma)
         figures[f"false_wakes{suffix}_per_10s"] = wakes
@@ -651,6 +821,7 @@ def evaluate(corner, streams, count, workdir):
             raise ModelError(f"counted noise crossings are {ratio:.2f} times Rice's rate at rate {rate}")
         figures[f"rice_check{suffix}"] = ratio
 
+    figures["fall_at_max_input_bits"] = fall_delay(Baseband(corner, 1), MAX_INPUT_DBM)
     error, model, transistor = step_error(Baseband(corner, 1), corner["step_trace"], STEP_WIDTH)
     figures["step_model_mv"] = 1000 * model
     figures["step_transistor_mv"] = 1000 * transistor

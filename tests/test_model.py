@@ -18,7 +18,7 @@ def flat_corner(sigma, band=4e6, offset=0.0, trip=(0.0, 0.0)):
     moments = model.noise_moments(table)
     return {
         "detector_dbm": np.array([-48.0, -45.0]), "detector_steps": np.array([1e-3, 2e-3]),
-        "tau_detector": 100e-9,
+        "detector_rises": np.array([100e-9, 100e-9]), "detector_fall": 100e-9, "detector_peak": 2e-3,
         "amplifier": {rate: {"gain": 30.0, "f_low": 500.0, "f_high": 4e6} for rate in (0, 1)},
         "bbout_idle": {0: 0.28, 1: 0.28}, "bbout_high": 1.1, "bbout_low": 0.05,
         "tau_average": {0: 40e-6, 1: 9e-6}, "tau_leak": 150e-6,
@@ -80,18 +80,81 @@ def test_fit_pulse_recovers_step_and_pole():
     assert found_tau == pytest.approx(tau, rel=0.03)
 
 
+def pulse_trace(step, rise, fall, lead=50e-9, width=0.3e-6, gap=0.6e-6, baseline=1e-3):
+    """det_n - det_p of one first-order pulse with its own rise and decay poles."""
+    time = np.linspace(0, lead + width + gap, 20001)
+    at_end = step * (1 - math.exp(-width / rise))
+    value = np.where(time <= lead, 0.0,
+                     np.where(time <= lead + width, step * (1 - np.exp(-(time - lead) / rise)),
+                              at_end * np.exp(-(time - lead - width) / fall)))
+    return time, baseline + value
+
+
 def test_detector_rejects_a_falling_step():
-    time = np.linspace(0, 1e-6, 2001)
-    value = -np.where(time > 0.2e-6, 1e-3 * (1 - np.exp(-(time - 0.2e-6) / 1e-7)), 0.0)
+    time, value = pulse_trace(1e-3, 100e-9, 170e-9)
     with pytest.raises(model.ModelError):
-        model.detector(np.column_stack([time, value]), [0.2e-6])
+        model.detector([(time, 2e-3 - value)], 50e-9, 0.3e-6, 0.6e-6)
 
 
-def test_detector_step_follows_the_square_law_between_and_beyond_levels():
-    levels, steps = np.array([-48.0, -45.0, -42.0]), np.array([1e-3, 2e-3, 4e-3])
+def test_fit_decay_recovers_the_pole():
+    time, value = pulse_trace(5e-3, 30e-9, 170e-9)
+    tau = model.fit_decay(time, value, 0.37e-6, 0.58e-6, 1e-3)
+    assert tau == pytest.approx(170e-9, rel=0.03)
+
+
+def test_detector_keeps_rise_and_decay_apart_at_each_level():
+    traces = [pulse_trace(2e-3, 200e-9, 170e-9), pulse_trace(0.8, 15e-9, 160e-9), pulse_trace(0.1, 60e-9, 180e-9)]
+    found = model.detector(traces, 50e-9, 0.3e-6, 0.6e-6)
+    assert found["steps"] == pytest.approx([2e-3, 0.8, 0.1], rel=0.02)
+    assert found["rises"] == pytest.approx([200e-9, 15e-9, 60e-9], rel=0.05)
+    assert found["fall"] == pytest.approx(170e-9, rel=0.03)
+    assert found["peak"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_detector_fails_on_a_trace_without_its_decay():
+    time, value = pulse_trace(2e-3, 200e-9, 170e-9, gap=0.1e-6)
+    with pytest.raises(model.ModelError):
+        model.detector([(time, value)], 50e-9, 0.3e-6, 0.6e-6)
+
+
+def test_detector_step_between_levels_and_refused_outside():
+    levels, steps = np.array([-48.0, -45.0, -42.0, -20.0]), np.array([1e-3, 2e-3, 4e-3, 0.4])
     assert model.detector_step(levels, steps, -43.5) == pytest.approx(2e-3 * 2 ** 0.5, rel=1e-3)
-    assert model.detector_step(levels, steps, -51.0) == pytest.approx(0.5e-3, rel=1e-3)
-    assert model.detector_step(levels, steps, -39.0) == pytest.approx(8e-3, rel=1e-3)
+    assert model.detector_step(levels, steps, -31.0) == pytest.approx(0.04, rel=1e-3)
+    assert model.detector_step(levels, steps, -20.0) == pytest.approx(0.4, rel=1e-9)
+    for outside in (-48.1, -19.9):
+        with pytest.raises(model.ModelError):
+            model.detector_step(levels, steps, outside)
+
+
+def strong_corner(gain, peak, f_low):
+    corner = flat_corner(1e-3)
+    corner.update(detector_dbm=np.array([-30.0, -20.0]), detector_steps=np.array([0.1, 0.3]),
+                  detector_rises=np.array([20e-9, 20e-9]), detector_fall=10e-9, detector_peak=peak,
+                  bbout_idle={0: 0.28, 1: 0.28}, bbout_high=1.1, bbout_low=0.05)
+    corner["amplifier"] = {rate: {"gain": gain, "f_low": f_low, "f_high": 4e6} for rate in (0, 1)}
+    return corner
+
+
+def test_detector_state_stops_at_the_largest_swing_seen():
+    band = model.Baseband(strong_corner(gain=1.0, peak=0.2, f_low=1e-3), 1)
+    bbout, _ = band.run(np.ones((1, 2000)), -20.0, 0.0, None, 1e-9)
+    assert bbout[0, -1] == pytest.approx(0.2, rel=0.01)
+
+
+def test_amplifier_state_stays_at_the_rail_during_a_strong_pulse():
+    # With the upper pole held at the rail, the high-pass state climbs at top * 2 pi f_low, and
+    # bbout sits that far below idle once the pulse has decayed.
+    f_low, dt, width, after = 5e3, 10e-9, 5e-6, 2e-6
+    band = model.Baseband(strong_corner(gain=30.0, peak=1.0, f_low=f_low), 1)
+    envelope = np.zeros((1, int((width + after) / dt)))
+    envelope[0, :int(width / dt)] = 1
+    bbout, _ = band.run(envelope, -20.0, 0.0, None, dt)
+    top = 1.1 - 0.28
+    assert bbout[0, int(width / dt) - 1] == pytest.approx(top, rel=1e-3)
+    omega = 2 * math.pi * f_low
+    expected = -top * omega * width * math.exp(-omega * after)
+    assert bbout[0, -1] == pytest.approx(expected, rel=0.05)
 
 
 def test_corner_frequencies_of_a_band_pass():
@@ -179,3 +242,65 @@ def test_kit_coefficients_fail_on_a_file_without_them(tmp_path):
     lib.write_text(".param sg13g2_lv_nmos_delvto_mm = 0.004\n")
     with pytest.raises(model.ModelError):
         model.kit_coefficients(lib)
+
+
+def step_rate(edges):
+    """A bit error rate of 1 wherever dbm lies in one of the [low, high) edges, 0 elsewhere."""
+    return lambda dbm: 1.0 if any(low <= dbm < high for low, high in edges) else 0.0
+
+
+def test_sensitivity_bisects_between_the_grid_levels():
+    found, tried = model.sensitivity(step_rate([(-60, -45.37)]))
+    assert -45.37 < found <= -45.37 + 0.05
+    assert all(dbm in tried for dbm in range(-50, -19))
+    assert tried[-46.0] == 1.0 and tried[-45.0] == 0.0
+
+
+def test_sensitivity_sits_above_a_failing_level_at_strong_signals():
+    rate = step_rate([(-60, -45.37), (-30.5, -29.5)])
+    found, tried = model.sensitivity(rate)
+    assert -30 < found <= -29.5
+    figures = model.curve_figures(found, tried)
+    assert found - 0.05 <= figures["ber_strongest_fail_dbm"] < found
+    assert figures["ber_weakest_pass_dbm"] == -45.0
+    assert figures["ber_max_above_sensitivity"] == 0.0
+
+
+def test_sensitivity_fails_at_the_maximum_input_level():
+    found, tried = model.sensitivity(step_rate([(-60, -45.37), (-22.5, 0)]))
+    assert found == -20.0
+    assert model.curve_figures(found, tried)["ber_at_max_input"] == 1.0
+
+
+def test_sensitivity_needs_a_failing_weakest_level():
+    with pytest.raises(model.ModelError):
+        model.sensitivity(step_rate([]))
+
+
+def test_curve_figures_pick_the_worst_in_either_order():
+    rates = [(-50.0, 1.0), (-45.0, 2e-4), (-30.0, 7e-4), (-20.0, 3e-4)]
+    for items in (rates, rates[::-1]):
+        figures = model.curve_figures(-45.0, dict(items))
+        assert figures["ber_max_above_sensitivity"] == 7e-4
+        assert figures["ber_strongest_fail_dbm"] == -50.0
+        assert figures["ber_at_max_input"] == 3e-4
+
+
+def test_convergence_difference_and_limit_either_way():
+    assert model.difference_pct(97.0, 100.0) == pytest.approx(-3.0)
+    assert model.difference_pct(103.5, 100.0) == pytest.approx(3.5)
+    with pytest.raises(model.ModelError):
+        model.difference_pct(1.0, 0.0)
+    figures = {"a_diff_pct": 3.5, "b_diff_pct": -3.5, "c_diff_pct": 2.9, "d_diff_pct": -2.9}
+    assert model.unconverged(figures, ["a", "b", "c", "d"]) == ["a", "b"]
+    assert model.unconverged(figures, ["d", "c", "b", "a"]) == ["b", "a"]
+
+
+def test_fall_delay_of_a_lone_one_follows_the_detector_decay():
+    corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
+    corner.update(detector_fall=100e-9, offset={0: 0.03, 1: 0.03}, bbout_high=2.0, tau_leak=1.0)
+    corner["amplifier"] = {rate: {"gain": 1.0, "f_low": 1e-3, "f_high": 400e6} for rate in (0, 1)}
+    band = model.Baseband(corner, 1)
+    # bbout = 0.3 V exp(-t / 100 ns) crosses the 30 mV offset 230 ns after the carrier stops
+    assert model.fall_delay(band, -20.0) == pytest.approx(100e-9 * math.log(10) / 1e-6, rel=0.03)
+    assert model.fall_delay(band, -30.0) == pytest.approx(100e-9 * math.log(10 / 3) / 1e-6, rel=0.05)

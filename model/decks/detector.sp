@@ -1,4 +1,4 @@
-* detector: det_n - det_p for four short carrier pulses around -42 dBm
+* detector: det_n - det_p for one carrier pulse at dbm from the idle operating point, and its decay
 
 vdda vdda 0 {vdd}
 
@@ -8,17 +8,11 @@ ivb vdda vbd 2u
 xq_vb vbd vbd 0 0 npn13G2 Nx=1 selft=0
 xrvb vbd vb 0 rhigh w=0.5u l=9u
 
-* pulses at dbm_1 to dbm_4 from t1 to t4, each width long; env holds the EMF peak
-.param emf_1 = {sqrt(8 * 50 * 1e-3 * pow(10, dbm_1 / 10))}
-.param emf_2 = {sqrt(8 * 50 * 1e-3 * pow(10, dbm_2 / 10))}
-.param emf_3 = {sqrt(8 * 50 * 1e-3 * pow(10, dbm_3 / 10))}
-.param emf_4 = {sqrt(8 * 50 * 1e-3 * pow(10, dbm_4 / 10))}
-.csparam t_stop = {t4 + width}
-venv env 0 pwl(0 0 {t1} 0 {t1 + 10n} {emf_1} {t1 + width} {emf_1} {t1 + width + 10n} 0
-+ {t2} 0 {t2 + 10n} {emf_2} {t2 + width} {emf_2} {t2 + width + 10n} 0
-+ {t3} 0 {t3 + 10n} {emf_3} {t3 + width} {emf_3} {t3 + width + 10n} 0
-+ {t4} 0 {t4 + 10n} {emf_4} {t4 + width} {emf_4})
-brf emf 0 v = v(env) * sin(2 * pi * 2.44e9 * time)
+.param emf_pk = {sqrt(8 * 50 * 1e-3 * pow(10, dbm / 10))}
+.csparam t_stop = {t_on + width + gap}
+.csparam t_max = {t_max}
+venv env 0 pwl(0 0 {t_on} 0 {t_on + 10n} 1 {t_on + width} 1 {t_on + width + 10n} 0)
+brf emf 0 v = {emf_pk} * v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc emf rfin 50
 
 xcore rfin r1 r2 vb det_p det_n vdda 0 rf_core
@@ -31,10 +25,16 @@ xcin_n det_n 0 cap_cmim w=23u l=23u
 cwire_p det_p 0 20f
 cwire_n det_n 0 20f
 
+* The default trtol of 7 lets gear lose 12% of the detected carrier at ss_cold against a 2 ps
+* step ceiling. trtol 1 is within about 2% and only shortens the steps where the carrier is.
+.option trtol=1
+
 .control
 save v(env) v(det_p) v(det_n)
-tran 5n $&t_stop
+tran 5n $&t_stop 0 $&t_max
 let det = v(det_n) - v(det_p)
 wrdata detector.txt det v(env)
+let points = length(time)
+print points
 .endc
 .end
