@@ -10,6 +10,7 @@ all: cosim
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 # one bench at one corner
 $(BENCHES):
