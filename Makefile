@@ -1,6 +1,7 @@
 # Prelume: benches, logic and sign-off
 
 CONFIG  := signoff/prelume.toml
+comma   := ,
 CORNER  ?= tt
 BENCHES := presel psrr ripple power startup rate_switch offset
 
@@ -41,10 +42,13 @@ flow:
 
 # The targets below stay out of CI; their results are recorded in doc/design_notes.md.
 
-# detector step with the burst's transient settings against a 2 ps step ceiling, tt
+# detector step with the burst's transient settings against a 2 ps step ceiling, at each locked corner
+CONVERGENCE_CORNERS := tt,ss_cold,ff_hot
+
 convergence: layout
-	signoff sim mk/convergence.toml convergence --corner tt --samples 0 -j 1 --out build/convergence
-	python3 scripts/convergence.py build/convergence/spec/convergence/tt/run.log
+	signoff sim mk/convergence.toml convergence --corner $(CONVERGENCE_CORNERS) \
+	    --samples 0 -j 3 --out build/convergence
+	python3 scripts/convergence.py $(foreach corner,$(subst $(comma), ,$(CONVERGENCE_CORNERS)),build/convergence/spec/convergence/$(corner)/run.log)
 
 # DOUT delays against the carrier for 10110 at one level and rate (make eye CORNER=ss_cold DBM=-20 RATE=1)
 DBM  ?= -42

@@ -48,9 +48,10 @@ rstb stb_a 0 1meg
 .control
 save v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
 * With XSPICE devices in the circuit ngspice truncates with xtrtol (default 1) in place of
-* trtol (7), which doubles the points under the carrier. 10 puts the detector step nearest the
-* 2 ps run of make convergence (-0.6%, against +1.7% with 7) with 14% fewer points.
-option xtrtol=10
+* trtol (7). Gear damps the tanks at the carrier's step, by 7 to 16% in the detector step at tt
+* and ss_cold, so the carrier runs use the trapezoidal rule, which has no numerical damping.
+* With xtrtol 5 make convergence puts the step within 3% of a 2 ps run at every locked corner.
+option method=trap xtrtol=5
 * The carrier's own truncation error keeps the steps near 10 ps while it is on. Without it the
 * 5 ns ceiling holds: the clock's 2 ns edges are breakpoints, and the idle 13.5 us then takes
 * a third of the points that a 1 ns ceiling gave.

@@ -34,9 +34,9 @@ awatch [det_p] [det_d] watch
 
 .control
 save v(det_p) v(det_n)
-option xtrtol=10
 
 * burst settings
+option method=trap xtrtol=5
 tran 5n 1.06u
 let det = v(det_n) - v(det_p)
 meas tran base_burst avg det from=10n to=45n
@@ -45,7 +45,8 @@ let det_step_mv = 1000 * (end_burst - base_burst)
 let points = length(time)
 print det_step_mv points
 
-* 2 ps step ceiling
+* 2 ps step ceiling, with the sign-off's own Gear integration
+option method=gear
 tran 1n 1.06u 0 2p
 let det = v(det_n) - v(det_p)
 meas tran base_fine avg det from=10n to=45n

@@ -26,6 +26,8 @@ xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
 
 .control
 save v(env) v(dout)
+* No XSPICE device here, so trtol itself is set to the burst's xtrtol, with the same rule.
+option method=trap trtol=5
 tran 1n $&t_stop
 wrdata chain.txt v(dout) v(env)
 .endc

@@ -64,8 +64,8 @@ rstb stb_a 0 1meg
 
 .control
 save v(env) v(wake_a) v(bit_a) v(stb_a) v(dout) v(bbout)
-* xtrtol and the 5 ns ceiling while no carrier is on, as in the burst
-option xtrtol=10
+* integration, xtrtol and the 5 ns ceiling while no carrier is on, as in the burst
+option method=trap xtrtol=5
 tran 5n 23.5u
 wrdata bits.txt v(bit_a) v(stb_a) v(env)
 wrdata chain.txt v(dout) v(env)

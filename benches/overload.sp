@@ -55,9 +55,8 @@ rbit bit_a 0 1meg
 rstb stb_a 0 1meg
 
 .control
-* the code models would otherwise cut trtol to 1 and double the carrier's time points;
-* 10 as in the burst (make convergence)
-option xtrtol=10
+* integration and truncation as in the burst (make convergence)
+option method=trap xtrtol=5
 save v(emf) v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
 * 5 ns ceiling while no carrier is on, as in the burst
 tran 5n 26.8u

@@ -43,25 +43,32 @@ def difference_pct(step, reference):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", help="ngspice log of benches/convergence.sp")
+    parser.add_argument("logs", nargs="+", metavar="log",
+                        help="ngspice log of benches/convergence.sp, one for each corner")
     parser.add_argument("--limit-pct", type=float, default=3.0)
     args = parser.parse_args(argv)
 
-    try:
-        step, reference = read_steps(args.log)
-        difference = difference_pct(step, reference)
-    except (OSError, ValueError) as error:
-        print(f"convergence: {error}", file=sys.stderr)
-        return 2
+    results = []
+    for log in args.logs:
+        try:
+            step, reference = read_steps(log)
+            results.append((log, step, reference, difference_pct(step, reference)))
+        except (OSError, ValueError) as error:
+            print(f"convergence: {error}", file=sys.stderr)
+            return 2
 
-    print(f"det_step_mv = {step:.3f}")
-    print(f"det_step_fine_mv = {reference:.3f}")
-    print(f"det_step_diff_pct = {difference:.2f}")
-    if abs(difference) > args.limit_pct:
-        print(f"convergence: the burst settings move the detector step by more than {args.limit_pct:g}%",
-              file=sys.stderr)
-        return 1
-    return 0
+    status = 0
+    for log, step, reference, difference in results:
+        # the corner is the run folder's name when signoff wrote the log
+        prefix = f"{Path(log).parent.name}." if len(results) > 1 else ""
+        print(f"{prefix}det_step_mv = {step:.3f}")
+        print(f"{prefix}det_step_fine_mv = {reference:.3f}")
+        print(f"{prefix}det_step_diff_pct = {difference:.2f}")
+        if abs(difference) > args.limit_pct:
+            print(f"convergence: {log}: the burst settings move the detector step by more than "
+                  f"{args.limit_pct:g}%", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -70,3 +70,33 @@ def test_missing_or_garbled_input_fails(tmp_path, text):
 
 def test_missing_log_fails(tmp_path):
     assert convergence.main([str(tmp_path / "absent.log")]) == 2
+
+
+def corner_log(tmp_path, corner, text):
+    folder = tmp_path / corner
+    folder.mkdir()
+    path = folder / "run.log"
+    path.write_text(text)
+    return str(path)
+
+
+def test_every_corner_is_judged(tmp_path, capsys):
+    good = corner_log(tmp_path, "tt", steps(10.1, 10.0))
+    bad = corner_log(tmp_path, "ss_cold", steps(8.0, 10.0))
+    for order in ([good, bad], [bad, good]):
+        assert convergence.main(order) == 1
+    out = capsys.readouterr().out
+    assert "tt.det_step_diff_pct = 1.00" in out
+    assert "ss_cold.det_step_diff_pct = -20.00" in out
+
+
+def test_three_corners_within_the_limit_pass(tmp_path, capsys):
+    logs = [corner_log(tmp_path, corner, steps(step, 10.0))
+            for corner, step in (("tt", 10.2), ("ss_cold", 9.8), ("ff_hot", 10.29))]
+    assert convergence.main(logs) == 0
+    assert "ff_hot.det_step_diff_pct = 2.90" in capsys.readouterr().out
+
+
+def test_one_garbled_corner_fails_the_run(tmp_path):
+    logs = [corner_log(tmp_path, "tt", steps(10.0, 10.0)), corner_log(tmp_path, "ff_hot", "det_step_mv = 1\n")]
+    assert convergence.main(logs) == 2
