@@ -2,8 +2,8 @@
 .subckt rf_core rfin r1 r2 vb det_p det_n vdda vssa
 
 * input tap
-* The divider steps 50 ohm up to about 1 kohm at r1, which with L1's loss loads
-* resonator 1 to a Q near 5. Resonator 2 keeps the Q of L2 and Q1's input, and the
+* The divider steps 50 ohm up to about 0.7 kohm at r1, which with L1's loss loads
+* resonator 1 to a Q near 4. Resonator 2 keeps the Q of L2 and Q1's input, and the
 * coupling is raised to match, so the -3 dB band is about 23% and the flat top spans
 * the 5% that the MIM corners move the centre. The series part also DC-blocks rfin.
 xc_tap_top r1 rfin cap_cmim w=17.1u l=17.1u       $ 0.44 pF

@@ -13,6 +13,7 @@ runs=(
     "startup_ramp_10ms startup --at ramp=10m"
     "startup_ramp_1ms startup --at ramp=1m"
     "startup startup"
+    "model model"
     "ripple ripple"
     "psrr psrr"
     "rate_switch rate_switch"

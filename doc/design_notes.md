@@ -4,9 +4,9 @@ These notes record where the design departs from the plan, and each design failu
 
 ## Departures from the plan
 
-**Preselector.** The plan estimated 8.6 dB at the detector base with an 18% band. The first cut gives 12.1 dB at tt, 11.5 dB at ss_cold and 10.8 dB at ff_hot, with a -3 dB band of about 13.7% that peaks near 2.50 GHz (`signoff sim presel`, all three corners). More coupling widened the band to 16% but gave a double hump 1.3 to 1.5 dB deep, so no load was added to resonator 2. The input tap steps 50 ohm up to about 1.7 kohm at r1 (about 0.9 kohm with L1's loss across it). Ck is about 70 fF, built as a string of four MIM units, and the string's inner nodes need a DC path, so three 100 kohm rhigh bleeds tie them to r1. A bleed across the last unit would carry vb's current into L1, so there is none.
+**Preselector.** The specification asks for a two-pole Butterworth of 18% bandwidth. The present preselector is wider on purpose: its -3 dB band is 22.9% at tt, 22.3% at ss_cold and 23.6% at ff_hot, because every tank capacitor is a MIM and the MIM corners move the centre by about 5% either way, so an 18% band would leave the carrier on a skirt at both capacitor corners. The band is widened from the source side. The input tap (0.44 pF in series, 0.54 pF to ground) steps 50 ohm up to about 0.7 kohm at r1, which with L1's loss loads resonator 1 to a Q near 4, and the coupling string is raised to about 100 fF (k about 0.19). Resonator 2 keeps the Q of L2 and Q1's input, so the flat top stays near 13 dB instead of the 10.5 dB that loading resonator 2 would give. C1 is now only a 4.9 um trim, since the tap supplies most of resonator 1's capacitance. The figures are in "Margin over the whole range" below. Ck is built as a string of four MIM units, and the string's inner nodes need a DC path, so three 100 kohm rhigh bleeds tie them to r1. A bleed across the last unit would carry vb's current into L1, so there is none. The first cut had a 13.7% band from a 1.7 kohm tap, and more coupling alone gave a double hump 1.3 to 1.5 dB deep.
 
-**Passband centre (stretch).** With every tank capacitor a MIM, the cap corners move the centre by about 4.7%, so the 4% stretch is met at tt only (0.24%) and missed at ss_cold (4.82%) and ff_hot (5.11%). Meeting it needs capacitance that does not track the MIM corners, or a trim.
+**Passband centre (stretch).** With every tank capacitor a MIM, the centre error is 1.2% at tt, 3.2% at ss_cold and 6.2% at ff_hot on the extracted core, so the 4% stretch is missed at ff_hot. Meeting it needs capacitance that does not track the MIM corners, or a trim (see "Margin over the whole range").
 
 **Detector loads.** The plan's Ic RL of 0.35 V (44 kohm) assumed 8.6 dB of preselector gain. With 12 dB the -40 dBm step at bbout was 641 mV at tt, bbout reached 0.92 V, and DOUT fell 0.86 us after the carrier stopped (a 1 us pulse in a scratch run of the chain at tt), which nearly closed the eye of a zero after the preamble. The loads are now 22 kohm (Ic RL = 0.18 V at tt) with 3.9 pF collector capacitors, which keep the 1.3 MHz detector pole. A 1 us pulse then gives a 324 mV step, DOUT rises 0.14 us after the carrier and falls 0.68 us after it (same scratch run). Roff stays at 40 kohm of the same rhigh width, about twice RL, so the offset keeps its 40 mV at tt and still tracks the loads.
 
