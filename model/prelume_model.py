@@ -3,9 +3,9 @@
 
 The blocks are simulated at the corner that signoff sets ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and
 their figures feed a baseband model of the receiver: detector step and pole, amplifier gain, band
-and rails, gated averager, slicer offset and hysteresis, and the correlator's read point. Random
-OOK streams through that model give the bit error rate at both rates, and Rice's formula on the
-.noise spectrum gives the false-wake rate. The noise is an estimate from .noise: ngspice's devices
+and rails, gated averager, slicer offset and hysteresis, peak-following veto, and the
+correlator's read point. Random OOK streams through that model give the bit error rate at both
+rates, and Rice's formula on the .noise spectrum gives the false-wake rate. The noise is an estimate from .noise: ngspice's devices
 are silent in a transient.
 """
 
@@ -213,6 +213,22 @@ def between_levels(levels_dbm, values, dbm):
     return float(10 ** np.interp(dbm, levels_dbm, np.log10(values)))
 
 
+def veto(log, thr_idle):
+    """The peak follower and veto from the veto deck: pk against bbout from idle to the rail, the
+    bbout - pk at which DOUT is forced low, pk's decay and the pk below which the veto lets go."""
+    levels = np.array([printed(log, f"veto_bbout_{index}") for index in range(5)])
+    peaks = np.array([printed(log, f"veto_pk_{index}") for index in range(5)])
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(peaks) <= 0):
+        raise ModelError("pk does not follow bbout up")
+    if printed(log, "veto_at_bbout") <= thr_idle:
+        raise ModelError("DOUT fell at thr, not at the veto")
+    slope = 1e6 * printed(log, "veto_decay_v_per_us")
+    if slope <= 0:
+        raise ModelError("pk does not decay")
+    return {"levels": levels, "peaks": peaks, "trip": printed(log, "veto_trip_mv") / 1000,
+            "slope": slope, "floor": printed(log, "veto_floor_v")}
+
+
 def detector_step(levels_dbm, steps, dbm):
     """Step at any level within the measured ones."""
     return between_levels(levels_dbm, steps, dbm)
@@ -399,6 +415,9 @@ class Baseband:
         self.tau_leak = corner["tau_leak"]
         self.offset = corner["offset"][rate]
         self.trip_up, self.trip_down = corner["trip_up"], corner["trip_down"]
+        if "veto" not in corner:
+            raise ModelError("the corner has no veto figures")
+        self.veto = corner["veto"]
         self.variance, self.zero_rate = corner["noise"][rate]
         self.spectrum = corner["spectrum"][rate]
         # 31 ns steps at 1 Mb/s carry the noise up to SLICER_BAND; 125 ns at 125 kb/s carry 98% of it
@@ -407,26 +426,37 @@ class Baseband:
     def run(self, envelope, dbm, offset, noise, dt):
         """bbout and DOUT for carrier envelopes (streams x samples, 0 or 1) sampled every dt, bbout
         relative to idle: detector rise and decay, amplifier band, rails, averager gated by DOUT,
-        leak, and the slicer's hysteresis."""
+        leak, the slicer's hysteresis and the peak-following veto."""
+        bbout, dout = self.run_levels(envelope, [dbm], offset, noise, dt, keep_bbout=True)
+        return bbout[0], dout[0]
+
+    def run_levels(self, envelope, levels, offset, noise, dt, keep_bbout=False):
+        """run() at several input levels at once, with the same envelope and noise at each: bbout
+        (None unless keep_bbout) and DOUT as levels x streams x samples."""
         streams, samples = envelope.shape
-        if dbm is None:
-            step, a_rise = 0.0, 0.0
-        else:
-            step = detector_step(self.levels, self.steps, dbm)
-            a_rise = 1 - math.exp(-dt / between_levels(self.levels, self.rises, dbm))
+        shape = (len(levels), streams)
+        step, a_rise = np.zeros((shape[0], 1)), np.zeros((shape[0], 1))
+        for index, dbm in enumerate(levels):
+            if dbm is not None:
+                step[index] = detector_step(self.levels, self.steps, dbm)
+                a_rise[index] = 1 - math.exp(-dt / between_levels(self.levels, self.rises, dbm))
         a_fall = 1 - math.exp(-dt / self.fall)
         a_high = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_high"])
         a_low = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_low"])
         a_avg = 1 - math.exp(-dt / self.tau_average)
         a_leak = 1 - math.exp(-dt / self.tau_leak)
         top, bottom = self.high - self.idle, self.low - self.idle
-        det = np.zeros(streams)
-        band = np.zeros(streams)
-        slow = np.zeros(streams)
-        average = np.zeros(streams)
-        dout = np.zeros(streams, dtype=bool)
-        out_bbout = np.empty((streams, samples))
-        out_dout = np.empty((streams, samples), dtype=bool)
+        follow_levels, follow_peaks = self.veto["levels"] - self.idle, self.veto["peaks"] - self.idle
+        decay, trip, floor = self.veto["slope"] * dt, self.veto["trip"], self.veto["floor"] - self.idle
+        det = np.zeros(shape)
+        band = np.zeros(shape)
+        slow = np.zeros(shape)
+        average = np.zeros(shape)
+        peak = np.full(shape, np.interp(0.0, follow_levels, follow_peaks))
+        state = np.zeros(shape, dtype=bool)
+        dout = np.zeros(shape, dtype=bool)
+        out_bbout = np.empty(shape + (samples,)) if keep_bbout else None
+        out_dout = np.empty(shape + (samples,), dtype=bool)
         for index in range(samples):
             target = step * envelope[:, index]
             det += (target - det) * np.where(target > det, a_rise, a_fall)
@@ -437,11 +467,16 @@ class Baseband:
             band = np.clip(band, slow + bottom, slow + top)
             slow += (band - slow) * a_low
             bbout = band - slow
+            peak = np.maximum(peak - decay, np.interp(bbout, follow_levels, follow_peaks))
             average += (bbout - average) * (a_avg * ~dout + a_leak)
             level = bbout - average - offset + (0 if noise is None else noise[:, index])
-            dout = np.where(level > self.trip_up, True, np.where(level < self.trip_down, False, dout))
-            out_bbout[:, index] = bbout
-            out_dout[:, index] = dout
+            state = np.where(level > self.trip_up, True, np.where(level < self.trip_down, False, state))
+            # The veto pulls the comparator's output low and leaves its latch alone, so DOUT comes
+            # back with the latch's state once bbout is above pk again.
+            dout = state & ~((peak > floor) & (bbout < peak + trip))
+            if keep_bbout:
+                out_bbout[:, :, index] = bbout
+            out_dout[:, :, index] = dout
         return out_bbout, out_dout
 
     def noise(self, streams, samples, dt, generator):
@@ -472,8 +507,10 @@ def read_bits(dout, per_bit, count, phases):
     return got
 
 
-def bit_error_rate(band, dbm, offset, streams, count, generator, samples_per_bit):
-    """Bit errors over random streams that start with a one after idle, at one input level."""
+def bit_error_rates(band, levels, offset, streams, count, seed, samples_per_bit, batch=16):
+    """Bit errors over random streams that start with a one after idle, at each input level. Every
+    level sees the same data, noise and read phases, drawn from seed."""
+    generator = np.random.default_rng(seed)
     dt = band.period / samples_per_bit
     lead = 2
     data = generator.integers(0, 2, size=(streams, count)).astype(bool)
@@ -482,22 +519,27 @@ def bit_error_rate(band, dbm, offset, streams, count, generator, samples_per_bit
                           axis=1)
     envelope = np.repeat(bits, samples_per_bit, axis=1)
     noise = band.noise(streams, envelope.shape[1], dt, generator)
-    _, dout = band.run(envelope, dbm, offset, noise, dt)
     phases = generator.random(streams)
-    got = read_bits(dout[:, lead * samples_per_bit - 1:], samples_per_bit, count, phases)
-    return float(np.mean(got != data))
+    rates = []
+    for first in range(0, len(levels), batch):
+        _, dout = band.run_levels(envelope, levels[first:first + batch], offset, noise, dt)
+        for one in dout:
+            got = read_bits(one[:, lead * samples_per_bit - 1:], samples_per_bit, count, phases)
+            rates.append(float(np.mean(got != data)))
+    return rates
 
 
-def sensitivity(rate, lowest=LOWEST_DBM, highest=MAX_INPUT_DBM, grid=GRID_DB, resolution=RESOLUTION_DB):
+def sensitivity(rate, lowest=LOWEST_DBM, highest=MAX_INPUT_DBM, grid=GRID_DB, resolution=RESOLUTION_DB,
+                rates=None):
     """Lowest level from which the bit error rate stays under TARGET_BER up to highest, and every
     level tried with its rate.
 
     rate(dbm) is evaluated on a grid from lowest to highest, then bisected between the strongest
     grid level that fails and the next one. A rate that fails at highest gives highest itself, which
-    fails the specification's row."""
+    fails the specification's row. rates(levels), when given, evaluates the whole grid at once."""
     count = int(round((highest - lowest) / grid))
     levels = [lowest + grid * index for index in range(count + 1)]
-    tried = {dbm: rate(dbm) for dbm in levels}
+    tried = dict(zip(levels, rates(levels))) if rates else {dbm: rate(dbm) for dbm in levels}
     failing = [dbm for dbm in levels if tried[dbm] >= TARGET_BER]
     if not failing:
         raise ModelError(f"the bit error rate is under {TARGET_BER:g} at {lowest:g} dBm already")
@@ -668,6 +710,11 @@ def characterise(workdir, header, netlist):
     corner["trip_up"] = printed(log, "trip_up_mv") / 1000
     corner["trip_down"] = printed(log, "trip_down_mv") / 1000
 
+    thr_idle = corner["bbout_idle"][1] + corner["offset"][1]
+    log = run_deck("veto", workdir, header, netlist,
+                   {"bbout_idle": corner["bbout_idle"][1], "thr_idle": thr_idle, "bbout_high": corner["bbout_high"]})
+    corner["veto"] = veto(log, thr_idle)
+
     corner["step_trace"] = step_trace(workdir, header, netlist, NO_CEILING)[0]
     return corner
 
@@ -790,16 +837,20 @@ def evaluate(corner, streams, count, workdir):
                "hysteresis_mv": 1000 * (corner["trip_up"] - corner["trip_down"]),
                "noise_uv": 1e6 * math.sqrt(corner["noise"][1][0]),
                "noise_125k_uv": 1e6 * math.sqrt(corner["noise"][0][0]),
-               "averager_us": 1e6 * corner["tau_average"][1]}
+               "averager_us": 1e6 * corner["tau_average"][1],
+               "veto_offset_mv": 1000 * (corner["veto"]["levels"][-1] - corner["veto"]["peaks"][-1]),
+               "veto_trip_mv": 1000 * corner["veto"]["trip"],
+               "veto_decay_v_per_us": 1e-6 * corner["veto"]["slope"],
+               "veto_floor_v": corner["veto"]["floor"]}
 
     for rate, suffix in ((1, ""), (0, "_125k")):
         band = Baseband(corner, rate)
 
-        def error_rate(dbm, band=band, rate=rate):
-            return bit_error_rate(band, dbm, band.offset + SIGMAS * sigma, streams, count,
-                                  np.random.default_rng(SEED + rate), band.samples_per_bit)
+        def error_rates(levels, band=band, rate=rate):
+            return bit_error_rates(band, levels, band.offset + SIGMAS * sigma, streams, count, SEED + rate,
+                                   band.samples_per_bit)
 
-        found, tried = sensitivity(error_rate)
+        found, tried = sensitivity(lambda dbm: error_rates([dbm])[0], rates=error_rates)
         figures[f"sensitivity{suffix}_dbm"] = found
         for name, value in curve_figures(found, tried).items():
             figures[name.replace("ber_", f"ber{suffix}_", 1)] = value

@@ -25,7 +25,14 @@ def flat_corner(sigma, band=4e6, offset=0.0, trip=(0.0, 0.0)):
         "offset": {0: offset, 1: offset}, "trip_up": trip[0], "trip_down": trip[1],
         "noise": {0: moments, 1: moments},
         "spectrum": {0: (table[:, 0], table[:, 1]), 1: (table[:, 0], table[:, 1])},
+        "veto": idle_veto(),
     }
+
+
+def idle_veto(floor=10.0):
+    """A follower 0.3 V below bbout that decays at 0.5 V/us; the veto acts above floor (never by default)."""
+    return {"levels": np.array([0.0, 0.28, 2.0]), "peaks": np.array([0.0, 0.0, 1.7]), "trip": 0.0,
+            "slope": 0.5e6, "floor": floor}
 
 
 def test_slicer_with_gaussian_noise_follows_q_function():
@@ -304,3 +311,101 @@ def test_fall_delay_of_a_lone_one_follows_the_detector_decay():
     # bbout = 0.3 V exp(-t / 100 ns) crosses the 30 mV offset 230 ns after the carrier stops
     assert model.fall_delay(band, -20.0) == pytest.approx(100e-9 * math.log(10) / 1e-6, rel=0.03)
     assert model.fall_delay(band, -30.0) == pytest.approx(100e-9 * math.log(10 / 3) / 1e-6, rel=0.05)
+
+
+def veto_corner(floor):
+    corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
+    corner.update(detector_fall=100e-9, offset={0: 0.03, 1: 0.03}, bbout_high=2.0, tau_leak=1.0)
+    corner["amplifier"] = {rate: {"gain": 2.0, "f_low": 1e-3, "f_high": 400e6} for rate in (0, 1)}
+    corner["veto"] = idle_veto(floor)
+    return corner
+
+
+def test_veto_holds_dout_low_once_bbout_falls_below_the_peak():
+    band = model.Baseband(veto_corner(floor=0.2), 1)
+    dt = 1e-9
+    envelope = np.zeros((1, 2000))
+    envelope[0, 100:1100] = 1
+    bbout, dout = band.run(envelope, -20.0, band.offset, None, dt)
+    # bbout reaches 0.6 V above idle, so pk holds 0.6 V * 1.7 / 1.72 and decays at 0.5 V/us once
+    # bbout falls. bbout = 0.28 V + 0.6 V exp(-t / 100 ns) meets it where the veto acts.
+    held = 0.6 * 1.7 / 1.72
+    elapsed = np.arange(0, 1e-6, 1e-10)
+    cross = elapsed[np.argmax(0.28 + 0.6 * np.exp(-elapsed / 100e-9) < held - 0.5e6 * elapsed)]
+    assert model.fall_delay(band, -20.0) == pytest.approx(cross / 1e-6, abs=0.003)
+    falls = 1100 + int(round(cross / dt))
+    assert dout[0, 110:falls - 2].all()
+    assert not dout[0, falls + 2:].any()
+    assert bbout[0, falls + 2] > 0.03
+
+
+def test_veto_does_nothing_at_idle():
+    sigma = 2e-3
+    corner = flat_corner(sigma, trip=(0.5e-3, -0.5e-3))
+    dt = 1 / (4 * 4e6)
+    noise = model.Baseband(corner, 1).noise(16, 4096, dt, np.random.default_rng(5))
+    outputs = []
+    for floor in (10.0, 0.2):
+        corner["veto"] = idle_veto(floor)
+        _, dout = model.Baseband(corner, 1).run(np.zeros((16, 4096)), None, 1.5 * sigma, noise, dt)
+        outputs.append(dout)
+    assert outputs[0].any()
+    assert np.array_equal(outputs[0], outputs[1])
+
+
+def test_veto_shortens_the_fall_after_a_strong_one():
+    without = model.fall_delay(model.Baseband(veto_corner(floor=10.0), 1), -20.0)
+    with_veto = model.fall_delay(model.Baseband(veto_corner(floor=0.2), 1), -20.0)
+    assert with_veto < without - 0.05
+
+
+VETO_LOG = """veto_bbout_0 = 0.21
+veto_pk_0 = 0.006
+veto_bbout_1 = 0.43
+veto_pk_1 = 0.16
+veto_bbout_2 = 0.64
+veto_pk_2 = 0.34
+veto_bbout_3 = 0.85
+veto_pk_3 = 0.53
+veto_bbout_4 = 1.07
+veto_pk_4 = 0.72
+veto_at_bbout = 0.55
+veto_trip_mv = -93
+veto_decay_v_per_us = 0.58
+veto_floor_v = 0.34
+"""
+
+
+def test_veto_figures_from_the_deck():
+    found = model.veto(VETO_LOG, 0.27)
+    assert found["trip"] == pytest.approx(-0.093)
+    assert found["slope"] == pytest.approx(0.58e6)
+    assert found["floor"] == pytest.approx(0.34)
+    assert list(found["peaks"]) == [0.006, 0.16, 0.34, 0.53, 0.72]
+
+
+def test_a_missing_veto_figure_fails():
+    for name in ("veto_trip_mv", "veto_floor_v", "veto_decay_v_per_us", "veto_pk_3", "veto_at_bbout"):
+        log = "\n".join(line for line in VETO_LOG.splitlines() if not line.startswith(name + " "))
+        with pytest.raises(model.ModelError):
+            model.veto(log, 0.27)
+    corner = flat_corner(1e-3)
+    del corner["veto"]
+    with pytest.raises(model.ModelError):
+        model.Baseband(corner, 1)
+
+
+def test_a_veto_that_acts_at_thr_or_a_flat_follower_fails():
+    with pytest.raises(model.ModelError):
+        model.veto(VETO_LOG, 0.6)
+    with pytest.raises(model.ModelError):
+        model.veto(VETO_LOG.replace("veto_pk_3 = 0.53", "veto_pk_3 = 0.34"), 0.27)
+
+
+def test_levels_run_together_match_levels_run_alone():
+    band = model.Baseband(flat_corner(1e-3, offset=0.5e-3), 1)
+    levels = [-48.0, -46.5, -45.0]
+    together = model.bit_error_rates(band, levels, band.offset, 16, 40, 7, 32, batch=2)
+    alone = [model.bit_error_rates(band, [dbm], band.offset, 16, 40, 7, 32)[0] for dbm in levels]
+    assert together == alone
+    assert together[0] > together[-1]

@@ -15,12 +15,12 @@ rsrc emf rfin 50
 
 xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
 
-* The default trtol of 7 lets gear lose 12% of the detected carrier at ss_cold against a 2 ps
-* step ceiling. trtol 1 is within about 2% and only shortens the steps where the carrier is.
-.option trtol=1
-
 .control
 save v(env) v(bbout)
+* Gear damps the tanks at the carrier's step, so this run uses the trapezoidal rule with trtol 5,
+* as the chain's carrier benches do. make model-convergence put the step within 3% of a 2 ps run
+* at tt, ss_cold and ff_hot with a third of the points that gear with trtol 1 took.
+option method=trap trtol=5
 tran 5n $&t_stop 0 $&t_max
 wrdata chain_step.txt v(bbout) v(env)
 let points = length(time)

@@ -27,6 +27,7 @@ cwire_n det_n 0 20f
 
 * The default trtol of 7 lets gear lose 12% of the detected carrier at ss_cold against a 2 ps
 * step ceiling. trtol 1 is within about 2% and only shortens the steps where the carrier is.
+* The trapezoidal rule with trtol 5 took 40% of the points but was 3.6% low at -20 dBm at ss_cold.
 .option trtol=1
 
 .control
