@@ -55,11 +55,12 @@ def ber(runs, out):
     for rate, style in ((1, "-"), (0, "--")):
         for corner, colour in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C2")):
             table = np.loadtxt(runs / "model" / corner / f"ber_rate{rate}.csv", delimiter=",", skiprows=1, ndmin=2)
-            shown = table[(table[:, 0] > -60) & (table[:, 0] < -33)]
+            shown = table[(table[:, 0] >= -50) & (table[:, 0] <= -20)]
             label = f"{corner}, {'1 Mb/s' if rate else '125 kb/s'}"
             axis.semilogy(shown[:, 0], np.maximum(shown[:, 1], 1e-5), style, color=colour, marker=".", label=label)
     axis.axhline(1e-3, color="grey", linewidth=0.5)
     axis.axvline(-42, color="grey", linewidth=0.5)
+    axis.set_xlim(-50, -20)
     axis.set_ylim(1e-5, 1)
     axis.set_xlabel("input level (dBm)")
     axis.set_ylabel("bit error rate")
