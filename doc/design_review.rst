@@ -6,7 +6,9 @@ the specification, and fixed where a finding held. A second review of the revise
 cases S1 to S5, and a review of the first cut, run on a clean clone and given cases of its own
 (a strong burst before a weak one, a convergence run, an independent check of the correlator
 with drawn delays), added V1 to V13, and the work on CI's cost added V14. The system model's runs added V15 to
-V18. Each row gives the failing case, how serious it is, what was done about it, and
+V18. A review of the finished specification, rerun on a clean clone and given runs at points of
+the range that the locked corners leave out, added V19 to V21, and a review of the third
+revision of the plan added V24 and V28. Each row gives the failing case, how serious it is, what was done about it, and
 the run that covers it now or the later run that will. Runs named ``signoff sim BENCH`` are
 ``signoff sim signoff/prelume.toml BENCH --corner CORNER``; their figures are in
 ``doc/design_notes.md`` with the netlist they came from.
@@ -274,12 +276,9 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        default trtol 37% below, so every chain transient there is driven about 2.6 dB softer
        than its label; ff_hot is +2.9%.
      - serious
-     - No change within the CI budget (a 5 ps ceiling is within 4% at 2.9 times the points).
-       The burst and the read point are not at risk at ss_cold; the overload row there is
-       weaker than its label. The model's detector and step runs use one setting, so the
-       model agrees with the chain and is pessimistic at ss_cold.
-     - convergence deck at ss_cold and ff_hot (scratch runs, doc/design_notes.md);
-       ``convergence_ss_cold`` in ``signoff/pending``
+     - At the time no change fitted the CI budget (a 5 ps ceiling was within 4% at 2.9 times
+       the points). Mended later with the flat-top preselector and the trapezoidal rule (V20).
+     - ``make convergence`` at tt, ss_cold and ff_hot (V20)
    * - V17
      - Small device cuts for CPU time left operating points to the transient fallback: one
        two-unit offset copy (model amplifier deck at ss_cold, rate 0), bbamp's rate inverter
@@ -298,3 +297,62 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        leak, a quarter of the high-pass and three quarters of the offset together reach
        -47.2 dBm at tt in the model, but not ff_hot.
      - sensitivity_125k (stretch); ``doc/attempts/sensitivity_125k.md``
+   * - V19
+     - The preselector's band was 13.4% (2.276 to 2.603 GHz at tt), not the specification's
+       18%. At ss_cold the carrier sat 2% under the upper -3 dB edge, at ff_hot 1.6% over the
+       lower one, and at ff_hot the gain at 2.44 GHz was 2.4 dB under the peak (10.96 against
+       13.36 dB), 4.8 dB of detector step at the corner that binds sensitivity.
+     - serious
+     - Widened from the source side (V24) to 22.3 to 23.6%, so that the carrier stays on the
+       flat top at both capacitor corners: 0.00 / 0.21 / 0.41 dB under the peak at tt /
+       ss_cold / ff_hot, gain 13.4 / 12.8 / 13.5 dB (extracted core). Rejection at 1.8 GHz
+       falls to 17.9 dB at ss_cold (limit 15). The centre stretch stays missed (6.2% at
+       ff_hot).
+     - project rows presel_band and presel_carrier_flat at every corner; the presel rows in
+       ``make crossings``
+   * - V20
+     - The carrier transients were not converged where the capacitors sit at wcs: the
+       detector step of the convergence deck was 44 to 45% under a 2 ps run (ss_cold, ss at
+       27 C, tt with wcs capacitors), so every carrier run at ss_cold, the model's included,
+       saw about 2.6 dB too little signal.
+     - serious
+     - The flat top halves the loss but leaves -16% at ss_cold, and Gear also loses 6.7% at
+       tt on the new band. Gear's numerical damping lowers the tanks' Q at the step that the
+       truncation test allows (9.08 against 10.03 mV rms across L2 at ss_cold). The carrier
+       benches now use the trapezoidal rule with xtrtol 5: +0.14 / -1.63 / +2.81% at tt /
+       ss_cold / ff_hot, with fewer points than the old settings. The model's decks are
+       checked the same way.
+     - ``make convergence`` at tt, ss_cold and ff_hot; ``make model-convergence``;
+       ``doc/attempts/convergence_ss_cold.md``
+   * - V21
+     - The model as CI ran it gave -41.04 and -40.73 dBm at the crossings ss_hot_low and
+       ff_hot_wcs, and 0.57 dB of margin at ff_hot, less than its own step error there. With
+       converged decks its bit error rate at ss_cold rose again at strong signals, so the
+       locked row would fail once the signal was right, while the chain's eye at ss_cold and
+       -30 dBm stayed open. The model extended the square law without bound past -39 dBm and
+       clipped only bbout, not its internal states, and it had no peak-following veto.
+     - serious
+     - The detector is characterised at nine levels from -50 to -20 dBm, with no level
+       outside them; the model's states are held to the transistors' limits; the veto is
+       characterised at the corner; the bit error rate is computed on a 1 dB grid up to
+       -20 dBm and the sensitivity is the lowest level from which it stays under 1e-3. The
+       crossing ss_hot_low is a configuration of its own in CI.
+     - rows sensitivity and sensitivity_margin (-43.5 dBm) at every locked corner and in
+       ``signoff/ss_hot_low.toml``; the model in ``make crossings``; ``make eye CORNER=ss_cold
+       DBM=-30``
+   * - V24
+     - Widening the band by loading resonator 2 to Q = 8.7 would pull the flat top to about
+       10.5 dB, no better at ff_hot than the old skirt and about 2 dB of sensitivity lost at tt.
+     - serious
+     - Resonator 1 is loaded by the tap (0.44 pF series, 0.54 pF shunt, about 0.7 kohm at
+       r1), the coupling string raised to about 100 fF, and resonator 2 left alone: the flat
+       top is 12.8 to 13.5 dB at the corners.
+     - presel rows at every corner and crossing; sensitivity rows
+   * - V28
+     - The plan did not show that the flat top cures ss_cold's convergence: with the carrier at
+       ss_cold's own peak the old deck still read 24% low.
+     - moderate
+     - Confirmed on the new band (-16.4% at ss_cold with the old settings), and mended by the
+       integration rule rather than finer steps (V20), inside the CI budget.
+     - ``make convergence`` at three corners
+
