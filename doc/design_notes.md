@@ -558,3 +558,47 @@ These are the first DOUT delays at rate 0 on this chain. They lie inside the ran
 ### Checks before the runs
 
 Two shortened copies of the decks, kept under build/ and not in the repository, were run once before the runs above. The 125 kb/s deck with 0.2 us of carrier at 80 us and the stop at 82 us (1.5 CPU minutes, 49,424 points) parsed, solved its operating point and wrote both traces, and DOUT rose 0.038 us after the carrier at RATE = 0. Its bit count failed as it had to, because the run ends before the burst's bits. The frame deck with 0.1 us of carrier and the stop at 11 us ran at `addr=33` and `addr=165` (0.5 CPU minutes each), which printed wake_error 0 and 1 with WAKE low in both and so confirmed the deck's address test. The address bits of the envelope were checked for 0x00, 0x21, 0x5A, 0xA5 and 0xFF in small ngspice decks of the envelope source alone.
+
+## Margin over the whole range
+
+The specification was signed off at its three corners with little to spare: the preselector's carrier sat on a skirt at both capacitor corners, the carrier transients at ss_cold were not converged, and the model's sensitivity at ff_hot passed by 0.57 dB. This section records the changes that give margin over every corner and crossing, and the runs behind them.
+
+### Preselector on its flat top
+
+The preselector was widened from the source side, as in "Departures from the plan". We tuned the five capacitor sides in a scratch loop of ngspice AC runs of the schematic at the three locked corners, with the extracted core's stray capacitances added as lumped capacitors (about 8 fF at r1, 15 fF at r2, 9 fF at rfin and 7 fF at each inner node of the Ck string), maximising the lowest gain at 2.44 GHz with the band held above 19.5% and the carrier within 0.5 dB of the peak. The lumped strays reproduced the old extracted core within 0.1 dB, and the new one agrees with the loop's prediction within 0.1 dB as well. rf_core was then redrawn with the new sides (layout/rf_core.py) and signed off again (`signoff run signoff/rf_core.toml`: DRC, LVS, extraction, both faults, SIGNOFF PASS).
+
+`signoff sim signoff/prelume.toml presel --corner tt,ss_cold,ff_hot --samples 0 -j 3`, extracted core, 2026-12-25:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Gain at 2.44 GHz (dB) | 13.43 | 12.83 | 13.47 | at least 6 |
+| Gain at the passband peak (dB) | 13.44 | 13.04 | 13.88 | |
+| Carrier below the peak (dB) | 0.00 | 0.21 | 0.41 | at most 1 (project row) |
+| -3 dB band (GHz) | 2.205 to 2.764 | 2.106 to 2.649 | 2.320 to 2.895 | |
+| -3 dB band (% of 2.44 GHz) | 22.9 | 22.3 | 23.6 | at least 18 (project row) |
+| Rejection at 900 MHz / 1.8 GHz (dB) | 57.8 / 22.0 | 55.1 / 17.9 | 60.1 / 25.6 | at least 30 / 15 |
+| Centre error (%) | 1.18 | 3.19 | 6.22 | at most 4 (stretch) |
+
+At ff_hot, the corner that binds sensitivity, the gain at the carrier rose from 10.96 to 13.47 dB, which is 5 dB of detector step. The price is rejection at 1.8 GHz, which falls from 22.4 to 17.9 dB at ss_cold and still meets its 15 dB. The centre error grows at ff_hot (6.2% against 5.0% before), because the centre sits 1.2% above 2.44 GHz at tt. Recentring would trade ss_cold's gain and 1.8 GHz rejection for ff_hot's centre without meeting the 4% stretch at both ends, since the MIM corners alone move the centre by about 5% each way. The MOS-gate variant of rf_core (doc/attempts/presel_centre.md) met the stretch on the old band, but it adds 15 to 20 CPU minutes of extracted gate fingers to CI and rests on a gate Q that the kit does not model, so it stays out.
+
+### Converged at every corner
+
+On the new band the convergence deck with the old settings (Gear, xtrtol 10) still read the detector step 16% low at ss_cold and, newly, 6.7% low at tt. The rms voltage across L2 showed why: 9.08 mV with those settings against 10.03 mV with a 2 ps step ceiling at ss_cold, so Gear's numerical damping lowers the resonators' Q at the step that its truncation test allows. The trapezoidal rule does not damp, and with xtrtol 5 it puts the step within 3% of the 2 ps run at every locked corner with fewer points than the old settings. doc/attempts/convergence_ss_cold.md has the settings that were tried.
+
+`make convergence` now runs the deck at tt, ss_cold and ff_hot and fails unless each is within 3%. The recorded run (2026-12-25, extracted core, 12.4 CPU minutes for the three corners):
+
+| Corner | Step with the bench settings (mV) | Points | Step with 2 ps ceiling (mV) | Points | Difference |
+|---|---|---|---|---|---|
+| tt | 13.995 | 64,079 | 13.975 | 530,011 | +0.14% |
+| ss_cold | 28.446 | 59,177 | 28.918 | 530,011 | -1.63% |
+| ff_hot | 6.982 | 64,081 | 6.791 | 530,011 | +2.81% |
+
+The burst, overload, frame and 125 kb/s benches use `option method=trap xtrtol=5`, and the eye bench, which has no XSPICE device, uses trtol 5 with the same rule. In the whole chain the rule ran without a step failure. Scratch runs before the change gave the burst at tt in 261,850 points and 10.2 CPU minutes, at ss_cold in 242,200 points and 9.8 minutes, both with 0 bit errors, and the overload at ss_cold in 9.8 minutes with 0 errors, now at the true -20 dBm. The eye bench at ss_cold and -30 dBm (`make eye CORNER=ss_cold DBM=-30 RATE=1`, 7.6 CPU minutes) gives a first rise of 0.043 bit, a later rise of 0.041 bit and falls of 0.566 to 0.571 bit, with read phases 5 and 6 inside the eye. With the old settings the same case fell after 0.45 bit.
+
+### Failures met in this work
+
+| Where | What failed | Cause | Fix |
+|---|---|---|---|
+| convergence deck, tt and ss_cold | the detector step 6.7% and 16% under the 2 ps run on the new band | Gear's numerical damping of the tanks at the carrier's step | trapezoidal rule with xtrtol 5 in every carrier bench |
+| layout, rf_core | KLayout DRC failed TM1.a (1.64 um minimum width) five times | the TopMetal1 feeds beside C1 were drawn from C1's side less 4 um, 0.9 um wide once C1 shrank to 4.9 um | feeds 2 um wide about C1's centre |
+| rf_core sign-off, presel_tap_swap fault | the planted fault did not apply | its patch carried the tap lines and comments of the old preselector as context | patch written again against the new tap |
