@@ -32,6 +32,10 @@ DETECTOR_GAP = 0.6e-6                   # decay after each pulse, about 3.5 pole
 STEP_DBM = -40.0
 STEP_LEAD = 50e-9
 STEP_WIDTH = 0.2e-6                     # carrier of the transistor step run
+OVERLOAD_LEAD = 50e-9
+OVERLOAD_WIDTH = 0.25e-6                # carrier of the overload run, which costs the most points
+OVERLOAD_GAP = 0.9e-6
+RAIL_EXIT = 20e-3                       # bbout this far under its rail has left it
 NO_CEILING = 5e-9                       # the tran step, which is ngspice's default ceiling
 FINE_CEILING = 2e-12                    # step ceiling of the convergence reference
 CONVERGENCE_DBM = (-42.0, -20.0)
@@ -229,6 +233,56 @@ def veto(log, thr_idle):
             "slope": slope, "floor": printed(log, "veto_floor_v")}
 
 
+def crossing_time(time, value, level, index):
+    """The time at which value crosses level between samples index - 1 and index, interpolated."""
+    first, second = value[index - 1], value[index]
+    if first == second:
+        return float(time[index])
+    return float(time[index - 1] + (time[index] - time[index - 1]) * (first - level) / (first - second))
+
+
+def overload(trace, gain, idle, high, lead=OVERLOAD_LEAD, width=OVERLOAD_WIDTH):
+    """Decay of det_n - det_p while bbout is held at its upper rail, and the amplifier's recovery,
+    from the chain run at the maximum input level (time, bbout, det_n - det_p).
+
+    While the output is at the rail, inn is no virtual ground and follows det_p, so Cin no longer
+    loads the detector and det decays faster than in the detector deck. The recovery is the time from
+    the gain times det falling under the rail to bbout falling RAIL_EXIT under it.
+    """
+    time, bbout, det = trace[:, 0], trace[:, 1], trace[:, 2]
+    off = lead + width
+    baseline = det[time <= lead].mean()
+    after = time >= off
+    exit_index = np.nonzero(after & (bbout < high - RAIL_EXIT))[0]
+    held = after & (bbout > high - RAIL_EXIT)
+    if not held[np.argmax(after)] or len(exit_index) == 0:
+        raise ModelError("bbout is not held at its rail after the overload pulse, or never leaves it")
+    leaves = crossing_time(time, bbout, high - RAIL_EXIT, exit_index[0])
+    below = np.nonzero(after & (gain * (det - baseline) < high - idle))[0]
+    if len(below) == 0:
+        raise ModelError("the detector never falls under the rail after the overload pulse")
+    crossing = crossing_time(time, gain * (det - baseline), high - idle, below[0])
+    if crossing >= leaves:
+        raise ModelError("bbout leaves its rail before the detector falls under it")
+    span = crossing - off - 20e-9
+    if span < 100e-9:
+        raise ModelError("the detector falls under the rail too soon after the overload pulse to fit its decay")
+    return fit_decay(time, det, off + 20e-9, span, baseline), leaves - crossing
+
+
+def comparator(log):
+    """Trip points and the delays from bbout crossing thr to DOUT at half supply, from the comparator
+    deck, and the highest pk during its delay step."""
+    found = {"trip_up": printed(log, "trip_up_mv") / 1000, "trip_down": printed(log, "trip_down_mv") / 1000,
+             "rise": printed(log, "comparator_rise_ns") * 1e-9, "fall": printed(log, "comparator_fall_ns") * 1e-9,
+             "pk_top": printed(log, "pk_top")}
+    if found["trip_up"] <= found["trip_down"]:
+        raise ModelError("the comparator's upper trip point is not above its lower one")
+    if not 0 < found["rise"] < 0.5e-6 or not 0 < found["fall"] < 0.5e-6:
+        raise ModelError("a comparator delay is not between 0 and 0.5 us")
+    return found
+
+
 def detector_step(levels_dbm, steps, dbm):
     """Step at any level within the measured ones."""
     return between_levels(levels_dbm, steps, dbm)
@@ -407,6 +461,9 @@ class Baseband:
         self.steps = corner["detector_steps"]
         self.rises = corner["detector_rises"]
         self.fall = corner["detector_fall"]
+        self.held_fall = corner["overload_fall"]
+        self.recovery = corner["overload_recovery"]
+        self.rise_delay, self.fall_delay = corner["comparator_rise"], corner["comparator_fall"]
         self.peak = corner["detector_peak"]
         self.amplifier = corner["amplifier"][rate]
         self.idle = corner["bbout_idle"][rate]
@@ -425,8 +482,9 @@ class Baseband:
 
     def run(self, envelope, dbm, offset, noise, dt):
         """bbout and DOUT for carrier envelopes (streams x samples, 0 or 1) sampled every dt, bbout
-        relative to idle: detector rise and decay, amplifier band, rails, averager gated by DOUT,
-        leak, the slicer's hysteresis and the peak-following veto."""
+        relative to idle: detector rise and decay, amplifier band, rails and recovery from the
+        upper one, averager gated by DOUT, leak, the slicer's hysteresis and delays and the
+        peak-following veto."""
         bbout, dout = self.run_levels(envelope, [dbm], offset, noise, dt, keep_bbout=True)
         return bbout[0], dout[0]
 
@@ -441,6 +499,10 @@ class Baseband:
                 step[index] = detector_step(self.levels, self.steps, dbm)
                 a_rise[index] = 1 - math.exp(-dt / between_levels(self.levels, self.rises, dbm))
         a_fall = 1 - math.exp(-dt / self.fall)
+        a_held = 1 - math.exp(-dt / self.held_fall)
+        recovery = int(round(self.recovery / dt))
+        rise_delay, fall_delay = int(round(self.rise_delay / dt)), int(round(self.fall_delay / dt))
+        history = np.zeros((max(rise_delay, fall_delay) + 1,) + shape, dtype=bool)
         a_high = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_high"])
         a_low = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_low"])
         a_avg = 1 - math.exp(-dt / self.tau_average)
@@ -454,26 +516,42 @@ class Baseband:
         average = np.zeros(shape)
         peak = np.full(shape, np.interp(0.0, follow_levels, follow_peaks))
         state = np.zeros(shape, dtype=bool)
+        pinned = np.zeros(shape, dtype=bool)
+        waiting = np.zeros(shape, dtype=int)
         dout = np.zeros(shape, dtype=bool)
         out_bbout = np.empty(shape + (samples,)) if keep_bbout else None
         out_dout = np.empty(shape + (samples,), dtype=bool)
         for index in range(samples):
             target = step * envelope[:, index]
-            det += (target - det) * np.where(target > det, a_rise, a_fall)
+            # Cin does not load the detector while bbout is held at its upper rail
+            det += (target - det) * np.where(target > det, a_rise, np.where(pinned, a_held, a_fall))
             np.minimum(det, self.peak, out=det)
-            band += (self.amplifier["gain"] * det - band) * a_high
+            drive = self.amplifier["gain"] * det
+            band += (drive - band) * a_high
             # The output stage stops at its rails, so the upper pole's state does too. Left free it
             # would reach volts on a strong pulse, and the high-pass state would follow it.
             band = np.clip(band, slow + bottom, slow + top)
+            # recovery from the upper rail
+            below = pinned & (drive < slow + top)
+            waiting = np.where(below, waiting + 1, 0)
+            band = np.where(below & (waiting <= recovery), slow + top, band)
+            pinned = band >= slow + top
             slow += (band - slow) * a_low
             bbout = band - slow
             peak = np.maximum(peak - decay, np.interp(bbout, follow_levels, follow_peaks))
             average += (bbout - average) * (a_avg * ~dout + a_leak)
             level = bbout - average - offset + (0 if noise is None else noise[:, index])
             state = np.where(level > self.trip_up, True, np.where(level < self.trip_down, False, state))
+            # DOUT rises rise_delay after the latch and falls fall_delay after it; a gap or pulse
+            # shorter than the difference is lost
+            history = np.roll(history, 1, axis=0)
+            history[0] = state
+            window = history[min(rise_delay, fall_delay):]
+            delayed = window.any(axis=0) if fall_delay >= rise_delay else window.all(axis=0)
             # The veto pulls the comparator's output low and leaves its latch alone, so DOUT comes
-            # back with the latch's state once bbout is above pk again.
-            dout = state & ~((peak > floor) & (bbout < peak + trip))
+            # back with the latch's state once bbout is above pk again. Its trip was measured at
+            # bbout's own slope, so it takes no delay here.
+            dout = delayed & ~((peak > floor) & (bbout < peak + trip))
             if keep_bbout:
                 out_bbout[:, :, index] = bbout
             out_dout[:, :, index] = dout
@@ -705,15 +783,23 @@ def characterise(workdir, header, netlist):
                              0: averager(read_table(workdir / "threshold_on_rate0.txt", 3))}
     corner["tau_leak"] = averager(read_table(workdir / "threshold_off_rate1.txt", 3))
 
-    log = run_deck("comparator", workdir, header, netlist,
-                   {"thr_idle": corner["bbout_idle"][1] + corner["offset"][1]})
-    corner["trip_up"] = printed(log, "trip_up_mv") / 1000
-    corner["trip_down"] = printed(log, "trip_down_mv") / 1000
-
     thr_idle = corner["bbout_idle"][1] + corner["offset"][1]
+    log = run_deck("comparator", workdir, header, netlist, {"thr_idle": thr_idle, "bbout_idle": corner["bbout_idle"][1]})
+    found = comparator(log)
+    corner.update(trip_up=found["trip_up"], trip_down=found["trip_down"], comparator_rise=found["rise"],
+                  comparator_fall=found["fall"])
+
     log = run_deck("veto", workdir, header, netlist,
                    {"bbout_idle": corner["bbout_idle"][1], "thr_idle": thr_idle, "bbout_high": corner["bbout_high"]})
     corner["veto"] = veto(log, thr_idle)
+    if found["pk_top"] >= corner["veto"]["floor"]:
+        raise ModelError("the comparator's delay step reached the veto")
+
+    log = run_deck("chain_overload", workdir, header, netlist,
+                   {"dbm": MAX_INPUT_DBM, "t_on": OVERLOAD_LEAD, "width": OVERLOAD_WIDTH, "gap": OVERLOAD_GAP})
+    corner["overload_fall"], corner["overload_recovery"] = overload(
+        read_table(workdir / "chain_overload.txt", 6)[:, [0, 1, 3]], corner["amplifier"][1]["gain"],
+        corner["bbout_idle"][1], corner["bbout_high"])
 
     corner["step_trace"] = step_trace(workdir, header, netlist, NO_CEILING)[0]
     return corner
@@ -841,7 +927,11 @@ def evaluate(corner, streams, count, workdir):
                "veto_offset_mv": 1000 * (corner["veto"]["levels"][-1] - corner["veto"]["peaks"][-1]),
                "veto_trip_mv": 1000 * corner["veto"]["trip"],
                "veto_decay_v_per_us": 1e-6 * corner["veto"]["slope"],
-               "veto_floor_v": corner["veto"]["floor"]}
+               "veto_floor_v": corner["veto"]["floor"],
+               "overload_fall_ns": 1e9 * corner["overload_fall"],
+               "overload_recovery_ns": 1e9 * corner["overload_recovery"],
+               "comparator_rise_ns": 1e9 * corner["comparator_rise"],
+               "comparator_fall_ns": 1e9 * corner["comparator_fall"]}
 
     for rate, suffix in ((1, ""), (0, "_125k")):
         band = Baseband(corner, rate)

@@ -19,6 +19,7 @@ def flat_corner(sigma, band=4e6, offset=0.0, trip=(0.0, 0.0)):
     return {
         "detector_dbm": np.array([-48.0, -45.0]), "detector_steps": np.array([1e-3, 2e-3]),
         "detector_rises": np.array([100e-9, 100e-9]), "detector_fall": 100e-9, "detector_peak": 2e-3,
+        "overload_fall": 100e-9, "overload_recovery": 0.0, "comparator_rise": 0.0, "comparator_fall": 0.0,
         "amplifier": {rate: {"gain": 30.0, "f_low": 500.0, "f_high": 4e6} for rate in (0, 1)},
         "bbout_idle": {0: 0.28, 1: 0.28}, "bbout_high": 1.1, "bbout_low": 0.05,
         "tau_average": {0: 40e-6, 1: 9e-6}, "tau_leak": 150e-6,
@@ -137,7 +138,7 @@ def test_detector_step_between_levels_and_refused_outside():
 def strong_corner(gain, peak, f_low):
     corner = flat_corner(1e-3)
     corner.update(detector_dbm=np.array([-30.0, -20.0]), detector_steps=np.array([0.1, 0.3]),
-                  detector_rises=np.array([20e-9, 20e-9]), detector_fall=10e-9, detector_peak=peak,
+                  detector_rises=np.array([20e-9, 20e-9]), detector_fall=10e-9, overload_fall=10e-9, detector_peak=peak,
                   bbout_idle={0: 0.28, 1: 0.28}, bbout_high=1.1, bbout_low=0.05)
     corner["amplifier"] = {rate: {"gain": gain, "f_low": f_low, "f_high": 4e6} for rate in (0, 1)}
     return corner
@@ -409,3 +410,114 @@ def test_levels_run_together_match_levels_run_alone():
     alone = [model.bit_error_rates(band, [dbm], band.offset, 16, 40, 7, 32)[0] for dbm in levels]
     assert together == alone
     assert together[0] > together[-1]
+
+
+def overload_trace(tau=140e-9, recovery=100e-9, step=0.9, gain=30.0, idle=0.21, high=1.07):
+    """det decays from step at tau after the pulse, bbout stays at high until recovery after gain
+    times det falls under the rail, then drops to idle."""
+    time = np.arange(0, 1.2e-6, 2e-9)
+    off = model.OVERLOAD_LEAD + model.OVERLOAD_WIDTH
+    det = np.where(time < model.OVERLOAD_LEAD, 0.0, np.where(time < off, step, step * np.exp(-(time - off) / tau)))
+    crossing = off + tau * math.log(gain * step / (high - idle))
+    bbout = np.where(time < model.OVERLOAD_LEAD, idle, np.where(time < crossing + recovery, high, idle))
+    return np.column_stack([time, bbout, det]), crossing
+
+
+def test_overload_recovers_the_held_decay_and_the_recovery():
+    trace, _ = overload_trace()
+    tau, recovery = model.overload(trace, 30.0, 0.21, 1.07)
+    assert tau == pytest.approx(140e-9, rel=0.02)
+    assert recovery == pytest.approx(100e-9, abs=3e-9)
+    trace, _ = overload_trace(tau=70e-9, recovery=40e-9)
+    tau, recovery = model.overload(trace, 30.0, 0.21, 1.07)
+    assert tau == pytest.approx(70e-9, rel=0.02)
+    assert recovery == pytest.approx(40e-9, abs=3e-9)
+
+
+def test_overload_fails_without_a_held_rail_or_with_an_early_exit():
+    trace, _ = overload_trace()
+    low = trace.copy()
+    low[:, 1] = np.minimum(low[:, 1], 0.9)
+    with pytest.raises(model.ModelError):
+        model.overload(low, 30.0, 0.21, 1.07)
+    early, crossing = overload_trace()
+    early[early[:, 0] > crossing - 50e-9, 1] = 0.21
+    with pytest.raises(model.ModelError):
+        model.overload(early, 30.0, 0.21, 1.07)
+
+
+def rail_corner(recovery, held_fall=50e-9):
+    corner = strong_corner(gain=30.0, peak=1.0, f_low=1e-3)
+    corner.update(detector_fall=200e-9, overload_fall=held_fall, overload_recovery=recovery, bbout_high=1.1)
+    corner["amplifier"] = {rate: {"gain": 30.0, "f_low": 1e-3, "f_high": 400e6} for rate in (0, 1)}
+    return corner
+
+
+def test_bbout_leaves_the_rail_after_the_held_decay_and_the_recovery():
+    # The 0.3 V step at -20 dBm drives 9 V, which decays at 50 ns under the 0.82 V rail after
+    # 50 ns ln(9 / 0.82). Without a recovery bbout then falls RAIL_EXIT under the rail at the loaded
+    # 200 ns. With one the detector keeps its held decay while bbout stays at the rail, and bbout
+    # drops on the upper pole once it is let go.
+    dt = 1e-9
+    envelope = np.zeros((1, 3000))
+    envelope[0, 100:1100] = 1
+    top = 1.1 - 0.28
+    under = 50e-9 * math.log(9.0 / top)
+    bbout, _ = model.Baseband(rail_corner(0.0), 1).run(envelope, -20.0, 0.0, None, dt)
+    leaves = np.argmax(bbout[0, 1100:] < top - model.RAIL_EXIT) * dt
+    assert leaves == pytest.approx(under + 200e-9 * math.log(top / (top - model.RAIL_EXIT)), abs=3e-9)
+    later = 1100 + int(round((under + 300e-9) / dt))
+    assert bbout[0, later] == pytest.approx(top * math.exp(-300e-9 / 200e-9), rel=0.03)
+    bbout, _ = model.Baseband(rail_corner(100e-9), 1).run(envelope, -20.0, 0.0, None, dt)
+    leaves = np.argmax(bbout[0, 1100:] < top - model.RAIL_EXIT) * dt
+    assert leaves == pytest.approx(under + 100e-9, abs=3e-9)
+    assert bbout[0, 1100 + int(round(leaves / dt)) + 5] < 0.5 * top
+
+
+def test_comparator_delays_move_each_edge_by_its_own():
+    corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
+    corner["amplifier"] = {rate: {"gain": 1.0, "f_low": 1e-3, "f_high": 400e6} for rate in (0, 1)}
+    corner.update(detector_rises=np.array([1e-9, 1e-9]), detector_fall=1e-9, overload_fall=1e-9, bbout_high=2.0,
+                  offset={0: 0.03, 1: 0.03})
+    dt = 1e-9
+    envelope = np.zeros((1, 2000))
+    envelope[0, 100:1100] = 1
+    edges = []
+    for rise, fall in ((0.0, 0.0), (40e-9, 100e-9)):
+        corner.update(comparator_rise=rise, comparator_fall=fall)
+        _, dout = model.Baseband(corner, 1).run(envelope, -20.0, 0.03, None, dt)
+        rise, fall = np.argmax(dout[0]), 1100 + np.argmax(~dout[0, 1100:])
+        assert dout[0, rise:fall].all() and not dout[0, fall:].any()
+        edges.append((rise, fall))
+    assert edges[1][0] - edges[0][0] == 40
+    assert edges[1][1] - edges[0][1] == 100
+    corner.update(comparator_rise=100e-9, comparator_fall=40e-9)
+    _, dout = model.Baseband(corner, 1).run(envelope, -20.0, 0.03, None, dt)
+    rise, fall = np.argmax(dout[0]), 1100 + np.argmax(~dout[0, 1100:])
+    assert dout[0, rise:fall].all() and not dout[0, fall:].any()
+    assert (rise - edges[0][0], fall - edges[0][1]) == (100, 40)
+
+
+COMPARATOR_LOG = """trip_up_mv = 3.5
+trip_down_mv = -4.3
+comparator_rise_ns = 43.1
+comparator_fall_ns = 52.2
+pk_top = 0.058
+"""
+
+
+def test_comparator_figures_from_the_deck():
+    found = model.comparator(COMPARATOR_LOG)
+    assert found["rise"] == pytest.approx(43.1e-9)
+    assert found["fall"] == pytest.approx(52.2e-9)
+    assert found["trip_up"] - found["trip_down"] == pytest.approx(7.8e-3)
+
+
+def test_a_missing_garbled_or_negative_comparator_figure_fails():
+    for name in ("comparator_rise_ns", "comparator_fall_ns", "pk_top"):
+        log = "\n".join(line for line in COMPARATOR_LOG.splitlines() if not line.startswith(name + " "))
+        with pytest.raises(model.ModelError):
+            model.comparator(log)
+    for bad in ("comparator_fall_ns = nan", "comparator_fall_ns = 5x", "comparator_fall_ns = -12"):
+        with pytest.raises(model.ModelError):
+            model.comparator(COMPARATOR_LOG.replace("comparator_fall_ns = 52.2", bad))
