@@ -267,7 +267,7 @@ def overload(trace, gain, idle, high, lead=OVERLOAD_LEAD, width=OVERLOAD_WIDTH):
     span = crossing - off - 20e-9
     if span < 100e-9:
         raise ModelError("the detector falls under the rail too soon after the overload pulse to fit its decay")
-    return fit_decay(time, det, off + 20e-9, span, baseline), leaves - crossing
+    return fit_decay(time, det, off + 20e-9, span, baseline), leaves - crossing, leaves - off
 
 
 def comparator(log):
@@ -795,9 +795,8 @@ def characterise(workdir, header, netlist):
     if found["pk_top"] >= corner["veto"]["floor"]:
         raise ModelError("the comparator's delay step reached the veto")
 
-    log = run_deck("chain_overload", workdir, header, netlist,
-                   {"dbm": MAX_INPUT_DBM, "t_on": OVERLOAD_LEAD, "width": OVERLOAD_WIDTH, "gap": OVERLOAD_GAP})
-    corner["overload_fall"], corner["overload_recovery"] = overload(
+    log = overload_trace(workdir, header, netlist, NO_CEILING)[1]
+    corner["overload_fall"], corner["overload_recovery"], _ = overload(
         read_table(workdir / "chain_overload.txt", 6)[:, [0, 1, 3]], corner["amplifier"][1]["gain"],
         corner["bbout_idle"][1], corner["bbout_high"])
 
@@ -833,6 +832,20 @@ def step_trace(workdir, header, netlist, ceiling, tag=""):
     return read_table(table, 4)[:, [0, 1, 3]], log
 
 
+def overload_trace(workdir, header, netlist, ceiling, tag=""):
+    """chain_overload's time, bbout and det_n - det_p, and the run's log."""
+    log = run_deck("chain_overload", workdir, header, netlist,
+                   {"dbm": MAX_INPUT_DBM, "t_on": OVERLOAD_LEAD, "width": OVERLOAD_WIDTH, "gap": OVERLOAD_GAP,
+                    "t_max": ceiling}, tag=tag)
+    table = workdir / f"chain_overload{tag}.txt"
+    if tag:
+        try:
+            (workdir / "chain_overload.txt").replace(table)
+        except OSError as err:
+            raise ModelError(f"chain_overload{tag}: {err.strerror or err}") from None
+    return read_table(table, 6)[:, [0, 1, 3]], log
+
+
 def difference_pct(value, reference):
     if reference <= 0:
         raise ModelError(f"the reference {reference:g} is not positive")
@@ -840,9 +853,10 @@ def difference_pct(value, reference):
 
 
 def convergence(workdir, header, netlist):
-    """The detector steps at CONVERGENCE_DBM and chain_step's bbout step with the model's transient
-    settings and under FINE_CEILING, with their differences in percent, points and CPU seconds.
-    The reference runs stop at the end of the carrier, which is all that the steps need."""
+    """The detector steps at CONVERGENCE_DBM, chain_step's bbout step, and chain_overload's held decay
+    and rail exit, with the model's transient settings and under FINE_CEILING, with their differences
+    in percent, points and CPU seconds. The detector and step references stop at the end of the
+    carrier, which is all that the steps need; the overload reference keeps its decay."""
     figures = {}
     pairs = []
     for dbm in CONVERGENCE_DBM:
@@ -859,8 +873,27 @@ def convergence(workdir, header, netlist):
         figures[f"bbout_step{tag}_points"] = printed(log, "points")
         figures[f"bbout_step{tag}_cpu_s"] = cpu_seconds[f"chain_step{tag}"]
     pairs.append("bbout_step")
+
+    # The overload run needs the amplifier's gain and rails and bbout's idle level, which the
+    # AC and idle runs give at almost no cost.
+    log = run_deck("chain_idle", workdir, header, netlist)
+    idle = printed(log, "bbout_idle_rate1")
+    log = run_deck("amplifier", workdir, header, netlist, {"rate": 1, "rails": 1}, tag="_rate1")
+    gain = amplifier(read_table(workdir / "amplifier.txt", 3))["gain"]
+    high = printed(log, "bbout_high")
+    for tag, ceiling in (("", NO_CEILING), ("_fine", FINE_CEILING)):
+        trace, log = overload_trace(workdir, header, netlist, ceiling, tag)
+        fall, _, exit_after = overload(trace, gain, idle, high)
+        figures[f"overload_fall{tag}_ns"] = 1e9 * fall
+        figures[f"rail_exit{tag}_ns"] = 1e9 * exit_after
+        figures[f"overload{tag}_points"] = printed(log, "points")
+        figures[f"overload{tag}_cpu_s"] = cpu_seconds[f"chain_overload{tag}"]
+    units = dict.fromkeys(pairs, "mv")
+    units.update(overload_fall="ns", rail_exit="ns")
+    pairs += ["overload_fall", "rail_exit"]
     for name in pairs:
-        figures[f"{name}_diff_pct"] = difference_pct(figures[f"{name}_mv"], figures[f"{name}_fine_mv"])
+        figures[f"{name}_diff_pct"] = difference_pct(figures[f"{name}_{units[name]}"],
+                                                     figures[f"{name}_fine_{units[name]}"])
     return figures, unconverged(figures, pairs)
 
 

@@ -424,14 +424,17 @@ def overload_trace(tau=140e-9, recovery=100e-9, step=0.9, gain=30.0, idle=0.21, 
 
 
 def test_overload_recovers_the_held_decay_and_the_recovery():
-    trace, _ = overload_trace()
-    tau, recovery = model.overload(trace, 30.0, 0.21, 1.07)
+    off = model.OVERLOAD_LEAD + model.OVERLOAD_WIDTH
+    trace, crossing = overload_trace()
+    tau, recovery, exit_after = model.overload(trace, 30.0, 0.21, 1.07)
     assert tau == pytest.approx(140e-9, rel=0.02)
     assert recovery == pytest.approx(100e-9, abs=3e-9)
-    trace, _ = overload_trace(tau=70e-9, recovery=40e-9)
-    tau, recovery = model.overload(trace, 30.0, 0.21, 1.07)
+    assert exit_after == pytest.approx(crossing + 100e-9 - off, abs=3e-9)
+    trace, crossing = overload_trace(tau=70e-9, recovery=40e-9)
+    tau, recovery, exit_after = model.overload(trace, 30.0, 0.21, 1.07)
     assert tau == pytest.approx(70e-9, rel=0.02)
     assert recovery == pytest.approx(40e-9, abs=3e-9)
+    assert exit_after == pytest.approx(crossing + 40e-9 - off, abs=3e-9)
 
 
 def test_overload_fails_without_a_held_rail_or_with_an_early_exit():

@@ -8,6 +8,7 @@ rrate rate_src rate 1k
 
 .param emf_pk = {sqrt(8 * 50 * 1e-3 * pow(10, dbm / 10))}
 .csparam t_stop = {t_on + width + gap}
+.csparam t_max = {t_max}
 venv env 0 pwl(0 0 {t_on} 0 {t_on + 10n} 1 {t_on + width} 1 {t_on + width + 10n} 0)
 brf emf 0 v = {emf_pk} * v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc emf rfin 50
@@ -17,7 +18,7 @@ xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
 .control
 save v(env) v(bbout) v(xana.det_p) v(xana.det_n)
 option method=trap trtol=5
-tran 5n $&t_stop
+tran 5n $&t_stop 0 $&t_max
 let det = v(xana.det_n) - v(xana.det_p)
 wrdata chain_overload.txt v(bbout) det v(env)
 let points = length(time)
