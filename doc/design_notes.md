@@ -361,23 +361,25 @@ model/prelume_model.py is the command bench `model` of signoff/prelume.toml. At 
 | Deck | What it gives the model |
 |---|---|
 | presel | gain from the available source voltage to Q1's base at 2.44 GHz (AC) |
-| detector | det_n - det_p for four 0.3 us carrier pulses at -48, -45, -42 and -39 dBm; a first-order fit of each gives the step and the detector pole |
+| detector (nine runs) | det_n - det_p for one 0.3 us carrier pulse at each of -50, -48, -45, -42, -39, -35, -30, -25 and -20 dBm from the idle operating point, with 0.6 us of decay; a first-order fit gives each level's step and rise pole, and the decay its fall pole |
 | chain_idle | the whole chain without RF at both rates: bbout and thr at idle, so the offset I Roff; the .noise spectrum of bbout - thr; gm and drain current of the devices whose mismatch sets the slicer offset |
 | amplifier (each rate) | gain and -3 dB edges from det_n - det_p to bbout (AC); the rails of bbout from a slow ramp of the input |
 | threshold | the averager's time constant with DOUT low at both rates, and the leak's with DOUT high (AC from bbout to thr) |
-| comparator | trip points of bbout against thr, rising and falling (slow triangle) |
+| comparator | trip points of bbout against thr, rising and falling (slow triangle), and the delays from bbout crossing thr to DOUT for a 10 ns step to 40 mV above thr and back |
+| veto | pk against bbout in four steps up to the upper rail, the bbout - pk at which DOUT is forced low as bbout falls at 4 V/us, pk's decay and the pk below which the veto lets go |
+| chain_overload | the whole chain from its idle operating point, one 0.25 us carrier pulse at -20 dBm and 0.9 us after it: the detector's decay while bbout is held at its upper rail and the amplifier's recovery from the rail |
 | chain_step | the whole chain from its idle operating point, one -40 dBm carrier pulse of 0.2 us |
 
 The detector deck biases vb with the bias block's own diode and 30 kohm rhigh, fed by an ideal 2 uA copy. With the whole bias block the same deck took 137 CPU seconds instead of 10, because its MOSFETs are evaluated at every carrier point.
 
-The baseband model is a chain of first-order sections sampled 32 times a bit at 1 Mb/s and 64 times at 125 kb/s: the detector step at the input level (straight lines in log step against dBm between the four levels, the end segments extended) through the detector pole, the amplifier's gain, upper pole and high-pass, bbout clipped at its rails, an averager that follows bbout only while DOUT is low plus an always-on leak, and the slicer with its two trip points. Gaussian noise with the .noise spectrum up to 16 MHz is added at the slicer input. We take 16 MHz as the band that the slicer follows: it holds 97% of the noise power at rate 1 and 99% at rate 0, while the rest of the spectrum reaches past 30 MHz and would set Rice's rate on its own. The correlator reads each bit 0.75 bit plus up to one clock after the first DOUT rise of the stream.
+The baseband model is a chain of first-order sections sampled 32 times a bit at 1 Mb/s and 64 times at 125 kb/s: the detector step and rise pole at the input level (straight lines in log against dBm between the nine measured levels, and no level outside them) with the fall pole after the carrier, the amplifier's gain, upper pole and high-pass, bbout clipped at its rails with the internal states held inside them, the detector's faster decay and the amplifier's recovery while bbout is held at its upper rail, an averager that follows bbout only while DOUT is low plus an always-on leak, the slicer with its two trip points and its own delays, and the peak-following veto. "Strong signals in the model" in the section "Margin over the whole range" gives the reasons for the last four. Gaussian noise with the .noise spectrum up to 16 MHz is added at the slicer input. We take 16 MHz as the band that the slicer follows: it holds 97% of the noise power at rate 1 and 99% at rate 0, while the rest of the spectrum reaches past 30 MHz and would set Rice's rate on its own. The correlator reads each bit 0.75 bit plus up to one clock after the first DOUT rise of the stream.
 
-- Sensitivity: 256 streams of 200 random bits, each starting with a one after idle, with the slicer offset raised by three sigma. The level for a bit error rate of 1e-3 is found by bisection to 0.05 dB with the same seed at every level, so the rate falls monotonically with the level. The search stops at -33 dBm, 6 dB above the highest detector level; a rate still above 1e-3 there is printed as -33 dBm.
+- Sensitivity: 256 streams of 200 random bits, each starting with a one after idle, with the slicer offset raised by three sigma. The bit error rate is computed on a 1 dB grid from -50 dBm to the maximum input level of -20 dBm, with the same streams, noise and read phases at every level. The sensitivity is the lowest level from which the rate stays under 1e-3 all the way up to -20 dBm, found by bisection to 0.05 dB between the strongest grid level that fails and the next one. A rate that rises again at strong signals therefore moves the sensitivity up, and the model prints the strongest failing level and the highest rate above the sensitivity.
 - False wakes: no RF, the offset lowered by three sigma. A slot starts at every upward crossing of the upper trip point, at Rice's rate sqrt(m2/m0) exp(-u^2 / 2 m0) from the spectrum's moments. A bit then reads one with at most the chance that the noise is above the lower trip point, and the wake chance of each address follows from the correlator's rule (at most one error, or the eleven bits after a lost first bit read exactly). The worst address is 0x00 at every corner. The count is checked by a noise stream at a threshold lowered to three noise sigmas, whose counted crossings must lie within 0.8 to 1.25 of Rice's rate; they were 0.92 to 0.94 in every run, a little low because a sampled stream misses some crossings.
 - Offset sigma: the kit's Pelgrom coefficients (delvto and factuo in sg13g2_moslv_mismatch.lib) over each device's W L, times gm and drain current from chain_idle, referred to the input of the comparator pair and of the averager's pair, plus the offset current (its two PMOS units and the reference) and Roff (rhigh's sheet, width and length terms). Values below 1e-300 print as 0.
 - Step: the model's bbout at the end of a 0.2 us pulse at -40 dBm against chain_step's. The pulse is short because the planted fault reruns the whole bench at every corner, so the bench runs six times in CI; the comparison is made at the same instant in both, while bbout is still rising (about 60% of its final step at ss_cold, 75% at tt and 90% at ff_hot). The first 0.2 us of carrier cost the most points: 0.2 us took 16.9k points and 55 CPU s at tt, 0.3 us 25.3k points and 67 s.
 
-Figures from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` on the committed circuits, 2026-12-25 (extracted rf_core, schematic baseband; the noise is an estimate from .noise):
+Figures from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` on the circuits of commit b1c4855, with the old preselector and the model as it then was, 2026-12-25 (extracted rf_core, schematic baseband; the noise is an estimate from .noise). The present figures are in the section "Margin over the whole range".
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -401,11 +403,11 @@ At 125 kb/s the stretch is missed at every corner. At tt and ss_cold the always-
 Two findings of the model's runs:
 
 - The high-pass corner at ff_hot is 5.5 kHz at rate 1, not the 80 Hz in "Amplifier pseudo-resistors" above, and above the specification's 1 kHz. Without the start-up switches it is 2.2 kHz (scratch AC runs of the amplifier deck at ff_hot), so the off-state leakage of the 2 um x 0.13 um PMOS switches sets most of it and the input pair's gate leakage through the single pseudo-resistor the rest. Switches of 0.3 um x 1 um bring it to 2.65 kHz. It costs little at 1 Mb/s, where the model's sensitivity at ff_hot includes it, and decides the 125 kb/s stretch at ff_hot.
-- The transient settings of the chain converge at tt and ff_hot but not at ss_cold. `make convergence`'s deck at ss_cold (scratch run with `--corner ss_cold`) gives a detector step of 11.33 mV with the burst's settings against 20.71 mV with a 2 ps ceiling; ff_hot gives 3.901 against 3.790 mV (+2.9%). Scratch runs at ss_cold: xtrtol 7, 13.04 mV; xtrtol 3, 16.40 mV; trapezoidal, 16.02 mV; a 10 ps ceiling, 17.04 mV; 5 ps, 19.97 mV; no RF, 0.00 mV. So every chain transient at ss_cold sees about 55% of the detected signal that it should (about 2.6 dB less input). The model's detector deck and chain_step use ngspice's default trtol of 7 and agree with each other, so the model's figures at ss_cold are pessimistic in the same way; at tt and ff_hot its detector steps lie within 3% of the 2 ps runs. Finer settings in CI would cost two to three times the points. The burst's margin at ss_cold and the read point are not at risk, since a stronger signal only widens DOUT's pulses within the measured delays, but the -20 dBm overload case at ss_cold is driven about 2.6 dB softer than its label (listed in signoff/pending as `convergence_ss_cold`).
+- The transient settings of the chain converge at tt and ff_hot but not at ss_cold. `make convergence`'s deck at ss_cold (scratch run with `--corner ss_cold`) gives a detector step of 11.33 mV with the burst's settings against 20.71 mV with a 2 ps ceiling; ff_hot gives 3.901 against 3.790 mV (+2.9%). Scratch runs at ss_cold: xtrtol 7, 13.04 mV; xtrtol 3, 16.40 mV; trapezoidal, 16.02 mV; a 10 ps ceiling, 17.04 mV; 5 ps, 19.97 mV; no RF, 0.00 mV. So every chain transient at ss_cold sees about 55% of the detected signal that it should (about 2.6 dB less input). The model's detector deck and chain_step use ngspice's default trtol of 7 and agree with each other, so the model's figures at ss_cold are pessimistic in the same way; at tt and ff_hot its detector steps lie within 3% of the 2 ps runs. Finer settings in CI would cost two to three times the points. The burst's margin at ss_cold and the read point are not at risk, since a stronger signal only widens DOUT's pulses within the measured delays, but the -20 dBm overload case at ss_cold is driven about 2.6 dB softer than its label (listed in signoff/pending as `convergence_ss_cold`). This was mended later ("Converged at every corner" in the section "Margin over the whole range"), and the item is off the pending list.
 
 The planted fault tests/faults/threshold_roff_length.patch draws Roff at 8 um instead of 12 um. The offset at ff_hot falls to 15.8 mV, the model then gives 5,800 false wakes in 10 s there (scratch run of the patched netlist at ff_hot), and the fault's row is false_wake. A first version at 6 um left the chain's rate-0 operating point to the transient fallback at ff_hot, and a crash does not count as a catch. A slip of the comparator pair to 0.2 um length moved the false-wake figure only to 0.015, and one Cf drawn 4.5 um square to -41.94 dBm, too close to the limit to be a sure catch.
 
-One model run takes about 90 CPU seconds: chain_step about 55, the detector 10 to 14, the other decks 10, the streams about 10.
+One model run then took about 90 CPU seconds: chain_step about 55, the detector 10 to 14, the other decks 10, the streams about 10. The present model takes 140 to 170 (see "Margin over the whole range").
 
 ### Failures met in the model work
 
@@ -415,7 +417,7 @@ One model run takes about 90 CPU seconds: chain_step about 55, the detector 10 t
 | model, detector fit | 36 s of Python at each corner | the first-order fit searched 400 time constants over 26k points a pulse | the pulse resampled to 300 points first |
 | model, chain_idle | a device's drain current was not found at ss_cold | ngspice's notes go to stderr unbuffered and split a printed line in the shared log | stdout and stderr to separate files, both checked for errors and the fallback |
 | model, noise check | counted crossings were 0.59 of Rice's rate | m2 weighs the spectrum's tail past 10 MHz, which a sampled stream cannot carry | spectrum cut at 16 MHz for both Rice's rate and the streams (97% of the noise power) |
-| model, sensitivity search | no crossing of 1e-3 between -70 and -20 dBm at ss_cold | the square law extended far past the detector runs gave volts of step and false ones after long runs of ones | the search stops at -33 dBm |
+| model, sensitivity search | no crossing of 1e-3 between -70 and -20 dBm at ss_cold | the square law extended far past the detector runs gave volts of step and false ones after long runs of ones | the search stopped at -33 dBm; later the detector was measured up to -20 dBm and the model's states bounded ("Strong signals in the model") |
 | model, chain_step | step error 1.29 dB at ss_cold with trtol 10 | trtol 10 is converged at tt only; at ss_cold it lowered the transistors' step by 13% | ngspice's default trtol, the same as the detector deck |
 | model, amplifier deck | rate-0 operating point from the transient fallback at ss_cold | the op after an alter from rate 1, with a merged offset copy in bias | each rate from its own run of the deck; the bias change reverted |
 | model fault | Roff at 6 um left the chain's rate-0 operating point to the fallback at ff_hot | a crash is not a catch | Roff at 8 um, caught by false_wake at ff_hot (5,800 in 10 s) |
