@@ -43,9 +43,10 @@ define run_bench
 	     $(LOGIC_DIR)/$(4)_rate1.log $(LOGIC_DIR)/$(4)_rate0.log
 endef
 
-# DOUT delays on the chain, in bit periods: rises 0.03 to 0.15 and falls 0.23 to 0.71 from the overload and
-# eye runs at 1 Mb/s, -42 dBm to the -20 dBm maximum. Each pulse of the drawn cases takes its own.
-DELAYS := +rise_low=0.03 +rise_high=0.15 +fall_low=0.23 +fall_high=0.71
+# DOUT delays on the chain, in bit periods: rises 0.03 to 0.15 and falls 0.23 to 0.74 from the overload and
+# eye runs at 1 Mb/s, -42 dBm to the -20 dBm maximum; the longest fall is the converged overload run at
+# ss_cold. Each pulse of the drawn cases takes its own.
+DELAYS := +rise_low=0.03 +rise_high=0.15 +fall_low=0.23 +fall_high=0.74
 
 # cases at 1 Mb/s and at 125 kb/s
 BENCH_RATE1 := +sweep=32 +pairs=32 +drawn=64 $(DELAYS)

@@ -22,7 +22,7 @@ The RF core (preselector capacitors and detector pair) is drawn, and every figur
 
 ## Operation
 
-The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up toward 1 kohm, so the detector base sees 11 to 12 dB more voltage than the antenna's available source voltage. Q1 (npn13G2, 8 uA) detects the envelope on a 22 kohm rhigh load with 3.9 pF to VDDA, a pole of 75 to 210 ns over the corners. Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 (30 dB) set by MIM capacitors (0.8 pF and 25 fF) and a bandwidth of about 4 MHz. Pseudo-resistors set its high-pass corner, 570 Hz at tt and 170 Hz at ss_cold but 5.5 kHz at ff_hot, because the input gates and the start-up switches leak more when hot. bbout idles near 0.28 V (0.21 V at ss_cold, 0.35 V at ff_hot) and rises with a carrier.
+The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up to about 0.7 kohm, so the detector base sees 12.8 to 13.5 dB more voltage than the antenna's available source voltage. The -3 dB band is 22 to 24% of 2.44 GHz, wider than the 18% that the specification names, because the MIM corners move the centre by about 5% either way, and the carrier must stay on the flat top at both: the gain at 2.44 GHz lies within 0.5 dB of the passband peak at every corner. Q1 (npn13G2, 8 uA) detects the envelope on a 22 kohm rhigh load with 3.9 pF to VDDA, a pole of 75 to 210 ns over the corners. Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 (30 dB) set by MIM capacitors (0.8 pF and 25 fF) and a bandwidth of about 4 MHz. Pseudo-resistors set its high-pass corner, 570 Hz at tt and 170 Hz at ss_cold but 5.5 kHz at ff_hot, because the input gates and the start-up switches leak more when hot. bbout idles near 0.28 V (0.21 V at ss_cold, 0.35 V at ff_hot) and rises with a carrier.
 
 The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a 1 uA copy of IREF, so the offset tracks the signal over process and temperature (39 mV at tt, 58 mV at ss_cold and 25 mV at ff_hot). A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 9 us at 1 Mb/s, so the threshold follows the no-carrier level of bbout and not the mean of the data. An always-on leak (100 to 230 us over the corners) lets it follow bbout while DOUT is high. The comparator has 4 to 8 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; at idle and for weak signals that node sits near VSSA and does nothing. For a few microseconds after each change of RATE the threshold block holds DOUT low and restarts the threshold from the new bbout.
 
@@ -38,13 +38,13 @@ Addresses on one network should therefore differ from each other in at least thr
 
 ## Input range
 
-The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At -10 dBm the same holds at tt and ff_hot, but at ss_cold the detector recovers too slowly and a lone zero after a one is lost, so -10 dBm is not guaranteed. Note that the transient runs at ss_cold understate the detected signal by about 2.6 dB (design review V16), so the -20 dBm case there was driven softer than its label.
+The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At -10 dBm the same holds at tt and ff_hot, but at ss_cold the detector recovers too slowly and a lone zero after a one is lost, so -10 dBm is not guaranteed. Every carrier transient behind these figures uses settings that `make convergence` holds within 3% of a 2 ps step ceiling at tt, ss_cold and ff_hot.
 
-At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.71 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot). The read point, six samples after the first rise of a frame, sits inside that eye at every level. At 125 kb/s the delays are measured only at tt and -40 dBm (`make burst125k`).
+At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot; the longest fall is 0.737 bit after 101 at -20 dBm at ss_cold). The read point, six samples after the first rise of a frame, sits inside that eye at every level. At 125 kb/s the delays are measured only at tt and -40 dBm (`make burst125k`).
 
 ## Figures
 
-From the CI run of 2026-12-25 (14:26 to 14:55) on commit b1c4855 (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only. The transient rows at ss_cold understate the detected signal by about 2.6 dB (design review V16).
+From the CI run of 2026-12-25 (14:26 to 14:55) on commit b1c4855 (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
 
 | Figure | tt | ss_cold | ff_hot | Limit | From |
 |---|---|---|---|---|---|
