@@ -272,14 +272,18 @@ def overload(trace, gain, idle, high, lead=OVERLOAD_LEAD, width=OVERLOAD_WIDTH):
 
 def comparator(log):
     """Trip points and the delays from bbout crossing thr to DOUT at half supply, from the comparator
-    deck, and the highest pk during its delay step."""
+    deck, and how far the veto node rose during its delay step, as a share of the supply."""
     found = {"trip_up": printed(log, "trip_up_mv") / 1000, "trip_down": printed(log, "trip_down_mv") / 1000,
              "rise": printed(log, "comparator_rise_ns") * 1e-9, "fall": printed(log, "comparator_fall_ns") * 1e-9,
-             "pk_top": printed(log, "pk_top")}
+             "veto_share": printed(log, "veto_share")}
     if found["trip_up"] <= found["trip_down"]:
         raise ModelError("the comparator's upper trip point is not above its lower one")
     if not 0 < found["rise"] < 0.5e-6 or not 0 < found["fall"] < 0.5e-6:
         raise ModelError("a comparator delay is not between 0 and 0.5 us")
+    # pk may pass the veto's floor by a few millivolts at hot crossings without the veto acting, so
+    # the check is on the veto node itself.
+    if found["veto_share"] >= 0.5:
+        raise ModelError("the veto acted during the comparator's delay step")
     return found
 
 
@@ -792,8 +796,6 @@ def characterise(workdir, header, netlist):
     log = run_deck("veto", workdir, header, netlist,
                    {"bbout_idle": corner["bbout_idle"][1], "thr_idle": thr_idle, "bbout_high": corner["bbout_high"]})
     corner["veto"] = veto(log, thr_idle)
-    if found["pk_top"] >= corner["veto"]["floor"]:
-        raise ModelError("the comparator's delay step reached the veto")
 
     log = overload_trace(workdir, header, netlist, NO_CEILING)[1]
     corner["overload_fall"], corner["overload_recovery"], _ = overload(

@@ -506,6 +506,7 @@ trip_down_mv = -4.3
 comparator_rise_ns = 43.1
 comparator_fall_ns = 52.2
 pk_top = 0.058
+veto_share = 0.001
 """
 
 
@@ -516,8 +517,14 @@ def test_comparator_figures_from_the_deck():
     assert found["trip_up"] - found["trip_down"] == pytest.approx(7.8e-3)
 
 
+def test_a_delay_step_that_sets_the_veto_fails():
+    model.comparator(COMPARATOR_LOG.replace("veto_share = 0.001", "veto_share = 0.45"))
+    with pytest.raises(model.ModelError):
+        model.comparator(COMPARATOR_LOG.replace("veto_share = 0.001", "veto_share = 0.97"))
+
+
 def test_a_missing_garbled_or_negative_comparator_figure_fails():
-    for name in ("comparator_rise_ns", "comparator_fall_ns", "pk_top"):
+    for name in ("comparator_rise_ns", "comparator_fall_ns", "veto_share"):
         log = "\n".join(line for line in COMPARATOR_LOG.splitlines() if not line.startswith(name + " "))
         with pytest.raises(model.ModelError):
             model.comparator(log)
