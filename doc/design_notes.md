@@ -597,10 +597,58 @@ On the new band the convergence deck with the old settings (Gear, xtrtol 10) sti
 
 The burst, overload, frame and 125 kb/s benches use `option method=trap xtrtol=5`, and the eye bench, which has no XSPICE device, uses trtol 5 with the same rule. In the whole chain the rule ran without a step failure. Scratch runs before the change gave the burst at tt in 261,850 points and 10.2 CPU minutes, at ss_cold in 242,200 points and 9.8 minutes, both with 0 bit errors, and the overload at ss_cold in 9.8 minutes with 0 errors, now at the true -20 dBm. The eye bench at ss_cold and -30 dBm (`make eye CORNER=ss_cold DBM=-30 RATE=1`, 7.6 CPU minutes) gives a first rise of 0.043 bit, a later rise of 0.041 bit and falls of 0.566 to 0.571 bit, with read phases 5 and 6 inside the eye. With the old settings the same case fell after 0.45 bit.
 
+### Strong signals in the model
+
+With converged decks, the model's bit error rate at 1 Mb/s and ss_cold rose again at strong signals (0 from -46 to -36 dBm, 5.3e-3 at -32 dBm, 4.9e-2 at -20 dBm), so its sensitivity would have been -20 dBm and the locked row would have failed. The chain does not do this. The eye bench at ss_cold and -30 dBm (above) reads every bit, and the overload bench reads 101 at -20 dBm without error at every corner, so the floor was the model's. Four things were missing from it, and each is now taken from a block run at the same corner.
+
+- The detector. The detector deck runs one 0.3 us pulse at each of nine levels from -50 to -20 dBm, each from the idle operating point, so no pulse starts from the tail of the one before. The model takes step and rise pole on straight lines in log against dBm between the measured levels, and refuses any level outside them, so nothing is extrapolated. The square law holds only at the weak end: at ss_cold the step grows from 19 mV at -42 dBm to 876 mV at -20 dBm, because Q1 saturates into its 22 kohm load, and the rise pole falls from 204 to 15 ns. The detector state is held at the largest swing that the transistors showed.
+- The amplifier's states. The upper-pole state is held inside the rails, so a clipped pulse moves the high-pass state only as far as the clipped output drives it, and bbout starts its fall from the rail and not from tens of volts.
+- Overload recovery. While bbout sits at its upper rail the loop is open, inn follows det_p instead of holding a virtual ground, and Cin no longer loads the detector. det_n - det_p then decays faster than the detector deck shows (142 against 168 ns at ss_cold, 89 against 105 ns at tt, 53 against 62 ns at ff_hot). The amplifier also needs time to come back, because stage1 sits at 0 V until inn returns to inp: bbout leaves the rail 104 ns (ss_cold), 60 ns (tt) or 27 ns (ff_hot) after the amplified detector output has fallen under it. Both come from chain_overload, one 0.25 us pulse at -20 dBm through the whole chain.
+- The slicer. The comparator's own delays (39 to 49 ns on the rise, 52 to 118 ns on the fall) come from a 10 ns step of bbout in the comparator deck, and the peak-following veto from a deck of its own. At ss_cold the veto acts 93 mV under pk, pk sits 349 mV under bbout's peak and decays at 0.58 V/us, and the veto lets go below 0.34 V, so at idle it does nothing.
+
+The model's DOUT delays, measured from the first rise as the correlator reads them, now lie within 0.06 bit of the transistors' and slightly early. At ss_cold and -30 dBm a lone 1 us pulse gives a fall 0.50 bit after the first rise in the model against 0.53 bit in a scratch chain run, and 101 at -20 dBm falls after 0.67 / 0.42 / 0.24 bit at ss_cold / tt / ff_hot against the chain's 0.71 / 0.46 / 0.24 bit. The rate at ss_cold now stays at 0 from -47 to -20 dBm.
+
+The converged overload run at ss_cold falls 0.737 bit after the last one of 101 at -20 dBm, just past the 0.71 bit that the logic bench used to draw. The logic bench now draws falls up to 0.74 bit (mk/logic.mk) and gives 0 failures. Scratch runs of `make logic` with falls drawn up to 0.78 and 0.82 bit gave 0 failures too.
+
+`make model-convergence` runs the model's carrier decks with their own settings and with a 2 ps step ceiling at tt, ss_cold and ff_hot, and fails beyond 3%: the detector step at -42 and -20 dBm, chain_step's bbout step, and chain_overload's held decay and rail exit. The detector deck uses Gear with trtol 1 (the trapezoidal rule was 3.6% low at -20 dBm at ss_cold), and chain_step and chain_overload use the trapezoidal rule with trtol 5.
+
+### Sensitivity at every corner and crossing
+
+The crossings of mk/crossings.toml with the model (`signoff sim mk/crossings.toml model --corner C --samples 0 -j 1`, 2026-12-25, extracted core, schematic baseband, noise estimated from .noise). ss_hot_low also runs in CI, in signoff/ss_hot_low.toml.
+
+| Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs | Limit |
+|---|---|---|---|---|---|---|
+| Sensitivity at 1 Mb/s (dBm) | -44.56 | -45.28 | -49.00 | -49.72 | -44.31 | at most -42, and -43.5 (project row) |
+| Bit error rate at -20 dBm, 1 Mb/s | 0 | 0 | 0 | 0 | 0 | |
+| False wakes in 10 s, 1 Mb/s | 3.8e-43 | 3.5e-6 | 9.4e-34 | 3.5e-34 | 1.7e-44 | at most 1 |
+| False wakes in 10 s, 125 kb/s | 3.4e-121 | 1.4e-20 | 3.2e-130 | 8.4e-117 | 6.0e-143 | at most 1 |
+| Sensitivity at 125 kb/s (dBm) | -42.97 | -33.56 | -32.94 | -48.75 | -35.03 | at most -47 (stretch) |
+| Model step error (dB) | 0.17 | 0.70 | 0.56 | 0.36 | 0.57 | at most 1.5 |
+| Fall after a lone one at -20 dBm (bit) | 0.527 | 0.254 | 0.319 | 0.361 | 0.459 | |
+
+The circuit benches of `make crossings` on the new preselector (2026-12-25, the same benches as in "Corner crossings" run without the model, CROSSING_JOBS=4, 31.3 CPU minutes; extracted core, schematic baseband):
+
+| Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| presel.gain_db | 12.84 | 13.47 | 13.48 | 13.48 | 12.85 |
+| presel.band_pct (limit 18) | 22.3 | 23.6 | 23.6 | 23.6 | 22.3 |
+| presel.carrier_below_peak_db (limit 1) | 0.20 | 0.41 | 0.40 | 0.40 | 0.20 |
+| presel.rej_900m_db / rej_1g8_db | 55.1 / 17.9 | 60.1 / 25.6 | 60.1 / 25.6 | 60.1 / 25.6 | 55.1 / 18.0 |
+| presel.centre_error_pct (stretch, 4) | 3.17 | 6.21 | 6.21 | 6.20 | 3.16 |
+| psrr.psr_1meg_db / psr_5meg_db (limit -20) | -33.0 / **-18.5, missed** | -34.1 / -20.4 | -38.6 / -27.7 | -39.3 / -24.8 | -34.7 / -20.7 |
+| stability, phase margin rate 0 / 1 (deg) | 93.7 / 83.1 | 97.0 / 81.6 | 92.1 / 79.6 | 92.5 / 80.4 | 96.9 / 82.0 |
+| ripple.toggles, rate_switch.toggles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| offset.thr_offset_mv, rate 0 (limit 16) | 39.6 | 21.0 | 34.2 | 34.5 | 38.9 |
+| startup.settle_us, 10 us / 1 ms / 10 ms ramp | 25 / 530 / 378 | 16 / 430 / 241 | 2.3 / 357 / 249 | 5.3 / 397 / 276 | 91 / 437 / 278 |
+
+Every row is met except the 5 MHz supply rejection at ss_hot_low, which the preselector does not touch (signoff/pending, and its row in signoff/ss_hot_low.toml), and the centre stretch. The baseband rows are those of the earlier crossing runs to the digits shown, since only rf_core changed.
+
 ### Failures met in this work
 
 | Where | What failed | Cause | Fix |
 |---|---|---|---|
+| model, 1 Mb/s at ss_cold | with converged decks the bit error rate rose above 1e-3 again from -32 dBm up, so the sensitivity was -20 dBm | the detector's square law extended without bound, no limit on the model's internal states, and no veto, overload recovery or comparator delay in the model | each taken from a block run at the corner (Strong signals in the model) |
+| model at ff_hot_wcs | exited with "the comparator's delay step reached the veto" | the check compared pk with the veto's floor, and pk passed it by 3 mV at that crossing without the veto acting | the deck measures the veto node itself during the step, and the model fails only if it rose past half the supply |
 | convergence deck, tt and ss_cold | the detector step 6.7% and 16% under the 2 ps run on the new band | Gear's numerical damping of the tanks at the carrier's step | trapezoidal rule with xtrtol 5 in every carrier bench |
 | layout, rf_core | KLayout DRC failed TM1.a (1.64 um minimum width) five times | the TopMetal1 feeds beside C1 were drawn from C1's side less 4 um, 0.9 um wide once C1 shrank to 4.9 um | feeds 2 um wide about C1's centre |
 | rf_core sign-off, presel_tap_swap fault | the planted fault did not apply | its patch carried the tap lines and comments of the old preselector as context | patch written again against the new tap |
