@@ -641,7 +641,7 @@ The circuit benches of `make crossings` on the new preselector (2026-12-25, the 
 | offset.thr_offset_mv, rate 0 (limit 16) | 39.6 | 21.0 | 34.2 | 34.5 | 38.9 |
 | startup.settle_us, 10 us / 1 ms / 10 ms ramp | 25 / 530 / 378 | 16 / 430 / 241 | 2.3 / 357 / 249 | 5.3 / 397 / 276 | 91 / 437 / 278 |
 
-Every row is met except the 5 MHz supply rejection at ss_hot_low, which the preselector does not touch (signoff/pending, and its row in signoff/ss_hot_low.toml), and the centre stretch. The baseband rows are those of the earlier crossing runs to the digits shown, since only rf_core changed.
+Every row is met except the 5 MHz supply rejection at ss_hot_low, which the preselector does not touch (signoff/pending, and its row in signoff/ss_hot_low.toml), and the centre stretch. The baseband rows agree with the earlier crossing runs within the last digit shown, since only rf_core changed.
 
 ### Failures met in this work
 
