@@ -825,13 +825,7 @@ def step_trace(workdir, header, netlist, ceiling, tag=""):
     """chain_step's time, bbout and envelope, and the run's log."""
     log = run_deck("chain_step", workdir, header, netlist,
                    {"step_dbm": STEP_DBM, "t_on": STEP_LEAD, "width": STEP_WIDTH, "t_max": ceiling}, tag=tag)
-    table = workdir / f"chain_step{tag}.txt"
-    if tag:
-        try:
-            (workdir / "chain_step.txt").replace(table)
-        except OSError as err:
-            raise ModelError(f"chain_step{tag}: {err.strerror or err}") from None
-    return read_table(table, 4)[:, [0, 1, 3]], log
+    return tagged_table(workdir, "chain_step", tag, 4)[:, [0, 1, 3]], log
 
 
 def overload_trace(workdir, header, netlist, ceiling, tag=""):
@@ -839,13 +833,18 @@ def overload_trace(workdir, header, netlist, ceiling, tag=""):
     log = run_deck("chain_overload", workdir, header, netlist,
                    {"dbm": MAX_INPUT_DBM, "t_on": OVERLOAD_LEAD, "width": OVERLOAD_WIDTH, "gap": OVERLOAD_GAP,
                     "t_max": ceiling}, tag=tag)
-    table = workdir / f"chain_overload{tag}.txt"
+    return tagged_table(workdir, "chain_overload", tag, 6)[:, [0, 1, 3]], log
+
+
+def tagged_table(workdir, name, tag, columns):
+    """The wrdata table of deck NAME, kept apart as NAME{tag}.txt when a tag tells its run apart."""
+    table = workdir / f"{name}{tag}.txt"
     if tag:
         try:
-            (workdir / "chain_overload.txt").replace(table)
+            (workdir / f"{name}.txt").replace(table)
         except OSError as err:
-            raise ModelError(f"chain_overload{tag}: {err.strerror or err}") from None
-    return read_table(table, 6)[:, [0, 1, 3]], log
+            raise ModelError(f"{name}{tag}: {err.strerror or err}") from None
+    return read_table(table, columns)
 
 
 def difference_pct(value, reference):
