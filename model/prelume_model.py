@@ -5,8 +5,8 @@ The blocks are simulated at the corner that signoff sets ($SIGNOFF_HEADER, $SIGN
 their figures feed a baseband model of the receiver: detector step and pole, amplifier gain, band
 and rails, gated averager, slicer offset and hysteresis, peak-following veto, and the
 correlator's read point. Random OOK streams through that model give the bit error rate at both
-rates, and Rice's formula on the .noise spectrum gives the false-wake rate. The noise is an estimate from .noise: ngspice's devices
-are silent in a transient.
+rates, and Rice's formula on the .noise spectrum gives the false-wake rate. The noise is an
+estimate from .noise: ngspice's devices are silent in a transient.
 """
 
 import argparse
