@@ -34,3 +34,17 @@ With the last sizes the gain is 12.13, 12.60 and 11.60 dB and the rejections at 
 - The kit's quasi-static MOS models give the gates a Q of about 6100 (PMOS) and 410 (NMOS) at 2.44 GHz, because they leave out the channel's distributed resistance, so the simulated gain with the gates in the tanks is optimistic by an amount not measured here.
 
 The row stays listed. A variant with fewer, shorter fingers, or a CI that spends less elsewhere, would let it in.
+
+## On the wider band
+
+The preselector of commit 73b1086 is widened to 22 to 24% so that the carrier stays on the flat top at every corner (project rows presel_band and presel_carrier_flat). Its centre error on the extracted core is 1.18% at tt, 3.19% at ss_cold and 6.22% at ff_hot (`signoff sim signoff/prelume.toml presel --corner tt,ss_cold,ff_hot --samples 0 -j 3`, 2026-12-25), so the row is missed at ff_hot and at the bcs crossings (6.20 to 6.21%).
+
+Scratch AC runs of the schematic with the extracted strays added as lumped capacitors, every capacitor side scaled by the same factor to move the centre down (2026-12-25):
+
+| Sides scaled by | Centre error tt / ss_cold / ff_hot | Gain at the carrier tt / ss_cold / ff_hot (dB) | Rejection at 1.8 GHz, ss_cold (dB) |
+|---|---|---|---|
+| 1.000 (the committed sizes) | 1.31 / 3.08 / 6.36 % | 13.45 / 12.87 / 13.44 | 18.1 |
+| 1.004 | 0.94 / 3.43 / 5.98 % | 13.42 / 12.79 / 13.48 | 17.7 |
+| 1.008 | 0.61 / 3.74 / 5.64 % | 13.40 / 12.73 / 13.50 | 17.4 |
+
+The centre error moves by about 0.8% for each 1% of capacitance, so the two ends meet near 4.7%, above the 4% of the row, while ss_cold loses gain and 1.8 GHz rejection. The sizes stay as committed. The MOS-gate variant above was drawn on the old band; on the new one it would still cost the same CI minutes.
