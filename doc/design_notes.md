@@ -606,7 +606,7 @@ With converged decks, the model's bit error rate at 1 Mb/s and ss_cold rose agai
 - Overload recovery. While bbout sits at its upper rail the loop is open, inn follows det_p instead of holding a virtual ground, and Cin no longer loads the detector. det_n - det_p then decays faster than the detector deck shows (142 against 168 ns at ss_cold, 89 against 105 ns at tt, 53 against 62 ns at ff_hot). The amplifier also needs time to come back, because stage1 sits at 0 V until inn returns to inp: bbout leaves the rail 104 ns (ss_cold), 60 ns (tt) or 27 ns (ff_hot) after the amplified detector output has fallen under it. Both come from chain_overload, one 0.25 us pulse at -20 dBm through the whole chain.
 - The slicer. The comparator's own delays (39 to 49 ns on the rise, 52 to 118 ns on the fall) come from a 10 ns step of bbout in the comparator deck, and the peak-following veto from a deck of its own. At ss_cold the veto acts 93 mV under pk, pk sits 349 mV under bbout's peak and decays at 0.58 V/us, and the veto lets go below 0.34 V, so at idle it does nothing.
 
-The model's DOUT delays, measured from the first rise as the correlator reads them, now lie within 0.06 bit of the transistors' and slightly early. At ss_cold and -30 dBm a lone 1 us pulse gives a fall 0.50 bit after the first rise in the model against 0.53 bit in a scratch chain run, and 101 at -20 dBm falls after 0.67 / 0.42 / 0.24 bit at ss_cold / tt / ff_hot against the chain's 0.71 / 0.46 / 0.24 bit. The rate at ss_cold now stays at 0 from -47 to -20 dBm.
+The model's DOUT delays, measured from the first rise as the correlator reads them, now lie within 0.06 bit of the transistors' and slightly early. For the eye bench's pattern 10110 at ss_cold and -30 dBm the model rises 0.051 bit after the carrier and falls 0.551 bit after it, against 0.043 and 0.566 to 0.571 bit in the eye run above. At ss_cold and -30 dBm a lone 1 us pulse gives a fall 0.50 bit after the first rise in the model against 0.53 bit in a scratch chain run, and 101 at -20 dBm falls after 0.67 / 0.42 / 0.24 bit at ss_cold / tt / ff_hot against the chain's 0.71 / 0.46 / 0.24 bit. The rate at ss_cold now stays at 0 from -47 to -20 dBm.
 
 The converged overload run at ss_cold falls 0.737 bit after the last one of 101 at -20 dBm, just past the 0.71 bit that the logic bench used to draw. The logic bench now draws falls up to 0.74 bit (mk/logic.mk) and gives 0 failures. Scratch runs of `make logic` with falls drawn up to 0.78 and 0.82 bit gave 0 failures too.
 
