@@ -610,7 +610,17 @@ The model's DOUT delays, measured from the first rise as the correlator reads th
 
 The converged overload run at ss_cold falls 0.737 bit after the last one of 101 at -20 dBm, just past the 0.71 bit that the logic bench used to draw. The logic bench now draws falls up to 0.74 bit (mk/logic.mk) and gives 0 failures. Scratch runs of `make logic` with falls drawn up to 0.78 and 0.82 bit gave 0 failures too.
 
-`make model-convergence` runs the model's carrier decks with their own settings and with a 2 ps step ceiling at tt, ss_cold and ff_hot, and fails beyond 3%: the detector step at -42 and -20 dBm, chain_step's bbout step, and chain_overload's held decay and rail exit. The detector deck uses Gear with trtol 1 (the trapezoidal rule was 3.6% low at -20 dBm at ss_cold), and chain_step and chain_overload use the trapezoidal rule with trtol 5.
+`make model-convergence` runs the model's carrier decks with their own settings and with a 2 ps step ceiling at tt, ss_cold and ff_hot, and fails beyond 3%: the detector step at -42 and -20 dBm, chain_step's bbout step, and chain_overload's held decay and rail exit. The detector deck uses Gear with trtol 1 (the trapezoidal rule was 3.6% low at -20 dBm at ss_cold), and chain_step and chain_overload use the trapezoidal rule with trtol 5. The recorded run (`make model-convergence`, 2026-12-25, the three corners side by side; differences against the 2 ps runs):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| detector step at -42 dBm | -0.55% | -2.04% | +0.67% |
+| detector step at -20 dBm | -0.78% | -1.84% | -0.02% |
+| chain_step's bbout step | +0.13% | -1.70% | +2.92% |
+| chain_overload's held decay | 0% | 0% | 0% |
+| chain_overload's rail exit | -0.59% | **-5.93%** | -0.10% |
+
+The held decay is fitted on a grid of time constants 1.5% apart, so 0% means within that step. The target fails at ss_cold on the rail exit: under the 2 ps ceiling the -20 dBm carrier drives the detector about 6% deeper (942 against 889 mV at the end of the pulse), and the amplifier then takes 134 instead of 104 ns to leave its rail. No setting within the model's budget converged it (doc/attempts/model_overload_convergence.md). With the 2 ps run's 134 ns in place of the model's own figure, a scratch copy of the model gives the same sensitivity at ss_cold and a bit error rate of 0 up to -20 dBm, so the item is listed in signoff/pending and the model keeps its settings. The three fine overload runs took 777 to 785 CPU s each, and the whole target about 17 CPU minutes a corner.
 
 ### Sensitivity at every corner and crossing
 
