@@ -44,15 +44,17 @@ At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 b
 
 ## Figures
 
-From the CI run of 2026-12-25 (14:26 to 14:55) on commit b1c4855 (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
+From the CI run of 2026-12-25 (20:16 to 20:43) on commit 4820bf4 (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
 
 | Figure | tt | ss_cold | ff_hot | Limit | From |
 |---|---|---|---|---|---|
-| Preselector gain to detector base (dB) | 12.2 | 11.4 | 11.0 | at least 6 | extracted core |
-| Rejection at 900 MHz / 1.8 GHz (dB) | 62.5 / 26.8 | 59.7 / 22.4 | 63.5 / 29.1 | at least 30 / 15 | extracted core |
-| Passband centre error (%) | 0.25 | 4.74 | 4.96 | at most 4 (stretch) | extracted core |
+| Preselector gain to detector base (dB) | 13.4 | 12.8 | 13.5 | at least 6 | extracted core |
+| Rejection at 900 MHz / 1.8 GHz (dB) | 57.8 / 22.0 | 55.1 / 17.9 | 60.1 / 25.6 | at least 30 / 15 | extracted core |
+| Preselector -3 dB band (% of 2.44 GHz) | 22.9 | 22.3 | 23.6 | at least 18 | extracted core |
+| Gain at 2.44 GHz below the passband peak (dB) | 0.00 | 0.21 | 0.41 | at most 1 | extracted core |
+| Passband centre error (%) | 1.18 | 3.19 | 6.22 | at most 4 (stretch) | extracted core |
 | Detector noise det_p - det_n at 1 MHz (nV/sqrt(Hz)) | 48.1 | 54.0 | 39.0 |  | extracted core |
-| Step at bbout in the -40 dBm burst (mV) | 319 | 346 | 116 |  | extracted core, schematic baseband |
+| Step at bbout in the -40 dBm burst (mV) | 423 | 827 | 208 |  | extracted core, schematic baseband |
 | Threshold offset I Roff, RATE = 1 / 0 (mV) | 39.0 / 37.8 | 57.7 / 57.0 | 24.7 / 21.2 | RATE = 0 at least 16 | extracted core, schematic baseband |
 | Bit errors, 6 us burst at -40 dBm | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Bit errors, 101 at -20 dBm then 100 at -40 dBm | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
@@ -61,20 +63,22 @@ From the CI run of 2026-12-25 (14:26 to 14:55) on commit b1c4855 (`signoff run s
 | Supply rejection at 1 MHz / 5 MHz (dB) | -36.4 / -22.3 | -38.2 / -23.6 | -35.6 / -21.7 | at most -20 | extracted core, schematic baseband |
 | Phase margin, RATE = 0 / 1 (deg) | 93.3 / 81.6 | 93.3 / 81.3 | 96.4 / 81.2 | at least 60 | extracted core, schematic baseband |
 | Gain margin, RATE = 0 / 1 (dB) | 39.0 / 35.4 | 39.1 / 34.4 | 39.4 / 35.6 | at least 10 | extracted core, schematic baseband |
-| Start-up settling after a 10 us ramp (us) | 12.3 | 9.3 | 204.0 | at most 1000 | extracted core, schematic baseband |
+| Start-up settling after a 10 us ramp (us) | 12.3 | 9.3 | 204.1 | at most 1000 | extracted core, schematic baseband |
 | Analog power at 1.2 V, 27 C, 1 Mb/s (uW) | 53.5 |  |  | at most 100 | extracted core, schematic baseband |
-| Sensitivity, 1 Mb/s (dBm) | -45.81 | -45.02 | -42.57 | at most -42 | model (noise from .noise) |
-| Sensitivity, 125 kb/s (dBm) | -44.52 | -44.94 | above -33 | at most -47 (stretch) | model (noise from .noise) |
+| Sensitivity, 1 Mb/s (dBm) | -47.12 | -48.59 | -45.12 | at most -42 (-43.5 with margin) | model (noise from .noise) |
+| Sensitivity, 125 kb/s (dBm) | -45.59 | -48.31 | -33.19 | at most -47 (stretch) | model (noise from .noise) |
 | False wakes in 10 s, 1 Mb/s | 4.1e-39 | 8.5e-110 | 1.2e-06 | at most 1 | model (noise from .noise) |
 | False wakes in 10 s, 125 kb/s | 2.0e-129 | under 1e-300 | 2.5e-22 | at most 1 | model (noise from .noise) |
-| Model step against the transistors at -40 dBm (dB) | 0.25 | 0.36 | 0.63 | at most 1.5 | model (noise from .noise) |
+| Model step against the transistors at -40 dBm (dB) | 0.30 | 0.24 | 0.80 | at most 1.5 | model (noise from .noise) |
 | Noise at the slicer input, RATE = 1 / 0 (mV rms) | 3.69 / 2.03 | 3.59 / 2.02 | 3.82 / 2.02 |  | model (noise from .noise) |
 | Slicer offset sigma (mV) | 2.37 | 2.85 | 2.06 |  | model (noise from .noise) |
 | Amplifier high-pass, RATE = 1 (Hz) | 568 | 168 | 5549 |  | model (noise from .noise) |
 
-Over the mismatch samples at tt the supply rejection is at worst -23.4 dB at 1 MHz and -21.9 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 34.9 to 40.2 mV above bbout at RATE = 0.
+Over the mismatch samples at tt the supply rejection is at worst -28.8 dB at 1 MHz and -21.7 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 34.9 to 40.2 mV above bbout at RATE = 0.
 
-The step error compares the model with the transistor chain at the end of a 0.2 us pulse. At 125 kb/s the model's search stops at -33 dBm; at ff_hot the rate is still 0.028 there.
+The step error compares the model with the transistor chain at the end of a 0.2 us pulse. The model's bit error rate is computed up to the -20 dBm maximum input, and the sensitivity is the lowest level from which it stays under 1e-3 all the way up. At 1 Mb/s the rate is 0 at -20 dBm at every corner. At 125 kb/s and ff_hot it stays under 1e-3 only from -33.2 dBm, because the amplifier's 5.5 kHz high-pass lets bbout droop over long runs of ones there.
+
+At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -44.56 dBm at 1 Mb/s and -42.97 dBm at 125 kb/s, 3.8e-43 and 3.4e-121 false wakes in 10 s, and a step error of 0.17 dB. The threshold sits 39.6 mV above bbout at RATE = 0, and the supply rejection is -33.0 dB at 1 MHz but -18.5 dB at 5 MHz, which misses the specification's -20 dB at that crossing. The other crossings are recorded in the design notes.
 
 | Figure | Value | From |
 |---|---|---|
@@ -83,7 +87,7 @@ The step error compares the model with the transistor chain at the end of a 0.2 
 | Correlator slack, 5% derate, slow / fast Liberty | setup 1.647 / 1.856 ns, hold 0.349 / 0.117 ns | stock flow, OpenSTA on the routed design |
 | Correlator route violations, kit DRC errors on its GDS | 0, 0 | stock flow |
 | Correlator | 275 cells, 9,812 um2 of core | stock flow |
-| Drawn RF core | 298 x 146 um (43,541 um2), 243 fF of extracted wiring | layout/rf_core.py, extraction |
+| Drawn RF core | 298 x 146 um (43,541 um2), 248 fF of extracted wiring | layout/rf_core.py, extraction |
 | Full 12-bit frame at -40 dBm, own address 0xA5 | read without error, WAKE set | `make frame`, tt, extracted core |
 | The same frame for 0x21, two bits away | read without error, WAKE stays low | `make frame`, tt |
 | Burst 1110 10 at 125 kb/s, -40 dBm | 0 bit errors; DOUT rises 0.04 bit and falls 0.27 to 0.28 bit after the carrier | `make burst125k`, tt |

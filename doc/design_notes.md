@@ -653,6 +653,20 @@ The circuit benches of `make crossings` on the new preselector (2026-12-25, the 
 
 Every row is met except the 5 MHz supply rejection at ss_hot_low, which the preselector does not touch (signoff/pending, and its row in signoff/ss_hot_low.toml), and the centre stretch. The baseband rows agree with the earlier crossing runs within the last digit shown, since only rf_core changed.
 
+### CI run and its cost
+
+The clean CI run of commit 4820bf4 (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, 2026-12-25 20:16 to 20:43, nothing else running on the 8-core machine) passed: 160 tests, SIGNOFF PASS for signoff/prelume.toml (34 of 34 spec items and both planted faults) and signoff/rf_core.toml, and SIGNOFF OPEN for signoff/ss_hot_low.toml, whose only open item is its 5 MHz supply rejection in signoff/pending. It printed cpu_minutes = 146.0 against the budget of 160, about 75 minutes of wall time on 2 cores.
+
+| Runs (wall time of each run folder, one single-threaded ngspice each) | Minutes a run | Runs | Minutes |
+|---|---|---|---|
+| burst, 261.9k points at tt and in each sample, 242.2k at ss_cold | 9.9 to 11.0 | 8 | 82.8 |
+| overload | 8.1 to 9.0 | 3 | 25.6 |
+| model, locked corners and the planted fault's reruns | 2.6 to 2.8 | 6 | about 16 |
+| model, psrr and offset at ss_hot_low | | | about 2.6 |
+| flow, logic, startup, ripple and the short benches | | | the rest |
+
+Against the run of b1c4855 (146.4 CPU minutes) the trapezoidal rule took about 0.7 minutes off each burst and 2 off each overload run, and the model, now with nine detector levels, the veto, the comparator's delays and the overload run, costs 1.2 to 1.4 minutes more a run.
+
 ### Failures met in this work
 
 | Where | What failed | Cause | Fix |
