@@ -659,7 +659,7 @@ The clean CI run of commit 4820bf4 (`.ci/run` on a fresh clone with a read-only 
 
 | Runs (wall time of each run folder, one single-threaded ngspice each) | Minutes a run | Runs | Minutes |
 |---|---|---|---|
-| burst, 261.9k points at tt and in each sample, 242.2k at ss_cold | 9.9 to 11.0 | 8 | 82.8 |
+| burst, 261.8k to 261.9k points at tt, ff_hot and in each sample, 242.2k at ss_cold | 9.9 to 11.0 | 8 | 82.8 |
 | overload | 8.1 to 9.0 | 3 | 25.6 |
 | model, locked corners and the planted fault's reruns | 2.6 to 2.8 | 6 | about 16 |
 | model, psrr and offset at ss_hot_low | | | about 2.6 |
