@@ -83,7 +83,7 @@ Design runs outside CI, whose results are in doc/design_notes.md: `make frame` (
 
 The sign-off command `signoff` is a tool that the project needs. It is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in `signoff/pending`, which CI prints, with the attempts on each in doc/attempts/.
 
-Other tools used: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog 13, Verilator 5.046, OpenROAD and Yosys with the OpenROAD flow scripts (`$FLOW_HOME`), KLayout with its Python module and the kit's PCells and DRC decks, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Other tools used: ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog 13, Verilator 5.046, OpenROAD and Yosys with the OpenROAD flow scripts (`$FLOW_HOME`), KLayout with its Python module and the kit's PCells and DRC decks, Python 3 with NumPy and pytest (and matplotlib for `make plots`, which CI does not run), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
