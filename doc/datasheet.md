@@ -92,7 +92,7 @@ At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_h
 | The same frame for 0x21, two bits away | read without error, WAKE stays low | `make frame`, tt |
 | Burst 1110 10 at 125 kb/s, -40 dBm | 0 bit errors; DOUT rises 0.04 bit and falls 0.27 to 0.28 bit after the carrier | `make burst125k`, tt |
 
-The inductors (two 8 nH, Q = 15) are outside the drawn core and are not included in its area.
+The frame and 125 kb/s rows come from runs made before the present preselector and transient settings (design notes, "Full frame and 125 kb/s burst"); they have not been run again. The inductors (two 8 nH, Q = 15) are outside the drawn core and are not included in its area.
 
 ![Preselector gain, extracted core, three corners](presel_gain.png)
 
