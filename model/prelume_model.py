@@ -797,10 +797,9 @@ def characterise(workdir, header, netlist):
                    {"bbout_idle": corner["bbout_idle"][1], "thr_idle": thr_idle, "bbout_high": corner["bbout_high"]})
     corner["veto"] = veto(log, thr_idle)
 
-    log = overload_trace(workdir, header, netlist, NO_CEILING)[1]
+    trace = overload_trace(workdir, header, netlist, NO_CEILING)[0]
     corner["overload_fall"], corner["overload_recovery"], _ = overload(
-        read_table(workdir / "chain_overload.txt", 6)[:, [0, 1, 3]], corner["amplifier"][1]["gain"],
-        corner["bbout_idle"][1], corner["bbout_high"])
+        trace, corner["amplifier"][1]["gain"], corner["bbout_idle"][1], corner["bbout_high"])
 
     corner["step_trace"] = step_trace(workdir, header, netlist, NO_CEILING)[0]
     return corner
