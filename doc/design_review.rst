@@ -224,7 +224,8 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - No change: with 1 ms and 10 ms ramps the inputs sit up to 0.2 V above their usual
        level but equal, the slicer settles within 530 us, and a -40 dBm pulse is sliced at
        every crossing. The crossings found one miss of their own, supply rejection at 5 MHz
-       at ss_hot_low (-18.5 dB), listed as ``crossing_psr_5meg``.
+       at ss_hot_low (-18.5 dB), listed as ``crossing_psr_5meg`` and now a row of
+       ``signoff/ss_hot_low.toml`` that stands in ``signoff/pending``.
      - ``make crossings`` (startup with 1 ms and 10 ms ramps)
    * - V11
      - RATE from 0 to 1 without RF kicks bbout 200 to 310 mV above thr and makes one false

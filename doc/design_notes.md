@@ -339,7 +339,7 @@ The recorded run on the final circuits (`make crossings` with CROSSING_JOBS=3, 2
 | startup.pulse_sliced, every ramp | 1 | 1 | 1 | 1 | 1 |
 | amplifier input inn (V), 10 us / 1 ms / 10 ms ramp | 0.33 / 0.51 / 0.50 | 0.36 / 0.40 / 0.39 | 0.24 / 0.38 / 0.38 | 0.31 / 0.50 / 0.49 | 0.37 / 0.41 / 0.41 |
 
-Every row is met at the crossings except one. At ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) the supply rejection at 5 MHz is -18.5 dB against -20 dB. The first cut gave -22.7 dB there; the wider baseband of the overload work (Miller capacitor 160 to 40 fF, crossover about 3.5 MHz) leaves less loop gain at 5 MHz, so supply current injected into bbout is suppressed less, and the ff crossings at high temperature sit within 0.7 dB of the limit as well. The locked corners still meet the row. Mending it needs more loop gain at 5 MHz or less injection into bbout, which has not been tried, and it is listed in signoff/pending as crossing_psr_5meg until then. The slow ramps leave the amplifier inputs up to 0.2 V above where a 10 us ramp leaves them, still equal, and the -40 dBm pulse is sliced at every corner and ramp, so the power-on pulse is not tied to a supply detector.
+Every row is met at the crossings except one. At ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) the supply rejection at 5 MHz is -18.5 dB against -20 dB. The first cut gave -22.7 dB there; the wider baseband of the overload work (Miller capacitor 160 to 40 fF, crossover about 3.5 MHz) leaves less loop gain at 5 MHz, so supply current injected into bbout is suppressed less, and the ff crossings at high temperature sit within 0.7 dB of the limit as well. The locked corners still meet the row. Mending it needs more loop gain at 5 MHz or less injection into bbout, which has not been tried, and it was listed in signoff/pending as crossing_psr_5meg until then (now the row psr_5meg of signoff/ss_hot_low.toml, still pending). The slow ramps leave the amplifier inputs up to 0.2 V above where a 10 us ramp leaves them, still equal, and the -40 dBm pulse is sliced at every corner and ramp, so the power-on pulse is not tied to a supply detector.
 
 
 The run was repeated on the present circuits (`CROSSING_JOBS=8 make crossings`, 2026-12-25 11:03, extracted rf_core and schematic baseband: the device cuts, the 0.3 us startup pulse and 10 ns ripple ceiling, gminfactor 2 and benches/op_check.py after every deck; 51.9 CPU minutes). Every one of the 50 runs reached its operating point by a DC solve. presel, psrr, rate_switch and startup give the figures of the table above to the digits shown (startup 25 / 530 / 378 us at ss_hot_low, 91 / 437 / 278 us at ff_hot_wcs), and stability and ripple differ only at ss_cold_bcs (phase margin 92.5 / 80.4 degrees, gain margin 38.7 / 34.9 dB at rate 0 / 1) and in ripple's margin at ff_hot_wcs (37.7 mV); the one miss is again psr_5meg at ss_hot_low, -18.50 dB, with the stretch row presel_centre. offset reads 39.6, 21.0, 34.2, 34.5 and 38.9 mV at rate 0 (ss_cold_bcs was 38.5 mV in the run above), and the rate-0 noise at the slicer input is 1.81 to 2.21 mV; at ss_hot_low that is 0.01 mV above the 2.2 mV on which the limit of 16 mV is built, while the offset there is 39.6 mV.

@@ -1,6 +1,6 @@
-# crossing_psr_5meg
+# ss_hot_low:spec:psr_5meg
 
-psrr.psr_5meg_db at the corner crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) from `make crossings`, against at most -20 dB. Best figure: -19.14 dB (attempt 2); the committed circuit gives -18.50 dB. The locked corners meet the row (-21.7 to -23.6 dB in CI).
+psrr.psr_5meg_db at the corner crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives), against at most -20 dB. It was found by `make crossings` and listed as crossing_psr_5meg; it is now the row psr_5meg of signoff/ss_hot_low.toml, which CI runs (-18.50 dB in the CI run of 4820bf4, with the new preselector). Best figure: -19.14 dB (attempt 2); the committed circuit gives -18.50 dB. The locked corners meet the row (-21.7 to -23.6 dB in CI).
 
 ## Analysis
 
