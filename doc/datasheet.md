@@ -88,11 +88,11 @@ At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_h
 | Correlator route violations, kit DRC errors on its GDS | 0, 0 | stock flow |
 | Correlator | 275 cells, 9,812 um2 of core | stock flow |
 | Drawn RF core | 298 x 146 um (43,541 um2), 248 fF of extracted wiring | layout/rf_core.py, extraction |
-| Full 12-bit frame at -40 dBm, own address 0xA5 | read without error, WAKE set | `make frame`, tt, extracted core |
+| Full 12-bit frame at -40 dBm, own address 0xA5 | read without error, WAKE set; DOUT rises 0.09 bit and falls 0.43 to 0.45 bit after the carrier | `make frame`, tt, extracted core, schematic baseband |
 | The same frame for 0x21, two bits away | read without error, WAKE stays low | `make frame`, tt |
 | Burst 1110 10 at 125 kb/s, -40 dBm | 0 bit errors; DOUT rises 0.04 bit and falls 0.27 to 0.28 bit after the carrier | `make burst125k`, tt |
 
-The frame and 125 kb/s rows come from runs made before the present preselector and transient settings (design notes, "Full frame and 125 kb/s burst"); they have not been run again. The inductors (two 8 nH, Q = 15) are outside the drawn core and are not included in its area.
+The 125 kb/s row comes from a run made before the present preselector and transient settings (design notes, "Full frame and 125 kb/s burst") and has not been run again; the frame rows are from `make frame` on the present design. The inductors (two 8 nH, Q = 15) are outside the drawn core and are not included in its area.
 
 ![Preselector gain, extracted core, three corners](presel_gain.png)
 

@@ -595,7 +595,7 @@ On the new band the convergence deck with the old settings (Gear, xtrtol 10) sti
 | ss_cold | 28.446 | 59,177 | 28.918 | 530,011 | -1.63% |
 | ff_hot | 6.982 | 64,081 | 6.791 | 530,011 | +2.81% |
 
-The burst, overload, frame and 125 kb/s benches use `option method=trap xtrtol=5`, and the eye bench, which has no XSPICE device, uses trtol 5 with the same rule. In the whole chain the rule ran without a step failure. Scratch runs before the change gave the burst at tt in 261,850 points and 10.2 CPU minutes, at ss_cold in 242,200 points and 9.8 minutes, both with 0 bit errors, and the overload at ss_cold in 9.8 minutes with 0 errors, now at the true -20 dBm. The eye bench at ss_cold and -30 dBm (`make eye CORNER=ss_cold DBM=-30 RATE=1`, 7.6 CPU minutes) gives a first rise of 0.043 bit, a later rise of 0.041 bit and falls of 0.566 to 0.571 bit, with read phases 5 and 6 inside the eye. With the old settings the same case fell after 0.45 bit. `make frame` and `make burst125k` use the same settings but were not run again after the change, so their figures in "Full frame and 125 kb/s burst" come from the old preselector and the old settings.
+The burst, overload, frame and 125 kb/s benches use `option method=trap xtrtol=5`, and the eye bench, which has no XSPICE device, uses trtol 5 with the same rule. In the whole chain the rule ran without a step failure. Scratch runs before the change gave the burst at tt in 261,850 points and 10.2 CPU minutes, at ss_cold in 242,200 points and 9.8 minutes, both with 0 bit errors, and the overload at ss_cold in 9.8 minutes with 0 errors, now at the true -20 dBm. The eye bench at ss_cold and -30 dBm (`make eye CORNER=ss_cold DBM=-30 RATE=1`, 7.6 CPU minutes) gives a first rise of 0.043 bit, a later rise of 0.041 bit and falls of 0.566 to 0.571 bit, with read phases 5 and 6 inside the eye. With the old settings the same case fell after 0.45 bit. `make frame` was run again on the new preselector and settings (2026-12-25, extracted core, schematic baseband, tt, -40 dBm): the frame for 0xA5 was read without error and WAKE was set (456,360 points, 17.2 CPU minutes), and the frame for 0x21 was read without error with WAKE low (328,540 points, 11.8 CPU minutes), neither waking before its frame. benches/eye_delays.py on the 0xA5 run gives a first rise of 0.087 bit, later rises of 0.088 to 0.090 bit, falls of 0.429 to 0.453 bit and read phases 3 to 7. `make burst125k` uses the same settings but was not run again, so its figures in "Full frame and 125 kb/s burst" come from the old preselector and the old settings.
 
 ### Strong signals in the model
 
