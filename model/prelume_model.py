@@ -811,12 +811,7 @@ def detector_trace(workdir, header, netlist, dbm, gap, ceiling, tag=""):
     log = run_deck("detector", workdir, header, netlist,
                    {"dbm": dbm, "t_on": DETECTOR_LEAD, "width": DETECTOR_PULSE, "gap": gap, "t_max": ceiling},
                    tag=name)
-    table = workdir / f"detector{name}.txt"
-    try:
-        (workdir / "detector.txt").replace(table)
-    except OSError as err:
-        raise ModelError(f"detector at {dbm:g} dBm: {err.strerror or err}") from None
-    trace = read_table(table, 4)
+    trace = tagged_table(workdir, "detector", name, 4)
     return (trace[:, 0], trace[:, 1]), log
 
 
@@ -995,8 +990,9 @@ def evaluate(corner, streams, count, workdir):
             raise ModelError(f"counted noise crossings are {ratio:.2f} times Rice's rate at rate {rate}")
         figures[f"rice_check{suffix}"] = ratio
 
-    figures["fall_at_max_input_bits"] = fall_delay(Baseband(corner, 1), MAX_INPUT_DBM)
-    error, model, transistor = step_error(Baseband(corner, 1), corner["step_trace"], STEP_WIDTH)
+    fast = Baseband(corner, 1)
+    figures["fall_at_max_input_bits"] = fall_delay(fast, MAX_INPUT_DBM)
+    error, model, transistor = step_error(fast, corner["step_trace"], STEP_WIDTH)
     figures["step_model_mv"] = 1000 * model
     figures["step_transistor_mv"] = 1000 * transistor
     figures["step_error_db"] = abs(error)

@@ -505,7 +505,6 @@ COMPARATOR_LOG = """trip_up_mv = 3.5
 trip_down_mv = -4.3
 comparator_rise_ns = 43.1
 comparator_fall_ns = 52.2
-pk_top = 0.058
 veto_share = 0.001
 """
 

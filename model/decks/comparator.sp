@@ -29,12 +29,11 @@ meas tran trip_up find v(bbout) when v(dout)=$&half rise=1
 meas tran trip_down find v(bbout) when v(dout)=$&half fall=1
 meas tran rise_delay trig v(bbout) val=$&thr_ref rise=1 td=21.9u targ v(dout) val=$&half rise=1 td=21.9u
 meas tran fall_delay trig v(bbout) val=$&thr_ref fall=1 td=22.9u targ v(dout) val=$&half fall=1 td=22.9u
-meas tran pk_top max v(xcmp.pk) from=21.9u to=24u
 meas tran veto_top max v(xcmp.veto) from=21.9u to=24u
 let veto_share = veto_top / (2 * $&half)
 let comparator_rise_ns = 1e9 * rise_delay
 let comparator_fall_ns = 1e9 * fall_delay
-print comparator_rise_ns comparator_fall_ns pk_top veto_share
+print comparator_rise_ns comparator_fall_ns veto_share
 let trip_up_mv = 1000 * (trip_up - thr_ref)
 let trip_down_mv = 1000 * (trip_down - thr_ref)
 print trip_up_mv trip_down_mv
