@@ -665,7 +665,7 @@ The clean CI run of commit 4820bf4 (`.ci/run` on a fresh clone with a read-only 
 | model, psrr and offset at ss_hot_low | | | about 2.6 |
 | flow, logic, startup, ripple and the short benches | | | the rest |
 
-A second clean run on commit def7b3a (2026-12-25 21:08 to 21:37, the same circuits, benches and model figures, with documentation changes and the overload table read once) gave the same tables and cpu_minutes = 155.3. The overload runs took 9.8 to 10.5 minutes there against 8.1 to 9.0, and the model runs 2.8 to 3.2 against 2.6 to 2.8, on the same point counts, so this host moves the sum by about 6% between identical runs and the budget is met with 4.7 minutes to spare in the slower one.
+A second clean run on commit def7b3a (2026-12-25 21:08 to 21:37, the same circuits, benches and model figures, with documentation changes and the overload table read once) gave the same tables and cpu_minutes = 155.3. The overload runs took 9.8 to 10.5 minutes there against 8.1 to 9.0, and the model runs 2.8 to 3.2 against 2.6 to 2.8, on the same point counts, so this host moves the sum by about 6% between identical runs and the budget is met with 4.7 minutes to spare in the slower one. A third clean run on commit 1c0e56f (the model's detector tables through the same helper as the chain runs, one baseband for two figures, no pk measure in the comparator deck; the model's figures at tt unchanged in a run before it) gave the same tables again and cpu_minutes = 136.2.
 
 Against the run of b1c4855 (146.4 CPU minutes) the trapezoidal rule took about 0.7 minutes off each burst and 2 off each overload run, and the model, now with nine detector levels, the veto, the comparator's delays and the overload run, costs 1.2 to 1.4 minutes more a run.
 
