@@ -3,9 +3,9 @@
 CONFIG  := signoff/prelume.toml
 comma   := ,
 CORNER  ?= tt
-BENCHES := presel psrr ripple power startup rate_switch offset
+BENCHES := presel psrr ripple power startup offset
 
-.PHONY: all test unit signoff pending flow burst overload stability plots convergence crossings eye frame burst125k $(BENCHES)
+.PHONY: all test unit signoff pending flow burst overload rate_switch stability plots convergence crossings eye frame burst125k $(BENCHES)
 
 all: cosim
 
@@ -20,7 +20,7 @@ $(BENCHES):
 stability:
 	signoff sim $(CONFIG) stability --corner $(CORNER) --at rate=0,1
 
-burst overload: cosim layout
+burst overload rate_switch: cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # every check: the measurement scripts, then the sign-off of each configuration, whose logic bench runs `make logic`

@@ -15,7 +15,7 @@ venv env 0 pwl(0 0 80u 0 80.01u 1 104u 1 104.01u 0 112u 0 112.01u 1 120u 1 120.0
 brf emf 0 v = {emf_pk} * v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc emf rfin 50
 
-xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
+xana rfin iref rate hold leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
 
 * 8 MHz clock and reset, 2 ns edges through 1 kohm
 vclk clk_src 0 pulse(0 {vdd} 31n 2n 2n 60.5n 125n)
@@ -39,7 +39,10 @@ alow low tie_low
 
 * correlator; 100 ps stands for the flops' clock-to-output delay
 .model correlator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/correlator.vvp"] delay=100p
-adut [clk_d rst_n_d dout_d low high low high low low high low high] [wake_d bit_d stb_d] correlator
+adut [clk_d rst_n_d dout_d low high low high low low high low high] [wake_d bit_d stb_d hold_d leak_n_d] correlator
+* rate-change hold and leak enable back into the analog, at the logic supply
+.model to_gate dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+agate [hold_d leak_n_d] [hold leak_n] to_gate
 .model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 aout [wake_d bit_d stb_d] [wake_a bit_a stb_a] to_analog
 rwake wake_a 0 1meg

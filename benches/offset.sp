@@ -11,7 +11,10 @@ rrate rate 0 1k
 vin rfin_src 0 dc 0 ac 1
 rsrc rfin_src rfin 50
 
-xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
+xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
+
+* no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
+bleak leak_n 0 v = v(vddd) - v(dout)
 
 .control
 op
@@ -21,7 +24,7 @@ let dout_v = v(dout)
 print dout_v
 
 * default sparse solver: KLU breaks .noise
-noise v(bbout, xana.thr) vin dec 20 10 100meg
+noise v(xana.xcmp.band, xana.thr) vin dec 20 10 100meg
 setplot noise2
 let noise_uv_rms = 1e6 * onoise_total
 print noise_uv_rms

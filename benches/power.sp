@@ -10,7 +10,10 @@ rrate rate vdda 1k
 * antenna port, terminated
 rsrc rfin 0 50
 
-xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
+xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
+
+* no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
+bleak leak_n 0 v = v(vddd) - v(dout)
 
 .control
 save v(vdda) i(vdda) v(vddd) i(vddd)

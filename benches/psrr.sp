@@ -10,7 +10,10 @@ rrate rate vdda 1k
 * antenna port, terminated
 rsrc rfin 0 50
 
-xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
+xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
+
+* no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
+bleak leak_n 0 v = v(vddd) - v(dout)
 
 .control
 op
@@ -19,7 +22,7 @@ print thr_offset_mv
 let bbout_idle_v = v(bbout)
 print bbout_idle_v
 ac dec 20 100k 20meg
-let slicer_db = db(v(bbout) - v(xana.thr))
+let slicer_db = db(v(xana.xcmp.band) - v(xana.thr))
 meas ac psr_1meg_db find slicer_db at=1meg
 meas ac psr_5meg_db find slicer_db at=5meg
 .endc

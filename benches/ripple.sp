@@ -11,7 +11,10 @@ rrate rate vdda 1k
 * antenna port, terminated
 rsrc rfin 0 50
 
-xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
+xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
+
+* no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
+bleak leak_n 0 v = v(vddd) - v(dout)
 
 .control
 save v(dout) v(vddd) v(bbout) v(xana.thr)
@@ -25,7 +28,7 @@ let steps = length(high)
 let edges = abs(high[1,steps - 1] - high[0,steps - 2])
 let toggles = mean(edges) * (steps - 1)
 print toggles
-let margin = v(xana.thr) - v(bbout)
+let margin = v(xana.thr) - v(xana.xcmp.band)
 let margin_min_mv = 1000 * vecmin(margin)
 print margin_min_mv
 .endc

@@ -13,7 +13,10 @@ rrate rate_drive rate 1k
 * antenna port, terminated
 rsrc rfin 0 50
 
-xana rfin iref rate dout bbout fb vdda 0 vddd 0 prelume_analog
+xana rfin iref rate 0 leak_n dout bbout fb vdda 0 vddd 0 prelume_analog
+
+* no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
+bleak leak_n 0 v = v(vddd) - v(dout)
 
 * loop probe
 * Tian's method: a series voltage run and a shunt current run into bbout.

@@ -18,7 +18,10 @@ venv env 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10n} 1 {pulse_at + 0.31u} 1 {pulse_a
 brf emf 0 v = {emf_pk} * v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc emf rfin 50
 
-xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
+xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
+
+* no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
+bleak leak_n 0 v = v(vddd) - v(dout)
 
 .control
 save v(dout) v(vddd) v(bbout) v(xana.thr) v(xana.xamp.inn) v(xana.xamp.inp) v(env)

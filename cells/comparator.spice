@@ -1,15 +1,24 @@
 * comparator: continuous time, internal hysteresis, kit inverter on VDDD
-.subckt comparator inp inn icmp hold dout vdda vssa vddd vssd
+.subckt comparator inp inn icmp hold rate dout vdda vssa vddd vssd
 
 * bias
 xmp_d icmp icmp vdda vdda sg13_lv_pmos w=4u l=2u ng=2       $ 1 uA from the bias block
 xmp_tail tail icmp vdda vdda sg13_lv_pmos w=8u l=2u ng=4    $ 2 uA tail
 
+* band filter
+* The main pair sees bbout through one RC pole scaled with the rate, so the amplifier's loop stays
+* wide for overload recovery while its noise and supply ripple above the data's band are cut.
+* The veto below still works on bbout itself. Nothing here draws DC, so thr - bbout is unchanged.
+xrb_1 inp band_mid vssa rhigh w=0.5u l=34u b=0               $ 100 kohm: 1.6 MHz with xcb at rate 1
+xrb_0 band_mid band vssa rhigh w=0.5u l=250u b=0             $ 740 kohm more at rate 0: 190 kHz
+xrb_sw band_mid rate band vssa sg13_lv_nmos w=0.5u l=0.13u   $ shorts xrb_0 at rate 1
+xcb band vssa cap_cmim w=25.8u l=25.8u                       $ 1 pF
+
 * input pair
 * PMOS for the 0.25 V input level. 16 um2 each: 0.55 mV sigma per device.
 * The well is tied to the tail. On VDDA, the gate-to-well capacitance of xmp_1 coupled
 * supply ripple straight into bbout.
-xmp_1 na inp tail tail sg13_lv_pmos w=8u l=2u
+xmp_1 na band tail tail sg13_lv_pmos w=8u l=2u
 xmp_2 nb inn tail tail sg13_lv_pmos w=8u l=2u
 
 * loads with positive feedback

@@ -1,6 +1,6 @@
 * prelume_analog: the analog receiver, from RFIN to DOUT
 * Decks join bbout and fb, which close the amplifier loop, by giving both ports one net.
-.subckt prelume_analog rfin iref rate dout bbout fb vdda vssa vddd vssd
+.subckt prelume_analog rfin iref rate hold leak_n dout bbout fb vdda vssa vddd vssd
 
 * preselector and detector, inductors outside the drawn core
 xrf rfin r1 r2 vb det_p det_n vdda vssa rf_core
@@ -12,8 +12,8 @@ xbias iref rate vb iamp icmp ioff bbout ithr por vdda vssa bias
 
 * baseband
 xamp det_p det_n bbout fb iamp rate por vdda vssa bbamp
-xthr bbout dout ioff ithr thr hold rate por vdda vssa threshold
-xcmp bbout thr icmp hold dout vdda vssa vddd vssd comparator
+xthr bbout dout ioff ithr thr hold leak_n rate por vdda vssa threshold
+xcmp bbout thr icmp hold rate dout vdda vssa vddd vssd comparator
 
 * wire estimates
 * core to amplifier inputs, ~150 um each

@@ -1,5 +1,5 @@
-* threshold: bbout + I Roff, averaged only while DOUT is low, with a slow leak
-.subckt threshold bbout dout ioff ithr thr hold rate por vdda vssa
+* threshold: bbout + I Roff, averaged only while DOUT is low, with a slow leak after long runs of ones
+.subckt threshold bbout dout ioff ithr thr hold leak_n rate por vdda vssa
 
 * offset
 * Roff is rhigh of the detector loads' width, so I Roff tracks Ic RL over corners.
@@ -12,7 +12,7 @@ xmp_d ithr ithr vdda vdda sg13_lv_pmos w=8u l=4u
 xmp_t0 tsum ithr vdda vdda sg13_lv_pmos w=0.24u l=4u    $ ~7.5 nA, rate 0 tail
 xmp_t1 t1 ithr vdda vdda sg13_lv_pmos w=1.7u l=4u       $ ~52 nA more at rate 1
 xmp_t1s tsum rateb t1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ rate switch
-xmp_tl tleak ithr vdda vdda sg13_lv_pmos w=0.15u l=6u   $ ~3 nA, leak tail, always on
+xmp_tl tleak ithr vdda vdda sg13_lv_pmos w=0.15u l=6u   $ ~3 nA, leak tail
 
 * rate inverter
 xmp_rb rateb rate vdda vdda sg13_lv_pmos w=0.3u l=0.13u
@@ -27,24 +27,18 @@ xmp_b thr thr tmain vdda sg13_lv_pmos w=4u l=4u
 xmn_la da da vssa vssa sg13_lv_nmos w=0.5u l=20u        $ 10 um2, W/L 1/40 for leakage
 xmn_lb thr da vssa vssa sg13_lv_nmos w=0.5u l=20u
 
-* leak transconductor, always on, far slower
-* Its well is tied to the tail. On VDDA, the gate-to-well capacitance of xmp_la coupled
-* supply ripple into ioff and through Roff into bbout. The main pair keeps its well on VDDA,
-* because on its own tail it made the operating point hard to find.
-xmp_la dla ioff tleak tleak sg13_lv_pmos w=4u l=4u
-xmp_lb thr thr tleak tleak sg13_lv_pmos w=4u l=4u
-xmn_lla dla dla vssa vssa sg13_lv_nmos w=0.5u l=20u
-xmn_llb thr dla vssa vssa sg13_lv_nmos w=0.5u l=20u
+* leak, far slower
+* The correlator enables it only once DOUT has been high for more than 16 bits, which no frame
+* does, so thr stays frozen through a run of ones and the leak only frees a DOUT stuck high.
+* It feeds the averager's own pair past the DOUT gate. A pair of its own put a second mirror
+* output on thr, whose off-state leakage (0.85 nA each at ff_hot) pulled thr down through the ones.
+* A long switch: a short one leaks nanoamps when off at ff_hot, the size of the tail itself.
+xmp_le tmain leak_n tleak vdda sg13_lv_pmos w=0.15u l=2u
 
 * rate-change hold
-* The amplifier's bias steps eightfold at a rate change. bbout kicks by up to 0.25 V before its
-* loop settles, and its input offset moves, which shifts bbout by up to 35 mV (ff_hot, 0 to 1).
-* hold is high while rate and a slow copy of it differ, a few microseconds. It keeps DOUT low,
-* and it ties thr to the offset node, so the threshold starts again from the new bbout.
-xmp_rd rate_slow rateb vdda vdda sg13_lv_pmos w=0.15u l=40u
-xmn_rd rate_slow rateb vssa vssa sg13_lv_nmos w=0.15u l=80u
-xcrd rate_slow vssa cap_cmim w=36.5u l=36.5u             $ 2 pF
-xhold hold rate rate_slow vdda vssa sg13g2_xor2_1
+* The amplifier's bias steps eightfold at a rate change, so bbout kicks before its loop settles and
+* its input offset moves. The correlator raises hold with RATE for 5 us. It keeps DOUT low, and it
+* ties thr to the offset node, so the threshold starts again from the new bbout.
 xmn_track thr hold ioff vssa sg13_lv_nmos w=0.3u l=1u
 
 * start-up precharge

@@ -48,6 +48,9 @@ TARGET_BER = 1e-3
 SIGMAS = 3.0
 SEED = 20261225
 SLICER_BAND = 16e6                      # noise band that the slicer is taken to follow
+LEAK_BITS = 16                          # DOUT high this long before the correlator enables the leak
+HOLD_STEP = 30e-3                       # a one at bbout while thr is frozen
+HOLD_BITS = 11                          # the longest run of ones, a 0xFF frame directly after another
 
 
 class ModelError(Exception):
@@ -316,12 +319,20 @@ def corner_frequencies(frequency, magnitude, low_pass):
     return gain, low, high
 
 
-def amplifier(table):
-    """Gain from det_n - det_p to bbout and its band, from the AC run (one pole at each edge)."""
+def amplifier(table, slicer):
+    """Gain from det_n - det_p to bbout and its band, from the AC run (one pole at each edge), and
+    the band filter's pole from bbout to the slicer input."""
     frequency = table[:, 0]
-    magnitude = np.hypot(table[:, 1], table[:, 2])
-    gain, low, high = corner_frequencies(frequency, magnitude, low_pass=False)
-    return {"gain": gain, "f_low": low, "f_high": high}
+    response = table[:, 1] + 1j * table[:, 2]
+    gain, low, high = corner_frequencies(frequency, np.abs(response), low_pass=False)
+    if slicer is None:
+        return {"gain": gain, "f_low": low, "f_high": high}
+    if slicer.shape != table.shape or np.any(slicer[:, 0] != frequency):
+        raise ModelError("the slicer's AC run does not share the amplifier's frequencies")
+    filtered = np.abs((slicer[:, 1] + 1j * slicer[:, 2]) / response)
+    above = frequency >= 10 * low
+    _, _, pole = corner_frequencies(frequency[above], filtered[above], low_pass=True)
+    return {"gain": gain, "f_low": low, "f_high": high, "f_slicer": pole}
 
 
 def averager(table):
@@ -409,15 +420,13 @@ def input_offset(inputs, loads):
 
 
 def slicer_offset_sigma(log, netlist, kit_file, offset):
-    """Sigma of the slicer's offset: comparator pair and loads, averager and leak pairs, I and Roff.
+    """Sigma of the slicer's offset: comparator pair and loads, averager pair, I and Roff.
 
-    thr - bbout = I Roff + the averager's offset, and the comparator's offset adds to it. The main
-    and leak transconductors share thr, so their offsets mix in proportion to their gm.
+    thr - bbout = I Roff + the averager's offset, and the comparator's offset adds to it.
     """
     coefficients = kit_coefficients(kit_file)
     comparator = device_sizes(netlist, "comparator", ["xmp_1", "xmp_2", "xmn_3", "xmn_4", "xmn_5", "xmn_6"])
-    threshold = device_sizes(netlist, "threshold", ["xmp_a", "xmp_b", "xmn_la", "xmn_lb",
-                                                    "xmp_la", "xmp_lb", "xmn_lla", "xmn_llb", "xroff"])
+    threshold = device_sizes(netlist, "threshold", ["xmp_a", "xmp_b", "xmn_la", "xmn_lb", "xroff"])
     bias = device_sizes(netlist, "bias", ["xmp_off0", "xmp_off1", "xmp_ref"])
 
     def point(block, name, kind, sizes):
@@ -431,12 +440,8 @@ def slicer_offset_sigma(log, netlist, kit_file, offset):
     comparator_sigma = input_offset(stage("xcmp", [("xmp_1", "pmos"), ("xmp_2", "pmos")], comparator),
                                     stage("xcmp", [(n, "nmos") for n in ("xmn_3", "xmn_4", "xmn_5", "xmn_6")],
                                           comparator))
-    main_in = stage("xthr", [("xmp_a", "pmos"), ("xmp_b", "pmos")], threshold)
-    leak_in = stage("xthr", [("xmp_la", "pmos"), ("xmp_lb", "pmos")], threshold)
-    main_sigma = input_offset(main_in, stage("xthr", [("xmn_la", "nmos"), ("xmn_lb", "nmos")], threshold))
-    leak_sigma = input_offset(leak_in, stage("xthr", [("xmn_lla", "nmos"), ("xmn_llb", "nmos")], threshold))
-    gm_main, gm_leak = main_in[0][0], leak_in[0][0]
-    averager_sigma = math.hypot(gm_main * main_sigma, gm_leak * leak_sigma) / (gm_main + gm_leak)
+    averager_sigma = input_offset(stage("xthr", [("xmp_a", "pmos"), ("xmp_b", "pmos")], threshold),
+                                  stage("xthr", [("xmn_la", "nmos"), ("xmn_lb", "nmos")], threshold))
 
     # I: the two PMOS units of the offset copy against the reference that sets vgp
     units = [point("xbias", name, "pmos", bias) for name in ("xmp_off0", "xmp_off1")]
@@ -474,6 +479,8 @@ class Baseband:
         self.high, self.low = corner["bbout_high"], corner["bbout_low"]
         self.tau_average = corner["tau_average"][rate]
         self.tau_leak = corner["tau_leak"]
+        self.drift = corner["hold_drift"]
+        self.leak_after = LEAK_BITS * self.period
         self.offset = corner["offset"][rate]
         self.trip_up, self.trip_down = corner["trip_up"], corner["trip_down"]
         if "veto" not in corner:
@@ -487,8 +494,8 @@ class Baseband:
     def run(self, envelope, dbm, offset, noise, dt):
         """bbout and DOUT for carrier envelopes (streams x samples, 0 or 1) sampled every dt, bbout
         relative to idle: detector rise and decay, amplifier band, rails and recovery from the
-        upper one, averager gated by DOUT, leak, the slicer's hysteresis and delays and the
-        peak-following veto."""
+        upper one, averager gated by DOUT, the leak after long runs of ones, the band filter in front
+        of the slicer, the slicer's hysteresis and delays and the peak-following veto on bbout."""
         bbout, dout = self.run_levels(envelope, [dbm], offset, noise, dt, keep_bbout=True)
         return bbout[0], dout[0]
 
@@ -511,12 +518,16 @@ class Baseband:
         a_low = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_low"])
         a_avg = 1 - math.exp(-dt / self.tau_average)
         a_leak = 1 - math.exp(-dt / self.tau_leak)
+        a_slicer = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_slicer"])
+        leak_after = int(round(self.leak_after / dt))
         top, bottom = self.high - self.idle, self.low - self.idle
         follow_levels, follow_peaks = self.veto["levels"] - self.idle, self.veto["peaks"] - self.idle
         decay, trip, floor = self.veto["slope"] * dt, self.veto["trip"], self.veto["floor"] - self.idle
         det = np.zeros(shape)
         band = np.zeros(shape)
         slow = np.zeros(shape)
+        slicer = np.zeros(shape)
+        high_for = np.zeros(shape, dtype=int)
         average = np.zeros(shape)
         peak = np.full(shape, np.interp(0.0, follow_levels, follow_peaks))
         state = np.zeros(shape, dtype=bool)
@@ -543,8 +554,14 @@ class Baseband:
             slow += (band - slow) * a_low
             bbout = band - slow
             peak = np.maximum(peak - decay, np.interp(bbout, follow_levels, follow_peaks))
-            average += (bbout - average) * (a_avg * ~dout + a_leak)
-            level = bbout - average - offset + (0 if noise is None else noise[:, index])
+            # The averager follows bbout while DOUT is low. While it is high, thr holds but for its own
+            # leakage, until the correlator enables the leak after LEAK_BITS.
+            high_for = np.where(dout, high_for + 1, 0)
+            leak = high_for > leak_after
+            average += np.where(dout, np.where(leak, (bbout - average) * a_leak, self.drift * dt),
+                                (bbout - average) * a_avg)
+            slicer += (bbout - slicer) * a_slicer
+            level = slicer - average - offset + (0 if noise is None else noise[:, index])
             state = np.where(level > self.trip_up, True, np.where(level < self.trip_down, False, state))
             # DOUT rises rise_delay after the latch and falls fall_delay after it; a gap or pulse
             # shorter than the difference is lost
@@ -597,6 +614,10 @@ def bit_error_rates(band, levels, offset, streams, count, seed, samples_per_bit,
     lead = 2
     data = generator.integers(0, 2, size=(streams, count)).astype(bool)
     data[:, 0] = True
+    # Every fourth stream carries frames for 0xFF back to back, whose runs of eleven ones are the
+    # longest that the threshold must hold through.
+    frame = np.array([bool(pattern(0xFF) >> (11 - bit) & 1) for bit in range(12)])
+    data[::4] = np.resize(frame, count)
     bits = np.concatenate([np.zeros((streams, lead), dtype=bool), data, np.zeros((streams, 1), dtype=bool)],
                           axis=1)
     envelope = np.repeat(bits, samples_per_bit, axis=1)
@@ -773,16 +794,21 @@ def characterise(workdir, header, netlist):
     corner["amplifier"] = {}
     for rate in RATES:
         log = run_deck("amplifier", workdir, header, netlist, {"rate": rate, "rails": rate}, tag=f"_rate{rate}")
-        response = workdir / f"amplifier_rate{rate}.txt"
+        response, slicer = workdir / f"amplifier_rate{rate}.txt", workdir / f"slicer_rate{rate}.txt"
         try:
             (workdir / "amplifier.txt").replace(response)
+            (workdir / "slicer.txt").replace(slicer)
         except OSError as err:
             raise ModelError(f"amplifier at rate {rate}: {err.strerror or err}") from None
-        corner["amplifier"][rate] = amplifier(read_table(response, 3))
+        corner["amplifier"][rate] = amplifier(read_table(response, 3), read_table(slicer, 3))
         if rate == 1:
             corner["bbout_high"], corner["bbout_low"] = printed(log, "bbout_high"), printed(log, "bbout_low")
 
-    run_deck("threshold", workdir, header, netlist, {"bbout_idle": corner["bbout_idle"][1]})
+    log = run_deck("threshold", workdir, header, netlist,
+                   {"bbout_idle": corner["bbout_idle"][1], "hold_step": HOLD_STEP, "hold_span": HOLD_BITS * RATES[0]})
+    # With DOUT high and the leak off, thr moves only by the leakage on its node, a current that
+    # barely depends on bbout, so it is taken as a constant drift.
+    corner["hold_drift"] = printed(log, "thr_drift")
     corner["tau_average"] = {1: averager(read_table(workdir / "threshold_on_rate1.txt", 3)),
                              0: averager(read_table(workdir / "threshold_on_rate0.txt", 3))}
     corner["tau_leak"] = averager(read_table(workdir / "threshold_off_rate1.txt", 3))
@@ -874,7 +900,7 @@ def convergence(workdir, header, netlist):
     log = run_deck("chain_idle", workdir, header, netlist)
     idle = printed(log, "bbout_idle_rate1")
     log = run_deck("amplifier", workdir, header, netlist, {"rate": 1, "rails": 1}, tag="_rate1")
-    gain = amplifier(read_table(workdir / "amplifier.txt", 3))["gain"]
+    gain = amplifier(read_table(workdir / "amplifier.txt", 3), None)["gain"]
     high = printed(log, "bbout_high")
     for tag, ceiling in (("", NO_CEILING), ("_fine", FINE_CEILING)):
         trace, log = overload_trace(workdir, header, netlist, ceiling, tag)
@@ -943,6 +969,10 @@ def evaluate(corner, streams, count, workdir):
                "amp_gain_db": 20 * math.log10(corner["amplifier"][1]["gain"]),
                "amp_band_mhz": corner["amplifier"][1]["f_high"] / 1e6,
                "amp_highpass_hz": corner["amplifier"][1]["f_low"],
+               "amp_highpass_125k_hz": corner["amplifier"][0]["f_low"],
+               "slicer_band_mhz": corner["amplifier"][1]["f_slicer"] / 1e6,
+               "slicer_band_125k_khz": corner["amplifier"][0]["f_slicer"] / 1e3,
+               "thr_drift_mv_per_ms": corner["hold_drift"],
                "bbout_high_v": corner["bbout_high"], "bbout_low_v": corner["bbout_low"],
                "offset_mv": 1000 * corner["offset"][1], "offset_125k_mv": 1000 * corner["offset"][0],
                "offset_sigma_mv": 1000 * sigma,

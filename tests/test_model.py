@@ -20,9 +20,9 @@ def flat_corner(sigma, band=4e6, offset=0.0, trip=(0.0, 0.0)):
         "detector_dbm": np.array([-48.0, -45.0]), "detector_steps": np.array([1e-3, 2e-3]),
         "detector_rises": np.array([100e-9, 100e-9]), "detector_fall": 100e-9, "detector_peak": 2e-3,
         "overload_fall": 100e-9, "overload_recovery": 0.0, "comparator_rise": 0.0, "comparator_fall": 0.0,
-        "amplifier": {rate: {"gain": 30.0, "f_low": 500.0, "f_high": 4e6} for rate in (0, 1)},
+        "amplifier": {rate: {"gain": 30.0, "f_low": 500.0, "f_high": 4e6, "f_slicer": 400e6} for rate in (0, 1)},
         "bbout_idle": {0: 0.28, 1: 0.28}, "bbout_high": 1.1, "bbout_low": 0.05,
-        "tau_average": {0: 40e-6, 1: 9e-6}, "tau_leak": 150e-6,
+        "tau_average": {0: 40e-6, 1: 9e-6}, "tau_leak": 150e-6, "hold_drift": 0.0,
         "offset": {0: offset, 1: offset}, "trip_up": trip[0], "trip_down": trip[1],
         "noise": {0: moments, 1: moments},
         "spectrum": {0: (table[:, 0], table[:, 1]), 1: (table[:, 0], table[:, 1])},
@@ -140,7 +140,7 @@ def strong_corner(gain, peak, f_low):
     corner.update(detector_dbm=np.array([-30.0, -20.0]), detector_steps=np.array([0.1, 0.3]),
                   detector_rises=np.array([20e-9, 20e-9]), detector_fall=10e-9, overload_fall=10e-9, detector_peak=peak,
                   bbout_idle={0: 0.28, 1: 0.28}, bbout_high=1.1, bbout_low=0.05)
-    corner["amplifier"] = {rate: {"gain": gain, "f_low": f_low, "f_high": 4e6} for rate in (0, 1)}
+    corner["amplifier"] = {rate: {"gain": gain, "f_low": f_low, "f_high": 4e6, "f_slicer": 400e6} for rate in (0, 1)}
     return corner
 
 
@@ -170,7 +170,7 @@ def test_corner_frequencies_of_a_band_pass():
     s = 2j * math.pi * frequency
     response = 30 * (s / (s + 2 * math.pi * 500)) / (1 + s / (2 * math.pi * 4e6))
     table = np.column_stack([frequency, response.real, response.imag])
-    figures = model.amplifier(table)
+    figures = model.amplifier(table, None)
     assert figures["gain"] == pytest.approx(30, rel=0.01)
     assert figures["f_low"] == pytest.approx(500, rel=0.02)
     assert figures["f_high"] == pytest.approx(4e6, rel=0.02)
@@ -307,7 +307,7 @@ def test_convergence_difference_and_limit_either_way():
 def test_fall_delay_of_a_lone_one_follows_the_detector_decay():
     corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
     corner.update(detector_fall=100e-9, offset={0: 0.03, 1: 0.03}, bbout_high=2.0, tau_leak=1.0)
-    corner["amplifier"] = {rate: {"gain": 1.0, "f_low": 1e-3, "f_high": 400e6} for rate in (0, 1)}
+    corner["amplifier"] = {rate: {"gain": 1.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": 400e6} for rate in (0, 1)}
     band = model.Baseband(corner, 1)
     # bbout = 0.3 V exp(-t / 100 ns) crosses the 30 mV offset 230 ns after the carrier stops
     assert model.fall_delay(band, -20.0) == pytest.approx(100e-9 * math.log(10) / 1e-6, rel=0.03)
@@ -317,7 +317,7 @@ def test_fall_delay_of_a_lone_one_follows_the_detector_decay():
 def veto_corner(floor):
     corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
     corner.update(detector_fall=100e-9, offset={0: 0.03, 1: 0.03}, bbout_high=2.0, tau_leak=1.0)
-    corner["amplifier"] = {rate: {"gain": 2.0, "f_low": 1e-3, "f_high": 400e6} for rate in (0, 1)}
+    corner["amplifier"] = {rate: {"gain": 2.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": 400e6} for rate in (0, 1)}
     corner["veto"] = idle_veto(floor)
     return corner
 
@@ -452,7 +452,7 @@ def test_overload_fails_without_a_held_rail_or_with_an_early_exit():
 def rail_corner(recovery, held_fall=50e-9):
     corner = strong_corner(gain=30.0, peak=1.0, f_low=1e-3)
     corner.update(detector_fall=200e-9, overload_fall=held_fall, overload_recovery=recovery, bbout_high=1.1)
-    corner["amplifier"] = {rate: {"gain": 30.0, "f_low": 1e-3, "f_high": 400e6} for rate in (0, 1)}
+    corner["amplifier"] = {rate: {"gain": 30.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": 400e6} for rate in (0, 1)}
     return corner
 
 
@@ -479,7 +479,7 @@ def test_bbout_leaves_the_rail_after_the_held_decay_and_the_recovery():
 
 def test_comparator_delays_move_each_edge_by_its_own():
     corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
-    corner["amplifier"] = {rate: {"gain": 1.0, "f_low": 1e-3, "f_high": 400e6} for rate in (0, 1)}
+    corner["amplifier"] = {rate: {"gain": 1.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": 400e6} for rate in (0, 1)}
     corner.update(detector_rises=np.array([1e-9, 1e-9]), detector_fall=1e-9, overload_fall=1e-9, bbout_high=2.0,
                   offset={0: 0.03, 1: 0.03})
     dt = 1e-9
@@ -530,3 +530,69 @@ def test_a_missing_garbled_or_negative_comparator_figure_fails():
     for bad in ("comparator_fall_ns = nan", "comparator_fall_ns = 5x", "comparator_fall_ns = -12"):
         with pytest.raises(model.ModelError):
             model.comparator(COMPARATOR_LOG.replace("comparator_fall_ns = 52.2", bad))
+
+
+def test_slicer_pole_from_the_ratio_of_two_ac_runs():
+    frequency = np.logspace(1, 8, 1401)
+    s = 2j * math.pi * frequency
+    response = 30 * (s / (s + 2 * math.pi * 500)) / (1 + s / (2 * math.pi * 4e6))
+    slicer = response / (1 + s / (2 * math.pi * 1.5e6))
+    table = np.column_stack([frequency, response.real, response.imag])
+    figures = model.amplifier(table, np.column_stack([frequency, slicer.real, slicer.imag]))
+    assert figures["f_slicer"] == pytest.approx(1.5e6, rel=0.02)
+    assert figures["f_high"] == pytest.approx(4e6, rel=0.02)
+    with pytest.raises(model.ModelError):
+        model.amplifier(table, np.column_stack([frequency * 2, slicer.real, slicer.imag]))
+
+
+def test_slicer_pole_delays_the_rise():
+    corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
+    corner.update(detector_rises=np.array([1e-9, 1e-9]), detector_fall=1e-9, bbout_high=2.0)
+    dt = 1e-9
+    envelope = np.zeros((1, 2000))
+    envelope[0, 100:1100] = 1
+    rises = []
+    for pole in (400e6, 1 / (2 * math.pi * 100e-9)):
+        corner["amplifier"] = {rate: {"gain": 1.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": pole}
+                               for rate in (0, 1)}
+        _, dout = model.Baseband(corner, 1).run(envelope, -20.0, 0.03, None, dt)
+        rises.append(np.argmax(dout[0]))
+    # 0.3 V through a 100 ns pole crosses 30 mV after 100 ns ln(1 / 0.9)
+    assert rises[1] - rises[0] == pytest.approx(100 * math.log(1 / 0.9), abs=2)
+
+
+def held_corner(drift):
+    corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
+    corner.update(detector_rises=np.array([1e-9, 1e-9]), detector_fall=1e-9, bbout_high=2.0, tau_leak=1e-6,
+                  hold_drift=drift, offset={0: 0.03, 1: 0.03})
+    return corner
+
+
+def test_leak_waits_for_a_run_longer_than_any_frame():
+    # With a 1 us leak, thr catches up with a steady carrier soon after the correlator enables it.
+    dt = 10e-9
+    per_bit = 100
+    envelope = np.zeros((1, 40 * per_bit))
+    envelope[0, per_bit:] = 1
+    _, dout = model.Baseband(held_corner(0.0), 1).run(envelope, -20.0, 0.03, None, dt)
+    fall = per_bit + np.argmax(~dout[0, per_bit:])
+    assert dout[0, per_bit + 5:per_bit + (model.LEAK_BITS + 1) * per_bit].all()
+    assert (model.LEAK_BITS + 1) * per_bit < fall - per_bit < (model.LEAK_BITS + 3) * per_bit
+
+
+def test_threshold_drifts_by_its_leakage_while_dout_is_high():
+    # -0.2 V/ms over the 10 us carrier lowers thr by 2 mV, so with a 1.5 mV offset the idle bbout
+    # after the carrier stays above thr and DOUT stays high
+    dt = 10e-9
+    envelope = np.zeros((1, 1500))
+    envelope[0, 100:1100] = 1
+    for drift, after in ((0.0, False), (-200.0, True)):
+        _, dout = model.Baseband(held_corner(drift), 1).run(envelope, -20.0, 1.5e-3, None, dt)
+        assert dout[0, 200:1100].all()
+        assert dout[0, 1300:].all() == after and dout[0, 1300:].any() == after
+
+
+def test_streams_carry_back_to_back_frames_for_0xff():
+    frame = [bool(model.pattern(0xFF) >> (11 - bit) & 1) for bit in range(12)]
+    runs = "".join("1" if bit else "0" for bit in frame * 2).split("0")
+    assert max(len(run) for run in runs) == model.HOLD_BITS

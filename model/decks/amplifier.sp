@@ -1,10 +1,14 @@
-* amplifier: gain and band from det_n - det_p to bbout at one rate, and the output limits
+* amplifier: gain and band from det_n - det_p to bbout and to the slicer input at one rate, and the output limits
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 iref vdda iref 1u
 vrate rate_src 0 {rate * vdd}
 rrate rate_src rate 1k
+
+* rate-change hold low, leak off, as the correlator leaves them with DOUT low
+vhold hold 0 0
+vleak leak_n 0 {vdd}
 
 * detector outputs at their idle level, driven in antiphase
 vdet_p det_p 0 dc {vdd - 0.35} ac 0.5 180 pwl(0 {vdd - 0.35} 1u {vdd - 0.35} 6u {vdd - 0.375} 8u {vdd - 0.375}
@@ -15,8 +19,8 @@ vdet_n det_n 0 dc {vdd - 0.35} ac 0.5 pwl(0 {vdd - 0.35} 1u {vdd - 0.35} 6u {vdd
 * the blocks as in prelume_analog, without the RF core
 xbias iref rate vb iamp icmp ioff bbout ithr por vdda 0 bias
 xamp det_p det_n bbout bbout iamp rate por vdda 0 bbamp
-xthr bbout dout ioff ithr thr hold rate por vdda 0 threshold
-xcmp bbout thr icmp hold dout vdda 0 vddd 0 comparator
+xthr bbout dout ioff ithr thr hold leak_n rate por vdda 0 threshold
+xcmp bbout thr icmp hold rate dout vdda 0 vddd 0 comparator
 cwire_bbout bbout 0 30f
 cwire_thr thr 0 15f
 cwire_dout dout 0 20f
@@ -31,6 +35,7 @@ let bbout_idle = v(bbout)
 print bbout_idle
 ac dec 40 10 100meg
 wrdata amplifier.txt v(bbout)
+wrdata slicer.txt v(xcmp.band)
 
 * The differential input ramps to +50 mV, then to -30 mV, far enough to pin bbout at each rail.
 * The slopes keep the amplifier in its loop until it gets there. The rails are taken at rate 1 only.

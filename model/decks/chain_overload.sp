@@ -13,7 +13,10 @@ venv env 0 pwl(0 0 {t_on} 0 {t_on + 10n} 1 {t_on + width} 1 {t_on + width + 10n}
 brf emf 0 v = {emf_pk} * v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc emf rfin 50
 
-xana rfin iref rate dout bbout bbout vdda 0 vddd 0 prelume_analog
+xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
+
+* no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
+bleak leak_n 0 v = v(vddd) - v(dout)
 
 .control
 save v(env) v(bbout) v(xana.det_p) v(xana.det_n)

@@ -15,7 +15,7 @@ vbbout bbout 0 pwl(0 {bbout_idle} 1u {bbout_idle} 1.01u {bbout_idle + step} 1.5u
 vhold hold 0 0
 
 xbias iref vdda vb iamp icmp ioff isink ithr por vdda 0 bias
-xcmp bbout thr icmp hold dout vdda 0 vddd 0 comparator
+xcmp bbout thr icmp hold vdda dout vdda 0 vddd 0 comparator
 vpark_amp iamp vdda 0
 vpark_thr ithr vdda 0
 vpark_off ioff 0 0
