@@ -32,3 +32,12 @@ set_input_delay 0.0 -clock clk $async_inputs
 # exception: DOUT and RST_N have no clock relation, so their hold and removal checks are dropped and a 2 ns bound keeps their flops at the ports
 set_max_delay -ignore_clock_latency 2.0 -from $async_inputs
 set_false_path -hold -from $async_inputs
+
+# RATE_HOLD and LEAK_N switch the threshold block, which has no clock, so only their setup side is timed.
+set analog_outputs [get_ports {RATE_HOLD LEAK_N}]
+set_output_delay 0.0 -clock clk $analog_outputs
+set_false_path -hold -to $analog_outputs
+
+# exception: RATE reaches RATE_HOLD through gates alone, because the bias switches with the pin. The bound counts
+# from the host's launch edge, so it is the host's budget plus 5 ns through the correlator.
+set_max_delay -ignore_clock_latency [expr {$host_budget + 5.0}] -from [get_ports RATE] -to [get_ports RATE_HOLD]

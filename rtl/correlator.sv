@@ -13,12 +13,17 @@ module correlator (
     input  logic [7:0] ADDR,
     output logic       WAKE,
     output logic       BIT,
-    output logic       BIT_STB
+    output logic       BIT_STB,
+    output logic       RATE_HOLD,
+    output logic       LEAK_N
 );
 
   localparam logic [3:0] PREAMBLE = 4'b1110;
   localparam int SAMPLE_PHASE = 6;
   localparam int GUARD_BITS = 8;
+  localparam int RATE_HOLD_CLOCKS = 40;
+  localparam int LEAK_BITS = 16;
+  localparam int LEAK_SAMPLES = 8 * LEAK_BITS;
 
   // Before the bit phase is known, idle is counted in raw samples and must last 8.5 bit periods. Inside a frame for
   // 0x01 DOUT stays low for exactly eight bit periods (bits 3 to 10), and that run must not pass as a guard.
@@ -157,6 +162,56 @@ module correlator (
         end else begin
           position <= position + 4'd1;
         end
+      end
+    end
+
+  // rate change hold
+  logic [2:0] rate_sync;
+  logic       rate_held;
+  logic       settling;
+  logic [5:0] settle_clocks;
+
+  // The hold follows the RATE pin without a synchroniser, because the analog bias switches with the pin. It ends
+  // RATE_HOLD_CLOCKS after rate_sync[1] last changed. rate_held takes the new rate one clock before settling falls,
+  // to avoid two flops switching together under the OR.
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      rate_sync     <= 3'b111;
+      rate_held     <= 1'b1;
+      settling      <= 1'b0;
+      settle_clocks <= 6'd0;
+    end else begin
+      rate_sync <= {rate_sync[1:0], RATE};
+
+      if (rate_sync[2] != rate_sync[1]) begin
+        settling      <= 1'b1;
+        settle_clocks <= 6'd1;
+      end else if (settling) begin
+        settle_clocks <= settle_clocks + 6'd1;
+        if (settle_clocks == 6'(RATE_HOLD_CLOCKS - 2)) rate_held <= rate_sync[1];
+        if (settle_clocks == 6'(RATE_HOLD_CLOCKS - 1)) settling <= 1'b0;
+      end
+    end
+
+  assign RATE_HOLD = (RATE != rate_held) || settling;
+
+  // threshold leak enable
+  logic [7:0] high_samples;
+
+  // The leak is on during reset, as it is in the threshold block before the correlator runs. The longest legal
+  // run of ones (two 0xFF frames back to back, under twelve bits with the slicer's delay) must not turn it on.
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      high_samples <= 8'd0;
+      LEAK_N       <= 1'b0;
+    end else if (strobe) begin
+      if (!level) begin
+        high_samples <= 8'd0;
+        LEAK_N       <= 1'b1;
+      end else if (high_samples == 8'(LEAK_SAMPLES)) begin
+        LEAK_N <= 1'b0;
+      end else begin
+        high_samples <= high_samples + 8'd1;
       end
     end
 

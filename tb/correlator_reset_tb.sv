@@ -13,6 +13,8 @@ module correlator_reset_tb;
   logic       wake;
   logic       bit_value;
   logic       bit_stb;
+  logic       rate_hold;
+  logic       leak_n;
 
   logic       armed = 1'b0;
   int         unknowns = 0;
@@ -21,22 +23,24 @@ module correlator_reset_tb;
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
   correlator dut (
-      .CLK    (clk),
-      .RST_N  (rst_n),
-      .DOUT   (dout),
-      .RATE   (rate),
-      .ADDR   (addr),
-      .WAKE   (wake),
-      .BIT    (bit_value),
-      .BIT_STB(bit_stb)
+      .CLK      (clk),
+      .RST_N    (rst_n),
+      .DOUT     (dout),
+      .RATE     (rate),
+      .ADDR     (addr),
+      .WAKE     (wake),
+      .BIT      (bit_value),
+      .BIT_STB  (bit_stb),
+      .RATE_HOLD(rate_hold),
+      .LEAK_N   (leak_n)
   );
 
   task automatic sample_outputs(input string where);
     checks++;
-    if (^{wake, bit_value, bit_stb} === 1'bx) begin
+    if (^{wake, bit_value, bit_stb, rate_hold, leak_n} === 1'bx) begin
       if (unknowns < 10)
-        $display("unknown output at %0.1f ns (%s): WAKE=%b BIT=%b BIT_STB=%b", $realtime, where, wake, bit_value,
-                 bit_stb);
+        $display("unknown output at %0.1f ns (%s): WAKE=%b BIT=%b BIT_STB=%b RATE_HOLD=%b LEAK_N=%b", $realtime,
+                 where, wake, bit_value, bit_stb, rate_hold, leak_n);
       unknowns++;
     end
   endtask

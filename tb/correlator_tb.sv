@@ -19,19 +19,23 @@ module correlator_tb;
   logic [255:0] wake;
   logic [255:0] bit_value;
   logic [255:0] bit_stb;
+  logic [255:0] rate_hold;
+  logic [255:0] leak_n;
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
   for (genvar node = 0; node < 256; node++) begin : nodes
     correlator dut (
-        .CLK    (clk),
-        .RST_N  (rst_n),
-        .DOUT   (dout),
-        .RATE   (rate),
-        .ADDR   (8'(node)),
-        .WAKE   (wake[node]),
-        .BIT    (bit_value[node]),
-        .BIT_STB(bit_stb[node])
+        .CLK      (clk),
+        .RST_N    (rst_n),
+        .DOUT     (dout),
+        .RATE     (rate),
+        .ADDR     (8'(node)),
+        .WAKE     (wake[node]),
+        .BIT      (bit_value[node]),
+        .BIT_STB  (bit_stb[node]),
+        .RATE_HOLD(rate_hold[node]),
+        .LEAK_N   (leak_n[node])
     );
   end
 
@@ -399,6 +403,217 @@ module correlator_tb;
     end
   endtask
 
+  // Threshold outputs
+  localparam int RATE_HOLD_CLOCKS = 40;
+  localparam int LEAK_BITS = 16;
+
+  // Edges of node 0's RATE_HOLD and LEAK_N, with the time of the last one each way
+  int  hold_rises = 0;
+  int  hold_falls = 0;
+  real hold_rose_at;
+  real hold_fell_at;
+  int  leak_falls = 0;
+  int  leak_rises = 0;
+  real leak_fell_at;
+  real leak_rose_at;
+  int  section_misses;
+
+  always @(posedge rate_hold[0]) begin
+    hold_rises++;
+    hold_rose_at = $realtime;
+  end
+
+  always @(negedge rate_hold[0]) begin
+    hold_falls++;
+    hold_fell_at = $realtime;
+  end
+
+  always @(negedge leak_n[0]) begin
+    leak_falls++;
+    leak_fell_at = $realtime;
+  end
+
+  always @(posedge leak_n[0]) begin
+    leak_rises++;
+    leak_rose_at = $realtime;
+  end
+
+  task automatic miss(input string name, input string what);
+    if (section_misses < 6) $display("FAIL %s (rate %0d): %s", name, rate, what);
+    section_misses++;
+  endtask
+
+  task automatic begin_case();
+    section_misses = 0;
+  endtask
+
+  task automatic end_case();
+    if (section_misses > 0) failures++;
+    cases++;
+  endtask
+
+  // every node must show node 0's levels
+  task automatic check_agree(input string name);
+    if (rate_hold !== {256{rate_hold[0]}} || leak_n !== {256{leak_n[0]}} || $isunknown(rate_hold[0]) ||
+        $isunknown(leak_n[0]))
+      miss(name, $sformatf("RATE_HOLD or LEAK_N unknown or not the same on every node at %0.1f ns", $realtime));
+  endtask
+
+  // Reset, checking both outputs while it is asserted and after it. At RATE = 0 the hold stays on after the
+  // release for RATE_HOLD_CLOCKS, plus up to two clocks for each of the reset and RATE synchronisers.
+  task automatic reset_threshold_outputs(input string name);
+    int  falls;
+    real released_at;
+    rst_n = 1'b0;
+    dout  = 1'b0;
+    #1;
+    if (leak_n[0] !== 1'b0) miss(name, "LEAK_N is not low during reset");
+    if (rate_hold[0] !== !rate) miss(name, $sformatf("RATE_HOLD is %b during reset", rate_hold[0]));
+    check_agree(name);
+    repeat (3) @(posedge clk);
+    falls = hold_falls;
+    #(17.3) rst_n = 1'b1;
+    released_at = $realtime;
+    repeat (RATE_HOLD_CLOCKS + 8) @(posedge clk);
+    #1;
+    check_agree(name);
+    if (rate_hold[0] !== 1'b0) miss(name, "RATE_HOLD still high after reset");
+    if (!rate && (hold_falls != falls + 1 || hold_fell_at - released_at <= RATE_HOLD_CLOCKS * CLOCK_NS ||
+                  hold_fell_at - released_at > (RATE_HOLD_CLOCKS + 4) * CLOCK_NS))
+      miss(name, $sformatf("RATE_HOLD fell %0d times, last %0.1f ns after the release", hold_falls - falls,
+                           hold_fell_at - released_at));
+    if (rate && hold_falls != falls) miss(name, "RATE_HOLD fell after reset at RATE = 1");
+    if (leak_n[0] !== 1'b1) miss(name, "LEAK_N still low after reset with DOUT low");
+  endtask
+
+  // RATE is changed 37.1 ns after a clock edge. If back_clocks is positive, it is changed back that many clock
+  // periods later, while the hold still runs. The hold must rise in the time step of the first change, stay up
+  // without a break, and fall RATE_HOLD_CLOCKS after the last change, within the synchroniser's two clocks.
+  task automatic rate_change(input string case_name, input real back_clocks);
+    string name;
+    int    rises;
+    int    falls;
+    real   changed_at;
+    real   delay;
+    name = $sformatf("%s, RATE %0d to %0d", case_name, rate, !rate);
+    begin_case();
+    @(posedge clk);
+    #(37.1);
+    if (rate_hold !== '0) miss(name, "RATE_HOLD is not low before the change");
+    rises = hold_rises;
+    falls = hold_falls;
+    rate = !rate;
+    changed_at = $realtime;
+    #1;
+    check_agree(name);
+    if (hold_rises != rises + 1 || hold_rose_at != changed_at)
+      miss(name, $sformatf("RATE_HOLD did not rise with RATE (%0d rises)", hold_rises - rises));
+
+    if (back_clocks > 0.0) begin
+      #(back_clocks * CLOCK_NS - 1.0);
+      rate = !rate;
+      changed_at = $realtime;
+      #1;
+      check_agree(name);
+      if (rate_hold[0] !== 1'b1) miss(name, "RATE_HOLD low at the change back");
+    end
+
+    while ($realtime - changed_at < (RATE_HOLD_CLOCKS + 8) * CLOCK_NS) @(posedge clk);
+    #1;
+    check_agree(name);
+    delay = hold_fell_at - changed_at;
+    if (hold_rises != rises + 1 || hold_falls != falls + 1)
+      miss(name, $sformatf("RATE_HOLD rose %0d and fell %0d times", hold_rises - rises, hold_falls - falls));
+    else if (delay < RATE_HOLD_CLOCKS * CLOCK_NS || delay > (RATE_HOLD_CLOCKS + 2) * CLOCK_NS)
+      miss(name, $sformatf("RATE_HOLD fell %0.1f clocks after the last change", delay / CLOCK_NS));
+    end_case();
+  endtask
+
+  // DOUT high for high_bits from 41.3 ns after a clock edge, then low for five bits. LEAK_N must fall only after
+  // more than LEAK_BITS of DOUT high, within the synchroniser and one sample period, and rise within as much
+  // after DOUT falls.
+  task automatic leak_pulse(input string name, input real high_bits);
+    int  rises;
+    int  falls;
+    real rose_at;
+    real fell_at;
+    real latency;
+    logic leaks;
+    begin_case();
+    leaks = high_bits > real'(LEAK_BITS);
+    latency = 2.0 * CLOCK_NS + bit_ns / 8.0;
+    @(posedge clk);
+    #(41.3);
+    if (leak_n !== '1) miss(name, "LEAK_N is not high before the pulse");
+    rises = leak_rises;
+    falls = leak_falls;
+    dout = 1'b1;
+    rose_at = $realtime;
+    #(high_bits * bit_ns);
+    dout = 1'b0;
+    fell_at = $realtime;
+    check_agree(name);
+    #(5.0 * bit_ns);
+    check_agree(name);
+    if (!leaks && leak_falls != falls) miss(name, "LEAK_N fell");
+    if (leaks && (leak_falls != falls + 1 || leak_rises != rises + 1))
+      miss(name, $sformatf("LEAK_N fell %0d and rose %0d times", leak_falls - falls, leak_rises - rises));
+    else if (leaks && (leak_fell_at - rose_at <= LEAK_BITS * bit_ns ||
+                       leak_fell_at - rose_at > LEAK_BITS * bit_ns + latency))
+      miss(name, $sformatf("LEAK_N fell %0.3f bits after DOUT rose", (leak_fell_at - rose_at) / bit_ns));
+    else if (leaks && (leak_rose_at <= fell_at || leak_rose_at - fell_at > latency))
+      miss(name, $sformatf("LEAK_N rose %0.1f ns after DOUT fell", leak_rose_at - fell_at));
+    end_case();
+  endtask
+
+  // Two 0xFF frames back to back hold DOUT high for eleven bits and the slicer's delay. The frames must not turn
+  // the leak on, and node 0xff must still wake.
+  task automatic leak_frames(input string name, input int kind);
+    int falls;
+    begin_case();
+    clear_stream();
+    add_idle(10);
+    add_frame(8'hFF, 12'd0, 1'b1);
+    add_frame(8'hFF, 12'd0, 1'b1);
+    add_idle(4);
+    reset_nodes();
+    falls = leak_falls;
+    play(random_offset(), kind);
+    check_agree(name);
+    if (leak_falls != falls) miss(name, "LEAK_N fell during the frames");
+    if (leak_n[0] !== 1'b1) miss(name, "LEAK_N is not high after the frames");
+    end_case();
+    check(name);
+  endtask
+
+  task automatic threshold_outputs(input logic rate_value);
+    rate = rate_value;
+    bit_ns = rate_value ? 1000.0 : 8000.0;
+
+    // reset
+    begin_case();
+    reset_threshold_outputs("threshold outputs through reset");
+    end_case();
+
+    // rate hold, both ways, and changed back during the hold
+    for (int way = 0; way < 2; way++) begin
+      rate_change("rate hold", 0.0);
+      rate_change("rate hold, changed back 20.3 clocks later", 20.3);
+      rate_change("rate hold, changed back 39.2 clocks later", 39.2);
+      rate_change("rate hold, changed back 40.2 clocks later", 40.2);
+      rate_change("rate hold, changed back 41.2 clocks later", 41.2);
+    end
+
+    // leak enable: DOUT pulses around LEAK_BITS, and the longest legal run of ones
+    leak_pulse("leak, DOUT high 11.99 bits", 11.99);
+    leak_pulse("leak, DOUT high 15.75 bits", 15.75);
+    leak_pulse("leak, DOUT high 16.5 bits", 16.5);
+    leak_pulse("leak, DOUT high 20 bits", 20.0);
+    leak_pulse("leak, DOUT high 100 bits", 100.0);
+    for (int kind = 0; kind <= DRAWN; kind++)
+      leak_frames($sformatf("leak, 0xff frames back to back, stretch %0d", kind), kind);
+  endtask
+
   initial begin
     int sweep;
     int pairs;
@@ -415,8 +630,14 @@ module correlator_tb;
       $display("drawn delays: rise %0.3f to %0.3f, fall %0.3f to %0.3f bit", rise_low, rise_high, fall_low, fall_high);
     end
 
-    if (rate_only != 0) run_rate(1'b1, sweep, pairs, drawn);
-    if (rate_only != 1) run_rate(1'b0, sweep, pairs, drawn);
+    if (rate_only != 0) begin
+      run_rate(1'b1, sweep, pairs, drawn);
+      threshold_outputs(1'b1);
+    end
+    if (rate_only != 1) begin
+      run_rate(1'b0, sweep, pairs, drawn);
+      threshold_outputs(1'b0);
+    end
 
     $display("cases run: %0d", cases);
     $display("failures = %0d", failures);

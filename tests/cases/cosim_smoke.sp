@@ -40,7 +40,8 @@ alow low tie_low
 
 * 100 ps stands for the clock-to-output delay of the flops.
 .model correlator d_cosim simulation="ivlng" sim_args=["../correlator.vvp"] delay=100p
-adut [clk rst_n dout_d high high high high low low low high low] [wake_d bit_d bit_stb_d] correlator
+adut [clk rst_n dout_d high high high high low low low high low] [wake_d bit_d bit_stb_d rate_hold_d leak_n_d]
++ correlator
 
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 aout [wake_d bit_d bit_stb_d] [wake bit bit_stb] to_analog
