@@ -423,6 +423,25 @@ One model run then took about 90 CPU seconds: chain_step about 55, the detector 
 | model fault | Roff at 6 um left the chain's rate-0 operating point to the fallback at ff_hot | a crash is not a catch | Roff at 8 um, caught by false_wake at ff_hot (5,800 in 10 s) |
 | bias, threshold, bbamp | one offset copy, a shared rate inverter and a smaller hold gate each left an operating point to the fallback (model at ss_cold, offset sample 5 at tt, rate_switch at ss_cold) | which operating points solve moves with small changes to the netlist (V14, V17) | all three reverted |
 
+## Threshold controls in the correlator
+
+The threshold block makes its rate-change hold with a kit xor2 and a slow RC copy of RATE, and its averager has an always-on slow leak. Both controls now also come from the correlator, where logic adds nothing to the cost of the chain's co-simulation. The analog cells are not changed yet and still make their own, so the two new outputs drive nothing in the chain benches until the threshold block takes them. ngspice warns about the outputs that a d_cosim instance leaves out (3 of 5 in benches/), and it runs as before.
+
+| Output | Asserted | Behaviour | During reset |
+|---|---|---|---|
+| RATE_HOLD | high | rises with the RATE pin through gates alone, falls 40 clocks (5 us) after the last change of RATE has passed the two-flop synchroniser, 41 to 42 clocks after the pin | high at RATE = 0, low at RATE = 1 |
+| LEAK_N | low | registered, falls at the 129th sample in a row that finds DOUT high (more than 16 bit periods), rises at the first sample that finds DOUT low | low |
+
+RATE_HOLD is (RATE != rate_held) or settling. A change of the synchronised RATE starts settling and a count of clocks, a change back during the count restarts it, and rate_held takes the new rate one clock before settling falls. The two flops therefore never switch together under the OR, and the output cannot glitch low at the end of the hold. Reset sets rate_held to 1 and clears the count, so at RATE = 0 the hold also lasts about 40 clocks past the reset's release (43 to 44 clocks after RST_N rises, with both synchronisers). That suits the analog side, whose bias has only just started.
+
+LEAK_N counts the synchronised DOUT in samples, eight to a bit at either rate (every clock at RATE = 1, every eighth at RATE = 0). The longest run of ones in legal traffic is eleven bits, when a frame for 0xFF is followed directly by another frame (eight address bits and then 111), and the slicer lengthens it by under one bit. Sixteen bits leave four bits of margin, so the leak only turns on for a long carrier or a DOUT stuck high. At 1 Mb/s, for example, DOUT held high from a given instant makes LEAK_N fall 16.25 to 16.38 us later. The leak is on during reset, as in the analog block before the correlator runs.
+
+### Checks in the logic bench
+
+The self-checking bench runs 26 cases on the two outputs at each rate, counted with the others. The rate hold is changed both ways, and changed back 20.3, 39.2, 40.2 and 41.2 clocks later, so that the change back lands well inside the hold, just before rate_held takes the new rate, just after it, and after it but before settling falls. Every case must see RATE_HOLD rise in the same time step as RATE, rise and fall exactly once, and fall 40 to 42 clocks after the last change. LEAK_N must stay high through DOUT held high for 11.99 and 15.75 bits, and through two 0xFF frames back to back with every stretch set and with drawn delays (where node 0xff must also wake). For 16.5, 20 and 100 bits it must fall more than 16 bits after DOUT rises and within two clocks and one sample period more, and it must rise within two clocks and one sample period of DOUT's fall. A reset case checks both levels during reset, LEAK_N high after it, and the end of the hold at RATE = 0. The reset test checks both outputs for unknown values with the others.
+
+Mutated copies of the correlator were each caught by these cases, in a scratch copy of the bench with only the new cases: a count of 38 or 43 clocks, a hold taken from the synchroniser instead of the pin, a hold that a change back does not restart, 11 or 17 bits for the leak, a leak not on in reset, and a leak released one sample late. A leak threshold one sample short is caught only at 125 kb/s, because at 1 Mb/s the synchroniser's spread covers it. Switching rate_held and settling on the same clock edge passes, since the zero-delay simulation cannot show the glitch that this would allow.
+
 ## Correlator through the stock flow
 
 `make flow` (and the bench `flow` in signoff/prelume.toml) runs flow/run.sh. The script takes rtl/correlator.sv through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, settings in flow/config.mk, constraints in flow/constraint.sdc) into build/flow, from synthesis to the final GDS. It then times the routed design in one OpenSTA session for each corner, with only that corner's Liberty loaded and the flow's extracted parasitics (6_final.spef), reports power in a third session at the typical library, and runs the kit's KLayout DRC on 6_final.gds on one thread. scripts/flow_figures.py reads those reports and prints the figures. It fails on a missing report, a missing section, a line it cannot read, or a check_setup complaint, and its tests are in tests/test_flow_figures.py.
@@ -451,8 +470,10 @@ The ports are constrained as follows.
 | WAKE, BIT, BIT_STB | output delay 0 to 25 ns, 10 fF load | captured by the host on the same clock |
 | DOUT | driven by sg13g2_inv_1, at most 2 ns to its flop, no hold check | asynchronous from the slicer's kit inverter, into the two-flop synchroniser |
 | RST_N | at most 2 ns to its flops, no hold or removal check | asynchronous reset into the reset synchroniser |
+| RATE_HOLD, LEAK_N | output delay 0, 10 fF load, no hold check | switches in the threshold block, which has no clock |
+| RATE to RATE_HOLD | at most 30 ns from the launch edge | the host's 25 ns and 5 ns through the correlator's gates |
 
-The only exception is the last pair of rows. DOUT and RST_N have no clock relation, so a setup or hold check against clk would mean nothing. We bound their delay with set_max_delay -ignore_clock_latency and drop their hold checks with set_false_path -hold.
+DOUT and RST_N have no clock relation, so a setup or hold check against clk would mean nothing. We bound their delay with set_max_delay -ignore_clock_latency and drop their hold checks with set_false_path -hold. The threshold block samples nothing on clk either, so RATE_HOLD and LEAK_N keep only the setup check against the period, which any flop meets, and their hold checks are dropped. The path from RATE to RATE_HOLD has no flop at all. OpenSTA counts RATE's input delay in a set_max_delay from the port, so the bound is the host's budget plus 5 ns.
 
 ### Results
 
@@ -482,9 +503,30 @@ One run of `make flow` took 149.7 s of user and 17.8 s of system time (2.8 CPU m
 
 The rows flow_violations, flow_setup, flow_hold, flow_drc and logic_power were judged by `signoff sim signoff/prelume.toml flow --corner tt --samples 0 -j 1`, which printed every one of them met (logic_power is only reported). `signoff run --only` selects whole groups, and the group spec holds every bench of the chain, so it was not run. No failure was met in the flow itself, and the first run routed clean.
 
+### With the threshold controls
+
+RATE_HOLD and LEAK_N (commit e3f55e9) add 20 flip-flops, and `FLOW_CORES=1 bash flow/run.sh` on that commit gave the figures below. The run routed clean, and the kit's DRC found no errors.
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack, 5% derate (ns) | 1.638 | 1.853 |
+| Worst hold slack, 5% derate (ns) | 0.377 | 0.130 |
+
+| Figure | Value |
+|---|---|
+| Violations after detailed routing | 0 |
+| Antenna violations after detailed routing | 0 nets |
+| Errors of the kit's DRC on 6_final.gds | 0 |
+| Cells | 411, with 64 flip-flops, 17 clock buffers and 9 hold buffers (fill cells aside) |
+| Cell area | 6461 um2 |
+| Core area | 14230 um2 |
+| Power at the typical library (1.20 V, 25 C), 8 MHz | 46.2 uW: 31.6 flip-flops, 9.4 clock tree, 5.2 other logic |
+
+The worst setup slack still belongs to the 2 ns bound on RST_N. RATE to RATE_HOLD takes 1.80 ns at slow and has 3.20 ns of slack against its 5 ns. Most of that delay is two hold buffers that the flow put on the RATE pin for its paths into the flops, which the path to RATE_HOLD shares. The power grows by 13.9 uW, nearly all of it the clock into the new flip-flops and the larger clock tree, because the workload holds RATE steady and DOUT changes rarely.
+
 ### Planted logic fault
 
-tests/faults/correlator_guard_bound.patch compares the zero-run counter with the guard length by > instead of >=. The counter stops at GUARD_BITS, so while the slot chain runs no rise can start a new frame, and a frame sent eight idle bits after another one is missed. `make -s logic` on a patched copy of the tree gives 18 failures, every case with eight idle bits between two frames at both rates, against 0 on the clean tree (3.7 CPU minutes each). signoff's fault run of logic_bench on its own patched copy gave the same 18 (`signoff run signoff/prelume.toml --only faults -j 2`). That command also starts a clean run of every spec bench to compare against, so it was stopped once the patched run had finished.
+tests/faults/correlator_guard_bound.patch compares the zero-run counter with the guard length by > instead of >=. The counter stops at GUARD_BITS, so while the slot chain runs no rise can start a new frame, and a frame sent eight idle bits after another one is missed. `make -s logic` on a patched copy of the tree gives 18 failures, every case with eight idle bits between two frames at both rates, against 0 on the clean tree (3.7 CPU minutes each). With RATE_HOLD and LEAK_N in the correlator the patch's hunk moved five lines down (it now starts at line 107), and on commit e3f55e9 a patched copy still gives 18 failures in `make logic`, against 0 on the clean tree. signoff's fault run of logic_bench on its own patched copy gave the same 18 (`signoff run signoff/prelume.toml --only faults -j 2`). That command also starts a clean run of every spec bench to compare against, so it was stopped once the patched run had finished.
 
 The flow bench costs about 2.7 CPU minutes a run. The clean CI run of b1c4855 (see CPU time of CI) printed 146.4 CPU minutes with the flow, the model and both new faults in it; by then the logic bench ran under Verilator (below).
 
