@@ -1,5 +1,5 @@
 * bbamp: capacitive-feedback baseband amplifier, gain Cin/Cf = 31.6
-.subckt bbamp det_p det_n out fb iamp rate por vdda vssa
+.subckt bbamp det_p det_n out fb iamp por vdda vssa
 
 * input and feedback capacitors
 * Cin loads the detector pole, so it is kept small: 0.8 pF puts the pole at about 100 ns with
@@ -28,15 +28,12 @@ xpor_n por_n por vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 * bias mirror
 * The bypass keeps the PMOS gates on VDDA at a few MHz. Without it iamp lagged VDDA by 5%
 * at 5 MHz, and xload fed the resulting current ripple into out.
-xdiode iamp iamp vdda vdda sg13_lv_pmos w=4u l=2u       $ unit of the PMOS copies, 2 uA at rate 1
+xdiode iamp iamp vdda vdda sg13_lv_pmos w=4u l=2u       $ unit of the PMOS copies, 2 uA
 xciamp iamp vdda cap_cmim w=36.5u l=36.5u               $ 2 pF
 
 * internal reference
 * ref is a strong-inversion Vgs less a weak-inversion Vgs, about 0.21 to 0.35 V over corners.
-* Its feed is topped up at rate 0, so the idle level of out does not move with rate.
-xref_feed ref_g iamp vdda vdda sg13_lv_pmos w=1u l=2u   $ 0.5 uA at rate 1
-xref_boost ref_g iamp ref_sw vdda sg13_lv_pmos w=7u l=2u $ 7 x 1/16 at rate 0, back to 0.5 uA
-xref_sw ref_sw rate vdda vdda sg13_lv_pmos w=2u l=0.13u
+xref_feed ref_g iamp vdda vdda sg13_lv_pmos w=1u l=2u   $ 0.5 uA
 xref_diode ref_g ref_g vssa vssa sg13_lv_nmos w=0.5u l=10u   $ W/L 1/20: strong inversion
 xref_follow vdda ref_g ref vssa sg13_lv_nmos w=10u l=0.5u    $ W/L 20: weak inversion
 xref_sink ref ref_g vssa vssa sg13_lv_nmos w=0.5u l=10u      $ copy of the diode
@@ -52,21 +49,15 @@ xmir stage1 mir vssa vssa sg13_lv_nmos w=2u l=2u
 * Currents injected into out above the 1.3 MHz crossover see the open-loop output
 * impedance, so the stage runs at 8 uA to lower it.
 * The threshold's offset current is taken out of out again by bias, so the stage carries exactly
-* 4x the mirror at both rates and its input offset does not move when the rate changes.
+* 4x the mirror and its input offset does not depend on the offset current.
 xdrive out stage1 vssa vssa sg13_lv_nmos w=8u l=2u      $ 4x the mirror, against the 8 uA load
 xload out iamp vdda vdda sg13_lv_pmos w=16u l=2u        $ 8 uA, wide for a 0.18 V drop at the top of the swing
 
-* Miller capacitors
+* Miller capacitor
 * The closed loop runs at about a thirtieth of the unity-gain frequency, so the Miller capacitor
-* sets the baseband width at rate 1: 40 fF gives about 4.5 MHz, well above the detector pole.
+* sets its width: 40 fF gives about 4.5 MHz, well above the detector pole, so the loop recovers
+* quickly from overload. The band of each rate is set after it, in front of the slicer.
+* The amplifier runs at full current at both rates: at an eighth of it, at 125 kb/s, its own
+* thermal noise inside the data's band was most of the slicer's noise.
 xcc stage1 out cap_cmim w=5.1u l=5.1u                   $ 40 fF: 160 MHz with 40 uS
-xcc_slow stage1 miller2 cap_cmim w=10.3u l=10.3u        $ switched in at rate 0
-xcc_on miller2 rate_n out vssa sg13_lv_nmos w=1u l=0.5u $ its Ron puts a zero above 30 MHz
-* The free plate is held at ref, near the idle level of out, at rate 1. It cannot float below
-* ground and turn xcc_on on, and the plate moves little when the rate changes.
-xcc_park miller2 rate ref vssa sg13_lv_nmos w=0.3u l=0.5u
-
-* rate inverter
-xinv_p rate_n rate vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xinv_n rate_n rate vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 .ends bbamp

@@ -1,5 +1,5 @@
-* bias: cascode mirrors from IREF, detector base bias, rate switching, power-on pulse
-.subckt bias iref rate vb iamp icmp ioff isink ithr por vdda vssa
+* bias: cascode mirrors from IREF, detector base bias, power-on pulse
+.subckt bias iref vb iamp icmp ioff isink ithr por vdda vssa
 
 * NMOS reference, wide-swing cascode
 * The two diodes give IREF a path while vcn and the cascodes are still off, at power-up and
@@ -42,12 +42,9 @@ xmp_vb vbd vgp vdda vdda sg13_lv_pmos w=8u l=4u ng=4       $ 4 PMOS units: 2 uA;
 xq_vb vbd vbd vssa vssa npn13G2 Nx=1 selft=0               $ quarter of Q1 and Q2 (Nx=4 each): 8 uA there
 xrvb vbd vb vssa rhigh w=0.5u l=9u                         $ 30 kohm: the base current drops under 1 mV
 
-* amplifier current: 2 uA at rate 1, 0.25 uA at rate 0
-xmn_amp0 na0 iref vssa vssa sg13_lv_nmos w=1u l=4u         $ 1 unit: 0.25 uA, always on
-xmn_amp0_c iamp vcn na0 vssa sg13_lv_nmos w=2u l=0.5u
-xmn_amp1 na1 iref vssa vssa sg13_lv_nmos w=7u l=4u ng=7    $ 7 units: 1.75 uA
-xmn_amp1_c na1s vcn na1 vssa sg13_lv_nmos w=4u l=0.5u
-xmn_amp1_s iamp rate na1s vssa sg13_lv_nmos w=1u l=0.13u   $ rate switch, in the cascode's drain
+* amplifier current, the same at both rates
+xmn_amp na iref vssa vssa sg13_lv_nmos w=8u l=4u ng=8      $ 8 units: 2 uA
+xmn_amp_c iamp vcn na vssa sg13_lv_nmos w=4u l=0.5u
 
 * comparator current
 xmn_cmp ncm iref vssa vssa sg13_lv_nmos w=4u l=4u ng=4     $ 4 units: 1 uA
@@ -66,7 +63,7 @@ xmp_off1_c ioff vcp po1 vdda sg13_lv_pmos w=2u l=0.5u
 
 * offset current return, out of bbout
 * Without it the amplifier's second stage sinks the offset current as well as its load, and the
-* ratio between the two changed with the rate, so bbout jumped at every rate change.
+* ratio between the two moved the amplifier's input offset.
 * Not cascoded: bbout idles at 0.21 V at ss_cold.
 xmn_sink isink iref vssa vssa sg13_lv_nmos w=4u l=4u ng=4   $ 4 units: 1 uA
 

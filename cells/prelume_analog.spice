@@ -8,10 +8,10 @@ xl1 r1 vssa ind_q15 l=8n
 xl2 r2 vb ind_q15 l=8n
 
 * bias
-xbias iref rate vb iamp icmp ioff bbout ithr por vdda vssa bias
+xbias iref vb iamp icmp ioff bbout ithr por vdda vssa bias
 
 * baseband
-xamp det_p det_n bbout fb iamp rate por vdda vssa bbamp
+xamp det_p det_n bbout fb iamp por vdda vssa bbamp
 xthr bbout dout ioff ithr thr hold leak_n rate por vdda vssa threshold
 xcmp bbout thr icmp hold rate dout vdda vssa vddd vssd comparator
 

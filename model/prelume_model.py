@@ -1020,6 +1020,7 @@ def evaluate(corner, streams, count, workdir):
             raise ModelError(f"counted noise crossings are {ratio:.2f} times Rice's rate at rate {rate}")
         figures[f"rice_check{suffix}"] = ratio
 
+    figures["sensitivity_125k_lead_db"] = figures["sensitivity_dbm"] - figures["sensitivity_125k_dbm"]
     fast = Baseband(corner, 1)
     figures["fall_at_max_input_bits"] = fall_delay(fast, MAX_INPUT_DBM)
     error, model, transistor = step_error(fast, corner["step_trace"], STEP_WIDTH)

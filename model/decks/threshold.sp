@@ -13,7 +13,7 @@ vdout dout 0 dc 0 pwl(0 0 1u 0 1.01u {vdd})
 vleak leak_n 0 {vdd}
 vhold hold 0 0
 
-xbias iref rate vb iamp icmp ioff bbout ithr por vdda 0 bias
+xbias iref vb iamp icmp ioff bbout ithr por vdda 0 bias
 xthr bbout dout ioff ithr thr hold leak_n rate por vdda 0 threshold
 vpark_amp iamp vdda 0
 vpark_cmp icmp vdda 0
