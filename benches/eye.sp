@@ -24,8 +24,9 @@ rsrc emf rfin 50
 
 xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
 
-* no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
-bleak leak_n 0 v = v(vddd) - v(dout)
+* no rate change; the leak is on in the operating point, as in the correlator's reset, and off
+* from 1 us, since no run of ones here is long enough for the correlator to enable it
+vleak leak_n 0 dc 0 pwl(0 0 1u 0 1.01u {vdd})
 
 .control
 save v(env) v(dout)
