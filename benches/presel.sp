@@ -22,8 +22,8 @@ xl1 r1 0 ind_q15 l=8n
 xl2 r2 vb ind_q15 l=8n
 
 * bbamp input capacitors, their far ends at virtual ground
-xcin_p det_p 0 cap_cmim w=23u l=23u
-xcin_n det_n 0 cap_cmim w=23u l=23u
+xcin_p det_p 0 cap_cmim w=35.64u l=35.64u
+xcin_n det_n 0 cap_cmim w=35.64u l=35.64u
 
 .control
 op

@@ -2,26 +2,35 @@
 .subckt bbamp det_p det_n out fb iamp rate por vdda vssa
 
 * input and feedback capacitors
-* Cin loads the detector pole, so it is kept small: 0.8 pF puts the pole at about 100 ns with
-* rf_core's 22 kohm and 3.9 pF, which shortens the recovery after a strong burst.
-xcin_p det_p inn cap_cmim w=23u l=23u                   $ 0.8 pF
-xcf_p fb inn cap_cmim w=4.05u l=4.05u                   $ 25 fF, Cin/Cf = 31.6 with edges
-xcin_n det_n inp cap_cmim w=23u l=23u                   $ same as the inverting side
-xcf_n inp vssa cap_cmim w=4.05u l=4.05u
+* The pseudo-resistor across Cf sets the high-pass corner, so Cf is 2.4 times the 25 fF that the
+* gain needs and Cin grows with it. Cin and rf_core's 2.8 pF collector capacitors load each
+* detector output with 4.7 pF, about 100 ns with 22 kohm. Cin stops at 1.9 pF because inn follows
+* det_p in overload and leaves only the collector capacitor. With 3.2 pF the detector fell under
+* the rail at ff_hot too soon after a strong pulse for the model to fit its decay.
+xcin_p det_p inn cap_cmim w=35.64u l=35.64u             $ 1.91 pF
+xcf_p fb inn cap_cmim w=6.30u l=6.30u                   $ 61 fF, Cin/Cf = 31.6 with edges
+xcin_n det_n inp cap_cmim w=35.64u l=35.64u             $ same as the inverting side
+xcf_n inp vssa cap_cmim w=6.30u l=6.30u
 
 * pseudo-resistors
-* Each input gate leaks about 1 pA (5 pA at ff_hot) into its node, and that current
-* biases the pseudo-resistor, so both sides are built alike and the drops cancel at out.
-* The conducting direction is the leak's. A long, narrow device keeps the zero-bias
-* conductance low at ff_hot, so the high-pass corner stays under 100 Hz.
-xpr_p fb fb inn fb sg13_lv_pmos w=0.15u l=10u
-xpr_n ref ref inp ref sg13_lv_pmos w=0.15u l=10u
+* Each input gate leaks about 1.6 pA (0.5 pA at ss_cold, 4.4 pA at ff_hot) into its node, and
+* that current biases the pseudo-resistor, so both sides are built alike and the drops cancel at
+* out. The conducting direction is the leak's. At ff_hot the device's own zero-bias current is
+* about as large as the leak and adds to its conductance, hence the long, narrow device.
+* At some lengths (50 um here, 20 and 25 um with other sizes around it) ngspice found an ss_cold
+* operating point only through its transient fallback, which every bench refuses.
+xpr_p fb fb inn fb sg13_lv_pmos w=0.15u l=30u           $ 590 Hz at ff_hot, 950 Hz with l = 10 um
+xpr_n ref ref inp ref sg13_lv_pmos w=0.15u l=30u
 
 * start-up switches
-* PMOS in a well on VDDA, so no junction on the inputs can forward-bias. NMOS switches here
-* put an n+ drain on each input, which clamped inn at -0.2 V in overload and stored the charge.
-xsu_p inn por_n fb vdda sg13_lv_pmos w=2u l=0.13u
-xsu_n inp por_n ref vdda sg13_lv_pmos w=2u l=0.13u
+* Each PMOS sits in a well on the far end of its pseudo-resistor (fb, ref), as the
+* pseudo-resistor does, so it adds no new kind of junction to an input. In a well on VDDA a
+* 2 um switch leaked 16 pA into each input at ff_hot. Here, without the body effect, a minimum
+* switch leaks 0.3 pA and still closes well within the power-on pulse.
+* NMOS switches here put an n+ drain on each input, which clamped inn at -0.2 V in overload and
+* stored the charge.
+xsu_p inn por_n fb fb sg13_lv_pmos w=0.15u l=0.13u
+xsu_n inp por_n ref ref sg13_lv_pmos w=0.15u l=0.13u
 xpor_p por_n por vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xpor_n por_n por vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
@@ -49,12 +58,13 @@ xmir_d mir mir vssa vssa sg13_lv_nmos w=2u l=2u
 xmir stage1 mir vssa vssa sg13_lv_nmos w=2u l=2u
 
 * second stage
-* Currents injected into out above the 1.3 MHz crossover see the open-loop output
-* impedance, so the stage runs at 8 uA to lower it.
+* Currents injected into out near the loop's crossover see the open-loop output impedance, and
+* Cf adds 60 fF to out, so the stage runs at 10 uA. At 8 uA the 5 MHz supply rejection was
+* 0.9 dB worse at ff_hot.
 * The threshold's offset current is taken out of out again by bias, so the stage carries exactly
-* 4x the mirror at both rates and its input offset does not move when the rate changes.
-xdrive out stage1 vssa vssa sg13_lv_nmos w=8u l=2u      $ 4x the mirror, against the 8 uA load
-xload out iamp vdda vdda sg13_lv_pmos w=16u l=2u        $ 8 uA, wide for a 0.18 V drop at the top of the swing
+* 5x the mirror at both rates and its input offset does not move when the rate changes.
+xdrive out stage1 vssa vssa sg13_lv_nmos w=10u l=2u     $ 5x the mirror, against the 10 uA load
+xload out iamp vdda vdda sg13_lv_pmos w=20u l=2u        $ 10 uA, wide for a 0.18 V drop at the top of the swing
 
 * Miller capacitors
 * The closed loop runs at about a thirtieth of the unity-gain frequency, so the Miller capacitor

@@ -55,8 +55,8 @@ xrl_n1 vdda det_n vssa rhigh w=0.5u l=13.61u
 xrl_n2 vdda det_n vssa rhigh w=0.5u l=13.61u
 
 * collector bypass to vdda
-* 3.9 pF plus bbamp's 1.6 pF Cin puts the detector pole near 1.3 MHz with 22 kohm.
-xcc_p det_p vdda cap_cmim w=51u l=51u
-xcc_n det_n vdda cap_cmim w=51u l=51u
+* 2.8 pF and bbamp's 1.9 pF Cin load each collector with 4.7 pF, about 100 ns with 22 kohm.
+xcc_p det_p vdda cap_cmim w=43.12u l=43.12u
+xcc_n det_n vdda cap_cmim w=43.12u l=43.12u
 
 .ends rf_core

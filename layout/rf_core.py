@@ -26,7 +26,7 @@ CK = 16.55
 C2 = 16.57
 CVB_W = 69.7
 CVB_L = 47.8
-CC = 51.0
+CC = 43.12
 
 # rhigh segments, w = 0.5 um
 BLEED = 34.0

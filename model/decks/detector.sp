@@ -20,8 +20,8 @@ xl1 r1 0 ind_q15 l=8n
 xl2 r2 vb ind_q15 l=8n
 
 * amplifier inputs, their far ends at virtual ground, and the wire estimate
-xcin_p det_p 0 cap_cmim w=23u l=23u
-xcin_n det_n 0 cap_cmim w=23u l=23u
+xcin_p det_p 0 cap_cmim w=35.64u l=35.64u
+xcin_n det_n 0 cap_cmim w=35.64u l=35.64u
 cwire_p det_p 0 20f
 cwire_n det_n 0 20f
 

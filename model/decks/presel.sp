@@ -17,8 +17,8 @@ rsrc src rfin 50
 xcore rfin r1 r2 vb det_p det_n vdda 0 rf_core
 xl1 r1 0 ind_q15 l=8n
 xl2 r2 vb ind_q15 l=8n
-xcin_p det_p 0 cap_cmim w=23u l=23u
-xcin_n det_n 0 cap_cmim w=23u l=23u
+xcin_p det_p 0 cap_cmim w=35.64u l=35.64u
+xcin_n det_n 0 cap_cmim w=35.64u l=35.64u
 
 .control
 op
