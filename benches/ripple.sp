@@ -18,7 +18,7 @@ xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
 vleak leak_n 0 dc 0 pwl(0 0 1u 0 1.01u {vdd})
 
 .control
-save v(dout) v(vddd) v(bbout) v(xana.thr)
+save v(dout) v(vddd) v(bbout) v(xana.thr) v(xana.xcmp.band)
 * The print step is also the step ceiling. The 2 ns edges are breakpoints of the source, and the
 * truncation error sets the step after each of them. At 20 ns the ceiling hardly binds: at tt it
 * gives the margin of a 10 ns ceiling within 0.01 mV, with 10% fewer points, and 40 ns gives the
