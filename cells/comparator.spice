@@ -9,8 +9,8 @@ xmp_tail tail icmp vdda vdda sg13_lv_pmos w=8u l=2u ng=4    $ 2 uA tail
 * The main pair sees bbout through one RC pole scaled with the rate, so the amplifier's loop stays
 * wide for overload recovery while its noise and supply ripple above the data's band are cut.
 * The veto below still works on bbout itself. Nothing here draws DC, so thr - bbout is unchanged.
-xrb_1 inp band_mid vssa rhigh w=0.5u l=34u b=0               $ 100 kohm: 1.6 MHz with xcb at rate 1
-xrb_0 band_mid band vssa rhigh w=0.5u l=250u b=0             $ 740 kohm more at rate 0: 190 kHz
+xrb_1 inp band_mid vssa rhigh w=0.5u l=17u b=0              $ 50 kohm: 2.5 MHz with xcb at rate 1
+xrb_0 band_mid band vssa rhigh w=0.5u l=267u b=0             $ 790 kohm more at rate 0: 160 kHz
 xrb_sw band_mid rate band vssa sg13_lv_nmos w=0.5u l=0.13u   $ shorts xrb_0 at rate 1
 xcb band vssa cap_cmim w=25.8u l=25.8u                       $ 1 pF
 

@@ -12,7 +12,7 @@ xbias iref vb iamp icmp ioff bbout ithr por vdda vssa bias
 
 * baseband
 xamp det_p det_n bbout fb iamp por vdda vssa bbamp
-xthr bbout dout ioff ithr thr hold leak_n rate por vdda vssa threshold
+xthr bbout dout ioff ithr thr hold leak_n por vdda vssa threshold
 xcmp bbout thr icmp hold rate dout vdda vssa vddd vssd comparator
 
 * wire estimates

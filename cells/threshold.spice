@@ -1,5 +1,5 @@
 * threshold: bbout + I Roff, averaged only while DOUT is low, with a slow leak after long runs of ones
-.subckt threshold bbout dout ioff ithr thr hold leak_n rate por vdda vssa
+.subckt threshold bbout dout ioff ithr thr hold leak_n por vdda vssa
 
 * offset
 * Roff is rhigh of the detector loads' width, so I Roff tracks Ic RL over corners.
@@ -8,18 +8,16 @@ xroff ioff bbout vssa rhigh w=0.5u l=12u b=0     $ 40 kohm, about 2 RL: 1 uA giv
 * tails from the 0.25 uA of ithr
 * Every NMOS that carries them is long and narrow: at ff_hot an lv NMOS leaks about
 * 10 nA per square at zero gate voltage, which would swamp a nanoamp mirror.
+* The averager keeps its 60 nA at both rates. It works only while DOUT is low, when bbout is at
+* its no-carrier level, so it follows no data at either rate. At an eighth of it, at 125 kb/s,
+* the mirror's leakage through a run of ones at ff_hot (about 9 mV over eleven bits) was
+* restored by only a tenth in each zero, so back-to-back 0xFF frames walked thr down.
 xmp_d ithr ithr vdda vdda sg13_lv_pmos w=8u l=4u
-xmp_t0 tsum ithr vdda vdda sg13_lv_pmos w=0.24u l=4u    $ ~7.5 nA, rate 0 tail
-xmp_t1 t1 ithr vdda vdda sg13_lv_pmos w=1.7u l=4u       $ ~52 nA more at rate 1
-xmp_t1s tsum rateb t1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ rate switch
+xmp_t tsum ithr vdda vdda sg13_lv_pmos w=1.94u l=4u     $ ~60 nA, averager tail
 xmp_tl tleak ithr vdda vdda sg13_lv_pmos w=0.15u l=6u   $ ~3 nA, leak tail
 
-* rate inverter
-xmp_rb rateb rate vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xmn_rb rateb rate vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-
 * averaging transconductor, on while DOUT is low
-* Subthreshold pair, gm = I / (2 n Vt): about 0.8 uS at rate 1, so about 12 us with cavg.
+* Subthreshold pair, gm = I / (2 n Vt): about 0.8 uS, so about 12 us with cavg.
 * Its output is thr itself, so the pair follows ofs with no DC current into the averager.
 xmp_g tmain dout tsum vdda sg13_lv_pmos w=0.3u l=1u     $ DOUT gate, long for low leakage when off
 xmp_a da ioff tmain vdda sg13_lv_pmos w=4u l=4u         $ 16 um2 for offset
@@ -36,9 +34,9 @@ xmn_lb thr da vssa vssa sg13_lv_nmos w=0.5u l=20u
 xmp_le tmain leak_n tleak vdda sg13_lv_pmos w=0.15u l=2u
 
 * rate-change hold
-* The amplifier's bias steps eightfold at a rate change, so bbout kicks before its loop settles and
-* its input offset moves. The correlator raises hold with RATE for 5 us. It keeps DOUT low, and it
-* ties thr to the offset node, so the threshold starts again from the new bbout.
+* At a rate change the band filter's switch puts its charge on the slicer input, and the filter
+* settles with its new time constant. The correlator raises hold with RATE for 5 us. It keeps
+* DOUT low, and it ties thr to the offset node, so the threshold starts again from bbout.
 xmn_track thr hold ioff vssa sg13_lv_nmos w=0.3u l=1u
 
 * start-up precharge

@@ -809,9 +809,10 @@ def characterise(workdir, header, netlist):
     # With DOUT high and the leak off, thr moves only by the leakage on its node, a current that
     # barely depends on bbout, so it is taken as a constant drift.
     corner["hold_drift"] = printed(log, "thr_drift")
-    corner["tau_average"] = {1: averager(read_table(workdir / "threshold_on_rate1.txt", 3)),
-                             0: averager(read_table(workdir / "threshold_on_rate0.txt", 3))}
-    corner["tau_leak"] = averager(read_table(workdir / "threshold_off_rate1.txt", 3))
+    # The averager does not change with the rate.
+    tau = averager(read_table(workdir / "threshold_on.txt", 3))
+    corner["tau_average"] = {1: tau, 0: tau}
+    corner["tau_leak"] = averager(read_table(workdir / "threshold_off.txt", 3))
 
     thr_idle = corner["bbout_idle"][1] + corner["offset"][1]
     log = run_deck("comparator", workdir, header, netlist, {"thr_idle": thr_idle, "bbout_idle": corner["bbout_idle"][1]})

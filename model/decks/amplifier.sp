@@ -19,7 +19,7 @@ vdet_n det_n 0 dc {vdd - 0.35} ac 0.5 pwl(0 {vdd - 0.35} 1u {vdd - 0.35} 6u {vdd
 * the blocks as in prelume_analog, without the RF core
 xbias iref vb iamp icmp ioff bbout ithr por vdda 0 bias
 xamp det_p det_n bbout bbout iamp por vdda 0 bbamp
-xthr bbout dout ioff ithr thr hold leak_n rate por vdda 0 threshold
+xthr bbout dout ioff ithr thr hold leak_n por vdda 0 threshold
 xcmp bbout thr icmp hold rate dout vdda 0 vddd 0 comparator
 cwire_bbout bbout 0 30f
 cwire_thr thr 0 15f

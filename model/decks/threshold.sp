@@ -2,8 +2,6 @@
 
 vdda vdda 0 {vdd}
 iref vdda iref 1u
-vrate rate_src 0 {vdd}
-rrate rate_src rate 1k
 
 * bbout at its idle level from the chain run; DOUT low (averager on), leak off and no hold to start
 * At 1 us DOUT goes high and bbout steps by a one of hold_step, which thr must not follow with the leak off;
@@ -14,7 +12,7 @@ vleak leak_n 0 {vdd}
 vhold hold 0 0
 
 xbias iref vb iamp icmp ioff bbout ithr por vdda 0 bias
-xthr bbout dout ioff ithr thr hold leak_n rate por vdda 0 threshold
+xthr bbout dout ioff ithr thr hold leak_n por vdda 0 threshold
 vpark_amp iamp vdda 0
 vpark_cmp icmp vdda 0
 cwire_thr thr 0 15f
@@ -27,9 +25,9 @@ cwire_ioff ioff 0 20f
 .control
 op
 ac dec 40 0.1 10meg
-wrdata threshold_on_rate1.txt v(thr)
+wrdata threshold_on.txt v(thr)
 
-* thr against ioff through the run of ones, leak off
+* thr through the run of ones, leak off
 tran 100n $&t_run
 meas tran thr_start find v(thr) at=0.9u
 meas tran thr_held find v(thr) at=$&t_run
@@ -41,13 +39,7 @@ alter vdout dc=$&supply
 alter vleak dc=0
 op
 ac dec 40 0.1 10meg
-wrdata threshold_off_rate1.txt v(thr)
+wrdata threshold_off.txt v(thr)
 
-alter vrate dc=0
-alter vdout dc=0
-alter vleak dc=$&supply
-op
-ac dec 40 0.1 10meg
-wrdata threshold_on_rate0.txt v(thr)
 .endc
 .end
