@@ -55,7 +55,8 @@ xmn_thr nth iref vssa vssa sg13_lv_nmos w=1u l=4u          $ 1 unit: 0.25 uA
 xmn_thr_c ithr vcn nth vssa sg13_lv_nmos w=2u l=0.5u
 
 * offset current: 1 uA at both rates
-* Halving it at rate 0 left thr only 8 mV above bbout at ff_hot.
+* It gives 25 mV at ff_hot, where I Roff is smallest. Rate 0 keeps it: 0.75 uA left a mismatch
+* sample at ff_hot within 0.6 mV of the 16 mV that false wakes at that rate need.
 xmp_off0 po0 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ 1 PMOS unit: 0.5 uA
 xmp_off0_c ioff vcp po0 vdda sg13_lv_pmos w=2u l=0.5u
 xmp_off1 po1 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ second unit
