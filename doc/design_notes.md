@@ -8,13 +8,13 @@ These notes record where the design departs from the plan, and each design failu
 
 **Passband centre (stretch).** With every tank capacitor a MIM, the centre error is 1.2% at tt, 3.2% at ss_cold and 6.2% at ff_hot on the extracted core, so the 4% stretch is missed at ff_hot. Meeting it needs capacitance that does not track the MIM corners, or a trim (see "Margin over the whole range").
 
-**Detector loads.** The plan's Ic RL of 0.35 V (44 kohm) assumed 8.6 dB of preselector gain. With 12 dB the -40 dBm step at bbout was 641 mV at tt, bbout reached 0.92 V, and DOUT fell 0.86 us after the carrier stopped (a 1 us pulse in a scratch run of the chain at tt), which nearly closed the eye of a zero after the preamble. The loads are now 22 kohm (Ic RL = 0.18 V at tt) with 3.9 pF collector capacitors, which keep the 1.3 MHz detector pole. A 1 us pulse then gives a 324 mV step, DOUT rises 0.14 us after the carrier and falls 0.68 us after it (same scratch run). Roff stays at 40 kohm of the same rhigh width, about twice RL, so the offset keeps its 40 mV at tt and still tracks the loads.
+**Detector loads.** The plan's Ic RL of 0.35 V (44 kohm) assumed 8.6 dB of preselector gain. With 12 dB the -40 dBm step at bbout was 641 mV at tt, bbout reached 0.92 V, and DOUT fell 0.86 us after the carrier stopped (a 1 us pulse in a scratch run of the chain at tt), which nearly closed the eye of a zero after the preamble. The loads are now 22 kohm (Ic RL = 0.18 V at tt) with 3.9 pF collector capacitors, which keep the 1.3 MHz detector pole (2.8 pF since "A quieter baseband", where Cin grew to 1.9 pF). A 1 us pulse then gives a 324 mV step, DOUT rises 0.14 us after the carrier and falls 0.68 us after it (same scratch run). Roff stays at 40 kohm of the same rhigh width, about twice RL, so the offset keeps its 40 mV at tt and still tracks the loads.
 
 **Detector base bias.** vb is a diode-connected npn13G2 (Nx = 1) fed 2 uA by a plain long-channel PMOS, without a cascode. At ss_cold the diode sits near 0.78 V, which leaves too little of 1.08 V for a cascode. Q1 and Q2 (Nx = 4) carry 8.0, 7.9 and 8.5 uA at tt, ss_cold and ff_hot.
 
-**Amplifier pseudo-resistors.** Each side uses one diode-connected PMOS that conducts in the direction of the input gates' leakage, since a back-to-back pair needed about 0.5 V to pass 0.3 pA at -40 C and starved the tail. The high-pass corner is set by that leakage and by the off-state leakage of the start-up switches across the pseudo-resistors: 570 Hz at tt, 170 Hz at ss_cold and 5.5 kHz at ff_hot at rate 1 (the model's amplifier runs, see System model). An earlier figure of 80 Hz at ff_hot predates the PMOS start-up switches. The reference feed of the amplifier keeps 0.5 uA at rate 0 (the rest of the OTA divides by 8), so bbout idles at the same level at both rates: 0.28 V at tt, 0.21 V at ss_cold and 0.35 V at ff_hot.
+**Amplifier pseudo-resistors.** Each side uses one diode-connected PMOS that conducts in the direction of the input gates' leakage, since a back-to-back pair needed about 0.5 V to pass 0.3 pA at -40 C and starved the tail. The high-pass corner is I_leak / (2 pi n Vt Cf). It was 570 Hz at tt, 170 Hz at ss_cold and 5.5 kHz at ff_hot, set mostly by the start-up switches' off-state leakage. Since "A quieter baseband" the switches are minimum PMOS in the wells of the pseudo-resistors' far ends, the pseudo-resistors are 30 um long and Cf is 61 fF, which gives 159 Hz, 61 Hz and 593 Hz at both rates (the model's amplifier runs). The amplifier no longer changes with the rate, so bbout idles at the same level at both rates: 0.28 V at tt, 0.21 V at ss_cold and 0.34 V at ff_hot.
 
-**Threshold averager.** The averager is a subthreshold transconductor whose output is thr itself, on a 10 pF capacitor: about 12 us at rate 1 and eight times longer at rate 0, with an always-on leak of about 3 nA. The plan's 50 us would need tail currents of a few nanoamps, and at ff_hot an lv NMOS leaks about 10 nA per square at zero gate voltage (see the failures below). Because the averager works only while DOUT is low, bbout is then at its no-carrier level, so the shorter time constant does not follow the data.
+**Threshold averager.** The averager is a subthreshold transconductor whose output is thr itself, on a 10 pF capacitor: about 12 us at both rates (eight times longer at rate 0 before "A quieter baseband"), with a leak of about 3 nA that the correlator enables only after more than 16 bits of DOUT high. The plan's 50 us would need tail currents of a few nanoamps, and at ff_hot an lv NMOS leaks about 10 nA per square at zero gate voltage (see the failures below). Because the averager works only while DOUT is low, bbout is then at its no-carrier level, so the shorter time constant does not follow the data.
 
 **Start-up.** The bias block makes a power-on pulse of 30 to 40 us after the supply ramp. While it is high, switches short both pseudo-resistors of the amplifier and precharge thr to the offset node. This answers review case S4.
 
@@ -720,3 +720,82 @@ Against the run of b1c4855 (146.4 CPU minutes) the trapezoidal rule took about 0
 | convergence deck, tt and ss_cold | the detector step 6.7% and 16% under the 2 ps run on the new band | Gear's numerical damping of the tanks at the carrier's step | trapezoidal rule with xtrtol 5 in every carrier bench |
 | layout, rf_core | KLayout DRC failed TM1.a (1.64 um minimum width) five times | the TopMetal1 feeds beside C1 were drawn from C1's side less 4 um, 0.9 um wide once C1 shrank to 4.9 um | feeds 2 um wide about C1's centre |
 | rf_core sign-off, presel_tap_swap fault | the planted fault did not apply | its patch carried the tap lines and comments of the old preselector as context | patch written again against the new tap |
+
+## A quieter baseband
+
+The overload repair had left the amplifier's closed loop about 4 MHz wide, so the slicer saw the OTA's noise and the supply ripple up to 10 MHz, and the high-pass corner was 5.5 kHz at ff_hot. We now keep the loop wide for recovery and set each rate's band after it, in front of the slicer, and the amplifier no longer changes with the rate. The figures below come from single runs of the schematic blocks with the extracted rf_core (`signoff sim signoff/prelume.toml BENCH --corner C --samples 0 -j 1`, commit 1ddf706 unless named), and the model's figures from its own block runs at the corner.
+
+### What changed
+
+| Block | Change | Why |
+|---|---|---|
+| comparator | an RC of rhigh and MIM in front of the main pair: 50 kohm and 1 pF at rate 1, 840 kohm at rate 0, one NMOS switch | the band of each rate without touching the loop; the veto and its peak follower stay on bbout |
+| bbamp | Cf 25 to 61 fF and Cin 0.8 to 1.9 pF (same gain), pseudo-resistors 10 to 30 um long, start-up switches of minimum size in the wells of the pseudo-resistors' far ends | the high-pass corner, which is I_leak / (2 pi n Vt Cf) |
+| bbamp | second stage 8 to 10 uA | the 61 fF on out cost 0.9 dB of 5 MHz supply rejection at ff_hot |
+| bbamp, bias | the amplifier runs at 2 uA at both rates; its Miller switch, reference boost and rate inverter are gone | nothing left to kick at a rate change, nine fewer MOSFETs |
+| rf_core | collector capacitors 3.9 to 2.8 pF, redrawn | the detector pole stays near 100 ns with the larger Cin |
+| threshold | the leak pair is gone; a 3 nA leak tail now feeds the averager's own pair past the DOUT gate, switched by LEAK_N from the correlator | a frozen thr through runs of ones (V26), and one mirror output on thr instead of two |
+| threshold | the averager keeps its 60 nA tail at rate 0 | at 7.5 nA the leakage of the mirror output walked thr down over back-to-back 0xFF frames |
+| threshold, correlator | the xor2 and the slow RC copy of RATE are gone; RATE_HOLD comes from the correlator | twelve MOSFETs fewer at every carrier point (V27) |
+
+The baseband went from 103 MOSFETs and one xor2 to 86 MOSFETs. One tt burst (`signoff sim signoff/prelume.toml burst --corner tt --samples 0 -j 1`) took 630.5 CPU s on commit dcc72bc and 504.0 CPU s on 1ddf706, both with 261.8k points, so a point now costs 1.92 ms against 2.41 ms.
+
+### Band, noise and supply rejection
+
+| Figure | tt | ss_cold | ff_hot | ss_hot_low |
+|---|---|---|---|---|
+| slicer band at 1 Mb/s (MHz) | 2.54 | 1.61 | 4.20 | 2.00 |
+| slicer band at 125 kb/s (kHz) | 164 | 104 | 274 | 137 |
+| noise at the slicer, 1 Mb/s (mV rms) | 2.80 | 2.67 | 3.02 | 2.91 |
+| noise at the slicer, 125 kb/s (mV rms) | 1.24 | 1.00 | 1.50 | 1.38 |
+| high-pass corner, both rates (Hz) | 159 | 61 | 593 | |
+| psr at 1 MHz / 5 MHz (dB) | -41.0 / -32.9 | -45.7 / -37.6 | -37.1 / -29.2 | -39.7 / -32.8 |
+
+rhigh's temperature coefficient and the resistor and capacitor corners spread the filter's band by 2.6 times between ss_cold and ff_hot. The first cut had 100 kohm at rate 1 (1.31 MHz at tt): the noise at 1 Mb/s fell from 3.7 to 2.5 mV at tt, but at ss_cold the band was 0.83 MHz, and the model's bit error rate rose to 1e-2 between -37 and -29 dBm, because after a strong one the slicer input fell too slowly for the next zero. With 50 kohm the noise is 2.7 to 3.0 mV and the sensitivity at 1 Mb/s is better at every corner (-47.38, -48.09 and -46.03 dBm against -46.91, -29.25 and -45.81 dBm). The supply rejection at 5 MHz at ss_hot_low went from -18.5 to -32.8 dB.
+
+At 125 kb/s the noise is under half that at 1 Mb/s, but not an eighth of its power. Most of it lies between the averager's corner and the filter's, and at 7.5 nA the averager followed bbout only up to about 2 kHz, so the pseudo-resistors' noise between 2 and 20 kHz reached the slicer. With the averager at 60 nA at both rates it follows to about 16 kHz, and the rate-0 noise fell from 1.60 to 1.24 mV at tt.
+
+### Threshold through runs of ones
+
+With the leak off, thr moves only by the leakage on its node while DOUT is high. The threshold deck of the model steps bbout by 30 mV with DOUT high and reads thr 88 us later: -22 mV/ms at tt, -14 mV/ms at ss_cold and -99 mV/ms at ff_hot, most of it the mirror output xmn_lb at 0.7 to 0.9 nA (its current hardly depends on W, L or the drain voltage here, scratch op runs). The leak pair added another 0.85 nA through its own mirror output, which is why it went. At ff_hot eleven ones at 125 kb/s lower thr by about 9 mV. With the averager at 7.5 nA a zero restored a tenth of that, so back-to-back 0xFF frames walked thr down and the model's bit error rate at 125 kb/s and ff_hot stayed near 1.3e-3 from -45 to -41 dBm. At 60 nA a zero restores more than half of it.
+
+### Offset at each rate
+
+A false wake needs a noise rise that starts the correlator and then two of the three preamble ones read high. For the worst address the rate is about f exp(-m^2 / 2 sigma^2) 3 Q(m / sigma)^2, with f the noise's rise rate (at most the slicer band). One in 10 s then needs m / sigma of 3.05 at 1 Mb/s (f about 2.5 MHz) and 2.8 at 125 kb/s (f about 160 kHz). With three offset sigmas toward the noise (the model's figure of comparator and threshold together), the offset must be at least:
+
+| Rate | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 Mb/s: 3 x offset sigma + 3.05 x noise (mV) | 7.2 + 8.5 = 15.8 | 8.6 + 8.1 = 16.7 | 6.4 + 9.2 = 15.6 |
+| 125 kb/s: 3 x offset sigma + 2.8 x noise (mV) | 7.2 + 3.5 = 10.7 | 8.6 + 2.8 = 11.4 | 6.4 + 4.2 = 10.6 |
+| offset, 1 uA through Roff (mV) | 39.1 | 57.7 | 25.3 |
+
+The project's row at rate 0 keeps its 16 mV, derived earlier with a hand figure of 2.9 mV for the comparator's sigma and 2.2 mV of noise. Both rates keep 1 uA. At ff_hot, where I Roff is smallest, the rate-0 offset used to collapse to 8 mV at half the current; its cause was the leak pair's mirror output and the 7.5 nA tail, and with both gone the rate-0 offset at ff_hot is 25.3 mV, the same as at rate 1. A rate-0 current of 0.75 uA was tried (scratch offset runs with ten samples at each corner): 30.0 mV at tt and 19.2 mV at ff_hot, but 16.5 mV in one ff_hot sample and an operating point at ss_cold that fell back to ngspice's transient solve, so it was not kept. The model gives false wakes of at most 2.2e-15 in 10 s at 1 Mb/s and 8.6e-79 at 125 kb/s.
+
+### Sensitivity
+
+| Rate | tt | ss_cold | ff_hot | ss_hot_low |
+|---|---|---|---|---|
+| 1 Mb/s (dBm) | -47.38 | -48.09 | -46.03 | -44.84 |
+| 125 kb/s (dBm) | -46.56 | -47.44 | -45.94 | -44.38 |
+
+The 125 kb/s stretch of -47 dBm is met at ss_cold only, and the slow rate is not yet the more sensitive one. With the same offset at both rates and a step that is the same at both (the detector settles within a bit either way), the lower noise at 125 kb/s buys only a few millivolts against an offset of 25 to 58 mV. doc/attempts/sensitivity_125k.md and doc/attempts/sensitivity_125k_lead.md have the attempts.
+
+### Maximum input
+
+The overload bench at ss_cold (scratch copies of benches/overload.sp with the level changed, commit 1ddf706) reads 101 and the weak 100 without error at -20 dBm, but loses the lone zero at -15 dBm and at -10 dBm (one error in the strong burst each, DOUT falling 1.38 and 1.76 us after the last one). The stated maximum input stays -20 dBm, and max_input_aim stays pending.
+
+### Operating points
+
+The new circuit moved ngspice's Newton path again. With gminfactor 2.2 the operating points of six decks at ss_cold and tt fell back to the transient solve (the stability bench at rate 0, the model's amplifier deck at rate 0, its chain_idle and the ripple bench among them), and with 2 and 3 others did. Every op deck of the locked corners (39 decks, scratch runs) solved with gminfactor 2.5, and so did the psrr and offset runs of ten samples at tt. In benches without the correlator the leak enable is a behavioural inverse of DOUT in the operating point, which is the correlator's steady state: with the leak held off the DOUT-high state with thr 245 mV under bbout is itself a DC solution, and psrr at tt found it.
+
+### Failures met in this work
+
+| Where | What failed | Cause | Fix |
+|---|---|---|---|
+| psrr at tt | thr 245 mV below bbout in the operating point | with the leak held off and DOUT high, thr floats, so that state solves too | leak enable tied to the inverse of DOUT in op-based benches, as the correlator holds it |
+| model, 1 Mb/s at ff_hot | bit error rate of 0.15 to 0.2 from -47 to -43 dBm once the streams carried back-to-back 0xFF frames | the 5.5 kHz high-pass drooped bbout over eleven ones | the high-pass under 600 Hz |
+| threshold at ff_hot | thr fell 16 mV over eleven ones at 125 kb/s with the leak off | two mirror outputs on thr at 0.85 nA each | the leak pair removed, the leak fed into the averager's pair |
+| model, 125 kb/s at ff_hot | bit error rate near 1.3e-3 from -45 to -41 dBm | the 7.5 nA averager restored only a tenth of thr's drop in each zero of back-to-back 0xFF frames | the averager at 60 nA at both rates |
+| model, 1 Mb/s at ss_cold | bit error rate up to 1.1e-2 between -37 and -29 dBm | the 0.83 MHz filter at ss_cold slowed the slicer's fall after a strong one | 50 kohm at rate 1 |
+| make eye at ss_cold | `make layout` failed with a missing /tmp/via_stack_code_pre.py | two make targets ran the kit's PCell library at once, which shares that file | the run started again once the layout was built |
+| offset at rate 0, 0.75 uA | op at ss_cold from the transient fallback, 16.5 mV in one ff_hot sample | Newton's path; the offset's own spread | kept at 1 uA |
