@@ -7,8 +7,8 @@ cases S1 to S5, and a review of the first cut, run on a clean clone and given ca
 (a strong burst before a weak one, a convergence run, an independent check of the correlator
 with drawn delays), added V1 to V13, and the work on CI's cost added V14. The system model's runs added V15 to
 V18. A review of the finished specification, rerun on a clean clone and given runs at points of
-the range that the locked corners leave out, added V19 to V21, and a review of the third
-revision of the plan added V24 and V28. Each row gives the failing case, how serious it is, what was done about it, and
+the range that the locked corners leave out, added V19 to V23, and a review of the third
+revision of the plan added V24 to V28. Each row gives the failing case, how serious it is, what was done about it, and
 the run that covers it now or the later run that will. Runs named ``signoff sim BENCH`` are
 ``signoff sim signoff/prelume.toml BENCH --corner CORNER``; their figures are in
 ``doc/design_notes.md`` with the netlist they came from.
@@ -341,6 +341,29 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - rows sensitivity and sensitivity_margin (-43.5 dBm) at every locked corner and in
        ``signoff/ss_hot_low.toml``; the model in ``make crossings``; ``make eye CORNER=ss_cold
        DBM=-30``
+   * - V22
+     - The overload repair widened the amplifier's closed loop to about 4 MHz (Miller 160 to
+       40 fF). The slicer-input noise doubled (2 to 3.8 mV rms at 1 Mb/s) and the supply
+       rejection at 5 MHz at ss_hot_low fell to -18.5 dB.
+     - serious
+     - The loop stays wide; an RC of rhigh and MIM in front of the slicer's main pair sets the
+       band of each rate (2.5 MHz and 164 kHz at tt), with the veto still on bbout. Noise at
+       1 Mb/s 2.7 to 3.0 mV, at 125 kb/s 1.0 to 1.5 mV; psr at 5 MHz -29.2 dB at worst at the
+       locked corners and -32.8 dB at ss_hot_low. The overload row holds at -20 dBm at every
+       corner; -15 and -10 dBm lose the lone zero at ss_cold.
+     - psr rows at every corner, sample and at ss_hot_low; the overload row; the model's
+       noise; ``make crossings``; max_input_aim in ``signoff/pending``
+   * - V23
+     - The high-pass corner was 5.5 kHz at ff_hot at 1 Mb/s and 4.3 kHz at 125 kb/s, and with
+       the same offset at both rates 125 kb/s was less sensitive than 1 Mb/s at every corner.
+     - serious
+     - Minimum start-up switches in the pseudo-resistors' wells, 30 um pseudo-resistors, Cf
+       61 fF with Cin 1.9 pF and rf_core's collector capacitors cut to 2.8 pF: 159 / 61 /
+       593 Hz at both rates. Each rate's offset is derived from its own noise in
+       ``doc/design_notes.md``; the 16 mV row at rate 0 keeps both rates at 1 uA. 125 kb/s
+       reaches -47.4 dBm at ss_cold but -46.6 at tt and -45.9 at ff_hot, still behind 1 Mb/s.
+     - project rows highpass and highpass_125k at every corner and at ss_hot_low;
+       sensitivity_125k and sensitivity_125k_lead (stretch) with their attempts
    * - V24
      - Widening the band by loading resonator 2 to Q = 8.7 would pull the flat top to about
        10.5 dB, no better at ff_hot than the old skirt and about 2 dB of sensitivity lost at tt.
@@ -349,6 +372,32 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        r1), the coupling string raised to about 100 fF, and resonator 2 left alone: the flat
        top is 12.8 to 13.5 dB at the corners.
      - presel rows at every corner and crossing; sensitivity rows
+   * - V25
+     - A one-way clamp across Cf, proposed for overload once the band is narrowed, would move
+       about 0.6 pC onto inn at -20 dBm and ss_cold, which returns only through the
+       pseudo-resistor and pins bbout for 20 to 40 us.
+     - serious
+     - No clamp: nothing conducts onto inn or inp (the start-up switches sit in the wells of
+       the pseudo-resistors' far ends and add no junction there). The band is set after the
+       amplifier.
+     - the overload row at every corner
+   * - V26
+     - The droop budget assumed eight ones under a frozen threshold. Two 0xFF frames back to
+       back hold eleven, and the always-on leak raised thr meanwhile.
+     - serious at 31.25 kb/s, moderate at 125 kb/s
+     - The correlator enables the leak (LEAK_N) only after more than 16 bits of DOUT high.
+       With the leak off, thr still drifts by its node's leakage, -99 mV/ms at ff_hot, which
+       the model's threshold deck measures; the averager keeps 60 nA at 125 kb/s so that a
+       zero restores it. Every fourth stream of the model carries back-to-back 0xFF frames.
+     - the model's sensitivity at each rate; the correlator's bench (LEAK_N through eleven
+       ones at both rates)
+   * - V27
+     - Thirty more MOSFETs for the rates would add about 18% to every carrier run.
+     - serious
+     - The rate-change hold and the leak enable are in the correlator; the xor2, the leak
+       pair and the amplifier's rate switching are gone. The baseband went from 103 MOSFETs
+       and an xor2 to 86, and a tt burst from 630.5 to 504.0 CPU s on the same points.
+     - the CPU sum printed by ``.ci/run``
    * - V28
      - The plan did not show that the flat top cures ss_cold's convergence: with the carrier at
        ss_cold's own peak the old deck still read 24% low.
