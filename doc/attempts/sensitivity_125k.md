@@ -1,6 +1,6 @@
 # sensitivity_125k
 
-Stretch row: sensitivity at 1e-3 bit error rate, 125 kb/s, at most -47 dBm (model). Best figures: -44.5 dBm at tt, -44.9 dBm at ss_cold, worse than -33 dBm at ff_hot (`signoff sim signoff/prelume.toml model`, committed circuits, extracted rf_core and schematic baseband).
+Stretch row: sensitivity at 1e-3 bit error rate, 125 kb/s, at most -47 dBm (model). Best figures, on the baseband of "A quieter baseband" in doc/design_notes.md (commit 1ddf706, `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` and `signoff sim signoff/ss_hot_low.toml model`): -46.56 dBm at tt, -47.44 dBm at ss_cold (met), -45.94 dBm at ff_hot and -44.38 dBm at ss_hot_low. Before that work: -44.5 dBm at tt, -44.9 dBm at ss_cold and worse than -33 dBm at ff_hot.
 
 ## Analysis
 
@@ -14,4 +14,8 @@ The offset stays 1 uA into Roff at both rates (V11) and must leave thr at least 
 | 2 | attempt 1 and a leak tail of a quarter of the current (xmp_tl 0.15 um x 24 um) | model at tt and ff_hot on a scratch copy | no figure: the amplifier deck's rate-0 operating point fell back to ngspice's transient ramp, so the run failed | worse than -33 dBm; rate-0 offset 19.6 mV; 1 Mb/s -43.31 dBm |
 | 3 | the model's own parameters varied on the committed corners: leak four times slower, high-pass four times lower at rate 0, both, and both with three quarters of the offset | model streams on the parameters of the three model runs (scratch script) | -46.05, -45.00, -46.21, -47.19 dBm | -33, -39.51, -42.39, worse than -33 dBm |
 
-Only the third attempt's last case reaches -47 dBm, at tt and ss_cold (-47.08 dBm), and it needs an offset below the 16 mV floor at ff_hot. None of the circuit changes was kept: each moved operating points or the high-pass without reaching the row, and the circuit stays as verified in CI.
+| 4 | the band filter in front of the slicer (100 kohm and 1 pF at rate 1, 840 kohm at rate 0), the amplifier at full current at both rates, its high-pass at 159 / 61 / 593 Hz, the leak enabled by the correlator after 16 bits of DOUT high, the averager at 7.5 nA at rate 0 | model at each corner, commit 5b595ae with gminfactor 2.5, 2026-12-26 | -47.19 dBm | -34.97 dBm (bit error rate near 1.3e-3 from -45 to -41 dBm: thr walked down over back-to-back 0xFF frames) |
+| 5 | attempt 4 with 50 kohm at rate 1 and the averager at 60 nA at both rates (committed) | model at each corner, commit 1ddf706 | -46.56 dBm | -45.94 dBm; ss_cold -47.44, ss_hot_low -44.38 |
+| 6 | attempt 5 with 0.75 uA of offset current at rate 0 | offset bench with ten samples at each corner (scratch) | 30.0 mV | 19.2 mV, one sample 16.5 mV, and the ss_cold operating point from ngspice's transient fallback; not carried into the model |
+
+Attempts 1 to 3 were not kept: each moved operating points or the high-pass without reaching the row. Attempts 4 and 5 are the committed baseband. The averager's tail trades tt against ff_hot: at 7.5 nA the decaying tail of a one stays out of thr at tt (-47.19 dBm), at 60 nA the leakage at ff_hot is restored in each zero (-45.94 against -34.97 dBm). What is left is the offset: both rates keep 1 uA, which puts thr 25 to 58 mV above bbout, while the derivation in doc/design_notes.md asks for 11 mV at rate 0 and the project row for 16 mV.
