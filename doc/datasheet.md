@@ -1,6 +1,6 @@
 # Prelume datasheet
 
-Prelume is a 2.44 GHz on-off-keyed wake-up receiver, hard IP for IHP SG13G2. It wakes a sleeping transceiver when it receives preamble 1110 and its own 8-bit address with at most one bit error, at 1 Mb/s (RATE = 1) or 125 kb/s (RATE = 0), from a 1.08 to 1.32 V supply over -40 to 85 C. It has no LNA and no local oscillator: a passive preselector raises the antenna's voltage to a square-law detector, a 30 dB baseband amplifier and a slicer turn the envelope into bits, and a correlator on the host's 8 MHz clock matches the frame. It draws about 54 uW of analog power and 32 uW in the correlator.
+Prelume is a 2.44 GHz on-off-keyed wake-up receiver, hard IP for IHP SG13G2. It wakes a sleeping transceiver when it receives preamble 1110 and its own 8-bit address with at most one bit error, at 1 Mb/s (RATE = 1) or 125 kb/s (RATE = 0), from a 1.08 to 1.32 V supply over -40 to 85 C. It has no LNA and no local oscillator: a passive preselector raises the antenna's voltage to a square-law detector, a 30 dB baseband amplifier and a slicer turn the envelope into bits, and a correlator on the host's 8 MHz clock matches the frame. It draws about 54 uW of analog power and 46 uW in the correlator.
 
 The RF core (preselector capacitors and detector pair) is drawn, and every figure of the chain below comes from its extracted netlist (capacitance only). The baseband blocks are schematics of kit devices with estimated wire loads, and the correlator is RTL that has been through the kit's stock OpenROAD flow. Sensitivity and false wakes come from the system model, which is fed by block runs at the same corner.
 
@@ -22,9 +22,9 @@ The RF core (preselector capacitors and detector pair) is drawn, and every figur
 
 ## Operation
 
-The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up to about 0.7 kohm, so the detector base sees 12.8 to 13.5 dB more voltage than the antenna's available source voltage. The -3 dB band is 22 to 24% of 2.44 GHz, wider than the 18% that the specification names, because the MIM corners move the centre by about 5% either way, and the carrier must stay on the flat top at both: the gain at 2.44 GHz lies within 0.5 dB of the passband peak at every corner. Q1 (npn13G2, 8 uA) detects the envelope on a 22 kohm rhigh load with 3.9 pF to VDDA, a pole of 75 to 210 ns over the corners. Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 (30 dB) set by MIM capacitors (0.8 pF and 25 fF) and a bandwidth of about 4 MHz. Pseudo-resistors set its high-pass corner, 570 Hz at tt and 170 Hz at ss_cold but 5.5 kHz at ff_hot, because the input gates and the start-up switches leak more when hot. bbout idles near 0.28 V (0.21 V at ss_cold, 0.35 V at ff_hot) and rises with a carrier.
+The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up to about 0.7 kohm, so the detector base sees 12.8 to 13.5 dB more voltage than the antenna's available source voltage. The -3 dB band is 22 to 24% of 2.44 GHz, wider than the 18% that the specification names, because the MIM corners move the centre by about 5% either way, and the carrier must stay on the flat top at both: the gain at 2.44 GHz lies within 0.5 dB of the passband peak at every corner. Q1 (npn13G2, 8 uA) detects the envelope on a 22 kohm rhigh load with 2.8 pF to VDDA and the amplifier's 1.9 pF input capacitor, a pole of 75 to 210 ns over the corners. Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 (30 dB) set by MIM capacitors (1.9 pF and 61 fF) and a closed-loop bandwidth of about 3 to 4 MHz, the same at both rates, so that it leaves its rails quickly after a strong burst. Pseudo-resistors set its high-pass corner, 160 Hz at tt, 60 Hz at ss_cold and 590 Hz at ff_hot, where the input gates leak most. bbout idles near 0.28 V (0.21 V at ss_cold, 0.34 V at ff_hot) and rises with a carrier.
 
-The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a 1 uA copy of IREF, so the offset tracks the signal over process and temperature (39 mV at tt, 58 mV at ss_cold and 25 mV at ff_hot). A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 9 us at 1 Mb/s, so the threshold follows the no-carrier level of bbout and not the mean of the data. An always-on leak (100 to 230 us over the corners) lets it follow bbout while DOUT is high. The comparator has 4 to 8 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; at idle and for weak signals that node sits near VSSA and does nothing. For a few microseconds after each change of RATE the threshold block holds DOUT low and restarts the threshold from the new bbout.
+The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a 1 uA copy of IREF, so the offset tracks the signal over process and temperature (39 mV at tt, 58 mV at ss_cold and 25 mV at ff_hot). A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 10 us at both rates, so the threshold follows the no-carrier level of bbout and not the mean of the data. While DOUT is high the threshold holds, and the correlator enables a slow leak (LEAK_N) only after more than 16 bits of DOUT high, longer than any frame's run of ones, so a DOUT stuck high by a steady carrier is freed. The comparator sees bbout through an RC of rhigh and MIM that sets each rate's noise band (about 2.5 MHz at 1 Mb/s and 160 kHz at 125 kb/s at tt) and has 4 to 8 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; at idle and for weak signals that node sits near VSSA and does nothing. For 5 us after each change of RATE the correlator raises RATE_HOLD, which holds DOUT low and restarts the threshold from bbout while the band filter settles.
 
 The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 to 0.875 bit) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted. WAKE stays high until RST_N.
 
@@ -38,7 +38,7 @@ Addresses on one network should therefore differ from each other in at least thr
 
 ## Input range
 
-The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At -10 dBm the same holds at tt and ff_hot, but at ss_cold the detector recovers too slowly and a lone zero after a one is lost, so -10 dBm is not guaranteed. Every carrier transient behind these figures uses settings that `make convergence` holds within 3% of a 2 ps step ceiling at tt, ss_cold and ff_hot.
+The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At ss_cold a lone zero after a one is lost at -15 and -10 dBm, because the detector recovers too slowly, so no level above -20 dBm is guaranteed. Every carrier transient behind these figures uses settings that `make convergence` holds within 3% of a 2 ps step ceiling at tt, ss_cold and ff_hot.
 
 At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot; the longest fall is 0.737 bit after 101 at -20 dBm at ss_cold). The read point, six samples after the first rise of a frame, sits inside that eye at every level. At 125 kb/s the delays are measured only at tt and -40 dBm (`make burst125k`).
 
