@@ -16,6 +16,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
         [ bias: cascode mirrors from IREF = 1 uA, vb, power-on pulse ]           |
                                           RATE_HOLD, LEAK_N to the threshold <---+
 ```
+
 ## Results
 
 The tables are spec/table.md of the CI run of 2026-12-25 (20:16 to 20:43) on commit 4820bf4 (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 160 tests passed; 146.0 CPU minutes). A second clean run on commit def7b3a (21:08 to 21:37), after documentation changes and a refactor of the model that reads one table once instead of twice, gave the same tables with 155.3 CPU minutes, and a third on commit 1c0e56f (a review's clean-up of the model's table handling) gave them again with 136.2 CPU minutes. The chain and the drawn core are signed off (SIGNOFF PASS): every locked row that gates is met at tt, ss_cold and ff_hot, and the two stretch rows missed gate nothing. The crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) gives SIGNOFF OPEN, because its 5 MHz supply rejection is missed; that row stands in signoff/pending with the other figures not met, each with its attempts in doc/attempts/. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
