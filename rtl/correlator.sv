@@ -171,7 +171,7 @@ module correlator (
   logic       settling;
   logic [5:0] settle_clocks;
 
-  // The hold follows the RATE pin without a synchroniser, because the analog bias switches with the pin. It ends
+  // The hold follows the RATE pin without a synchroniser, because the slicer's band filter switches with the pin. It ends
   // RATE_HOLD_CLOCKS after rate_sync[1] last changed. rate_held takes the new rate one clock before settling falls,
   // to avoid two flops switching together under the OR.
   always_ff @(posedge CLK or negedge reset_n)

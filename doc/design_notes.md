@@ -425,7 +425,7 @@ One model run then took about 90 CPU seconds: chain_step about 55, the detector 
 
 ## Threshold controls in the correlator
 
-The threshold block makes its rate-change hold with a kit xor2 and a slow RC copy of RATE, and its averager has an always-on slow leak. Both controls now also come from the correlator, where logic adds nothing to the cost of the chain's co-simulation. The analog cells are not changed yet and still make their own, so the two new outputs drive nothing in the chain benches until the threshold block takes them. ngspice warns about the outputs that a d_cosim instance leaves out (3 of 5 in benches/), and it runs as before.
+The threshold block used to make its rate-change hold with a kit xor2 and a slow RC copy of RATE, and its averager had an always-on slow leak. Both controls now come from the correlator, where logic adds nothing to the cost of the chain's co-simulation, and the analog cells take them as inputs (hold and leak_n of prelume_analog; see "A quieter baseband").
 
 | Output | Asserted | Behaviour | During reset |
 |---|---|---|---|
