@@ -86,8 +86,13 @@ def table(run):
                                                                    run.printed("model", c, "noise_125k_uv"))),
          "{:.2f} / {:.2f}", "", MODEL),
         ("Slicer offset sigma (mV)", lambda c: run.printed("model", c, "offset_sigma_mv"), "{:.2f}", "", MODEL),
-        ("Amplifier high-pass, RATE = 1 (Hz)", lambda c: run.printed("model", c, "amp_highpass_hz"), "{:.0f}",
-         "", MODEL),
+        ("Amplifier high-pass, RATE = 1 / 0 (Hz)",
+         lambda c: (run.row("highpass", c), run.row("highpass_125k", c)), "{:.0f} / {:.0f}", "at most 1000", MODEL),
+        ("Slicer band, RATE = 1 (MHz) / 0 (kHz)",
+         lambda c: (run.printed("model", c, "slicer_band_mhz"), run.printed("model", c, "slicer_band_125k_khz")),
+         "{:.2f} / {:.0f}", "", MODEL),
+        ("Sensitivity at 125 kb/s ahead of 1 Mb/s (dB)", lambda c: run.row("sensitivity_125k_lead", c), "{:.2f}",
+         "at least 1.5 (stretch)", MODEL),
     ]
     lines = ["| Figure | tt | ss_cold | ff_hot | Limit | From |", "|---|---|---|---|---|---|"]
     for label, value, style, limit, source in rows:
