@@ -788,6 +788,20 @@ The overload bench at ss_cold (scratch copies of benches/overload.sp with the le
 
 The new circuit moved ngspice's Newton path again. With gminfactor 2.2 the operating points of six decks at ss_cold and tt fell back to the transient solve (the stability bench at rate 0, the model's amplifier deck at rate 0, its chain_idle and the ripple bench among them), and with 2 and 3 others did. Every op deck of the locked corners (39 decks, scratch runs) solved with gminfactor 2.5, and so did the psrr and offset runs of ten samples at tt. In benches without the correlator the leak enable is a behavioural inverse of DOUT in the operating point, which is the correlator's steady state: with the leak held off the DOUT-high state with thr 245 mV under bbout is itself a DC solution, and psrr at tt found it.
 
+### Corner crossings
+
+`make crossings` (commit 32792c3 with CROSSING_JOBS=3, 36.2 CPU minutes) ran the shortest bench of each block and the model at the five crossings. Every circuit row holds: psr at 5 MHz -29.1 dB at worst (ff_hot_low) and -32.8 dB at ss_hot_low, 0 toggles in ripple and rate_switch, phase margins 86.6 to 93.7 degrees and gain margins 29.3 to 34.0 dB at both rates, start-up within 610 us for 1 ms and 10 ms ramps. The model gives:
+
+| Crossing | 1 Mb/s (dBm) | 125 kb/s (dBm) | high-pass (Hz) | false wakes in 10 s, 1 Mb/s |
+|---|---|---|---|---|
+| ss_hot_low | -44.84 | -44.38 | 46 | 1.8e-80 |
+| ff_hot_low | -46.09 | -46.06 | 583 | 9.4e-15 |
+| ff_cold_high | -49.38 | -48.94 | 465 | 3.8e-61 |
+| ss_cold_bcs | -49.75 | -49.06 | 74 | 1.9e-62 |
+| ff_hot_wcs | -44.72 | -44.13 | 488 | 4.4e-85 |
+
+At ss_cold_bcs the model stopped in `make crossings`: the rate-0 operating point of its chain_idle deck came from ngspice's transient fallback with gminfactor 2.5. The row above is a scratch rerun with gminfactor 2.4 on a copy of the same commit, and the same deck solves with 2.2, 2.4, 2.6 and 2.8 but not 2.5 or 3 (scratch runs of the deck alone). It stands in signoff/pending as crossing_model_ss_cold_bcs.
+
 ### Failures met in this work
 
 | Where | What failed | Cause | Fix |
@@ -799,3 +813,4 @@ The new circuit moved ngspice's Newton path again. With gminfactor 2.2 the opera
 | model, 1 Mb/s at ss_cold | bit error rate up to 1.1e-2 between -37 and -29 dBm | the 0.83 MHz filter at ss_cold slowed the slicer's fall after a strong one | 50 kohm at rate 1 |
 | make eye at ss_cold | `make layout` failed with a missing /tmp/via_stack_code_pre.py | two make targets ran the kit's PCell library at once, which shares that file | the run started again once the layout was built |
 | offset at rate 0, 0.75 uA | op at ss_cold from the transient fallback, 16.5 mV in one ff_hot sample | Newton's path; the offset's own spread | kept at 1 uA |
+| make crossings, model at ss_cold_bcs | chain_idle's rate-0 op from the transient fallback | Newton's path with gminfactor 2.5 | none yet: listed as crossing_model_ss_cold_bcs, figures from a rerun with 2.4 |
