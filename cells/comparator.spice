@@ -39,13 +39,16 @@ xmn_9 outb out vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 * peak-following veto
 * After a strong pulse the detector takes a microsecond to recover from saturation, and bbout stays
 * above thr long after the carrier stops. An NMOS follower holds bbout's peak less one Vgs on cpk,
-* and a small comparator pulls out low once bbout falls below it. cpk decays at about 0.5 V/us,
-* so the peak is gone a few microseconds after a strong burst; at idle pk sits near VSSA.
+* and a small comparator pulls out low once bbout falls below it. cpk decays at about 0.25 V/us,
+* so the peak is gone a few microseconds after a strong burst; at idle pk sits near VSSA. The veto
+* must hold until the band filter has brought the main pair low too: at 0.5 V/us it let go at
+* ss_cold 0.6 us after a -40 dBm one, while the filtered input was still above thr, and DOUT
+* came back high for 0.2 us inside the following zero.
 xpk_f vdda inp pk vssa sg13_lv_nmos w=8u l=0.5u             $ wide: weak inversion, a small Vgs when cold
 xcpk pk vssa cap_cmim w=18.2u l=18.2u                       $ 0.5 pF
 xpk_b pkb icmp vdda vdda sg13_lv_pmos w=1u l=2u             $ 0.25 uA
 xpk_d pkb pkb vssa vssa sg13_lv_nmos w=1u l=2u
-xpk_s pk pkb vssa vssa sg13_lv_nmos w=1u l=2u               $ 0.25 uA decay
+xpk_s pk pkb vssa vssa sg13_lv_nmos w=0.5u l=2u             $ 0.125 uA decay
 
 * veto comparator
 * An NMOS pair, because pk and a clipped bbout sit near VDDA. At idle both inputs are too low
