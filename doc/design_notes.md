@@ -814,3 +814,5 @@ At ss_cold_bcs the model stopped in `make crossings`: the rate-0 operating point
 | make eye at ss_cold | `make layout` failed with a missing /tmp/via_stack_code_pre.py | two make targets ran the kit's PCell library at once, which shares that file | the run started again once the layout was built |
 | offset at rate 0, 0.75 uA | op at ss_cold from the transient fallback, 16.5 mV in one ff_hot sample | Newton's path; the offset's own spread | kept at 1 uA |
 | make crossings, model at ss_cold_bcs | chain_idle's rate-0 op from the transient fallback | Newton's path with gminfactor 2.5 | none yet: listed as crossing_model_ss_cold_bcs, figures from a rerun with 2.4 |
+| burst at ss_cold, first CI run of the new baseband (commit ee51e1c) | 111010 read as 111110: DOUT came back high from 13.70 to 13.90 us, inside the lone zero | the veto let go when pk decayed to its floor, 0.6 us after the one, while the filtered slicer input was still above thr; without the filter the latch had fallen about 0.1 us sooner | the peak follower decays at 0.25 V/us instead of 0.5 V/us (commit 991af7c); the same burst then reads 111010 with 0 errors (`signoff sim signoff/prelume.toml burst --corner ss_cold --samples 0 -j 1`) |
+| planted fault threshold_roff_length, same CI run | not caught: the model at ss_cold gave no value | the patched circuit's rate-0 operating point came from the transient fallback with gminfactor 2.5 | with the peak follower of commit 991af7c every op deck of the locked corners, the fault's model decks, the psrr and offset samples at tt and the model at ss_cold_bcs solve with 2.5 (scratch runs of each deck) |
