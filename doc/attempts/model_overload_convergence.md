@@ -23,3 +23,7 @@ Scratch runs of model/decks/chain_overload.sp at ss_cold with the corner's netli
 | ref | trapezoidal, trtol 5, 2 ps ceiling | 134.4 | 635.2 | 600,017 | 785 | |
 
 A ceiling fine enough to resolve the difference would hold for the whole 1.2 us run, about 240k points at 5 ps, and the model runs seven times in CI. The effect on the figures was checked instead: the model at ss_cold with the recovery scaled to the 2 ps run's 134.4 ns (a scratch copy of the model that replaces only that figure, 2026-12-25) gives the same sensitivity (-48.59 dBm), a bit error rate of 0 from -47 to -20 dBm, and a fall after a lone one at -20 dBm of 0.683 bit against 0.671 bit. The item stays listed until a setting within the CI budget converges.
+
+## On the baseband of "A quieter baseband"
+
+`make model-convergence` on commit 32792c3 (2026-12-26): every figure within 3% at tt and ff_hot (largest +2.92%, chain_step's bbout step at ff_hot) and at ss_cold except the rail exit, 417.2 against 449.7 ns after the pulse (-7.2%). The detector steps at ss_cold are -2.05% (-42 dBm) and -1.85% (-20 dBm), chain_step -1.72%, and the held decay 0%. No new attempt was made on the rail exit.
