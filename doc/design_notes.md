@@ -800,7 +800,7 @@ The new circuit moved ngspice's Newton path again. With gminfactor 2.2 the opera
 | ss_cold_bcs | -49.75 | -49.06 | 74 | 1.9e-62 |
 | ff_hot_wcs | -44.72 | -44.13 | 488 | 4.4e-85 |
 
-At ss_cold_bcs the model stopped in `make crossings`: the rate-0 operating point of its chain_idle deck came from ngspice's transient fallback with gminfactor 2.5. The row above is a scratch rerun with gminfactor 2.4 on a copy of the same commit, and the same deck solves with 2.2, 2.4, 2.6 and 2.8 but not 2.5 or 3 (scratch runs of the deck alone). It stands in signoff/pending as crossing_model_ss_cold_bcs.
+At ss_cold_bcs the model stopped in `make crossings`: the rate-0 operating point of its chain_idle deck came from ngspice's transient fallback with gminfactor 2.5. The row above is a scratch rerun with gminfactor 2.4 on a copy of the same commit, and the same deck solves with 2.2, 2.4, 2.6 and 2.8 but not 2.5 or 3 (scratch runs of the deck alone). On commit 1457e0f, after the peak follower's change below, the model at ss_cold_bcs solves with 2.5 and gives the same figures (`signoff sim mk/crossings.toml model --corner ss_cold_bcs --samples 0 -j 1`). The other crossings were not run again after that change, which acts only after strong pulses.
 
 ### Failures met in this work
 
@@ -813,6 +813,6 @@ At ss_cold_bcs the model stopped in `make crossings`: the rate-0 operating point
 | model, 1 Mb/s at ss_cold | bit error rate up to 1.1e-2 between -37 and -29 dBm | the 0.83 MHz filter at ss_cold slowed the slicer's fall after a strong one | 50 kohm at rate 1 |
 | make eye at ss_cold | `make layout` failed with a missing /tmp/via_stack_code_pre.py | two make targets ran the kit's PCell library at once, which shares that file | the run started again once the layout was built |
 | offset at rate 0, 0.75 uA | op at ss_cold from the transient fallback, 16.5 mV in one ff_hot sample | Newton's path; the offset's own spread | kept at 1 uA |
-| make crossings, model at ss_cold_bcs | chain_idle's rate-0 op from the transient fallback | Newton's path with gminfactor 2.5 | none yet: listed as crossing_model_ss_cold_bcs, figures from a rerun with 2.4 |
+| make crossings, model at ss_cold_bcs | chain_idle's rate-0 op from the transient fallback | Newton's path with gminfactor 2.5 | solves with 2.5 on the circuit of commit 991af7c |
 | burst at ss_cold, first CI run of the new baseband (commit ee51e1c) | 111010 read as 111110: DOUT came back high from 13.70 to 13.90 us, inside the lone zero | the veto let go when pk decayed to its floor, 0.6 us after the one, while the filtered slicer input was still above thr; without the filter the latch had fallen about 0.1 us sooner | the peak follower decays at 0.25 V/us instead of 0.5 V/us (commit 991af7c); the same burst then reads 111010 with 0 errors (`signoff sim signoff/prelume.toml burst --corner ss_cold --samples 0 -j 1`) |
 | planted fault threshold_roff_length, same CI run | not caught: the model at ss_cold gave no value | the patched circuit's rate-0 operating point came from the transient fallback with gminfactor 2.5 | with the peak follower of commit 991af7c every op deck of the locked corners, the fault's model decks, the psrr and offset samples at tt and the model at ss_cold_bcs solve with 2.5 (scratch runs of each deck) |

@@ -1,5 +1,7 @@
 # crossing_model_ss_cold_bcs
 
+Resolved on commit 1457e0f: with the peak follower's decay halved (commit 991af7c), `signoff sim mk/crossings.toml model --corner ss_cold_bcs --samples 0 -j 1` solves every operating point with the committed gminfactor 2.5 and gives the same figures as attempt 2. The record below is how it was found.
+
 `make crossings` runs the system model at the crossing ss_cold_bcs (ss devices, 1.08 V, -40 C, bcs passives). On commit 32792c3 it stopped: the rate-0 operating point of the model's chain_idle deck came from ngspice's transient fallback, which the model refuses. Best figure: with gminfactor 2.4 on a copy of the same commit, -49.75 dBm at 1 Mb/s and -49.06 dBm at 125 kb/s, false wakes 1.9e-62 in 10 s, high-pass 74 Hz.
 
 ## Analysis
