@@ -35,6 +35,9 @@ class Run:
 def cell(value, style):
     if value is None or (isinstance(value, tuple) and None in value):
         return ""
+    # a rate that underflows double precision is printed as its bound
+    if style == "{:.1e}" and value == 0:
+        return "under 1e-300"
     return style.format(*value) if isinstance(value, tuple) else style.format(value)
 
 

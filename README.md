@@ -19,7 +19,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
 
 ## Results
 
-The tables are spec/table.md of the CI run of 2026-12-25 (20:16 to 20:43) on commit 4820bf4 (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 160 tests passed; 146.0 CPU minutes). A second clean run on commit def7b3a (21:08 to 21:37), after documentation changes and a refactor of the model that reads one table once instead of twice, gave the same tables with 155.3 CPU minutes, and a third on commit 1c0e56f (a review's clean-up of the model's table handling) gave them again with 136.2 CPU minutes. The chain and the drawn core are signed off (SIGNOFF PASS): every locked row that gates is met at tt, ss_cold and ff_hot, and the two stretch rows missed gate nothing. The crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) gives SIGNOFF OPEN, because its 5 MHz supply rejection is missed; that row stands in signoff/pending with the other figures not met, each with its attempts in doc/attempts/. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
+The tables are spec/table.md of the CI run of 2026-12-26 (01:52 to 02:28) on commit 1457e0f (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 165 tests passed; 137.4 CPU minutes, with four eye runs of `make eye` on the same machine at the time). The chain, the drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS): every row that gates is met at tt, ss_cold and ff_hot and at ss_hot_low, and the stretch rows missed (the passband centre, 125 kb/s at -47 dBm, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing; they stand in signoff/pending with the other figures not met, each with its attempts in doc/attempts/. The commits after 1457e0f change signoff/pending, documents and attempts only. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,54 +27,60 @@ The tables are spec/table.md of the CI run of 2026-12-25 (20:16 to 20:43) on com
 | Rejection at 900 MHz against the gain at 2.44 GHz | at least 30 | 55.103 | dB | ss_cold | 55.103 | 60.097 | met on the schematic |
 | Rejection at 1.8 GHz against the gain at 2.44 GHz | at least 15 | 17.945 | dB | ss_cold | 17.945 | 25.557 | met on the schematic |
 | Passband centre sqrt(fl*fu) within 4% of 2.44 GHz | at most 4 | 6.2231 | % | ff_hot | 1.1846 | 6.2231 | missed on the schematic (stretch) |
-| VDD to slicer input against its threshold at 1 MHz | at most -20 | -35.603 | dB | ff_hot | -38.218 | -35.603 | met on the schematic |
-| VDD to slicer input against its threshold at 5 MHz | at most -20 | -21.672 | dB | ff_hot | -23.585 | -21.672 | met on the schematic |
-| VDD to slicer input at 1 MHz, every mismatch sample | at most -20 | -28.843 | dB | tt sample 4 | -43.804 | -28.843 | met on the schematic |
-| VDD to slicer input at 5 MHz, every mismatch sample | at most -20 | -21.703 | dB | tt sample 6 | -22.703 | -21.703 | met on the schematic |
+| VDD to slicer input against its threshold at 1 MHz | at most -20 | -37.135 | dB | ff_hot | -45.676 | -37.135 | met on the schematic |
+| VDD to slicer input against its threshold at 5 MHz | at most -20 | -29.194 | dB | ff_hot | -37.556 | -29.194 | met on the schematic |
+| VDD to slicer input at 1 MHz, every mismatch sample | at most -20 | -26.277 | dB | tt sample 6 | -48.639 | -26.277 | met on the schematic |
+| VDD to slicer input at 5 MHz, every mismatch sample | at most -20 | -29.835 | dB | tt sample 6 | -36.369 | -29.835 | met on the schematic |
 | Slicer toggles in 50 us without RF under 20 mV, 5 MHz supply ripple | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles under supply ripple, every mismatch sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, every mismatch sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Analog power at 1.2 V, 27 C, 1 Mb/s | at most 100 | 53.484 | uW | tt | 53.484 | 53.484 | met on the schematic |
-| Baseband amplifier loop phase margin, both rates | at least 60 | 81.181 | deg | ff_hot rate=1 | 81.181 | 96.382 | met on the schematic |
-| Baseband amplifier loop gain margin, both rates | at least 10 | 34.435 | dB | ss_cold rate=1 | 34.435 | 39.388 | met on the schematic |
-| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 204.08 | us | ff_hot | 9.2814 | 204.08 | met on the schematic |
-| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -45.125 | dBm | ff_hot | -48.594 | -45.125 | met on the schematic |
-| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.1876e-06 |  | ff_hot | 8.5442e-110 | 1.1876e-06 | met on the schematic |
-| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.80198 | dB | ff_hot | 0.23881 | 0.80198 | met on the schematic |
-| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -33.188 | dBm | ff_hot | -48.312 | -33.188 | missed on the schematic (stretch) |
+| Analog power at 1.2 V, 27 C, 1 Mb/s | at most 100 | 54.282 | uW | tt | 54.282 | 54.282 | met on the schematic |
+| Baseband amplifier loop phase margin, both rates | at least 60 | 84.711 | deg | ss_cold rate=0 | 84.711 | 93.382 | met on the schematic |
+| Baseband amplifier loop gain margin, both rates | at least 10 | 29.231 | dB | ff_hot rate=0 | 29.231 | 34.164 | met on the schematic |
+| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 9.4027 | us | ss_cold | 0.016354 | 9.4027 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -46.031 | dBm | ff_hot | -48.094 | -46.031 | met on the schematic |
+| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 2.2113e-15 |  | ff_hot | 2.1024e-203 | 2.2113e-15 | met on the schematic |
+| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.76165 | dB | ff_hot | 0.43214 | 0.76165 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -45.938 | dBm | ff_hot | -47.438 | -45.938 | missed on the schematic (stretch) |
 | Self-checking correlator bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 1.6466 | ns | tt | 1.6466 | 1.6466 | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1167 | ns | tt | 0.1167 | 0.1167 | met |
-| Correlator power at 8 MHz, reported | no limit | 32.294 | uW | tt | 32.294 | 32.294 | measured (stretch) |
-| Area of the drawn RF core, reported | no limit | 43541 | um2 | the bounding box of rf_core | 43541 | 43541 | measured (stretch) |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 1.6383 | ns | tt | 1.6383 | 1.6383 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1296 | ns | tt | 0.1296 | 0.1296 | met |
+| Correlator power at 8 MHz, reported | no limit | 46.226 | uW | tt | 46.226 | 46.226 | measured (stretch) |
+| Area of the drawn RF core, reported | no limit | 41193 | um2 | the bounding box of rf_core | 41193 | 41193 | measured (stretch) |
 | Preselector -3 dB band in percent of 2.44 GHz | at least 18 | 22.257 | % | ss_cold | 22.257 | 23.576 | met on the schematic |
 | Gain at 2.44 GHz below the passband peak | at most 1 | 0.41465 | dB | ff_hot | 0.00251 | 0.41465 | met on the schematic |
 | Errors of the kit's KLayout DRC on the flow's final GDS, density rules aside | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -45.125 | dBm | ff_hot | -48.594 | -45.125 | met on the schematic |
-| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.9768e-129 |  | tt | 0 | 2.4509e-22 | met on the schematic |
+| Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -46.031 | dBm | ff_hot | -48.094 | -46.031 | met on the schematic |
+| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 593.48 | Hz | ff_hot | 60.845 | 593.48 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s | at most 1000 | 593.11 | Hz | ff_hot | 60.847 | 593.11 | met on the schematic |
+| Sensitivity at 125 kb/s better than at 1 Mb/s | at least 1.5 | -0.8125 | dB | tt | -0.8125 | -0.09375 | missed on the schematic (stretch) |
+| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 0 |  | tt | 0 | 8.44e-79 | met on the schematic |
 | A -40 dBm pulse 1.1 ms after the supply ramp is sliced | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Bit errors in 101 at the maximum input level and in 100 at -40 dBm 10 us after it | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles over a change of RATE each way, no RF | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Threshold above bbout at RATE = 0, no RF | at least 16 | 21.168 | mV | ff_hot | 21.168 | 56.963 | met on the schematic |
-| Threshold above bbout at RATE = 0, no RF, mismatch samples | at least 16 | 34.899 | mV | tt sample 6 | 34.899 | 40.226 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF | at least 16 | 25.328 | mV | ff_hot | 25.328 | 57.703 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF, mismatch samples | at least 16 | 34.976 | mV | tt sample 5 | 34.976 | 42.32 | met on the schematic |
 
 At the crossing ss_hot_low (signoff/ss_hot_low.toml, same run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -44.562 | dBm | ss_hot_low | -44.562 | -44.562 | met on the schematic |
-| Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -44.562 | dBm | ss_hot_low | -44.562 | -44.562 | met on the schematic |
-| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -42.969 | dBm | ss_hot_low | -42.969 | -42.969 | missed on the schematic (stretch) |
-| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 3.7877e-43 |  | ss_hot_low | 3.7877e-43 | 3.7877e-43 | met on the schematic |
-| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 3.4405e-121 |  | ss_hot_low | 3.4405e-121 | 3.4405e-121 | met on the schematic |
-| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.17129 | dB | ss_hot_low | 0.17129 | 0.17129 | met on the schematic |
-| VDD to slicer input against its threshold at 1 MHz | at most -20 | -32.959 | dB | ss_hot_low | -32.959 | -32.959 | met on the schematic |
-| VDD to slicer input against its threshold at 5 MHz | at most -20 | -18.496 | dB | ss_hot_low | -18.496 | -18.496 | missed on the schematic |
-| Threshold above bbout at RATE = 0, no RF | at least 16 | 39.621 | mV | ss_hot_low | 39.621 | 39.621 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -44.844 | dBm | ss_hot_low | -44.844 | -44.844 | met on the schematic |
+| Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -44.844 | dBm | ss_hot_low | -44.844 | -44.844 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -44.375 | dBm | ss_hot_low | -44.375 | -44.375 | missed on the schematic (stretch) |
+| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.7971e-80 |  | ss_hot_low | 1.7971e-80 | 1.7971e-80 | met on the schematic |
+| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 0 |  | ss_hot_low | 0 | 0 | met on the schematic |
+| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.48503 | dB | ss_hot_low | 0.48503 | 0.48503 | met on the schematic |
+| VDD to slicer input against its threshold at 1 MHz | at most -20 | -39.731 | dB | ss_hot_low | -39.731 | -39.731 | met on the schematic |
+| VDD to slicer input against its threshold at 5 MHz | at most -20 | -32.831 | dB | ss_hot_low | -32.831 | -32.831 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF | at least 16 | 42.253 | mV | ss_hot_low | 42.253 | 42.253 | met on the schematic |
+| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 45.799 | Hz | ss_hot_low | 45.799 | 45.799 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s | at most 1000 | 45.793 | Hz | ss_hot_low | 45.793 | 45.793 | met on the schematic |
+| Sensitivity at 125 kb/s better than at 1 Mb/s | at least 1.5 | -0.46875 | dB | ss_hot_low | -0.46875 | -0.46875 | missed on the schematic (stretch) |
 
 ## Use
 

@@ -44,7 +44,7 @@ At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 b
 
 ## Figures
 
-From the CI run of 2026-12-25 (20:16 to 20:43) on commit 4820bf4 (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
+From the CI run of 2026-12-26 (01:52 to 02:28) on commit 1457e0f (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
 
 | Figure | tt | ss_cold | ff_hot | Limit | From |
 |---|---|---|---|---|---|
@@ -54,45 +54,47 @@ From the CI run of 2026-12-25 (20:16 to 20:43) on commit 4820bf4 (`signoff run s
 | Gain at 2.44 GHz below the passband peak (dB) | 0.00 | 0.21 | 0.41 | at most 1 | extracted core |
 | Passband centre error (%) | 1.18 | 3.19 | 6.22 | at most 4 (stretch) | extracted core |
 | Detector noise det_p - det_n at 1 MHz (nV/sqrt(Hz)) | 48.1 | 54.0 | 39.0 |  | extracted core |
-| Step at bbout in the -40 dBm burst (mV) | 423 | 827 | 208 |  | extracted core, schematic baseband |
-| Threshold offset I Roff, RATE = 1 / 0 (mV) | 39.0 / 37.8 | 57.7 / 57.0 | 24.7 / 21.2 | RATE = 0 at least 16 | extracted core, schematic baseband |
+| Step at bbout in the -40 dBm burst (mV) | 425 | 832 | 210 |  | extracted core, schematic baseband |
+| Threshold offset I Roff, RATE = 1 / 0 (mV) | 39.1 / 39.1 | 57.7 / 57.7 | 25.3 / 25.3 | RATE = 0 at least 16 | extracted core, schematic baseband |
 | Bit errors, 6 us burst at -40 dBm | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Bit errors, 101 at -20 dBm then 100 at -40 dBm | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Slicer toggles over a RATE change each way | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Slicer toggles under 20 mV, 5 MHz supply ripple | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
-| Supply rejection at 1 MHz / 5 MHz (dB) | -36.4 / -22.3 | -38.2 / -23.6 | -35.6 / -21.7 | at most -20 | extracted core, schematic baseband |
-| Phase margin, RATE = 0 / 1 (deg) | 93.3 / 81.6 | 93.3 / 81.3 | 96.4 / 81.2 | at least 60 | extracted core, schematic baseband |
-| Gain margin, RATE = 0 / 1 (dB) | 39.0 / 35.4 | 39.1 / 34.4 | 39.4 / 35.6 | at least 10 | extracted core, schematic baseband |
-| Start-up settling after a 10 us ramp (us) | 12.3 | 9.3 | 204.1 | at most 1000 | extracted core, schematic baseband |
-| Analog power at 1.2 V, 27 C, 1 Mb/s (uW) | 53.5 |  |  | at most 100 | extracted core, schematic baseband |
-| Sensitivity, 1 Mb/s (dBm) | -47.12 | -48.59 | -45.12 | at most -42 (-43.5 with margin) | model (noise from .noise) |
-| Sensitivity, 125 kb/s (dBm) | -45.59 | -48.31 | -33.19 | at most -47 (stretch) | model (noise from .noise) |
-| False wakes in 10 s, 1 Mb/s | 4.1e-39 | 8.5e-110 | 1.2e-06 | at most 1 | model (noise from .noise) |
-| False wakes in 10 s, 125 kb/s | 2.0e-129 | under 1e-300 | 2.5e-22 | at most 1 | model (noise from .noise) |
-| Model step against the transistors at -40 dBm (dB) | 0.30 | 0.24 | 0.80 | at most 1.5 | model (noise from .noise) |
-| Noise at the slicer input, RATE = 1 / 0 (mV rms) | 3.69 / 2.03 | 3.59 / 2.02 | 3.82 / 2.02 |  | model (noise from .noise) |
-| Slicer offset sigma (mV) | 2.37 | 2.85 | 2.06 |  | model (noise from .noise) |
-| Amplifier high-pass, RATE = 1 (Hz) | 568 | 168 | 5549 |  | model (noise from .noise) |
+| Supply rejection at 1 MHz / 5 MHz (dB) | -41.0 / -32.9 | -45.7 / -37.6 | -37.1 / -29.2 | at most -20 | extracted core, schematic baseband |
+| Phase margin, RATE = 0 / 1 (deg) | 88.4 / 91.2 | 84.7 / 88.4 | 93.4 / 89.4 | at least 60 | extracted core, schematic baseband |
+| Gain margin, RATE = 0 / 1 (dB) | 29.9 / 32.7 | 29.8 / 31.2 | 29.2 / 34.2 | at least 10 | extracted core, schematic baseband |
+| Start-up settling after a 10 us ramp (us) | 3.7 | 9.4 | 0.0 | at most 1000 | extracted core, schematic baseband |
+| Analog power at 1.2 V, 27 C, 1 Mb/s (uW) | 54.3 |  |  | at most 100 | extracted core, schematic baseband |
+| Sensitivity, 1 Mb/s (dBm) | -47.38 | -48.09 | -46.03 | at most -42 (-43.5 with margin) | model (noise from .noise) |
+| Sensitivity, 125 kb/s (dBm) | -46.56 | -47.44 | -45.94 | at most -47 (stretch) | model (noise from .noise) |
+| False wakes in 10 s, 1 Mb/s | 9.8e-72 | 2.1e-203 | 2.2e-15 | at most 1 | model (noise from .noise) |
+| False wakes in 10 s, 125 kb/s | under 1e-300 | under 1e-300 | 8.4e-79 | at most 1 | model (noise from .noise) |
+| Model step against the transistors at -40 dBm (dB) | 0.43 | 0.71 | 0.76 | at most 1.5 | model (noise from .noise) |
+| Noise at the slicer input, RATE = 1 / 0 (mV rms) | 2.80 / 1.25 | 2.67 / 1.00 | 3.02 / 1.50 |  | model (noise from .noise) |
+| Slicer offset sigma (mV) | 2.41 | 2.87 | 2.13 |  | model (noise from .noise) |
+| Amplifier high-pass, RATE = 1 / 0 (Hz) | 159 / 159 | 61 / 61 | 593 / 593 | at most 1000 | model (noise from .noise) |
+| Slicer band, RATE = 1 (MHz) / 0 (kHz) | 2.54 / 164 | 1.61 / 104 | 4.20 / 274 |  | model (noise from .noise) |
+| Sensitivity at 125 kb/s ahead of 1 Mb/s (dB) | -0.81 | -0.66 | -0.09 | at least 1.5 (stretch) | model (noise from .noise) |
 
-Over the mismatch samples at tt the supply rejection is at worst -28.8 dB at 1 MHz and -21.7 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 34.9 to 40.2 mV above bbout at RATE = 0.
+Over the mismatch samples at tt the supply rejection is at worst -26.3 dB at 1 MHz and -29.8 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 35.0 to 42.3 mV above bbout at RATE = 0.
 
-The step error compares the model with the transistor chain at the end of a 0.2 us pulse. The model's bit error rate is computed up to the -20 dBm maximum input, and the sensitivity is the lowest level from which it stays under 1e-3 all the way up. At 1 Mb/s the rate is 0 at -20 dBm at every corner. At 125 kb/s and ff_hot it stays under 1e-3 only from -33.2 dBm, because the amplifier's 5.5 kHz high-pass lets bbout droop over long runs of ones there.
+The step error compares the model with the transistor chain at the end of a 0.2 us pulse. The model's bit error rate is computed up to the -20 dBm maximum input, and the sensitivity is the lowest level from which it stays under 1e-3 all the way up. Every fourth stream of the model carries frames for 0xFF back to back, whose runs of eleven ones the threshold must hold through. At 125 kb/s the noise is about half that at 1 Mb/s, but both rates keep the same 1 uA offset, so the slow rate is still 0.1 to 0.8 dB behind the fast one (design notes, "A quieter baseband").
 
-At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -44.56 dBm at 1 Mb/s and -42.97 dBm at 125 kb/s, 3.8e-43 and 3.4e-121 false wakes in 10 s, and a step error of 0.17 dB. The threshold sits 39.6 mV above bbout at RATE = 0, and the supply rejection is -33.0 dB at 1 MHz but -18.5 dB at 5 MHz, which misses the specification's -20 dB at that crossing. The other crossings are recorded in the design notes.
+At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -44.84 dBm at 1 Mb/s and -44.38 dBm at 125 kb/s, 1.8e-80 and under 1e-300 false wakes in 10 s, and a step error of 0.49 dB. The threshold sits 42.3 mV above bbout at RATE = 0, and the supply rejection is -39.7 dB at 1 MHz and -32.8 dB at 5 MHz. `make crossings` gives every circuit row met at the five crossings, with -29.1 dB at 5 MHz at worst (design notes, "A quieter baseband").
 
 | Figure | Value | From |
 |---|---|---|
-| Analog power at 1.2 V, 27 C, 1 Mb/s | 53.5 uW | power bench, tt |
-| Correlator power at 8 MHz, typical library, DOUT toggling once in 16 clocks | 32.3 uW (24.5 uW with DOUT steady) | stock flow, OpenSTA |
-| Correlator slack, 5% derate, slow / fast Liberty | setup 1.647 / 1.856 ns, hold 0.349 / 0.117 ns | stock flow, OpenSTA on the routed design |
+| Analog power at 1.2 V, 27 C, 1 Mb/s | 54.3 uW | power bench, tt |
+| Correlator power at 8 MHz, typical library, DOUT toggling once in 16 clocks | 46.2 uW | stock flow, OpenSTA |
+| Correlator slack, 5% derate, slow / fast Liberty | setup 1.638 / 1.853 ns, hold 0.377 / 0.130 ns | stock flow, OpenSTA on the routed design |
 | Correlator route violations, kit DRC errors on its GDS | 0, 0 | stock flow |
-| Correlator | 275 cells, 9,812 um2 of core | stock flow |
-| Drawn RF core | 298 x 146 um (43,541 um2), 248 fF of extracted wiring | layout/rf_core.py, extraction |
+| Correlator | 411 cells, 14,230 um2 of core | stock flow |
+| Drawn RF core | 298 x 138 um (41,193 um2) | layout/rf_core.py |
 | Full 12-bit frame at -40 dBm, own address 0xA5 | read without error, WAKE set; DOUT rises 0.09 bit and falls 0.43 to 0.45 bit after the carrier | `make frame`, tt, extracted core, schematic baseband |
 | The same frame for 0x21, two bits away | read without error, WAKE stays low | `make frame`, tt |
 | Burst 1110 10 at 125 kb/s, -40 dBm | 0 bit errors; DOUT rises 0.04 bit and falls 0.27 to 0.28 bit after the carrier | `make burst125k`, tt |
 
-The 125 kb/s row comes from a run made before the present preselector and transient settings (design notes, "Full frame and 125 kb/s burst") and has not been run again; the frame rows are from `make frame` on the present design. The inductors (two 8 nH, Q = 15) are outside the drawn core and are not included in its area.
+The frame and 125 kb/s burst rows come from runs made before the present baseband (the 125 kb/s one also before the present preselector and transient settings) and have not been run again. The inductors (two 8 nH, Q = 15) are outside the drawn core and are not included in its area.
 
 ![Preselector gain, extracted core, three corners](presel_gain.png)
 
