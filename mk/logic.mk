@@ -45,14 +45,17 @@ endef
 
 # DOUT delays on the chain, in bit periods: rises 0.03 to 0.15 and falls 0.23 to 0.74 from the overload and
 # eye runs at 1 Mb/s, -42 dBm to the -20 dBm maximum; the longest fall is the converged overload run at
-# ss_cold. Each pulse of the drawn cases takes its own.
-DELAYS := +rise_low=0.03 +rise_high=0.15 +fall_low=0.23 +fall_high=0.74
+# ss_cold. At 125 kb/s the eye runs at ss_cold and ff_hot give rises from 0.011 and falls from 0.022 bit
+# (ff_hot, -20 dBm), so that rate draws from the lower bounds up to the same upper ones. Each pulse of the
+# drawn cases takes its own.
+DELAYS       := +rise_low=0.03 +rise_high=0.15 +fall_low=0.23 +fall_high=0.74
+DELAYS_RATE0 := +rise_low=0.01 +rise_high=0.15 +fall_low=0.02 +fall_high=0.74
 
 # cases at 1 Mb/s and at 125 kb/s
 BENCH_RATE1 := +sweep=32 +pairs=32 +drawn=64 $(DELAYS)
-BENCH_RATE0 := +sweep=8 +pairs=8 +drawn=8 $(DELAYS)
+BENCH_RATE0 := +sweep=8 +pairs=8 +drawn=8 $(DELAYS_RATE0)
 SWEEP_RATE1 := +sweep=256 +pairs=1024 +drawn=1024 $(DELAYS)
-SWEEP_RATE0 := +sweep=256 +pairs=128 +drawn=128 $(DELAYS)
+SWEEP_RATE0 := +sweep=256 +pairs=128 +drawn=128 $(DELAYS_RATE0)
 
 # self-checking bench in Verilator, reset test in Icarus for its unknown outputs
 logic: $(VERILATED) $(LOGIC_DIR)/correlator_reset_tb.vvp
