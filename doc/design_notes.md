@@ -802,6 +802,21 @@ The new circuit moved ngspice's Newton path again. With gminfactor 2.2 the opera
 
 At ss_cold_bcs the model stopped in `make crossings`: the rate-0 operating point of its chain_idle deck came from ngspice's transient fallback with gminfactor 2.5. The row above is a scratch rerun with gminfactor 2.4 on a copy of the same commit, and the same deck solves with 2.2, 2.4, 2.6 and 2.8 but not 2.5 or 3 (scratch runs of the deck alone). On commit 1457e0f, after the peak follower's change below, the model at ss_cold_bcs solves with 2.5 and gives the same figures (`signoff sim mk/crossings.toml model --corner ss_cold_bcs --samples 0 -j 1`). The other crossings were not run again after that change, which acts only after strong pulses.
 
+### Eye at 125 kb/s
+
+`make eye` at RATE = 0 (10110 with 8 us bits, about 24 us of carrier) on commit 991af7c, each run alone on one thread:
+
+| Corner, level | DOUT rise (bit) | DOUT fall (bit) | Read phases inside the eye | CPU |
+|---|---|---|---|---|
+| ff_hot, -42 dBm | 0.040 to 0.042 | 0.172 to 0.178 | 2 to 7 | about 70 minutes |
+| ff_hot, -20 dBm | 0.011 to 0.017 | 0.022 to 0.024 | 1 to 7 | about 70 minutes |
+| ss_cold, -42 dBm | 0.057 | 0.034, then high again from 0.071 to 0.50 | not measured (bench fails) | about 70 minutes |
+| ss_cold, -20 dBm | 0.026 to 0.040 | 0.067, then high again from 0.27 to 0.45 | not measured (bench fails) | about 75 minutes |
+
+At ss_cold the bench fails at both levels: DOUT makes four pulses for two carrier pulses. At -42 dBm: After each one the veto pulls DOUT low 0.28 us after the carrier (10.28 us), then lets go 0.29 us later when pk has decayed to its floor, while the slicer input, behind the 1.5 us pole of the rate-0 filter at ss_cold, is still far above thr. DOUT is then high again until 13.99 us, 0.5 bit into the zero. At -20 dBm the extra pulse runs from 12.13 to 13.60 us. The correlator's read point for that zero, six samples after the frame's first rise, lies at about 16 us and reads it low in both, and a rise inside a tracked frame does not restart the correlator, so the frame is read; but the extra pulse is a real fault of the eye at that corner. The fix is to let the veto act only at 1 Mb/s, where it is needed (at 125 kb/s the detector's recovery is a small part of a bit), or to hold it until the slicer input has fallen. Neither is built, because each needs the four eye runs again (about five CPU hours), and eye_rate0 stays in signoff/pending with this finding.
+
+The logic bench now draws DOUT delays at 125 kb/s from 0.01 bit for rises and 0.02 bit for falls up to the 1 Mb/s upper bounds (`make logic`: 308 and 100 cases, 0 failures). It does not draw the short notch at ss_cold.
+
 ### Failures met in this work
 
 | Where | What failed | Cause | Fix |
