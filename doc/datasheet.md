@@ -40,7 +40,7 @@ Addresses on one network should therefore differ from each other in at least thr
 
 The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At ss_cold a lone zero after a one is lost at -15 and -10 dBm, because the detector recovers too slowly, so no level above -20 dBm is guaranteed. Every carrier transient behind these figures uses settings that `make convergence` holds within 3% of a 2 ps step ceiling at tt, ss_cold and ff_hot.
 
-At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot; the longest fall is 0.737 bit after 101 at -20 dBm at ss_cold). The read point, six samples after the first rise of a frame, sits inside that eye at every level. At 125 kb/s the delays are measured only at tt and -40 dBm (`make burst125k`).
+At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot; the longest fall is 0.737 bit after 101 at -20 dBm at ss_cold). The read point, six samples after the first rise of a frame, sits inside that eye at every level. At 125 kb/s DOUT rises 0.011 to 0.042 bit after the carrier and falls 0.022 to 0.178 bit after it at ff_hot (-42 and -20 dBm, `make eye`). At ss_cold DOUT comes back high inside the zero after a one, until 0.45 to 0.50 bit into it, because the peak-following veto lets go before the slicer's 125 kb/s filter has fallen; the read point still reads the zero, but this is an open fault (eye_rate0 in signoff/pending).
 
 ## Figures
 
