@@ -738,7 +738,7 @@ The overload repair had left the amplifier's closed loop about 4 MHz wide, so th
 | threshold | the averager keeps its 60 nA tail at rate 0 | at 7.5 nA the leakage of the mirror output walked thr down over back-to-back 0xFF frames |
 | threshold, correlator | the xor2 and the slow RC copy of RATE are gone; RATE_HOLD comes from the correlator | twelve MOSFETs fewer at every carrier point (V27) |
 
-The baseband went from 103 MOSFETs and one xor2 to 86 MOSFETs. One tt burst (`signoff sim signoff/prelume.toml burst --corner tt --samples 0 -j 1`) took 630.5 CPU s on commit dcc72bc and 504.0 CPU s on 1ddf706, both with 261.8k points, so a point now costs 1.92 ms against 2.41 ms.
+`make convergence` on the changed rf_core (commit b357dc2) gives +0.13 / -1.64 / +2.81% at tt / ss_cold / ff_hot, as before, and `signoff run signoff/rf_core.toml` passes with both planted faults caught. The baseband went from 103 MOSFETs and one xor2 to 86 MOSFETs. One tt burst (`signoff sim signoff/prelume.toml burst --corner tt --samples 0 -j 1`) took 630.5 CPU s on commit dcc72bc and 504.0 CPU s on 1ddf706, both with 261.8k points, so a point now costs 1.92 ms against 2.41 ms.
 
 ### Band, noise and supply rejection
 
