@@ -16,6 +16,8 @@ These notes record where the design departs from the plan, and each design failu
 
 **Threshold averager.** The averager is a subthreshold transconductor whose output is thr itself, on a 10 pF capacitor: about 12 us at both rates (eight times longer at rate 0 before "A quieter baseband"), with a leak of about 3 nA that the correlator enables only after more than 16 bits of DOUT high. The plan's 50 us would need tail currents of a few nanoamps, and at ff_hot an lv NMOS leaks about 10 nA per square at zero gate voltage (see the failures below). Because the averager works only while DOUT is low, bbout is then at its no-carrier level, so the shorter time constant does not follow the data.
 
+**Rates.** The plan scales the amplifier's current and band, the averager's time constant and the offset current with the rate. Only the slicer's band filter changes with RATE now: the amplifier, the averager and the 1 uA offset are the same at both rates, and the rate-change hold and the leak enable come from the correlator. "A quieter baseband" below gives the reasons and the runs.
+
 **Start-up.** The bias block makes a power-on pulse of 30 to 40 us after the supply ramp. While it is high, switches short both pseudo-resistors of the amplifier and precharge thr to the offset node. This answers review case S4.
 
 **Correlator.** The plan tried every sample phase and demanded eight idle bits before every frame. The correlator instead takes its phase from the first DOUT rise after idle, reads each bit six samples (0.75 us at 1 Mb/s) after that rise, and counts 12-bit slots, so a frame directly after another is read in place (review cases S1, S2, S5). It has two outputs more than the plan's port table, BIT and BIT_STB (the recovered bit and a one-clock strobe when it is taken), which the burst bench uses to count bit errors and which a host can use to read the frame.
