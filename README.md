@@ -19,7 +19,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
 
 ## Results
 
-The tables are spec/table.md of the CI run of 2026-12-26 (01:52 to 02:28) on commit 1457e0f (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 165 tests passed; 137.4 CPU minutes, with four eye runs of `make eye` on the same machine at the time). The chain, the drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS): every row that gates is met at tt, ss_cold and ff_hot and at ss_hot_low, and the stretch rows missed (the passband centre, 125 kb/s at -47 dBm, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing; they stand in signoff/pending with the other figures not met, each with its attempts in doc/attempts/. The commits after 1457e0f change signoff/pending, documents, attempts and the datasheet's table script only. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
+The tables are spec/table.md of the CI run of 2026-12-26 (01:52 to 02:28) on commit 1457e0f (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 165 tests passed; 137.4 CPU minutes, with four eye runs of `make eye` on the same machine at the time). The chain, the drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS): every row that gates is met at tt, ss_cold and ff_hot and at ss_hot_low, and the stretch rows missed (the passband centre, 125 kb/s at -47 dBm, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing; they stand in signoff/pending with the other figures not met, each with its attempts in doc/attempts/. The commits after 1457e0f change signoff/pending, documents, attempts, the datasheet's table script and the logic bench's delays at 125 kb/s; a third clean run on commit 44e7219 (02:58 to 03:22, alone on the machine) gave the same three SIGNOFF PASS verdicts, 165 tests passed and 132.0 CPU minutes. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
