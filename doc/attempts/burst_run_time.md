@@ -1,6 +1,6 @@
 # burst_run_time
 
-Met since "A quieter baseband" (doc/design_notes.md): one tt burst took 504.0 CPU s (8.4 minutes, 261.8k points, 1.92 ms a point) on commit 1ddf706, against 630.5 CPU s on dcc72bc with the same points, both run alone with `/usr/bin/time signoff sim signoff/prelume.toml burst --corner tt --samples 0 -j 1`. The burst runs of the CI run of 1457e0f shared the machine with four eye runs, so their times (704 to 801 s a run from their folders' file times) do not measure a point's cost. The record below is how it was found.
+Met since "A quieter baseband" (doc/design_notes.md): one tt burst took 504.0 CPU s (8.4 minutes, 261.8k points, 1.92 ms a point) on commit 1ddf706, against 630.5 CPU s on dcc72bc with the same points, both run alone with `/usr/bin/time signoff sim signoff/prelume.toml burst --corner tt --samples 0 -j 1`. The burst runs of the CI run of 1457e0f shared the machine with four eye runs (704 to 801 s a run from their folders' file times); in the CI run of 44e7219, alone on the machine, they took 489 to 555 s (8.2 to 9.3 minutes, tt 8.7). The record below is how it was found.
 
 The plan aims for about 9 CPU minutes for one tt burst run. Best figure: 12.3 CPU minutes a run on average over the eight burst runs of the clean CI run of 1cc51e9 (300k points, about 2.5 ms a point). In the clean CI run of b1c4855 each burst run folder spans about 11 minutes of one thread (299k points at tt).
 
