@@ -23,6 +23,10 @@ save v(dout) v(vddd) v(bbout) v(xana.thr) v(xana.xcmp.band)
 * truncation error sets the step after each of them. At 20 ns the ceiling hardly binds: at tt it
 * gives the margin of a 10 ns ceiling within 0.01 mV, with 10% fewer points, and 40 ns gives the
 * same run again.
+* Three quarters of the points fall within 5 ns of an edge. trtol 20 in place of the default 7
+* takes 40% of all points away and moves the margin by less than 0.01 mV at every locked corner
+* and mismatch sample.
+option trtol=20
 tran 20n 50u
 let high = v(dout) gt 0.5 * v(vddd)
 let steps = length(high)
