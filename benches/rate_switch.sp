@@ -51,7 +51,11 @@ rstb stb_a 0 1meg
 
 .control
 save v(dout) v(vddd) v(bbout) v(xana.thr) v(xana.xcmp.band) v(hold)
-tran 5n 50u
+* With the correlator's XSPICE devices in the circuit ngspice truncates with xtrtol (default 1),
+* and each clock edge took about 20 points. xtrtol 7 restores the trtol of the benches without
+* them. The 20 ns print step is also the ceiling between clock edges.
+option xtrtol=7
+tran 20n 50u
 let high = v(dout) gt 0.5 * v(vddd)
 let steps = length(high)
 let edges = abs(high[1,steps - 1] - high[0,steps - 2])
