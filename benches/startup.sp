@@ -11,7 +11,7 @@ rrate rate vdda 1k
 
 * antenna: 0.3 us of carrier at -40 dBm available from 50 ohm, 1.09 ms after the ramp ends.
 * DOUT rises 0.03 to 0.15 us after the carrier over levels and corners (make eye), and every us of
-* carrier costs about 86k points.
+* carrier costs about 55k points.
 .param emf_pk = {sqrt(8 * 50 * 1e-7)}
 .param pulse_at = {ramp + 1.09m}
 venv env 0 pwl(0 0 {pulse_at} 0 {pulse_at + 10n} 1 {pulse_at + 0.31u} 1 {pulse_at + 0.32u} 0)
@@ -30,6 +30,9 @@ let t_ref = ramp + 1.089m
 let t_pulse = ramp + 1.09m
 * A 200 ns ceiling resolves the settling, which takes microseconds, and DOUT edges refine the step
 * by themselves (ff_hot: 204.04 us against 204.24 us with 50 ns, 23% less CPU).
+* The pulse's carrier took four fifths of the points under gear. The trapezoidal rule, as in the
+* carrier benches, takes a third of them away.
+option method=trap
 tran 200n $&t_stop 0 200n
 * settled: bbout, thr and both amplifier inputs stay within 20 mV of their final
 * values, and DOUT stays low, up to the pulse
