@@ -56,9 +56,9 @@ save v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
 * With xtrtol 5 make convergence puts the step within 3% of a 2 ps run at every locked corner.
 option method=trap xtrtol=5
 * The carrier's own truncation error keeps the steps near 10 ps while it is on. Without it the
-* 5 ns ceiling holds: the clock's 2 ns edges are breakpoints, and the idle 13.5 us then takes
-* a third of the points that a 1 ns ceiling gave.
-tran 5n 17.5u
+* 20 ns ceiling holds, and the clock's 2 ns edges, which are breakpoints, take most of the points
+* of the idle 13.5 us (4.7k; 6.5k with 5 ns, and about three times as many with 1 ns).
+tran 20n 17.5u
 wrdata bits.txt v(bit_a) v(stb_a) v(env)
 wrdata chain.txt v(dout) v(bbout) v(xana.thr)
 meas tran step_mv max v(bbout) from=10u to=13u
