@@ -61,8 +61,8 @@ rstb stb_a 0 1meg
 * integration and truncation as in the burst (make convergence)
 option method=trap xtrtol=5
 save v(emf) v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
-* 5 ns ceiling while no carrier is on, as in the burst
-tran 5n 26.8u
+* 20 ns ceiling while no carrier is on, as in the burst
+tran 20n 26.8u
 wrdata bits.txt v(bit_a) v(stb_a) v(env)
 * DOUT against the carrier, for benches/eye_delays.py outside CI
 wrdata chain.txt v(dout) v(env)
