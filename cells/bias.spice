@@ -1,5 +1,5 @@
 * bias: cascode mirrors from IREF, detector base bias, power-on pulse
-.subckt bias iref vb iamp icmp ioff isink ithr por vdda vssa
+.subckt bias iref vb iamp icmp ioff isink ithr rate_n por vdda vssa
 
 * NMOS reference, wide-swing cascode
 * The two diodes give IREF a path while vcn and the cascodes are still off, at power-up and
@@ -54,19 +54,19 @@ xmn_cmp_c icmp vcn ncm vssa sg13_lv_nmos w=2u l=0.5u
 xmn_thr nth iref vssa vssa sg13_lv_nmos w=1u l=4u          $ 1 unit: 0.25 uA
 xmn_thr_c ithr vcn nth vssa sg13_lv_nmos w=2u l=0.5u
 
-* offset current: 1 uA at both rates
-* It gives 25 mV at ff_hot, where I Roff is smallest. Rate 0 keeps it: 0.75 uA left a mismatch
-* sample at ff_hot within 0.6 mV of the 16 mV that false wakes at that rate need.
-xmp_off0 po0 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ 1 PMOS unit: 0.5 uA
+* offset currents: 0.2 uA at every rate, 0.3 uA more at rate 1
+* The second unit's cascode is its switch. With rate_n high it is off, and xmp_off1 pins po1 at VDDA
+* with no current, so no node is left floating for the operating point.
+xmp_off0 po0 vgp vdda vdda sg13_lv_pmos w=0.8u l=4u        $ 0.4 PMOS unit: 0.2 uA
 xmp_off0_c ioff vcp po0 vdda sg13_lv_pmos w=2u l=0.5u
-xmp_off1 po1 vgp vdda vdda sg13_lv_pmos w=2u l=4u          $ second unit
-xmp_off1_c ioff vcp po1 vdda sg13_lv_pmos w=2u l=0.5u
+xmp_off1 po1 vgp vdda vdda sg13_lv_pmos w=1.2u l=4u        $ 0.6 PMOS unit: 0.3 uA
+xmp_off1_c ioff rate_n po1 vdda sg13_lv_pmos w=2u l=0.5u
 
 * offset current return, out of bbout
 * Without it the amplifier's second stage sinks the offset current as well as its load, and the
 * ratio between the two moved the amplifier's input offset.
 * Not cascoded: bbout idles at 0.21 V at ss_cold.
-xmn_sink isink iref vssa vssa sg13_lv_nmos w=4u l=4u ng=4   $ 4 units: 1 uA
+xmn_sink isink iref vssa vssa sg13_lv_nmos w=2u l=4u ng=2   $ 2 units: 0.5 uA, the rate-1 offset current
 
 * power-on pulse
 * pnode follows VDDA up through cpor, then a ~60 nA sink pulls it down in about 30 us.

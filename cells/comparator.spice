@@ -12,6 +12,10 @@ xmp_tail tail icmp vdda vdda sg13_lv_pmos w=8u l=2u ng=4    $ 2 uA tail
 xrb_1 inp band_mid vssa rhigh w=0.5u l=17u b=0              $ 50 kohm: 2.5 MHz with xcb at rate 1
 xrb_0 band_mid band vssa rhigh w=0.5u l=267u b=0             $ 790 kohm more at rate 0: 160 kHz
 xrb_sw band_mid rate band vssa sg13_lv_nmos w=0.5u l=0.13u   $ shorts xrb_0 at rate 1
+* While the veto holds DOUT low after a strong one, it also shorts xrb_0, so the slicer input
+* follows bbout down within 50 ns. Without it the rate-0 filter held the slicer input above thr for
+* microseconds after the veto let go, and DOUT came back high inside the next zero.
+xrb_veto band_mid veto band vssa sg13_lv_nmos w=0.5u l=0.13u
 xcb band vssa cap_cmim w=25.8u l=25.8u                       $ 1 pF
 
 * input pair

@@ -7,8 +7,9 @@ xrf rfin r1 r2 vb det_p det_n vdda vssa rf_core
 xl1 r1 vssa ind_q15 l=8n
 xl2 r2 vb ind_q15 l=8n
 
-* bias
-xbias iref vb iamp icmp ioff bbout ithr por vdda vssa bias
+* bias, with the offset current's rate control from the logic supply
+xrate rate_n rate vddd vssd sg13g2_inv_1
+xbias iref vb iamp icmp ioff bbout ithr rate_n por vdda vssa bias
 
 * baseband
 xamp det_p det_n bbout fb iamp por vdda vssa bbamp
