@@ -51,6 +51,10 @@ SLICER_BAND = 16e6                      # noise band that the slicer is taken to
 LEAK_BITS = 16                          # DOUT high this long before the correlator enables the leak
 HOLD_STEP = 30e-3                       # a one at bbout while thr is frozen
 HOLD_BITS = 11                          # the longest run of ones, a 0xFF frame directly after another
+# Dynamic gmin stepping on these decks converges or not by the path that its factor sets, so a deck
+# whose operating point fell back to the transient solve runs again with the next factor.
+RETRY_GMINFACTORS = (3.0, 2.0, 4.0, 2.2, 2.8, 3.5, 5.0)
+RISE_STEP_AT = 5e-6                     # the bbout step of the rise deck
 
 
 class ModelError(Exception):
@@ -73,7 +77,31 @@ def deck_text(name, params, header, netlist, decks=DECKS):
 
 def run_deck(name, workdir, header, netlist, params=None, decks=DECKS, tag=""):
     """Run one deck in workdir and return its log; any ngspice failure raises. tag tells apart the
-    files of runs of one deck with other parameters."""
+    files of runs of one deck with other parameters.
+
+    Where an operating point falls back to ngspice's transient solve, the deck runs again with
+    another gmin-stepping factor, down to the same final gmin, so every figure rests on a DC solve."""
+    header_text = Path(header).read_text()
+    for factor in (None,) + RETRY_GMINFACTORS:
+        if factor is None:
+            used = header
+        else:
+            used = workdir / f"header_gminfactor_{factor:g}.spice"
+            changed, count = re.subn(r"gminfactor=[\d.]+", f"gminfactor={factor:g}", header_text)
+            if count != 1:
+                raise ModelError(f"{header}: no single gminfactor option to vary")
+            used.write_text(changed)
+        text = run_once(name, workdir, used, netlist, params, decks, tag)
+        if text is not None:
+            if factor is not None:
+                print(f"{name}{tag}: DC operating points with gminfactor {factor:g}", file=sys.stderr)
+            return text
+    raise ModelError(f"{name}: an operating point came from ngspice's transient fallback with every gminfactor "
+                     f"tried (see {workdir / (name + tag)}.log)")
+
+
+def run_once(name, workdir, header, netlist, params, decks, tag):
+    """One run of a deck: its log, or None when an operating point came from the transient fallback."""
     deck = workdir / f"{name}{tag}.sp"
     log = workdir / f"{name}{tag}.log"
     messages = workdir / f"{name}{tag}.err"
@@ -84,16 +112,16 @@ def run_deck(name, workdir, header, netlist, params=None, decks=DECKS, tag=""):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=err).returncode
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    cpu_seconds[name + tag] = seconds
+    cpu_seconds[name + tag] = cpu_seconds.get(name + tag, 0.0) + seconds
     print(f"{name}{tag}: {seconds:.1f} CPU s", file=sys.stderr)
     text = log.read_text(errors="replace")
     notes = messages.read_text(errors="replace")
+    if "Transient op started" in text + notes:
+        return None
     if status != 0:
         raise ModelError(f"{name}: ngspice exited with {status} (see {log})")
     if "Simulation executed from .control section" not in text:
         raise ModelError(f"{name}: the run did not finish its control block (see {log})")
-    if "Transient op started" in text + notes:
-        raise ModelError(f"{name}: an operating point came from ngspice's transient fallback (see {log})")
     for line in (text + notes).splitlines():
         if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
             raise ModelError(f"{name}: {line.strip()} (see {log})")
@@ -419,10 +447,12 @@ def input_offset(inputs, loads):
     return math.sqrt(sum(error ** 2 for error in errors)) / gm_in
 
 
-def slicer_offset_sigma(log, netlist, kit_file, offset):
-    """Sigma of the slicer's offset: comparator pair and loads, averager pair, I and Roff.
+def slicer_offset_sigma(log, netlist, kit_file, drops):
+    """Sigma of the slicer's offset at each rate: comparator pair and loads, averager pair and mirror,
+    and I Roff, where drops holds I Roff at each rate.
 
-    thr - bbout = I Roff + the averager's offset, and the comparator's offset adds to it.
+    thr - bbout = I Roff + the averager pair's own offset, and the comparator's offset adds to it. The
+    offset current is unit 0 at every rate and unit 1 as well at rate 1.
     """
     coefficients = kit_coefficients(kit_file)
     comparator = device_sizes(netlist, "comparator", ["xmp_1", "xmp_2", "xmn_3", "xmn_4", "xmn_5", "xmn_6"])
@@ -443,20 +473,24 @@ def slicer_offset_sigma(log, netlist, kit_file, offset):
     averager_sigma = input_offset(stage("xthr", [("xmp_a", "pmos"), ("xmp_b", "pmos")], threshold),
                                   stage("xthr", [("xmn_la", "nmos"), ("xmn_lb", "nmos")], threshold))
 
-    # I: the two PMOS units of the offset copy against the reference that sets vgp
-    units = [point("xbias", name, "pmos", bias) for name in ("xmp_off0", "xmp_off1")]
+    # I: the PMOS units of the offset copy against the reference that sets vgp
+    units = {name: point("xbias", name, "pmos", bias) for name in ("xmp_off0", "xmp_off1")}
     reference = point("xbias", "xmp_ref", "pmos", bias)
-    current_sigma = math.hypot(math.hypot(units[0][1], units[1][1]) / abs(units[0][2] + units[1][2]),
-                               reference[1] / abs(reference[2]))
+    on = {1: ("xmp_off0", "xmp_off1"), 0: ("xmp_off0",)}
 
     # Roff: rhigh sheet, width and length terms, each area- or edge-scaled (r3_cmc smm_* of the kit)
     width, length = threshold["xroff"]
     resistor_sigma = math.sqrt((0.05 / math.sqrt(width * length)) ** 2 + (0.01 / (width - 0.04)) ** 2
                                + (0.01 / length) ** 2)
 
-    threshold_sigma = math.hypot(offset * math.hypot(current_sigma, resistor_sigma), averager_sigma)
-    return {"comparator": comparator_sigma, "threshold": threshold_sigma,
-            "total": math.hypot(comparator_sigma, threshold_sigma)}
+    found = {"comparator": comparator_sigma, "averager": averager_sigma}
+    for rate, names in on.items():
+        current = sum(abs(units[name][2]) for name in names)
+        error = math.sqrt(sum(units[name][1] ** 2 for name in names))
+        current_sigma = math.hypot(error / current, reference[1] / abs(reference[2]))
+        threshold_sigma = math.hypot(drops[rate] * math.hypot(current_sigma, resistor_sigma), averager_sigma)
+        found[rate] = {"threshold": threshold_sigma, "total": math.hypot(comparator_sigma, threshold_sigma)}
+    return found
 
 
 # baseband streams
@@ -475,10 +509,11 @@ class Baseband:
         self.rise_delay, self.fall_delay = corner["comparator_rise"], corner["comparator_fall"]
         self.peak = corner["detector_peak"]
         self.amplifier = corner["amplifier"][rate]
+        self.fast_slicer = corner["amplifier"][1]["f_slicer"]
         self.idle = corner["bbout_idle"][rate]
         self.high, self.low = corner["bbout_high"], corner["bbout_low"]
         self.tau_average = corner["tau_average"][rate]
-        self.tau_leak = corner["tau_leak"]
+        self.leak_slope = corner["leak_slope"]
         self.drift = corner["hold_drift"]
         self.leak_after = LEAK_BITS * self.period
         self.offset = corner["offset"][rate]
@@ -499,9 +534,10 @@ class Baseband:
         bbout, dout = self.run_levels(envelope, [dbm], offset, noise, dt, keep_bbout=True)
         return bbout[0], dout[0]
 
-    def run_levels(self, envelope, levels, offset, noise, dt, keep_bbout=False):
+    def run_levels(self, envelope, levels, offset, noise, dt, keep_bbout=False, given=None):
         """run() at several input levels at once, with the same envelope and noise at each: bbout
-        (None unless keep_bbout) and DOUT as levels x streams x samples."""
+        (None unless keep_bbout) and DOUT as levels x streams x samples. given, streams x samples
+        of bbout relative to idle, stands in for the detector and amplifier at every level."""
         streams, samples = envelope.shape
         shape = (len(levels), streams)
         step, a_rise = np.zeros((shape[0], 1)), np.zeros((shape[0], 1))
@@ -517,8 +553,8 @@ class Baseband:
         a_high = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_high"])
         a_low = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_low"])
         a_avg = 1 - math.exp(-dt / self.tau_average)
-        a_leak = 1 - math.exp(-dt / self.tau_leak)
         a_slicer = 1 - math.exp(-dt * 2 * math.pi * self.amplifier["f_slicer"])
+        a_vetoed = 1 - math.exp(-dt * 2 * math.pi * self.fast_slicer)
         leak_after = int(round(self.leak_after / dt))
         top, bottom = self.high - self.idle, self.low - self.idle
         follow_levels, follow_peaks = self.veto["levels"] - self.idle, self.veto["peaks"] - self.idle
@@ -534,33 +570,38 @@ class Baseband:
         pinned = np.zeros(shape, dtype=bool)
         waiting = np.zeros(shape, dtype=int)
         dout = np.zeros(shape, dtype=bool)
+        vetoed = np.zeros(shape, dtype=bool)
         out_bbout = np.empty(shape + (samples,)) if keep_bbout else None
         out_dout = np.empty(shape + (samples,), dtype=bool)
         for index in range(samples):
-            target = step * envelope[:, index]
-            # Cin does not load the detector while bbout is held at its upper rail
-            det += (target - det) * np.where(target > det, a_rise, np.where(pinned, a_held, a_fall))
-            np.minimum(det, self.peak, out=det)
-            drive = self.amplifier["gain"] * det
-            band += (drive - band) * a_high
-            # The output stage stops at its rails, so the upper pole's state does too. Left free it
-            # would reach volts on a strong pulse, and the high-pass state would follow it.
-            band = np.clip(band, slow + bottom, slow + top)
-            # recovery from the upper rail
-            below = pinned & (drive < slow + top)
-            waiting = np.where(below, waiting + 1, 0)
-            band = np.where(below & (waiting <= recovery), slow + top, band)
-            pinned = band >= slow + top
-            slow += (band - slow) * a_low
-            bbout = band - slow
+            if given is None:
+                target = step * envelope[:, index]
+                # Cin does not load the detector while bbout is held at its upper rail
+                det += (target - det) * np.where(target > det, a_rise, np.where(pinned, a_held, a_fall))
+                np.minimum(det, self.peak, out=det)
+                drive = self.amplifier["gain"] * det
+                band += (drive - band) * a_high
+                # The output stage stops at its rails, so the upper pole's state does too. Left free it
+                # would reach volts on a strong pulse, and the high-pass state would follow it.
+                band = np.clip(band, slow + bottom, slow + top)
+                # recovery from the upper rail
+                below = pinned & (drive < slow + top)
+                waiting = np.where(below, waiting + 1, 0)
+                band = np.where(below & (waiting <= recovery), slow + top, band)
+                pinned = band >= slow + top
+                slow += (band - slow) * a_low
+                bbout = band - slow
+            else:
+                bbout = np.broadcast_to(given[:, index], shape)
             peak = np.maximum(peak - decay, np.interp(bbout, follow_levels, follow_peaks))
             # The averager follows bbout while DOUT is low. While it is high, thr holds but for its own
             # leakage, until the correlator enables the leak after LEAK_BITS.
             high_for = np.where(dout, high_for + 1, 0)
             leak = high_for > leak_after
-            average += np.where(dout, np.where(leak, (bbout - average) * a_leak, self.drift * dt),
+            average += np.where(dout, np.where(leak, self.leak_slope * dt, self.drift * dt),
                                 (bbout - average) * a_avg)
-            slicer += (bbout - slicer) * a_slicer
+            # While the veto holds DOUT low it also shorts the slow filter's resistor.
+            slicer += (bbout - slicer) * np.where(vetoed, a_vetoed, a_slicer)
             level = slicer - average - offset + (0 if noise is None else noise[:, index])
             state = np.where(level > self.trip_up, True, np.where(level < self.trip_down, False, state))
             # DOUT rises rise_delay after the latch and falls fall_delay after it; a gap or pulse
@@ -572,7 +613,8 @@ class Baseband:
             # The veto pulls the comparator's output low and leaves its latch alone, so DOUT comes
             # back with the latch's state once bbout is above pk again. Its trip was measured at
             # bbout's own slope, so it takes no delay here.
-            dout = delayed & ~((peak > floor) & (bbout < peak + trip))
+            vetoed = (peak > floor) & (bbout < peak + trip)
+            dout = delayed & ~vetoed
             if keep_bbout:
                 out_bbout[:, :, index] = bbout
             out_dout[:, :, index] = dout
@@ -639,13 +681,15 @@ def sensitivity(rate, lowest=LOWEST_DBM, highest=MAX_INPUT_DBM, grid=GRID_DB, re
 
     rate(dbm) is evaluated on a grid from lowest to highest, then bisected between the strongest
     grid level that fails and the next one. A rate that fails at highest gives highest itself, which
-    fails the specification's row. rates(levels), when given, evaluates the whole grid at once."""
+    fails the specification's row. A rate under the target at every level gives lowest, the weakest
+    level that the detector runs measure, as a bound. rates(levels), when given, evaluates the whole
+    grid at once."""
     count = int(round((highest - lowest) / grid))
     levels = [lowest + grid * index for index in range(count + 1)]
     tried = dict(zip(levels, rates(levels))) if rates else {dbm: rate(dbm) for dbm in levels}
     failing = [dbm for dbm in levels if tried[dbm] >= TARGET_BER]
     if not failing:
-        raise ModelError(f"the bit error rate is under {TARGET_BER:g} at {lowest:g} dBm already")
+        return lowest, tried
     low = max(failing)
     if low >= highest:
         return highest, tried
@@ -667,8 +711,10 @@ def curve_figures(found, tried):
     failing = [dbm for dbm, ber in tried.items() if ber >= TARGET_BER]
     passing = [dbm for dbm, ber in tried.items() if ber < TARGET_BER]
     above = [ber for dbm, ber in tried.items() if dbm >= found]
-    figures = {"ber_strongest_fail_dbm": max(failing), "ber_max_above_sensitivity": max(above),
-               "ber_at_max_input": tried[max(tried)]}
+    figures = {"ber_max_above_sensitivity": max(above), "ber_at_max_input": tried[max(tried)],
+               "ber_below_range": 0 if failing else 1}
+    if failing:
+        figures["ber_strongest_fail_dbm"] = max(failing)
     if passing:
         figures["ber_weakest_pass_dbm"] = min(passing)
     return figures
@@ -767,6 +813,39 @@ def fall_delay(band, dbm, span=4):
     return min(span, low[0] / 1000) if len(low) else float(span)
 
 
+def step_rise(band, step, span=2):
+    """DOUT's first rise after bbout steps up by step, in bits, at the nominal offset and without
+    noise; span bits when DOUT has not risen by then."""
+    dt = band.period / 1000
+    given = np.zeros((1, int(span * 1000) + 100))
+    given[0, 100:] = step
+    _, dout = band.run_levels(np.zeros_like(given), [None], band.offset, None, dt, given=given)
+    high = np.nonzero(dout[0, 0, 100:])[0]
+    return high[0] / 1000 if len(high) else float(span)
+
+
+def block_rise(table, start, period, supply, span=2):
+    """DOUT's first rise after start in a block run (time, DOUT, thr), in bits, and how far thr
+    had moved by then; span bits and thr's move at the end when DOUT never rises."""
+    time, dout, thr = table[:, 0], table[:, 1], table[:, 3]
+    if time[-1] < start + 0.9 * span * period:
+        raise ModelError("the rise run stops before its span")
+    before = thr[np.searchsorted(time, start) - 1]
+    after = np.nonzero((time > start) & (dout > supply / 2))[0]
+    if len(after) == 0:
+        return float(span), float(thr[-1] - before)
+    index = after[0]
+    return (crossing_time(time, dout, supply / 2, index) - start) / period, float(thr[index] - before)
+
+
+def printed_supply(header):
+    """VDD of the corner from the header that signoff writes (.param vdd=...)."""
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text(), re.MULTILINE)
+    if not found:
+        raise ModelError(f"{header}: no .param vdd")
+    return float(found[-1])
+
+
 def characterise(workdir, header, netlist):
     """Every block run at this corner, reduced to the model's parameters."""
     corner = {}
@@ -787,7 +866,8 @@ def characterise(workdir, header, netlist):
         corner["spectrum"][rate] = (table[:, 0], table[:, 1])
         corner["noise"][rate] = noise_moments(table)
     kit_file = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
-    corner["sigma"] = slicer_offset_sigma(log, netlist, kit_file, corner["offset"][1])
+    drops = {rate: printed(log, f"roff_drop_rate{rate}") for rate in RATES}
+    corner["sigma"] = slicer_offset_sigma(log, netlist, kit_file, drops)
 
     # Each rate from its own operating point: after an alter from rate 1, the rate-0 point was left to
     # ngspice's transient fallback at ss_cold.
@@ -804,15 +884,20 @@ def characterise(workdir, header, netlist):
         if rate == 1:
             corner["bbout_high"], corner["bbout_low"] = printed(log, "bbout_high"), printed(log, "bbout_low")
 
-    log = run_deck("threshold", workdir, header, netlist,
-                   {"bbout_idle": corner["bbout_idle"][1], "hold_step": HOLD_STEP, "hold_span": HOLD_BITS * RATES[0]})
+    # The averager runs on less current at rate 0. Drift and leak are taken at that rate, whose
+    # runs of ones are the longest.
+    corner["tau_average"] = {}
+    for rate in RATES:
+        log = run_deck("threshold", workdir, header, netlist,
+                       {"bbout_idle": corner["bbout_idle"][rate], "hold_step": HOLD_STEP,
+                        "hold_span": HOLD_BITS * RATES[0], "rate": rate}, tag=f"_rate{rate}")
+        corner["tau_average"][rate] = averager(tagged_table(workdir, "threshold_on", f"_rate{rate}", 3))
     # With DOUT high and the leak off, thr moves only by the leakage on its node, a current that
     # barely depends on bbout, so it is taken as a constant drift.
     corner["hold_drift"] = printed(log, "thr_drift")
-    # The averager does not change with the rate.
-    tau = averager(read_table(workdir / "threshold_on.txt", 3))
-    corner["tau_average"] = {1: tau, 0: tau}
-    corner["tau_leak"] = averager(read_table(workdir / "threshold_off.txt", 3))
+    corner["leak_slope"] = printed(log, "leak_slope")
+    if corner["leak_slope"] <= 0:
+        raise ModelError("the leak does not raise thr while DOUT is high")
 
     thr_idle = corner["bbout_idle"][1] + corner["offset"][1]
     log = run_deck("comparator", workdir, header, netlist, {"thr_idle": thr_idle, "bbout_idle": corner["bbout_idle"][1]})
@@ -825,10 +910,26 @@ def characterise(workdir, header, netlist):
     corner["veto"] = veto(log, thr_idle)
 
     trace = overload_trace(workdir, header, netlist, NO_CEILING)[0]
-    corner["overload_fall"], corner["overload_recovery"], _ = overload(
+    corner["overload_fall"], corner["overload_recovery"], corner["overload_exit"] = overload(
         trace, corner["amplifier"][1]["gain"], corner["bbout_idle"][1], corner["bbout_high"])
 
     corner["step_trace"] = step_trace(workdir, header, netlist, NO_CEILING)[0]
+
+    # Block runs at 125 kb/s. The averager races the band filter at the start of a one, so a step of
+    # 1.5 times the offset and the upper trip point must still raise DOUT. After the strongest one
+    # DOUT must fall, at the nominal offset and with it three sigmas toward the noise.
+    step = 1.5 * (corner["offset"][0] + corner["trip_up"])
+    run_deck("rise", workdir, header, netlist, {"bbout_idle": corner["bbout_idle"][0], "step": step, "t_on": RISE_STEP_AT})
+    bits, thr = block_rise(read_table(workdir / "rise.txt", 4), RISE_STEP_AT, RATES[0], printed_supply(header))
+    corner["rise_125k"] = {"step": step, "bits": bits, "thr": thr}
+    corner["fall_125k"] = {}
+    for shift in (0.0, SIGMAS * corner["sigma"][0]["total"]):
+        log = run_deck("fall", workdir, header, netlist,
+                       {"bbout_idle": corner["bbout_idle"][0], "bbout_high": corner["bbout_high"],
+                        "exit": corner["overload_exit"], "shift": shift}, tag=f"_{shift * 1e3:.1f}mv")
+        if printed(log, "fall_end_share") > 0.1:
+            raise ModelError(f"DOUT is still high two bits after the strongest one (fall deck, shift {shift * 1e3:.1f} mV)")
+        corner["fall_125k"][shift] = printed(log, "fall_bits")
     return corner
 
 
@@ -959,7 +1060,7 @@ def main(argv=None):
 
 def evaluate(corner, streams, count, workdir):
     """The model's figures at this corner from its block parameters."""
-    sigma = corner["sigma"]["total"]
+    sigma = {rate: corner["sigma"][rate]["total"] for rate in RATES}
     figures = {"presel_gain_db": corner["presel_gain_db"],
                "detector_step_42_mv": 1000 * detector_step(corner["detector_dbm"], corner["detector_steps"], -42.0),
                "detector_step_20_mv": 1000 * detector_step(corner["detector_dbm"], corner["detector_steps"], -20.0),
@@ -976,13 +1077,15 @@ def evaluate(corner, streams, count, workdir):
                "thr_drift_mv_per_ms": corner["hold_drift"],
                "bbout_high_v": corner["bbout_high"], "bbout_low_v": corner["bbout_low"],
                "offset_mv": 1000 * corner["offset"][1], "offset_125k_mv": 1000 * corner["offset"][0],
-               "offset_sigma_mv": 1000 * sigma,
+               "offset_sigma_mv": 1000 * sigma[1], "offset_sigma_125k_mv": 1000 * sigma[0],
                "comparator_sigma_mv": 1000 * corner["sigma"]["comparator"],
-               "threshold_sigma_mv": 1000 * corner["sigma"]["threshold"],
+               "averager_sigma_mv": 1000 * corner["sigma"]["averager"],
+               "threshold_sigma_mv": 1000 * corner["sigma"][1]["threshold"],
+               "threshold_sigma_125k_mv": 1000 * corner["sigma"][0]["threshold"],
                "hysteresis_mv": 1000 * (corner["trip_up"] - corner["trip_down"]),
                "noise_uv": 1e6 * math.sqrt(corner["noise"][1][0]),
                "noise_125k_uv": 1e6 * math.sqrt(corner["noise"][0][0]),
-               "averager_us": 1e6 * corner["tau_average"][1],
+               "averager_us": 1e6 * corner["tau_average"][1], "averager_125k_us": 1e6 * corner["tau_average"][0],
                "veto_offset_mv": 1000 * (corner["veto"]["levels"][-1] - corner["veto"]["peaks"][-1]),
                "veto_trip_mv": 1000 * corner["veto"]["trip"],
                "veto_decay_v_per_us": 1e-6 * corner["veto"]["slope"],
@@ -996,7 +1099,7 @@ def evaluate(corner, streams, count, workdir):
         band = Baseband(corner, rate)
 
         def error_rates(levels, band=band, rate=rate):
-            return bit_error_rates(band, levels, band.offset + SIGMAS * sigma, streams, count, SEED + rate,
+            return bit_error_rates(band, levels, band.offset + SIGMAS * sigma[rate], streams, count, SEED + rate,
                                    band.samples_per_bit)
 
         found, tried = sensitivity(lambda dbm: error_rates([dbm])[0], rates=error_rates)
@@ -1010,7 +1113,7 @@ def evaluate(corner, streams, count, workdir):
             out.write("dbm,ber\n")
             out.writelines(f"{dbm:.3f},{ber:.6g}\n" for dbm, ber in sorted(tried.items()))
 
-        wakes, worst, starts, high = false_wakes(band, band.offset - SIGMAS * sigma)
+        wakes, worst, starts, high = false_wakes(band, band.offset - SIGMAS * sigma[rate])
         figures[f"false_wakes{suffix}_per_10s"] = wakes
         figures[f"worst_address{suffix}"] = worst
         figures[f"slicer_rises{suffix}_per_10s"] = 10 * starts
@@ -1022,6 +1125,19 @@ def evaluate(corner, streams, count, workdir):
         figures[f"rice_check{suffix}"] = ratio
 
     figures["sensitivity_125k_lead_db"] = figures["sensitivity_dbm"] - figures["sensitivity_125k_dbm"]
+
+    # thr's drift through the longest run of ones at 125 kb/s against that rate's offset
+    figures["thr_drift_11bits_125k_mv"] = 1000 * corner["hold_drift"] * HOLD_BITS * RATES[0]
+    figures["thr_drift_11bits_125k_share"] = abs(corner["hold_drift"]) * HOLD_BITS * RATES[0] / corner["offset"][0]
+    falls = corner["fall_125k"]
+    figures["fall_125k_bits"] = max(falls.values())
+    figures["fall_125k_nominal_bits"] = falls[0.0]
+    figures["fall_125k_model_bits"] = fall_delay(Baseband(corner, 0), MAX_INPUT_DBM)
+    rise = corner["rise_125k"]
+    figures["rise_125k_step_mv"] = 1000 * rise["step"]
+    figures["rise_125k_bits"] = rise["bits"]
+    figures["rise_125k_thr_mv"] = 1000 * rise["thr"]
+    figures["rise_125k_model_bits"] = step_rise(Baseband(corner, 0), rise["step"])
     fast = Baseband(corner, 1)
     figures["fall_at_max_input_bits"] = fall_delay(fast, MAX_INPUT_DBM)
     error, model, transistor = step_error(fast, corner["step_trace"], STEP_WIDTH)

@@ -22,7 +22,7 @@ def flat_corner(sigma, band=4e6, offset=0.0, trip=(0.0, 0.0)):
         "overload_fall": 100e-9, "overload_recovery": 0.0, "comparator_rise": 0.0, "comparator_fall": 0.0,
         "amplifier": {rate: {"gain": 30.0, "f_low": 500.0, "f_high": 4e6, "f_slicer": 400e6} for rate in (0, 1)},
         "bbout_idle": {0: 0.28, 1: 0.28}, "bbout_high": 1.1, "bbout_low": 0.05,
-        "tau_average": {0: 40e-6, 1: 9e-6}, "tau_leak": 150e-6, "hold_drift": 0.0,
+        "tau_average": {0: 40e-6, 1: 9e-6}, "leak_slope": 1e3, "hold_drift": 0.0,
         "offset": {0: offset, 1: offset}, "trip_up": trip[0], "trip_down": trip[1],
         "noise": {0: moments, 1: moments},
         "spectrum": {0: (table[:, 0], table[:, 1]), 1: (table[:, 0], table[:, 1])},
@@ -280,9 +280,12 @@ def test_sensitivity_fails_at_the_maximum_input_level():
     assert model.curve_figures(found, tried)["ber_at_max_input"] == 1.0
 
 
-def test_sensitivity_needs_a_failing_weakest_level():
-    with pytest.raises(model.ModelError):
-        model.sensitivity(step_rate([]))
+def test_sensitivity_under_the_target_everywhere_is_a_bound_at_the_weakest_level():
+    found, tried = model.sensitivity(step_rate([]))
+    assert found == model.LOWEST_DBM
+    figures = model.curve_figures(found, tried)
+    assert figures["ber_below_range"] == 1 and "ber_strongest_fail_dbm" not in figures
+    assert model.curve_figures(*model.sensitivity(step_rate([(-60, -45.37)])))["ber_below_range"] == 0
 
 
 def test_curve_figures_pick_the_worst_in_either_order():
@@ -306,7 +309,7 @@ def test_convergence_difference_and_limit_either_way():
 
 def test_fall_delay_of_a_lone_one_follows_the_detector_decay():
     corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
-    corner.update(detector_fall=100e-9, offset={0: 0.03, 1: 0.03}, bbout_high=2.0, tau_leak=1.0)
+    corner.update(detector_fall=100e-9, offset={0: 0.03, 1: 0.03}, bbout_high=2.0, leak_slope=1e-3)
     corner["amplifier"] = {rate: {"gain": 1.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": 400e6} for rate in (0, 1)}
     band = model.Baseband(corner, 1)
     # bbout = 0.3 V exp(-t / 100 ns) crosses the 30 mV offset 230 ns after the carrier stops
@@ -316,7 +319,7 @@ def test_fall_delay_of_a_lone_one_follows_the_detector_decay():
 
 def veto_corner(floor):
     corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
-    corner.update(detector_fall=100e-9, offset={0: 0.03, 1: 0.03}, bbout_high=2.0, tau_leak=1.0)
+    corner.update(detector_fall=100e-9, offset={0: 0.03, 1: 0.03}, bbout_high=2.0, leak_slope=1e-3)
     corner["amplifier"] = {rate: {"gain": 2.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": 400e6} for rate in (0, 1)}
     corner["veto"] = idle_veto(floor)
     return corner
@@ -563,21 +566,21 @@ def test_slicer_pole_delays_the_rise():
 
 def held_corner(drift):
     corner = strong_corner(gain=1.0, peak=1.0, f_low=1e-3)
-    corner.update(detector_rises=np.array([1e-9, 1e-9]), detector_fall=1e-9, bbout_high=2.0, tau_leak=1e-6,
+    corner.update(detector_rises=np.array([1e-9, 1e-9]), detector_fall=1e-9, bbout_high=2.0, leak_slope=1e6,
                   hold_drift=drift, offset={0: 0.03, 1: 0.03})
     return corner
 
 
 def test_leak_waits_for_a_run_longer_than_any_frame():
-    # With a 1 us leak, thr catches up with a steady carrier soon after the correlator enables it.
+    # With the leak raising thr by 1 V/us, DOUT falls soon after the correlator enables it.
     dt = 10e-9
     per_bit = 100
     envelope = np.zeros((1, 40 * per_bit))
     envelope[0, per_bit:] = 1
     _, dout = model.Baseband(held_corner(0.0), 1).run(envelope, -20.0, 0.03, None, dt)
     fall = per_bit + np.argmax(~dout[0, per_bit:])
-    assert dout[0, per_bit + 5:per_bit + (model.LEAK_BITS + 1) * per_bit].all()
-    assert (model.LEAK_BITS + 1) * per_bit < fall - per_bit < (model.LEAK_BITS + 3) * per_bit
+    assert dout[0, per_bit + 5:per_bit + model.LEAK_BITS * per_bit].all()
+    assert model.LEAK_BITS * per_bit < fall - per_bit < (model.LEAK_BITS + 1) * per_bit
 
 
 def test_threshold_drifts_by_its_leakage_while_dout_is_high():
@@ -596,3 +599,56 @@ def test_streams_carry_back_to_back_frames_for_0xff():
     frame = [bool(model.pattern(0xFF) >> (11 - bit) & 1) for bit in range(12)]
     runs = "".join("1" if bit else "0" for bit in frame * 2).split("0")
     assert max(len(run) for run in runs) == model.HOLD_BITS
+
+
+def test_a_deck_falling_back_runs_again_with_other_gmin_factors(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1 reltol=1e-4 gmin=1e-15 gminfactor=2.5\n")
+    used = []
+
+    def once(name, workdir, header_used, netlist, params, decks, tag):
+        used.append(Path(header_used).read_text())
+        return "log" if len(used) == 3 else None
+
+    monkeypatch.setattr(model, "run_once", once)
+    assert model.run_deck("deck", tmp_path, header, "cells.spice") == "log"
+    assert "gminfactor=2.5" in used[0]
+    assert [f"gminfactor={factor:g}" in text for factor, text in zip(model.RETRY_GMINFACTORS, used[1:])] == [True, True]
+    monkeypatch.setattr(model, "run_once", lambda *args: None)
+    with pytest.raises(model.ModelError):
+        model.run_deck("deck", tmp_path, header, "cells.spice")
+    header.write_text(".option seed=1\n")
+    with pytest.raises(model.ModelError):
+        model.run_deck("deck", tmp_path, header, "cells.spice")
+
+
+def test_block_rise_reads_the_first_rise_after_the_step():
+    time = np.linspace(0, 21e-6, 2101)
+    dout = np.where(time > 5e-6 + 2e-6, 1.2, 0.0)
+    thr = 0.3 + 1e3 * np.clip(time - 5e-6, 0, None)
+    table = np.column_stack([time, dout, time, thr])
+    bits, moved = model.block_rise(table, 5e-6, 8e-6, 1.2)
+    assert bits == pytest.approx(0.25, abs=0.002)
+    assert moved == pytest.approx(2e-3, rel=0.02)
+    never = np.column_stack([time, np.zeros_like(time), time, thr])
+    assert model.block_rise(never, 5e-6, 8e-6, 1.2)[0] == 2.0
+    with pytest.raises(model.ModelError):
+        model.block_rise(table[:1000], 5e-6, 8e-6, 1.2)
+
+
+def test_veto_shorts_the_slow_filter():
+    # After a strong one the veto pulls DOUT low; at rate 0 the slow filter follows bbout down while
+    # it holds, so DOUT does not come back once the veto lets go.
+    corner = veto_corner(floor=0.2)
+    corner["amplifier"] = {0: {"gain": 2.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": 1 / (2 * math.pi * 2e-6)},
+                           1: {"gain": 2.0, "f_low": 1e-3, "f_high": 400e6, "f_slicer": 400e6}}
+    band = model.Baseband(corner, 0)
+    dt = 10e-9
+    envelope = np.zeros((1, 3000))
+    envelope[0, 100:900] = 1
+    _, dout = band.run(envelope, -20.0, band.offset, None, dt)
+    assert dout[0, 600:900].all()
+    assert not dout[0, 1000:].any()
+    corner["amplifier"][1]["f_slicer"] = corner["amplifier"][0]["f_slicer"]
+    _, dout = model.Baseband(corner, 0).run(envelope, -20.0, band.offset, None, dt)
+    assert dout[0, 1000:].any()

@@ -17,7 +17,8 @@ bleak leak_n 0 v = v(vddd) - v(dout)
 op
 let bbout_idle_rate1 = v(bbout)
 let thr_idle_rate1 = v(xana.thr)
-print bbout_idle_rate1 thr_idle_rate1
+let roff_drop_rate1 = v(xana.ioff) - v(bbout)
+print bbout_idle_rate1 thr_idle_rate1 roff_drop_rate1
 * operating points of the devices whose mismatch sets the slicer offset
 print @n.xana.xcmp.xmp_1.nsg13_lv_pmos[gm] @n.xana.xcmp.xmp_1.nsg13_lv_pmos[ids]
 print @n.xana.xcmp.xmp_2.nsg13_lv_pmos[gm] @n.xana.xcmp.xmp_2.nsg13_lv_pmos[ids]
@@ -43,7 +44,8 @@ alter vrate dc=0
 op
 let bbout_idle_rate0 = v(bbout)
 let thr_idle_rate0 = v(xana.thr)
-print bbout_idle_rate0 thr_idle_rate0
+let roff_drop_rate0 = v(xana.ioff) - v(bbout)
+print bbout_idle_rate0 thr_idle_rate0 roff_drop_rate0
 noise v(xana.xcmp.band, xana.thr) vrf dec 20 100 100meg
 setplot noise3
 wrdata noise_rate0.txt onoise_spectrum
