@@ -48,6 +48,10 @@ rwake wake_a 0 1meg
 rbit bit_a 0 1meg
 rstb stb_a 0 1meg
 
+* Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
+* sign-off with a factor of 3.5; with the configuration's 2.5 some fell back to the transient solve.
+.option gminfactor=3.5
+
 .control
 save v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)
 * With XSPICE devices in the circuit ngspice truncates with xtrtol (default 1) in place of

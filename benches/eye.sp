@@ -28,6 +28,10 @@ xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
 * from 1 us, since no run of ones here is long enough for the correlator to enable it
 vleak leak_n 0 dc 0 pwl(0 0 1u 0 1.01u {vdd})
 
+* Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
+* sign-off with a factor of 3.5; with the configuration's 2.5 some fell back to the transient solve.
+.option gminfactor=3.5
+
 .control
 save v(env) v(dout)
 * No XSPICE device here, so trtol itself is set to the burst's xtrtol, with the same rule.

@@ -57,6 +57,10 @@ rwake wake_a 0 1meg
 rbit bit_a 0 1meg
 rstb stb_a 0 1meg
 
+* Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
+* sign-off with a factor of 3.5; with the configuration's 2.5 some fell back to the transient solve.
+.option gminfactor=3.5
+
 .control
 * integration and truncation as in the burst (make convergence)
 option method=trap xtrtol=5

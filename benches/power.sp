@@ -1,11 +1,13 @@
-* power: analog supply power without RF, 1 Mb/s
+* power: analog supply power without RF, at RATE = 1 unless a run sets rate
 .include ../cells/prelume_analog.spice
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 iref vdda iref 1u
-rrate rate vdda 1k
+.param rate = 1
+vrate rate_src 0 {rate * vdd}
+rrate rate_src rate 1k
 
 * antenna port, terminated
 rsrc rfin 0 50
@@ -14,6 +16,10 @@ xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
 
 * no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
 bleak leak_n 0 v = v(vddd) - v(dout)
+
+* Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
+* sign-off with a factor of 3.5; with the configuration's 2.5 some fell back to the transient solve.
+.option gminfactor=3.5
 
 .control
 save v(vdda) i(vdda) v(vddd) i(vddd)

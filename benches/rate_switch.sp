@@ -49,6 +49,10 @@ rwake wake_a 0 1meg
 rbit bit_a 0 1meg
 rstb stb_a 0 1meg
 
+* Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
+* sign-off with a factor of 2.2; with the configuration's 2.5 some fell back to the transient solve.
+.option gminfactor=2.2
+
 .control
 save v(dout) v(vddd) v(bbout) v(xana.thr) v(xana.xcmp.band) v(hold)
 * With the correlator's XSPICE devices in the circuit ngspice truncates with xtrtol (default 1),
@@ -64,4 +68,10 @@ print toggles
 let margin = v(xana.thr) - v(xana.xcmp.band)
 let margin_min_mv = 1000 * vecmin(margin)
 print margin_min_mv
+* The hold comes from the correlator, so a run in which it never rises had no correlator and
+* fails here on its measures.
+meas tran hold_on when v(hold)=0.5 rise=1
+meas tran hold_off when v(hold)=0.5 fall=1
+let hold_us = 1e6 * (hold_off - hold_on)
+print hold_us
 .endc
