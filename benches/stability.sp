@@ -23,6 +23,10 @@ bleak leak_n 0 v = v(vddd) - v(dout)
 vprobe bbout fb dc 0 ac 1
 iprobe 0 bbout dc 0 ac 0
 
+* Dynamic gmin stepping finds this deck's operating point at every corner and rate of the
+* sign-off with a factor of 2.6; with the configuration's 2.5 one fell back to the transient solve.
+.option gminfactor=2.6
+
 .control
 op
 let bbout_idle_v = v(bbout)

@@ -11,6 +11,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 EXTRACTED = "extracted core"
 CHAIN = "extracted core, schematic baseband"
 MODEL = "model (noise from .noise)"
+BLOCKS = "schematic blocks, run by the model"
 
 
 class Run:
@@ -56,7 +57,7 @@ def table(run):
          "{:.1f}", "", EXTRACTED),
         ("Step at bbout in the -40 dBm burst (mV)", lambda c: run.printed("burst", c, "bbout_step_mv"), "{:.0f}", "",
          CHAIN),
-        ("Threshold offset I Roff, RATE = 1 / 0 (mV)",
+        ("Threshold above bbout, RATE = 1 / 0 (mV)",
          lambda c: (run.printed("psrr", c, "thr_offset_mv"), run.row("thr_offset_rate0", c)), "{:.1f} / {:.1f}",
          "RATE = 0 at least 16", CHAIN),
         ("Bit errors, 6 us burst at -40 dBm", lambda c: run.row("burst_corners", c), "{:.0f}", "0", CHAIN),
@@ -76,6 +77,8 @@ def table(run):
          CHAIN),
         ("Analog power at 1.2 V, 27 C, 1 Mb/s (uW)", lambda c: run.row("analog_power", c), "{:.1f}",
          "at most 100", CHAIN),
+        ("Analog power at 1.2 V, 27 C, 125 kb/s (uW)", lambda c: run.row("power_125k", c + " rate=0"), "{:.1f}",
+         "", CHAIN),
         ("Sensitivity, 1 Mb/s (dBm)", lambda c: run.row("sensitivity", c), "{:.2f}",
          "at most -42 (-43.5 with margin)", MODEL),
         ("Sensitivity, 125 kb/s (dBm)", lambda c: run.row("sensitivity_125k", c), "{:.2f}",
@@ -88,7 +91,15 @@ def table(run):
          lambda c: tuple(None if v is None else v / 1000 for v in (run.printed("model", c, "noise_uv"),
                                                                    run.printed("model", c, "noise_125k_uv"))),
          "{:.2f} / {:.2f}", "", MODEL),
-        ("Slicer offset sigma (mV)", lambda c: run.printed("model", c, "offset_sigma_mv"), "{:.2f}", "", MODEL),
+        ("Slicer offset sigma, RATE = 1 / 0 (mV)",
+         lambda c: (run.printed("model", c, "offset_sigma_mv"), run.printed("model", c, "offset_sigma_125k_mv")),
+         "{:.2f} / {:.2f}", "", MODEL),
+        ("Drift of thr over eleven ones at 125 kb/s (share of the offset)", lambda c: run.row("thr_drift_125k", c),
+         "{:.3f}", "at most 0.25", BLOCKS),
+        ("DOUT rise after a step of 1.5 x (offset + trip), 125 kb/s (bit)", lambda c: run.row("rise_125k", c),
+         "{:.2f}", "at most 0.5", BLOCKS),
+        ("DOUT fall after the strongest one, 125 kb/s (bit)", lambda c: run.row("fall_125k", c), "{:.3f}",
+         "at most 0.6", BLOCKS),
         ("Amplifier high-pass, RATE = 1 / 0 (Hz)",
          lambda c: (run.row("highpass", c), run.row("highpass_125k", c)), "{:.0f} / {:.0f}", "at most 1000", MODEL),
         ("Slicer band, RATE = 1 (MHz) / 0 (kHz)",
