@@ -8,7 +8,7 @@ cases S1 to S5, and a review of the first cut, run on a clean clone and given ca
 with drawn delays), added V1 to V13, and the work on CI's cost added V14. The system model's runs added V15 to
 V18. A review of the finished specification, rerun on a clean clone and given runs at points of
 the range that the locked corners leave out, added V19 to V23, and a review of the third
-revision of the plan added V24 to V28. Each row gives the failing case, how serious it is, what was done about it, and
+revision of the plan added V24 to V28, and a review of its fourth revision V29 to V32. Each row gives the failing case, how serious it is, what was done about it, and
 the run that covers it now or the later run that will. Runs named ``signoff sim BENCH`` are
 ``signoff sim signoff/prelume.toml BENCH --corner CORNER``; their figures are in
 ``doc/design_notes.md`` with the netlist they came from.
@@ -405,4 +405,39 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - Confirmed on the new band (-16.4% at ss_cold with the old settings), and mended by the
        integration rule rather than finer steps (V20), inside the CI budget.
      - ``make convergence`` at three corners
-
+   * - V29
+     - While DOUT is low thr follows bbout with about 12 us, but the slicer sees bbout through
+       the rate's band filter, so at the start of a one at 125 kb/s thr rises with the step
+       until the filtered input crosses it, and 0.65 to 0.82 of the step is left.
+     - serious
+     - Not mended. A block run now shows it: a step of 1.5 times the rate-0 offset and the upper
+       trip point raises DOUT after 0.11 to 0.24 bit at tt, ff_hot and ss_hot_low, and not at all
+       at ss_cold, where the offset fell to 23 mV. A third of the averager's tail at rate 0 raised
+       DOUT everywhere but cost 0.6 dB at ff_hot, and a freeze on bbout itself left a bit error
+       floor at ff_hot in the model.
+     - the project row rise_125k (pending at ss_cold)
+   * - V30
+     - DOUT falls once the filtered input has decayed to the offset less the lower trip, so a
+       smaller offset makes strong ones fall late, and at ss_cold the veto let go inside the zero
+       while the rate-0 filter still held the slicer input high.
+     - serious
+     - While the veto holds DOUT low it also shorts the rate-0 filter's resistor, so the slicer
+       input follows bbout down. DOUT falls once, 0.03 to 0.07 bit after the strongest one, at
+       the nominal offset and three sigmas toward the noise.
+     - the project row fall_125k at every corner and at ss_hot_low; ``make eye`` at 125 kb/s
+   * - V31
+     - CI printed 132 to 155 CPU minutes against 160, and each MOSFET in the chain costs about
+       0.7 of them.
+     - serious
+     - Bench settings without the carrier (ripple, rate_switch, startup, the idle parts of
+       burst and overload) take about 3.8 CPU minutes out; the chain gained three MOSFETs.
+     - the CPU sum printed by ``.ci/run``
+   * - V32
+     - Both rates sliced against 1 uA through Roff, 25 to 58 mV over corners, while the need is
+       three offset sigmas, the lower trip and a noise term, and the 16 mV row at rate 0 holds in
+       every mismatch sample.
+     - moderate
+     - The offset is I Roff plus n Vt ln 1.5 from the averager pair's ratio, with 0.2 uA at rate 0
+       and 0.5 uA at rate 1: 18.1 to 23.3 mV at rate 0 over the corners and ss_hot_low (need 13.3
+       to 14.2 mV), 26.8 to 41.4 mV at rate 1 (need 18.5 to 19.6 mV).
+     - thr_offset_rate0 and thr_offset_rate0_mismatch; the derivation in ``doc/design_notes.md``

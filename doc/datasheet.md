@@ -24,7 +24,7 @@ The RF core (preselector capacitors and detector pair) is drawn, and every figur
 
 The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up to about 0.7 kohm, so the detector base sees 12.8 to 13.5 dB more voltage than the antenna's available source voltage. The -3 dB band is 22 to 24% of 2.44 GHz, wider than the 18% that the specification names, because the MIM corners move the centre by about 5% either way, and the carrier must stay on the flat top at both: the gain at 2.44 GHz lies within 0.5 dB of the passband peak at every corner. Q1 (npn13G2, 8 uA) detects the envelope on a 22 kohm rhigh load with 2.8 pF to VDDA and the amplifier's 1.9 pF input capacitor, a pole of 75 to 210 ns over the corners. Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 (30 dB) set by MIM capacitors (1.9 pF and 61 fF) and a closed-loop bandwidth of about 3 to 4 MHz, the same at both rates, so that it leaves its rails quickly after a strong burst. Pseudo-resistors set its high-pass corner, 160 Hz at tt, 60 Hz at ss_cold and 590 Hz at ff_hot, where the input gates leak most. bbout idles near 0.28 V (0.21 V at ss_cold, 0.34 V at ff_hot) and rises with a carrier.
 
-The threshold is bbout plus a fixed offset I Roff, where Roff is the same rhigh strip as the detector loads and I is a 1 uA copy of IREF, so the offset tracks the signal over process and temperature (39 mV at tt, 58 mV at ss_cold and 25 mV at ff_hot). A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 10 us at both rates, so the threshold follows the no-carrier level of bbout and not the mean of the data. While DOUT is high the threshold holds, and the correlator enables a slow leak (LEAK_N) only after more than 16 bits of DOUT high, longer than any frame's run of ones, so a DOUT stuck high by a steady carrier is freed. The comparator sees bbout through an RC of rhigh and MIM that sets each rate's noise band (about 2.5 MHz at 1 Mb/s and 160 kHz at 125 kb/s at tt) and has 4 to 8 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; at idle and for weak signals that node sits near VSSA and does nothing. For 5 us after each change of RATE the correlator raises RATE_HOLD, which holds DOUT low and restarts the threshold from bbout while the band filter settles.
+The threshold is bbout plus an offset made of two parts. I Roff, where Roff is the same rhigh strip as the detector loads and I a copy of IREF (0.2 uA at 125 kb/s, 0.5 uA at 1 Mb/s), falls with temperature and rises on slow resistors, while the averager's input pair, 1.5 to 1 in width, adds n Vt ln 1.5, about 13 mV, which rises with temperature. The sum is 18 to 23 mV at 125 kb/s and 27 to 41 mV at 1 Mb/s over the corners, each near its rate's need for false wakes. A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 10 us at both rates, so the threshold follows the no-carrier level of bbout and not the mean of the data. While DOUT is high the averager's mirror output is reverse biased, so the threshold holds within 1 mV over eleven ones at every corner, and the correlator enables a slow leak (LEAK_N) that can only raise it after more than 16 bits of DOUT high, longer than any frame's run of ones, so a DOUT stuck high by a steady carrier is freed. The comparator sees bbout through an RC of rhigh and MIM that sets each rate's noise band (about 2.5 MHz at 1 Mb/s and 160 kHz at 125 kb/s at tt) and has 4 to 8 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; while it does so it also shorts the 125 kb/s filter's resistor, so the slicer input follows bbout down and DOUT does not come back inside the next zero. At idle and for weak signals that node sits near VSSA and does nothing. For 5 us after each change of RATE the correlator raises RATE_HOLD, which holds DOUT low and restarts the threshold from bbout while the band filter settles.
 
 The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 to 0.875 bit) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted. WAKE stays high until RST_N.
 

@@ -14,9 +14,9 @@ These notes record where the design departs from the plan, and each design failu
 
 **Amplifier pseudo-resistors.** Each side uses one diode-connected PMOS that conducts in the direction of the input gates' leakage, since a back-to-back pair needed about 0.5 V to pass 0.3 pA at -40 C and starved the tail. The high-pass corner is I_leak / (2 pi n Vt Cf). It was 570 Hz at tt, 170 Hz at ss_cold and 5.5 kHz at ff_hot, set mostly by the start-up switches' off-state leakage. Since "A quieter baseband" the switches are minimum PMOS in the wells of the pseudo-resistors' far ends, the pseudo-resistors are 30 um long and Cf is 61 fF, which gives 159 Hz, 61 Hz and 593 Hz at both rates (the model's amplifier runs). The amplifier no longer changes with the rate, so bbout idles at the same level at both rates: 0.28 V at tt, 0.21 V at ss_cold and 0.34 V at ff_hot.
 
-**Threshold averager.** The averager is a subthreshold transconductor whose output is thr itself, on a 10 pF capacitor: about 12 us at both rates (eight times longer at rate 0 before "A quieter baseband"), with a leak of about 3 nA that the correlator enables only after more than 16 bits of DOUT high. The plan's 50 us would need tail currents of a few nanoamps, and at ff_hot an lv NMOS leaks about 10 nA per square at zero gate voltage (see the failures below). Because the averager works only while DOUT is low, bbout is then at its no-carrier level, so the shorter time constant does not follow the data.
+**Threshold averager.** The averager is a subthreshold transconductor whose output is thr itself, on a 10 pF capacitor: about 12 us at both rates (eight times longer at rate 0 before "A quieter baseband"), with a leak of about 3 nA that the correlator enables only after more than 16 bits of DOUT high. The plan's 50 us would need tail currents of a few nanoamps, and at ff_hot an lv NMOS leaks about 10 nA per square at zero gate voltage (see the failures below). Because the averager works only while DOUT is low, bbout is then at its no-carrier level, so the shorter time constant does not follow the data. Since "The slow rate ahead" the averager's mirror output has DOUT as its source, so with DOUT high it is reverse biased and thr holds.
 
-**Rates.** The plan scales the amplifier's current and band, the averager's time constant and the offset current with the rate. Only the slicer's band filter changes with RATE now: the amplifier, the averager and the 1 uA offset are the same at both rates, and the rate-change hold and the leak enable come from the correlator. "A quieter baseband" below gives the reasons and the runs.
+**Rates.** The plan scales the amplifier's current and band, the averager's time constant and the offset current with the rate. The slicer's band filter and the offset current change with RATE: the offset current is 0.2 uA at rate 0 and 0.5 uA at rate 1 ("The slow rate ahead"), while the amplifier and the averager are the same at both rates, and the rate-change hold and the leak enable come from the correlator. "A quieter baseband" below gives the reasons and the runs.
 
 **Start-up.** The bias block makes a power-on pulse of 30 to 40 us after the supply ramp. While it is high, switches short both pseudo-resistors of the amplifier and precharge thr to the offset node. This answers review case S4.
 
@@ -833,3 +833,93 @@ The logic bench now draws DOUT delays at 125 kb/s from 0.01 bit for rises and 0.
 | make crossings, model at ss_cold_bcs | chain_idle's rate-0 op from the transient fallback | Newton's path with gminfactor 2.5 | solves with 2.5 on the circuit of commit 991af7c |
 | burst at ss_cold, first CI run of the new baseband (commit ee51e1c) | 111010 read as 111110: DOUT came back high from 13.70 to 13.90 us, inside the lone zero | the veto let go when pk decayed to its floor, 0.6 us after the one, while the filtered slicer input was still above thr; without the filter the latch had fallen about 0.1 us sooner | the peak follower decays at 0.25 V/us instead of 0.5 V/us (commit 991af7c); the same burst then reads 111010 with 0 errors (`signoff sim signoff/prelume.toml burst --corner ss_cold --samples 0 -j 1`) |
 | planted fault threshold_roff_length, same CI run | not caught: the model at ss_cold gave no value | the patched circuit's rate-0 operating point came from the transient fallback with gminfactor 2.5 | with the peak follower of commit 991af7c every op deck of the locked corners, the fault's model decks, the psrr and offset samples at tt and the model at ss_cold_bcs solve with 2.5 (scratch runs of each deck) |
+
+## The slow rate ahead
+
+At 125 kb/s the slicer's band is sixteen times narrower than at 1 Mb/s, so this rate should be the more sensitive one. Before this work it trailed 1 Mb/s by 0.1 to 0.8 dB, and DOUT pulsed twice after each one at ss_cold. The changes below make thr hold through runs of ones, give each rate an offset near its own need, and stop the veto from letting go while the slow filter is still high. The model's figures come from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` (and `signoff/ss_hot_low.toml` for the crossing) on commit f9cf6d3 with the model of commit dadb4f0, with rf_core extracted and the baseband schematic.
+
+### What changed
+
+| Block | Change | Why |
+|---|---|---|
+| threshold | the averager's mirror output (xmn_lb) has DOUT as its source | with DOUT high its gate sits 0.2 to 0.35 V under both terminals, so it leaks nothing; on VSSA it leaked 0.7 to 0.9 nA at ff_hot (op of the threshold deck at ff_hot, scratch) |
+| threshold | the pair is 1.5 to 1 (xmp_b 6 um, xmp_a 4 um), the mirror 20 um2 | thr sits n Vt ln 1.5 (about 13 mV) above I Roff; this part rises with temperature while rhigh falls |
+| bias | offset current 0.2 uA at every rate and 0.3 uA more at rate 1, through the second unit's cascode, driven by rate_n | each rate's offset near its need (V32); the sink out of bbout is 0.5 uA, the rate-1 current |
+| prelume_analog | one kit inverter (sg13g2_inv_1) makes rate_n from RATE on VDDD | the cascode switch needs the inverted pin |
+| comparator | an NMOS across the rate-0 filter's 790 kohm, gated by the veto node | while the veto holds DOUT low after a strong one, the slicer input follows bbout down within 50 ns, so DOUT does not come back inside the next zero |
+
+The chain gained three MOSFETs at every carrier point (the inverter's two and the filter switch). One tt burst (`signoff sim signoff/prelume.toml burst --corner tt --samples 0 -j 1`, timed with /usr/bin/time) took 392.6 CPU s with 261,840 points on commit 8610ea8, before any change.
+
+### Offset at each rate
+
+A false wake needs a noise rise that starts the correlator and then two of the three preamble ones read high, so the offset must cover three offset sigmas toward the noise, the comparator's lower trip point, and the noise margin for one wake in 10 s (3.05 noise sigmas at 1 Mb/s and 2.8 at 125 kb/s, derived in "A quieter baseband"). With the model's figures at each corner:
+
+| Figure (mV) | tt | ss_cold | ff_hot | ss_hot_low |
+|---|---|---|---|---|
+| 125 kb/s: 3 offset sigmas + lower trip + 2.8 noise sigmas | 5.95 + 4.2 + 3.5 = 13.6 | 6.3 + 4.6 + 2.8 = 13.7 | 5.7 + 3.4 + 4.2 = 13.3 | 5.8 + 4.5 + 3.9 = 14.2 |
+| offset at 125 kb/s | 20.5 | 23.3 | 18.1 | 23.0 |
+| 1 Mb/s: 3 offset sigmas + lower trip + 3.05 noise sigmas | 6.2 + 4.2 + 8.6 = 19.0 | 6.8 + 4.6 + 8.2 = 19.6 | 5.8 + 3.4 + 9.2 = 18.5 | 6.1 + 4.5 + 8.9 = 19.5 |
+| offset at 1 Mb/s | 33.2 | 41.4 | 26.8 | 36.5 |
+
+At 125 kb/s the offset now spreads 1.29 times over the corners and the crossing instead of 2.3 times. The project's 16 mV row at rate 0, which predates this derivation, binds at ff_hot, so 125 kb/s keeps 3 to 9 mV more than its need. 1 Mb/s keeps its margin over its need at every corner; it no longer needs 1 uA, and its sensitivity moves by less than the 1.5 dB that the project row holds in reserve.
+
+### Threshold through runs of ones
+
+The threshold deck steps bbout by 30 mV with DOUT high and the leak off and reads thr 88 us later. thr now moves by -0.15, -0.07, +11.1 and +3.5 mV/ms at tt, ss_cold, ff_hot and ss_hot_low (it was -22, -14, -99 and -27). Over eleven ones at 125 kb/s that is at most 1 mV, 5% of the offset, against the quarter that the row thr_drift_125k allows. What is left at ff_hot is the off-state leakage of the DOUT gate (xmp_g, now 0.15 um x 2 um) and of the leak switch into the pair, which flows into thr through xmp_b. With the mirror off, the leak can only raise thr, which is the only way it is needed (a DOUT stuck high); the model now takes it as a slope from the same deck.
+
+The old drift had a use nobody had planned for. At ff_hot the high-pass is 594 Hz, and over a run of ones bbout droops while thr is frozen; -99 mV/ms lowered thr by about as much. With the drift gone the droop shows: swapping the new drift alone into the model's old ff_hot parameters moves the 1 Mb/s sensitivity from -46.03 to -45.06 dBm. The high-pass budget of 400 Hz is not met at ff_hot (highpass_125k_droop in signoff/pending).
+
+### Rise and fall at 125 kb/s
+
+Two block runs of bias, threshold and comparator at rate 0, with bbout from an ideal source, now feed the model and its rows. The fall deck drops bbout from its upper rail after a one, at the nominal offset and with thr three sigmas toward the noise. DOUT falls once, 0.044, 0.067, 0.028 and 0.049 bit after the carrier stops at tt, ss_cold, ff_hot and ss_hot_low (the model's own read of the same fall: 0.037, 0.060, 0.021 and 0.048 bit), where the old circuit at ss_cold made a second pulse that ended 0.45 to 0.5 bit into the zero.
+
+The rise deck steps bbout by 1.5 times the rate-0 offset and the upper trip point. DOUT rises 0.21, 0.11 and 0.24 bit later at tt, ff_hot and ss_hot_low (model 0.23, 0.11 and 0.25 bit), but at ss_cold it does not rise within two bits, and the model agrees. This is the averager race of V29. The 104 kHz filter at ss_cold passes the step in about 1.5 us, while thr follows it with 9 us, and with an offset of 23 mV instead of 58 mV the part of the step left over is no longer enough. The averager at a third of its current at rate 0 (one more switch) raised DOUT at every corner (0.17, 0.28, 0.10 and 0.20 bit), but with the offset current raised to keep 16 mV at ff_hot it cost 0.6 dB of 125 kb/s sensitivity there, so it is not in the circuit; rise_125k stays in signoff/pending with doc/attempts/rise_125k.md.
+
+### Sensitivity
+
+| Rate | tt | ss_cold | ff_hot | ss_hot_low |
+|---|---|---|---|---|
+| 1 Mb/s (dBm) | -47.94 | -49.56 | -44.97 | -45.38 |
+| 125 kb/s (dBm) | -48.56 | under -50 | -46.19 | -46.22 |
+| 125 kb/s ahead of 1 Mb/s (dB) | 0.62 | at least 0.44 | 1.22 | 0.84 |
+
+At ss_cold the bit error rate at 125 kb/s is under 1e-3 at -50 dBm already, the weakest level that the model's detector runs measure, so -50 dBm stands as a bound. The -47 dBm stretch is met at tt and ss_cold and missed at ff_hot (by the droop above) and at ss_hot_low (by the offset of 23 mV there). The lead is well short of 1.5 dB. The 16 mV floor at rate 0 sits close to the need at 1 Mb/s, so with both offsets near their needs only the noise terms differ, which is worth about 0.7 dB.
+
+### Operating points
+
+The new circuit moved ngspice's operating points again, and this time no single gminfactor solved every deck. Scratch op runs of the model's decks and of offset, psrr and stability at ss_cold, at gminfactor 2.2, 2.6, 3.2 and 3.6, fell back to the transient solve in 12 of 36 solves on the new circuit and in 5 of 32 on the old one. The failures move with any change of the netlist, so they are the path of dynamic gmin stepping and not one node: in the failing runs the direct Newton iteration first went to NaN at iref, and gmin stepping then stopped near 6e-13 S. Options that did not help across the decks: gmin 1e-14 and 1e-13, gshunt 1e-14 and 1e-13, vntol 1e-5 and 1e-4, noopiter, gminsteps and srcsteps 50, itl1 400 and 1000, a 1 Gohm test resistor on the veto comparator's loads, and nodesets for DOUT and iref.
+
+Two measures now keep every figure on a DC solve:
+
+- The model runs a deck again with another gmin-stepping factor (3, 2, 4, 2.2, 2.8, 3.5, 5) when an operating point falls back, and says so on its error stream. The final gmin stays 1e-15, so the solution is the same one.
+- Each bench deck was run as an op-only copy at every corner and mismatch sample that the sign-off gives it (10 at tt for psrr, ripple and offset, 5 for burst, ss_hot_low for psrr and offset, and the eye at ss_cold and ff_hot) with factors from 1.8 to 6. burst, eye, overload, power and ripple carry `.option gminfactor=3.5` and psrr and rate_switch 2.2, the first factor that solved all of their runs; the others keep the configuration's 2.5.
+
+### Room in CI
+
+The bench settings were changed one bench at a time, each against its figures at tt, ss_cold and ff_hot (`signoff sim signoff/prelume.toml BENCH --corner C --samples 0 -j 1`):
+
+| Bench | Change | Points at tt | CPU s at tt | Figures |
+|---|---|---|---|---|
+| ripple | trtol 20 | 21,555 / 12,610 | 28.8 / 16.4 | 0 toggles, margins within 0.004 mV at three corners and 0.007 mV over ten samples |
+| rate_switch | xtrtol 7, 20 ns print step | 27,678 / 15,357 | 30.4 / 21.7 | 0 toggles, margins within 0.6% |
+| startup | trapezoidal rule | 32,363 / 23,128 | 46.8 / 38.4 | pulse sliced, settling within 0.2% at tt and ss_cold; at ff_hot the figure is the first step after the ramp (0.016 / 0.020 us) |
+| burst | 20 ns print step with no carrier | 261,836 / 260,048 | | 0 errors and the same step at three corners; the carrier's points are the same to 0.03% |
+| overload | the same | 217,044 / 213,869 | | 0 errors, stretches within 0.3%, the carrier's points within 0.08% |
+
+Together they take about 3.8 CPU minutes out of a CI run (13 ripple, 3 rate_switch, 3 startup, 8 burst and 3 overload runs). Tried and not kept: trtol 14 for startup (DOUT glitched after the pulse), the trapezoidal rule for ripple (more points), and a shorter startup pulse, which would change the stimulus. `make convergence` was not run again: the carrier steps of burst and overload did not change.
+
+### Checks added
+
+- rate_switch fails when the rate-change hold never rises. A run without the correlator's simulation file still passed with 0 toggles before, because ngspice only warns about the missing file.
+- power runs at either rate, and a reported row gives the analog power at 125 kb/s.
+
+### Failures met in this work
+
+| Where | What failed | Cause | Fix |
+|---|---|---|---|
+| model, 125 kb/s at ff_hot, variants with a slower averager | bit error rate above 1e-3 up to -20 dBm | thr lagged bbout as the 594 Hz high-pass recovered after strong runs of ones, and the old drift walked thr down over back-to-back 0xFF frames | drift fixed; averager kept at 60 nA |
+| model, rate-0 offset with a 20 nA averager tail | 15.4 mV at ff_hot, under the 16 mV row | the pair's offset shrinks in deeper weak inversion | tail kept at 60 nA |
+| op decks at ss_cold | transient fallback in a third of the solves | the path of dynamic gmin stepping (see Operating points) | model retries, per-deck factors |
+| rise deck on the old circuit | ngspice error: DOUT never crossed, so the measure failed | the race at the lower offset | the deck writes its waveform and the model reads the first rise, two bits if none |
+| fall deck on the old circuit at ff_hot | DOUT high to the end | with the leak off in the operating point, DOUT high with thr far under bbout also solves | the leak is on in the operating point and off from 1 us, as in the eye bench |
+| model at ss_cold | no sensitivity: under 1e-3 already at -50 dBm | 125 kb/s is more sensitive there than the detector runs reach | the weakest measured level is given as a bound |

@@ -1,6 +1,6 @@
 # sensitivity_125k
 
-Stretch row: sensitivity at 1e-3 bit error rate, 125 kb/s, at most -47 dBm (model). Best figures, on the baseband of "A quieter baseband" in doc/design_notes.md (commit 1ddf706, `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` and `signoff sim signoff/ss_hot_low.toml model`): -46.56 dBm at tt, -47.44 dBm at ss_cold (met), -45.94 dBm at ff_hot and -44.38 dBm at ss_hot_low. Before that work: -44.5 dBm at tt, -44.9 dBm at ss_cold and worse than -33 dBm at ff_hot.
+Stretch row: sensitivity at 1e-3 bit error rate, 125 kb/s, at most -47 dBm (model). Best figures, on the baseband of "The slow rate ahead" in doc/design_notes.md (commit f9cf6d3, `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` and `signoff sim signoff/ss_hot_low.toml model`): -48.56 dBm at tt (met), under -50 dBm at ss_cold (met; the weakest level measured), -46.19 dBm at ff_hot and -46.22 dBm at ss_hot_low. Before that work: -46.56, -47.44, -45.94 and -44.38 dBm. Before that work: -44.5 dBm at tt, -44.9 dBm at ss_cold and worse than -33 dBm at ff_hot.
 
 ## Analysis
 
@@ -19,3 +19,13 @@ The offset stays 1 uA into Roff at both rates (V11) and must leave thr at least 
 | 6 | attempt 5 with 0.75 uA of offset current at rate 0 | offset bench with ten samples at each corner (scratch) | 30.0 mV | 19.2 mV, one sample 16.5 mV, and the ss_cold operating point from ngspice's transient fallback; not carried into the model |
 
 Attempts 1 to 3 were not kept: each moved operating points or the high-pass without reaching the row. Attempts 4 and 5 are the committed baseband. The averager's tail trades tt against ff_hot: at 7.5 nA the decaying tail of a one stays out of thr at tt (-47.19 dBm), at 60 nA the leakage at ff_hot is restored in each zero (-45.94 against -34.97 dBm). What is left is the offset: both rates keep 1 uA, which puts thr 25 to 58 mV above bbout, while the derivation in doc/design_notes.md asks for 11 mV at rate 0 and the project row for 16 mV.
+
+Attempts 7 to 9 belong to "The slow rate ahead" (model at each corner; figures at tt, ss_cold, ff_hot and ss_hot_low in dBm):
+
+| Attempt | Change | tt | ss_cold | ff_hot | ss_hot_low |
+|---|---|---|---|---|---|
+| 7 | thr held through ones (mirror source on DOUT), offset from the pair ratio plus 0.2 uA at rate 0 and 0.7 uA at rate 1, veto shorting the rate-0 filter | -48.56 | no figure (operating points fell back before the model retried decks) | -46.16 | -46.22 |
+| 8 | attempt 7 with 0.5 uA at rate 1 (committed, f9cf6d3) | -48.56 | under -50 | -46.19 | -46.22 |
+| 9 | attempt 8 with the averager at a third of its tail at rate 0 and 0.3 uA of offset current there | -48.44 | under -50 | -45.56 | -46.25 |
+
+At ff_hot the 594 Hz high-pass droops a one through back-to-back 0xFF frames (highpass_125k_droop), and at ss_hot_low the offset is 23 mV, 9 mV over that corner's need, because the 16 mV row binds at ff_hot.
