@@ -423,7 +423,9 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - serious
      - While the veto holds DOUT low it also shorts the rate-0 filter's resistor, so the slicer
        input follows bbout down. DOUT falls once, 0.03 to 0.07 bit after the strongest one, at
-       the nominal offset and three sigmas toward the noise.
+       the nominal offset and three sigmas toward the noise, and the eye at 125 kb/s is clean at
+       ff_hot and at ss_cold at -20 dBm. At ss_cold and -42 dBm the veto still lets go before the
+       detector has fallen, and DOUT is high again until 0.69 bit into the zero (eye_rate0).
      - the project row fall_125k at every corner and at ss_hot_low; ``make eye`` at 125 kb/s
    * - V31
      - CI printed 132 to 155 CPU minutes against 160, and each MOSFET in the chain costs about

@@ -10,16 +10,16 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
                                                                   |
         [ bbamp: Cin/Cf = 31.6, two-stage Miller OTA ]<-----------+
                           | bbout
-        [ threshold: bbout + I Roff, averaged while DOUT is low ]-- thr --+
+        [ threshold: bbout + offset, averaged while DOUT is low ]-- thr --+
                           |                                               |
         [ comparator: RC band filter by RATE, hysteresis, veto ]<---------+--> DOUT --> correlator --> WAKE
-        [ bias: cascode mirrors from IREF = 1 uA, vb, power-on pulse ]           |
+        [ bias: cascode mirrors from IREF = 1 uA, offset current by RATE ]       |
                                           RATE_HOLD, LEAK_N to the threshold <---+
 ```
 
 ## Results
 
-The tables are spec/table.md of the CI run of 2026-12-26 (01:52 to 02:28) on commit 1457e0f (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 165 tests passed; 137.4 CPU minutes, with four eye runs of `make eye` on the same machine at the time). The chain, the drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS): every row that gates is met at tt, ss_cold and ff_hot and at ss_hot_low, and the stretch rows missed (the passband centre, 125 kb/s at -47 dBm, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing; they stand in signoff/pending with the other figures not met, each with its attempts in doc/attempts/. The commits after 1457e0f change signoff/pending, documents, attempts, the datasheet's table script and the logic bench's delays at 125 kb/s; a third clean run on commit 44e7219 (02:58 to 03:22, alone on the machine) gave the same three SIGNOFF PASS verdicts, 165 tests passed and 132.0 CPU minutes. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
+The tables are spec/table.md of the CI run of 2026-12-26 (10:10 to 10:38) on commit c510abd (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 168 tests passed; 121.3 CPU minutes, with four runs of the eye bench at 125 kb/s on the same machine at the time). The drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS). The chain is SIGNOFF OPEN: every locked row is met at tt, ss_cold and ff_hot, and what fails stands in `signoff/pending` with its attempts in doc/attempts/, namely two project rows of the slow rate (the DOUT rise after a step of 1.5 times offset and trip at ss_cold, and the 400 Hz high-pass budget at ff_hot) and a planted fault that the model no longer catches. The stretch rows missed (the passband centre, 125 kb/s at -47 dBm at ff_hot and ss_hot_low, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing. At ss_cold 125 kb/s is under 1e-3 bit error rate already at -50 dBm, the weakest level that the model's detector runs measure, so -50 dBm is a bound there. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, the rise and fall rows from block runs of the schematic threshold and comparator inside the model's bench, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,23 +27,23 @@ The tables are spec/table.md of the CI run of 2026-12-26 (01:52 to 02:28) on com
 | Rejection at 900 MHz against the gain at 2.44 GHz | at least 30 | 55.103 | dB | ss_cold | 55.103 | 60.097 | met on the schematic |
 | Rejection at 1.8 GHz against the gain at 2.44 GHz | at least 15 | 17.945 | dB | ss_cold | 17.945 | 25.557 | met on the schematic |
 | Passband centre sqrt(fl*fu) within 4% of 2.44 GHz | at most 4 | 6.2231 | % | ff_hot | 1.1846 | 6.2231 | missed on the schematic (stretch) |
-| VDD to slicer input against its threshold at 1 MHz | at most -20 | -37.135 | dB | ff_hot | -45.676 | -37.135 | met on the schematic |
-| VDD to slicer input against its threshold at 5 MHz | at most -20 | -29.194 | dB | ff_hot | -37.556 | -29.194 | met on the schematic |
-| VDD to slicer input at 1 MHz, every mismatch sample | at most -20 | -26.277 | dB | tt sample 6 | -48.639 | -26.277 | met on the schematic |
-| VDD to slicer input at 5 MHz, every mismatch sample | at most -20 | -29.835 | dB | tt sample 6 | -36.369 | -29.835 | met on the schematic |
+| VDD to slicer input against its threshold at 1 MHz | at most -20 | -38.567 | dB | ff_hot | -48.381 | -38.567 | met on the schematic |
+| VDD to slicer input against its threshold at 5 MHz | at most -20 | -29.337 | dB | ff_hot | -38.368 | -29.337 | met on the schematic |
+| VDD to slicer input at 1 MHz, every mismatch sample | at most -20 | -27.052 | dB | tt sample 6 | -50.956 | -27.052 | met on the schematic |
+| VDD to slicer input at 5 MHz, every mismatch sample | at most -20 | -31.192 | dB | tt sample 6 | -36.438 | -31.192 | met on the schematic |
 | Slicer toggles in 50 us without RF under 20 mV, 5 MHz supply ripple | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles under supply ripple, every mismatch sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, every mismatch sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Analog power at 1.2 V, 27 C, 1 Mb/s | at most 100 | 54.282 | uW | tt | 54.282 | 54.282 | met on the schematic |
-| Baseband amplifier loop phase margin, both rates | at least 60 | 84.711 | deg | ss_cold rate=0 | 84.711 | 93.382 | met on the schematic |
-| Baseband amplifier loop gain margin, both rates | at least 10 | 29.231 | dB | ff_hot rate=0 | 29.231 | 34.164 | met on the schematic |
-| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 9.4027 | us | ss_cold | 0.016354 | 9.4027 | met on the schematic |
-| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -46.031 | dBm | ff_hot | -48.094 | -46.031 | met on the schematic |
-| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 2.2113e-15 |  | ff_hot | 2.1024e-203 | 2.2113e-15 | met on the schematic |
-| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.76165 | dB | ff_hot | 0.43214 | 0.76165 | met on the schematic |
-| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -45.938 | dBm | ff_hot | -47.438 | -45.938 | missed on the schematic (stretch) |
+| Analog power at 1.2 V, 27 C, 1 Mb/s | at most 100 | 53.728 | uW | tt | 53.728 | 53.728 | met on the schematic |
+| Baseband amplifier loop phase margin, both rates | at least 60 | 84.406 | deg | ss_cold rate=0 | 84.406 | 93.107 | met on the schematic |
+| Baseband amplifier loop gain margin, both rates | at least 10 | 29.144 | dB | ff_hot rate=0 | 29.144 | 34.274 | met on the schematic |
+| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 9.3673 | us | ss_cold | 0.013691 | 9.3673 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -44.969 | dBm | ff_hot | -49.562 | -44.969 | met on the schematic |
+| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.3248e-48 |  | tt | 3.5511e-96 | 1.2825e-20 | met on the schematic |
+| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.75883 | dB | ff_hot | 0.42773 | 0.75883 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -46.188 | dBm | ff_hot | -50 | -46.188 | missed on the schematic (stretch) |
 | Self-checking correlator bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -54,33 +54,42 @@ The tables are spec/table.md of the CI run of 2026-12-26 (01:52 to 02:28) on com
 | Preselector -3 dB band in percent of 2.44 GHz | at least 18 | 22.257 | % | ss_cold | 22.257 | 23.576 | met on the schematic |
 | Gain at 2.44 GHz below the passband peak | at most 1 | 0.41465 | dB | ff_hot | 0.00251 | 0.41465 | met on the schematic |
 | Errors of the kit's KLayout DRC on the flow's final GDS, density rules aside | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -46.031 | dBm | ff_hot | -48.094 | -46.031 | met on the schematic |
-| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 593.48 | Hz | ff_hot | 60.845 | 593.48 | met on the schematic |
-| Amplifier high-pass corner at 125 kb/s | at most 1000 | 593.11 | Hz | ff_hot | 60.847 | 593.11 | met on the schematic |
-| Sensitivity at 125 kb/s better than at 1 Mb/s | at least 1.5 | -0.8125 | dB | tt | -0.8125 | -0.09375 | missed on the schematic (stretch) |
-| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 0 |  | tt | 0 | 8.44e-79 | met on the schematic |
+| Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -44.969 | dBm | ff_hot | -49.562 | -44.969 | met on the schematic |
+| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 594.66 | Hz | ff_hot | 60.954 | 594.66 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s | at most 1000 | 594.45 | Hz | ff_hot | 60.941 | 594.45 | met on the schematic |
+| Sensitivity at 125 kb/s better than at 1 Mb/s | at least 1.5 | 0.4375 | dB | ss_cold | 0.4375 | 1.2188 | missed on the schematic (stretch) |
+| Drift of thr over eleven ones at 125 kb/s, as a share of that rate's offset | at most 0.25 | 0.053827 |  | ff_hot | 0.00027046 | 0.053827 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s, for 80% of the step after eleven ones | at most 400 | 594.45 | Hz | ff_hot | 60.941 | 594.45 | missed on the schematic |
+| DOUT rise after a bbout step of 1.5 times offset and upper trip at 125 kb/s, block run | at most 0.5 | 2 | bit | ss_cold | 0.11029 | 2 | missed on the schematic |
+| DOUT fall after the strongest input at 125 kb/s, nominal offset and 3 sigma toward the noise, block run | at most 0.6 | 0.066539 | bit | ss_cold | 0.027508 | 0.066539 | met on the schematic |
+| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 9.2659e-70 |  | tt | 4.2045e-160 | 3.6808e-27 | met on the schematic |
 | A -40 dBm pulse 1.1 ms after the supply ramp is sliced | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Analog power at 1.2 V, 27 C, 125 kb/s, reported | no limit | 53.336 | uW | tt rate=0 | 53.336 | 53.336 | measured on the schematic (stretch) |
 | Bit errors in 101 at the maximum input level and in 100 at -40 dBm 10 us after it | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles over a change of RATE each way, no RF | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Threshold above bbout at RATE = 0, no RF | at least 16 | 25.328 | mV | ff_hot | 25.328 | 57.703 | met on the schematic |
-| Threshold above bbout at RATE = 0, no RF, mismatch samples | at least 16 | 34.976 | mV | tt sample 5 | 34.976 | 42.32 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF | at least 16 | 18.106 | mV | ff_hot | 18.106 | 23.294 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF, mismatch samples | at least 16 | 18.447 | mV | tt sample 3 | 18.447 | 22.541 | met on the schematic |
 
 At the crossing ss_hot_low (signoff/ss_hot_low.toml, same run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -44.844 | dBm | ss_hot_low | -44.844 | -44.844 | met on the schematic |
-| Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -44.844 | dBm | ss_hot_low | -44.844 | -44.844 | met on the schematic |
-| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -44.375 | dBm | ss_hot_low | -44.375 | -44.375 | missed on the schematic (stretch) |
-| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.7971e-80 |  | ss_hot_low | 1.7971e-80 | 1.7971e-80 | met on the schematic |
-| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 0 |  | ss_hot_low | 0 | 0 | met on the schematic |
-| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.48503 | dB | ss_hot_low | 0.48503 | 0.48503 | met on the schematic |
-| VDD to slicer input against its threshold at 1 MHz | at most -20 | -39.731 | dB | ss_hot_low | -39.731 | -39.731 | met on the schematic |
-| VDD to slicer input against its threshold at 5 MHz | at most -20 | -32.831 | dB | ss_hot_low | -32.831 | -32.831 | met on the schematic |
-| Threshold above bbout at RATE = 0, no RF | at least 16 | 42.253 | mV | ss_hot_low | 42.253 | 42.253 | met on the schematic |
-| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 45.799 | Hz | ss_hot_low | 45.799 | 45.799 | met on the schematic |
-| Amplifier high-pass corner at 125 kb/s | at most 1000 | 45.793 | Hz | ss_hot_low | 45.793 | 45.793 | met on the schematic |
-| Sensitivity at 125 kb/s better than at 1 Mb/s | at least 1.5 | -0.46875 | dB | ss_hot_low | -0.46875 | -0.46875 | missed on the schematic (stretch) |
+| Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -45.375 | dBm | ss_hot_low | -45.375 | -45.375 | met on the schematic |
+| Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -45.375 | dBm | ss_hot_low | -45.375 | -45.375 | met on the schematic |
+| Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -46.219 | dBm | ss_hot_low | -46.219 | -46.219 | missed on the schematic (stretch) |
+| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 5.0796e-58 |  | ss_hot_low | 5.0796e-58 | 5.0796e-58 | met on the schematic |
+| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 2.5002e-78 |  | ss_hot_low | 2.5002e-78 | 2.5002e-78 | met on the schematic |
+| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.47902 | dB | ss_hot_low | 0.47902 | 0.47902 | met on the schematic |
+| VDD to slicer input against its threshold at 1 MHz | at most -20 | -41.286 | dB | ss_hot_low | -41.286 | -41.286 | met on the schematic |
+| VDD to slicer input against its threshold at 5 MHz | at most -20 | -33.211 | dB | ss_hot_low | -33.211 | -33.211 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF | at least 16 | 22.954 | mV | ss_hot_low | 22.954 | 22.954 | met on the schematic |
+| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 45.89 | Hz | ss_hot_low | 45.89 | 45.89 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s | at most 1000 | 45.902 | Hz | ss_hot_low | 45.902 | 45.902 | met on the schematic |
+| Sensitivity at 125 kb/s better than at 1 Mb/s | at least 1.5 | 0.84375 | dB | ss_hot_low | 0.84375 | 0.84375 | missed on the schematic (stretch) |
+| Drift of thr over eleven ones at 125 kb/s, as a share of that rate's offset | at most 0.25 | 0.01354 |  | ss_hot_low | 0.01354 | 0.01354 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s, for 80% of the step after eleven ones | at most 400 | 45.902 | Hz | ss_hot_low | 45.902 | 45.902 | met on the schematic |
+| DOUT rise after a bbout step of 1.5 times offset and upper trip at 125 kb/s, block run | at most 0.5 | 0.23506 | bit | ss_hot_low | 0.23506 | 0.23506 | met on the schematic |
+| DOUT fall after the strongest input at 125 kb/s, nominal offset and 3 sigma toward the noise, block run | at most 0.6 | 0.049191 | bit | ss_hot_low | 0.049191 | 0.049191 | met on the schematic |
 
 ## Use
 

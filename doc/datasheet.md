@@ -40,11 +40,11 @@ Addresses on one network should therefore differ from each other in at least thr
 
 The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At ss_cold a lone zero after a one is lost at -15 and -10 dBm, because the detector recovers too slowly, so no level above -20 dBm is guaranteed. Every carrier transient behind these figures uses settings that `make convergence` holds within 3% of a 2 ps step ceiling at tt, ss_cold and ff_hot.
 
-At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot; the longest fall is 0.737 bit after 101 at -20 dBm at ss_cold). The read point, six samples after the first rise of a frame, sits inside that eye at every level. At 125 kb/s DOUT rises 0.011 to 0.042 bit after the carrier and falls 0.022 to 0.178 bit after it at ff_hot (-42 and -20 dBm, `make eye`). At ss_cold DOUT comes back high inside the zero after a one, until 0.45 to 0.50 bit into it, because the peak-following veto lets go before the slicer's 125 kb/s filter has fallen; the read point still reads the zero, but this is an open fault (eye_rate0 in signoff/pending).
+At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot; the longest fall is 0.737 bit after 101 at -20 dBm at ss_cold). On the circuit of commit c510abd the overload runs of the CI run (101 at -20 dBm then 100 at -40 dBm) give rises of 0.04 to 0.14 bit and falls of 0.11 to 0.56 bit (benches/eye_delays.py on their DOUT), inside that range. The read point, six samples after the first rise of a frame, sits inside that eye at every level. At 125 kb/s (`make eye` on the circuit of commit f9cf6d3) DOUT rises 0.010 to 0.037 bit after the carrier and falls 0.022 to 0.20 bit after it at ff_hot at -42 and -20 dBm and at ss_cold at -20 dBm. At ss_cold and -42 dBm DOUT comes back high inside the zero after a one, from 0.07 to 0.69 bit into it, because the peak-following veto lets go before the detector has fallen and the slicer's 125 kb/s filter starts again from a high input; the read point still reads the zero, but this is an open fault (eye_rate0 in signoff/pending).
 
 ## Figures
 
-From the CI run of 2026-12-26 (01:52 to 02:28) on commit 1457e0f (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
+From the CI run of 2026-12-26 (10:10 to 10:38) on commit c510abd (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner, and "schematic blocks, run by the model" are block runs of the threshold and comparator inside the model's bench. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
 
 | Figure | tt | ss_cold | ff_hot | Limit | From |
 |---|---|---|---|---|---|
@@ -54,37 +54,41 @@ From the CI run of 2026-12-26 (01:52 to 02:28) on commit 1457e0f (`signoff run s
 | Gain at 2.44 GHz below the passband peak (dB) | 0.00 | 0.21 | 0.41 | at most 1 | extracted core |
 | Passband centre error (%) | 1.18 | 3.19 | 6.22 | at most 4 (stretch) | extracted core |
 | Detector noise det_p - det_n at 1 MHz (nV/sqrt(Hz)) | 48.1 | 54.0 | 39.0 |  | extracted core |
-| Step at bbout in the -40 dBm burst (mV) | 425 | 832 | 210 |  | extracted core, schematic baseband |
-| Threshold offset I Roff, RATE = 1 / 0 (mV) | 39.1 / 39.1 | 57.7 / 57.7 | 25.3 / 25.3 | RATE = 0 at least 16 | extracted core, schematic baseband |
+| Step at bbout in the -40 dBm burst (mV) | 426 | 836 | 210 |  | extracted core, schematic baseband |
+| Threshold above bbout, RATE = 1 / 0 (mV) | 33.2 / 20.5 | 41.4 / 23.3 | 26.8 / 18.1 | RATE = 0 at least 16 | extracted core, schematic baseband |
 | Bit errors, 6 us burst at -40 dBm | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Bit errors, 101 at -20 dBm then 100 at -40 dBm | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Slicer toggles over a RATE change each way | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Slicer toggles under 20 mV, 5 MHz supply ripple | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
-| Supply rejection at 1 MHz / 5 MHz (dB) | -41.0 / -32.9 | -45.7 / -37.6 | -37.1 / -29.2 | at most -20 | extracted core, schematic baseband |
-| Phase margin, RATE = 0 / 1 (deg) | 88.4 / 91.2 | 84.7 / 88.4 | 93.4 / 89.4 | at least 60 | extracted core, schematic baseband |
-| Gain margin, RATE = 0 / 1 (dB) | 29.9 / 32.7 | 29.8 / 31.2 | 29.2 / 34.2 | at least 10 | extracted core, schematic baseband |
+| Supply rejection at 1 MHz / 5 MHz (dB) | -42.9 / -33.3 | -48.4 / -38.4 | -38.6 / -29.3 | at most -20 | extracted core, schematic baseband |
+| Phase margin, RATE = 0 / 1 (deg) | 88.1 / 91.1 | 84.4 / 88.3 | 93.1 / 89.2 | at least 60 | extracted core, schematic baseband |
+| Gain margin, RATE = 0 / 1 (dB) | 29.8 / 32.7 | 29.7 / 31.2 | 29.1 / 34.3 | at least 10 | extracted core, schematic baseband |
 | Start-up settling after a 10 us ramp (us) | 3.7 | 9.4 | 0.0 | at most 1000 | extracted core, schematic baseband |
-| Analog power at 1.2 V, 27 C, 1 Mb/s (uW) | 54.3 |  |  | at most 100 | extracted core, schematic baseband |
-| Sensitivity, 1 Mb/s (dBm) | -47.38 | -48.09 | -46.03 | at most -42 (-43.5 with margin) | model (noise from .noise) |
-| Sensitivity, 125 kb/s (dBm) | -46.56 | -47.44 | -45.94 | at most -47 (stretch) | model (noise from .noise) |
-| False wakes in 10 s, 1 Mb/s | 9.8e-72 | 2.1e-203 | 2.2e-15 | at most 1 | model (noise from .noise) |
-| False wakes in 10 s, 125 kb/s | under 1e-300 | under 1e-300 | 8.4e-79 | at most 1 | model (noise from .noise) |
-| Model step against the transistors at -40 dBm (dB) | 0.43 | 0.71 | 0.76 | at most 1.5 | model (noise from .noise) |
-| Noise at the slicer input, RATE = 1 / 0 (mV rms) | 2.80 / 1.25 | 2.67 / 1.00 | 3.02 / 1.50 |  | model (noise from .noise) |
-| Slicer offset sigma (mV) | 2.41 | 2.87 | 2.13 |  | model (noise from .noise) |
-| Amplifier high-pass, RATE = 1 / 0 (Hz) | 159 / 159 | 61 / 61 | 593 / 593 | at most 1000 | model (noise from .noise) |
-| Slicer band, RATE = 1 (MHz) / 0 (kHz) | 2.54 / 164 | 1.61 / 104 | 4.20 / 274 |  | model (noise from .noise) |
-| Sensitivity at 125 kb/s ahead of 1 Mb/s (dB) | -0.81 | -0.66 | -0.09 | at least 1.5 (stretch) | model (noise from .noise) |
+| Analog power at 1.2 V, 27 C, 1 Mb/s (uW) | 53.7 |  |  | at most 100 | extracted core, schematic baseband |
+| Analog power at 1.2 V, 27 C, 125 kb/s (uW) | 53.3 |  |  |  | extracted core, schematic baseband |
+| Sensitivity, 1 Mb/s (dBm) | -47.94 | -49.56 | -44.97 | at most -42 (-43.5 with margin) | model (noise from .noise) |
+| Sensitivity, 125 kb/s (dBm) | -48.56 | -50.00 | -46.19 | at most -47 (stretch) | model (noise from .noise) |
+| False wakes in 10 s, 1 Mb/s | 1.3e-48 | 3.6e-96 | 1.3e-20 | at most 1 | model (noise from .noise) |
+| False wakes in 10 s, 125 kb/s | 9.3e-70 | 4.2e-160 | 3.7e-27 | at most 1 | model (noise from .noise) |
+| Model step against the transistors at -40 dBm (dB) | 0.43 | 0.70 | 0.76 | at most 1.5 | model (noise from .noise) |
+| Noise at the slicer input, RATE = 1 / 0 (mV rms) | 2.81 / 1.24 | 2.67 / 1.00 | 3.03 / 1.50 |  | model (noise from .noise) |
+| Slicer offset sigma, RATE = 1 / 0 (mV) | 2.08 / 1.98 | 2.27 / 2.09 | 1.94 / 1.89 |  | model (noise from .noise) |
+| Drift of thr over eleven ones at 125 kb/s (share of the offset) | 0.001 | 0.000 | 0.054 | at most 0.25 | schematic blocks, run by the model |
+| DOUT rise after a step of 1.5 x (offset + trip), 125 kb/s (bit) | 0.21 | 2.00 | 0.11 | at most 0.5 | schematic blocks, run by the model |
+| DOUT fall after the strongest one, 125 kb/s (bit) | 0.044 | 0.067 | 0.028 | at most 0.6 | schematic blocks, run by the model |
+| Amplifier high-pass, RATE = 1 / 0 (Hz) | 160 / 160 | 61 / 61 | 595 / 594 | at most 1000 | model (noise from .noise) |
+| Slicer band, RATE = 1 (MHz) / 0 (kHz) | 2.54 / 163 | 1.60 / 103 | 4.20 / 274 |  | model (noise from .noise) |
+| Sensitivity at 125 kb/s ahead of 1 Mb/s (dB) | 0.62 | 0.44 | 1.22 | at least 1.5 (stretch) | model (noise from .noise) |
 
-Over the mismatch samples at tt the supply rejection is at worst -26.3 dB at 1 MHz and -29.8 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 35.0 to 42.3 mV above bbout at RATE = 0.
+Over the mismatch samples at tt the supply rejection is at worst -27.1 dB at 1 MHz and -31.2 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 18.4 to 22.5 mV above bbout at RATE = 0.
 
-The step error compares the model with the transistor chain at the end of a 0.2 us pulse. The model's bit error rate is computed up to the -20 dBm maximum input, and the sensitivity is the lowest level from which it stays under 1e-3 all the way up. Every fourth stream of the model carries frames for 0xFF back to back, whose runs of eleven ones the threshold must hold through. At 125 kb/s the noise is about half that at 1 Mb/s, but both rates keep the same 1 uA offset, so the slow rate is still 0.1 to 0.8 dB behind the fast one (design notes, "A quieter baseband").
+The step error compares the model with the transistor chain at the end of a 0.2 us pulse. The model's bit error rate is computed up to the -20 dBm maximum input, and the sensitivity is the lowest level from which it stays under 1e-3 all the way up. At ss_cold 125 kb/s is under 1e-3 already at -50 dBm, the weakest level that the model's detector runs measure, so -50 dBm is a bound there. Every fourth stream of the model carries frames for 0xFF back to back, whose runs of eleven ones the threshold must hold through. 125 kb/s leads 1 Mb/s by 0.4 to 1.2 dB, not the 1.5 dB aimed at: with each rate's offset near its own need, only the noise terms differ. The DOUT rise after a step of 1.5 times the offset and the upper trip point fails at ss_cold, where the averager follows the step faster than the 103 kHz filter passes it (design notes, "The slow rate ahead").
 
-At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -44.84 dBm at 1 Mb/s and -44.38 dBm at 125 kb/s, 1.8e-80 and under 1e-300 false wakes in 10 s, and a step error of 0.49 dB. The threshold sits 42.3 mV above bbout at RATE = 0, and the supply rejection is -39.7 dB at 1 MHz and -32.8 dB at 5 MHz. `make crossings` gives every circuit row met at the five crossings, with -29.1 dB at 5 MHz at worst (design notes, "A quieter baseband").
+At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -45.38 dBm at 1 Mb/s and -46.22 dBm at 125 kb/s, 5.1e-58 and 2.5e-78 false wakes in 10 s, and a step error of 0.48 dB. The threshold sits 23.0 mV above bbout at RATE = 0, the supply rejection is -41.3 dB at 1 MHz and -33.2 dB at 5 MHz, and the 125 kb/s rise and fall take 0.24 and 0.05 bit.
 
 | Figure | Value | From |
 |---|---|---|
-| Analog power at 1.2 V, 27 C, 1 Mb/s | 54.3 uW | power bench, tt |
+| Analog power at 1.2 V, 27 C, 1 Mb/s / 125 kb/s | 53.7 / 53.3 uW | power bench, tt |
 | Correlator power at 8 MHz, typical library, DOUT toggling once in 16 clocks | 46.2 uW | stock flow, OpenSTA |
 | Correlator slack, 5% derate, slow / fast Liberty | setup 1.638 / 1.853 ns, hold 0.377 / 0.130 ns | stock flow, OpenSTA on the routed design |
 | Correlator route violations, kit DRC errors on its GDS | 0, 0 | stock flow |

@@ -773,6 +773,19 @@ A false wake needs a noise rise that starts the correlator and then two of the t
 
 The project's row at rate 0 keeps its 16 mV, derived earlier with a hand figure of 2.9 mV for the comparator's sigma and 2.2 mV of noise. Both rates keep 1 uA. At ff_hot, where I Roff is smallest, the rate-0 offset used to collapse to 8 mV at half the current; its cause was the leak pair's mirror output and the 7.5 nA tail, and with both gone the rate-0 offset at ff_hot is 25.3 mV, the same as at rate 1. A rate-0 current of 0.75 uA was tried (scratch offset runs with ten samples at each corner): 30.0 mV at tt and 19.2 mV at ff_hot, but 16.5 mV in one ff_hot sample and an operating point at ss_cold that fell back to ngspice's transient solve, so it was not kept. The model gives false wakes of at most 2.2e-15 in 10 s at 1 Mb/s and 8.6e-79 at 125 kb/s.
 
+### Eye at 125 kb/s
+
+`make eye` at RATE = 0 (10110 with 8 us bits) on commit f9cf6d3, the four runs side by side on one thread each (`signoff sim mk/eye.toml eye --corner C --at dbm=L --at rate=0 --samples 0 -j 1`, about 50 to 75 CPU minutes each):
+
+| Corner, level | DOUT rise (bit) | DOUT fall (bit) | Read phases inside the eye |
+|---|---|---|---|
+| ff_hot, -42 dBm | 0.035 to 0.037 | 0.19 to 0.20 | 2 to 7 |
+| ff_hot, -20 dBm | 0.010 to 0.016 | 0.022 to 0.024 | 1 to 7 |
+| ss_cold, -20 dBm | 0.018 to 0.032 | 0.061 to 0.067 | 1 to 7 |
+| ss_cold, -42 dBm | 0.04 | 0.034, then high again from 0.07 to 0.69 | bench fails (four pulses for two) |
+
+At ss_cold and -20 dBm the extra pulse of the old circuit (0.27 to 0.45 bit into the zero) is gone: the veto holds long enough for the shorted filter to bring the slicer input down with bbout. At -42 dBm it is not. bbout's peak there is only a little above the veto's floor, so pk decays to the floor and the veto lets go 0.3 us after the carrier stops, while the detector (207 ns at ss_cold) still holds bbout above thr. The rate-0 filter then starts again from a slicer input near bbout and falls with its 1.5 us, and DOUT stays high until 15.49 us, 0.69 bit into the zero, later than the 0.50 bit of the old circuit. The read point of that zero, six samples after the frame's first rise, lies at about 16.3 us and still reads it low, with less margin than before. The fall row (fall_125k) drops bbout from its rail, where the veto holds long, so it does not see this case. The fix is to hold the veto, or the shorted filter, until the slicer input has fallen under thr; eye_rate0 stays in signoff/pending.
+
 ### Sensitivity
 
 | Rate | tt | ss_cold | ff_hot | ss_hot_low |
@@ -836,7 +849,7 @@ The logic bench now draws DOUT delays at 125 kb/s from 0.01 bit for rises and 0.
 
 ## The slow rate ahead
 
-At 125 kb/s the slicer's band is sixteen times narrower than at 1 Mb/s, so this rate should be the more sensitive one. Before this work it trailed 1 Mb/s by 0.1 to 0.8 dB, and DOUT pulsed twice after each one at ss_cold. The changes below make thr hold through runs of ones, give each rate an offset near its own need, and stop the veto from letting go while the slow filter is still high. The model's figures come from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` (and `signoff/ss_hot_low.toml` for the crossing) on commit f9cf6d3 with the model of commit dadb4f0, with rf_core extracted and the baseband schematic.
+At 125 kb/s the slicer's band is sixteen times narrower than at 1 Mb/s, so this rate should be the more sensitive one. Before this work it trailed 1 Mb/s by 0.1 to 0.8 dB, and DOUT pulsed twice after each one at ss_cold. The changes below make thr hold through runs of ones, give each rate an offset near its own need, and let the veto empty the slow filter while it holds DOUT low. The averager's race at the start of a one, the high-pass budget at ff_hot and one case of the eye at ss_cold stay open. The model's figures come from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1` (and `signoff/ss_hot_low.toml` for the crossing) on commit f9cf6d3 with the model of commit dadb4f0, with rf_core extracted and the baseband schematic.
 
 ### What changed
 
@@ -848,7 +861,7 @@ At 125 kb/s the slicer's band is sixteen times narrower than at 1 Mb/s, so this 
 | prelume_analog | one kit inverter (sg13g2_inv_1) makes rate_n from RATE on VDDD | the cascode switch needs the inverted pin |
 | comparator | an NMOS across the rate-0 filter's 790 kohm, gated by the veto node | while the veto holds DOUT low after a strong one, the slicer input follows bbout down within 50 ns, so DOUT does not come back inside the next zero |
 
-The chain gained three MOSFETs at every carrier point (the inverter's two and the filter switch). One tt burst (`signoff sim signoff/prelume.toml burst --corner tt --samples 0 -j 1`, timed with /usr/bin/time) took 392.6 CPU s with 261,840 points on commit 8610ea8, before any change.
+The chain gained three MOSFETs at every carrier point (the inverter's two and the filter switch). One tt burst (`signoff sim signoff/prelume.toml burst --corner tt --samples 0 -j 1`, timed with /usr/bin/time) took 392.6 CPU s with 261,840 points on commit 8610ea8, before any change, and 421.8 CPU s with 260,020 points on the new circuit (0 bit errors, step 426.0 against 425.4 mV). A point cost 1.50 ms and 1.62 ms; the second run shared the machine with four eye runs and a CI run, and the three devices account for about 2% of the 8%.
 
 ### Offset at each rate
 
@@ -875,6 +888,19 @@ Two block runs of bias, threshold and comparator at rate 0, with bbout from an i
 
 The rise deck steps bbout by 1.5 times the rate-0 offset and the upper trip point. DOUT rises 0.21, 0.11 and 0.24 bit later at tt, ff_hot and ss_hot_low (model 0.23, 0.11 and 0.25 bit), but at ss_cold it does not rise within two bits, and the model agrees. This is the averager race of V29. The 104 kHz filter at ss_cold passes the step in about 1.5 us, while thr follows it with 9 us, and with an offset of 23 mV instead of 58 mV the part of the step left over is no longer enough. The averager at a third of its current at rate 0 (one more switch) raised DOUT at every corner (0.17, 0.28, 0.10 and 0.20 bit), but with the offset current raised to keep 16 mV at ff_hot it cost 0.6 dB of 125 kb/s sensitivity there, so it is not in the circuit; rise_125k stays in signoff/pending with doc/attempts/rise_125k.md.
 
+### Eye at 125 kb/s
+
+`make eye` at RATE = 0 (10110 with 8 us bits) on commit f9cf6d3, the four runs side by side on one thread each (`signoff sim mk/eye.toml eye --corner C --at dbm=L --at rate=0 --samples 0 -j 1`, about 50 to 75 CPU minutes each):
+
+| Corner, level | DOUT rise (bit) | DOUT fall (bit) | Read phases inside the eye |
+|---|---|---|---|
+| ff_hot, -42 dBm | 0.035 to 0.037 | 0.19 to 0.20 | 2 to 7 |
+| ff_hot, -20 dBm | 0.010 to 0.016 | 0.022 to 0.024 | 1 to 7 |
+| ss_cold, -20 dBm | 0.018 to 0.032 | 0.061 to 0.067 | 1 to 7 |
+| ss_cold, -42 dBm | 0.04 | 0.034, then high again from 0.07 to 0.69 | bench fails (four pulses for two) |
+
+At ss_cold and -20 dBm the extra pulse of the old circuit (0.27 to 0.45 bit into the zero) is gone: the veto holds long enough for the shorted filter to bring the slicer input down with bbout. At -42 dBm it is not. bbout's peak there is only a little above the veto's floor, so pk decays to the floor and the veto lets go 0.3 us after the carrier stops, while the detector (207 ns at ss_cold) still holds bbout above thr. The rate-0 filter then starts again from a slicer input near bbout and falls with its 1.5 us, and DOUT stays high until 15.49 us, 0.69 bit into the zero, later than the 0.50 bit of the old circuit. The read point of that zero, six samples after the frame's first rise, lies at about 16.3 us and still reads it low, with less margin than before. The fall row (fall_125k) drops bbout from its rail, where the veto holds long, so it does not see this case. The fix is to hold the veto, or the shorted filter, until the slicer input has fallen under thr; eye_rate0 stays in signoff/pending.
+
 ### Sensitivity
 
 | Rate | tt | ss_cold | ff_hot | ss_hot_low |
@@ -892,7 +918,21 @@ The new circuit moved ngspice's operating points again, and this time no single 
 Two measures now keep every figure on a DC solve:
 
 - The model runs a deck again with another gmin-stepping factor (3, 2, 4, 2.2, 2.8, 3.5, 5) when an operating point falls back, and says so on its error stream. The final gmin stays 1e-15, so the solution is the same one.
-- Each bench deck was run as an op-only copy at every corner and mismatch sample that the sign-off gives it (10 at tt for psrr, ripple and offset, 5 for burst, ss_hot_low for psrr and offset, and the eye at ss_cold and ff_hot) with factors from 1.8 to 6. burst, eye, overload, power and ripple carry `.option gminfactor=3.5` and psrr and rate_switch 2.2, the first factor that solved all of their runs; the others keep the configuration's 2.5.
+- Each bench deck was run as an op-only copy at every corner and mismatch sample that the sign-off gives it (10 at tt for psrr, ripple and offset, 5 for burst, ss_hot_low for psrr and offset, and the eye at ss_cold and ff_hot) with factors from 1.8 to 6. burst, eye, overload, power and ripple carry `.option gminfactor=3.5`, psrr and rate_switch 2.2, and stability 2.6, a factor that solved all of their runs; the others keep the configuration's 2.5. The op-only copies were first written by hand and missed one case: the first clean CI run of the new circuit (commit 2ea3ca1) fell back in the stability deck at ss_cold, rate 0, because signoff writes the header and cells inline and in another order, which moves Newton's path. The stability factor was then found on the very decks that signoff wrote in that run.
+
+### Corner crossings
+
+`make crossings` (commit c510abd, CROSSING_JOBS=4, 34.4 CPU minutes, beside the eye runs below) ran the shortest bench of each block and the model at the five crossings. The model gives:
+
+| Crossing | 1 Mb/s (dBm) | 125 kb/s (dBm) | rise / fall at 125 kb/s (bit) | high-pass (Hz) | false wakes in 10 s, 1 Mb/s / 125 kb/s |
+|---|---|---|---|---|---|
+| ss_hot_low | -45.38 | -46.22 | 0.24 / 0.049 | 46 | 5.1e-58 / 2.5e-78 |
+| ff_hot_low | -45.00 | -46.19 | 0.11 / 0.027 | 584 | 1.6e-20 / 4.3e-26 |
+| ff_cold_high | -49.97 | under -50 | 0.19 / 0.039 | 466 | 4.0e-39 / 2.9e-57 |
+| ss_cold_bcs | under -50 | under -50 | 0.18 / 0.043 | 74 | 1.2e-39 / 2.0e-60 |
+| ff_hot_wcs | -44.94 | -46.06 | 0.24 / 0.044 | 489 | 1.6e-58 / 1.2e-75 |
+
+1 Mb/s stays 1.4 dB or more inside the specification's -42 dBm at every crossing, and inside the project's -43.5 dBm row. The drift of thr over eleven ones is at most 4.4% of the offset. The high-pass budget of 400 Hz is missed at the three ff crossings as at ff_hot. Of the circuit benches, psr at 5 MHz is -29.3 dB at worst (ff_hot_low), stability keeps 86 degrees and 29 dB at both rates, start-up settles within 610 us for 1 ms and 10 ms ramps, and the offset at rate 0 is 17.6 to 23.0 mV. Three runs gave no figure because their operating points fell back to the transient solve: rate_switch at ff_cold_high, and ripple and offset at ss_cold_bcs. The per-deck factors were found at the locked corners and ss_hot_low only.
 
 ### Room in CI
 
@@ -910,6 +950,8 @@ Together they take about 3.8 CPU minutes out of a CI run (13 ripple, 3 rate_swit
 
 ### Checks added
 
+- The planted fault that draws Roff 8 um long instead of 12 um is no longer caught: with about 13 mV of the offset from the averager pair's ratio, the model still gives 3.8e-9 false wakes in 10 s at ff_hot at 1 Mb/s (scratch model run with the patch). It stays in signoff/prelume.toml and is listed in signoff/pending. A second planted fault draws the pair 1:1, the slip that now matters most for the offset; the model then gives 3.9e4 false wakes at 1 Mb/s and 2.6e6 at 125 kb/s at ff_hot, and its row fails as it must.
+
 - rate_switch fails when the rate-change hold never rises. A run without the correlator's simulation file still passed with 0 toggles before, because ngspice only warns about the missing file.
 - power runs at either rate, and a reported row gives the analog power at 125 kb/s.
 
@@ -923,3 +965,4 @@ Together they take about 3.8 CPU minutes out of a CI run (13 ripple, 3 rate_swit
 | rise deck on the old circuit | ngspice error: DOUT never crossed, so the measure failed | the race at the lower offset | the deck writes its waveform and the model reads the first rise, two bits if none |
 | fall deck on the old circuit at ff_hot | DOUT high to the end | with the leak off in the operating point, DOUT high with thr far under bbout also solves | the leak is on in the operating point and off from 1 us, as in the eye bench |
 | model at ss_cold | no sensitivity: under 1e-3 already at -50 dBm | 125 kb/s is more sensitive there than the detector runs reach | the weakest measured level is given as a bound |
+| first clean CI run, commit 2ea3ca1 | stability at ss_cold, rate 0, from the transient fallback; the planted Roff fault's patch did not apply | the op search's own decks differed in order from signoff's; the threshold cell's Roff line had changed | stability's own factor from signoff's decks; both fault patches written against the new cell |
