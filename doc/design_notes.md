@@ -874,7 +874,7 @@ A false wake needs a noise rise that starts the correlator and then two of the t
 | 1 Mb/s: 3 offset sigmas + lower trip + 3.05 noise sigmas | 6.2 + 4.2 + 8.6 = 19.0 | 6.8 + 4.6 + 8.2 = 19.6 | 5.8 + 3.4 + 9.2 = 18.5 | 6.1 + 4.5 + 8.9 = 19.5 |
 | offset at 1 Mb/s | 33.2 | 41.4 | 26.8 | 36.5 |
 
-At 125 kb/s the offset now spreads 1.29 times over the corners and the crossing instead of 2.3 times. The project's 16 mV row at rate 0, which predates this derivation, binds at ff_hot, so 125 kb/s keeps 3 to 9 mV more than its need. 1 Mb/s keeps its margin over its need at every corner; it no longer needs 1 uA, and its sensitivity moves by less than the 1.5 dB that the project row holds in reserve.
+At 125 kb/s the offset now spreads 1.29 times over the corners and the crossing instead of 2.3 times. The project's 16 mV row at rate 0, which predates this derivation, binds at ff_hot, so 125 kb/s keeps 5 to 10 mV more than its need. 1 Mb/s keeps its margin over its need at every corner; it no longer needs 1 uA, and its sensitivity moves by less than the 1.5 dB that the project row holds in reserve.
 
 ### Threshold through runs of ones
 
