@@ -884,14 +884,13 @@ def characterise(workdir, header, netlist):
         if rate == 1:
             corner["bbout_high"], corner["bbout_low"] = printed(log, "bbout_high"), printed(log, "bbout_low")
 
-    # The averager runs on less current at rate 0. Drift and leak are taken at that rate, whose
-    # runs of ones are the longest.
-    corner["tau_average"] = {}
-    for rate in RATES:
-        log = run_deck("threshold", workdir, header, netlist,
-                       {"bbout_idle": corner["bbout_idle"][rate], "hold_step": HOLD_STEP,
-                        "hold_span": HOLD_BITS * RATES[0], "rate": rate}, tag=f"_rate{rate}")
-        corner["tau_average"][rate] = averager(tagged_table(workdir, "threshold_on", f"_rate{rate}", 3))
+    # Drift and leak are taken at rate 0, whose runs of ones are the longest. The averager does not
+    # change with the rate.
+    log = run_deck("threshold", workdir, header, netlist,
+                   {"bbout_idle": corner["bbout_idle"][0], "hold_step": HOLD_STEP,
+                    "hold_span": HOLD_BITS * RATES[0], "rate": 0})
+    tau = averager(read_table(workdir / "threshold_on.txt", 3))
+    corner["tau_average"] = {1: tau, 0: tau}
     # With DOUT high and the leak off, thr moves only by the leakage on its node, a current that
     # barely depends on bbout, so it is taken as a constant drift.
     corner["hold_drift"] = printed(log, "thr_drift")
@@ -1125,6 +1124,7 @@ def evaluate(corner, streams, count, workdir):
         figures[f"rice_check{suffix}"] = ratio
 
     figures["sensitivity_125k_lead_db"] = figures["sensitivity_dbm"] - figures["sensitivity_125k_dbm"]
+    slow = Baseband(corner, 0)
 
     # thr's drift through the longest run of ones at 125 kb/s against that rate's offset
     figures["thr_drift_11bits_125k_mv"] = 1000 * corner["hold_drift"] * HOLD_BITS * RATES[0]
@@ -1132,12 +1132,12 @@ def evaluate(corner, streams, count, workdir):
     falls = corner["fall_125k"]
     figures["fall_125k_bits"] = max(falls.values())
     figures["fall_125k_nominal_bits"] = falls[0.0]
-    figures["fall_125k_model_bits"] = fall_delay(Baseband(corner, 0), MAX_INPUT_DBM)
+    figures["fall_125k_model_bits"] = fall_delay(slow, MAX_INPUT_DBM)
     rise = corner["rise_125k"]
     figures["rise_125k_step_mv"] = 1000 * rise["step"]
     figures["rise_125k_bits"] = rise["bits"]
     figures["rise_125k_thr_mv"] = 1000 * rise["thr"]
-    figures["rise_125k_model_bits"] = step_rise(Baseband(corner, 0), rise["step"])
+    figures["rise_125k_model_bits"] = step_rise(slow, rise["step"])
     fast = Baseband(corner, 1)
     figures["fall_at_max_input_bits"] = fall_delay(fast, MAX_INPUT_DBM)
     error, model, transistor = step_error(fast, corner["step_trace"], STEP_WIDTH)

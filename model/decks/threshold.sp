@@ -19,7 +19,6 @@ vpark_cmp icmp vdda 0
 cwire_thr thr 0 15f
 cwire_ioff ioff 0 20f
 
-.csparam supply = {vdd}
 .csparam t_run = {1.01u + hold_span}
 .csparam t_leak = {3u + hold_span}
 .csparam t_stop = {21u + hold_span}
