@@ -3,7 +3,7 @@
 CONFIG  := signoff/prelume.toml
 comma   := ,
 CORNER  ?= tt
-BENCHES := presel psrr ripple power startup offset
+BENCHES := presel psrr ripple power startup startup_rest offset
 
 .PHONY: all test unit signoff pending flow burst overload rate_switch stability plots convergence crossings eye frame burst125k $(BENCHES)
 

@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 iref vdda iref 1u
 * The bias outputs that feed other blocks are parked on the rail that they would
 * normally pull against, so every node has a DC path.
-xbias iref vb iamp icmp ioff isink ithr rate_n por vdda 0 bias
+xbias iref vb iamp icmp ioff isink ithr rate_n por pore vdda 0 bias
 vrate_n rate_n 0 0
 vpark_amp iamp vdda 0
 vpark_cmp icmp vdda 0

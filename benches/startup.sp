@@ -28,12 +28,13 @@ save v(dout) v(vddd) v(bbout) v(xana.thr) v(xana.xamp.inn) v(xana.xamp.inp) v(en
 let t_stop = ramp + 1.091m
 let t_ref = ramp + 1.089m
 let t_pulse = ramp + 1.09m
-* A 200 ns ceiling resolves the settling, which takes microseconds, and DOUT edges refine the step
-* by themselves (ff_hot: 204.04 us against 204.24 us with 50 ns, 23% less CPU).
+* 50 ns ceiling: the start-up switches' kick moves the amplifier's inputs in tens of nanoseconds,
+* and with 200 ns ngspice stopped there on a time step too small in about one mismatch sample in
+* ten (as in startup_rest).
 * The pulse's carrier took four fifths of the points under gear. The trapezoidal rule, as in the
 * carrier benches, takes a third of them away.
 option method=trap
-tran 200n $&t_stop 0 200n
+tran 50n $&t_stop 0 50n
 * settled: bbout, thr and both amplifier inputs stay within 20 mV of their final
 * values, and DOUT stays low, up to the pulse
 let window = (time gt ramp) and (time lt t_ref)

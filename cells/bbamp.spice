@@ -1,5 +1,5 @@
 * bbamp: capacitive-feedback baseband amplifier, gain Cin/Cf = 31.6
-.subckt bbamp det_p det_n out fb iamp por vdda vssa
+.subckt bbamp det_p det_n out fb iamp por pore vdda vssa
 
 * input and feedback capacitors
 * The pseudo-resistor across Cf sets the high-pass corner, so Cf is 2.4 times the 25 fF that the
@@ -25,14 +25,25 @@ xpr_n ref ref inp ref sg13_lv_pmos w=0.15u l=30u
 * start-up switches
 * Each PMOS sits in a well on the far end of its pseudo-resistor (fb, ref), as the
 * pseudo-resistor does, so it adds no new kind of junction to an input. In a well on VDDA a
-* 2 um switch leaked 16 pA into each input at ff_hot. Here, without the body effect, a minimum
-* switch leaks 0.3 pA and still closes well within the power-on pulse.
+* 2 um switch leaked 16 pA into each input at ff_hot. Here, without the body effect, a 0.15 um
+* switch leaks 0.3 pA whatever its length.
 * NMOS switches here put an n+ drain on each input, which clamped inn at -0.2 V in overload and
 * stored the charge.
-xsu_p inn por_n fb fb sg13_lv_pmos w=0.15u l=0.13u
-xsu_n inp por_n ref ref sg13_lv_pmos w=0.15u l=0.13u
-xpor_p por_n por vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xpor_n por_n por vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* With its terminals at 0.2 to 0.35 V a PMOS with its gate on VSSA hardly conducts, so sug is
+* kicked below VSSA: pore's fall pulls it down through xck to -0.6 V (ss_cold) to -0.9 V
+* (ff_hot) until por falls 8 to 13 us later and xsu_pu lifts it to VDDA.
+* 2 um long: each switch with the 1.9 pF on its input is a pole in the amplifier's loop while the
+* pulse lasts. Minimum switches rang by 9 mV after the kick at ss_cold, these by 4 to 7 mV, and
+* they settle in 3.3 us of the 8 us there; 5 um ones took 4.8 us.
+xsu_p inn sug fb fb sg13_lv_pmos w=0.15u l=2u
+xsu_n inp sug ref ref sg13_lv_pmos w=0.15u l=2u
+xck pore sug cap_cmim w=6.30u l=6.30u                   $ 61 fF, 20 times sug's other load
+* Before the kick xcl holds sug at about |Vtp| while pore rises with VDDA. All that touches sug is
+* p+ in a well on VDDA or a gate, so nothing forward-biases under it: an NMOS diode here leaked
+* 21 nA at -0.4 V (ff_hot) and lost the kick within the pulse.
+xcl sug vssa clm vdda sg13_lv_pmos w=0.15u l=1u
+xcl_s clm por vssa vssa sg13_lv_nmos w=0.15u l=0.5u    $ opens the clamp once por falls
+xsu_pu sug por vdda vdda sg13_lv_pmos w=0.15u l=2u      $ long: at 0.13 um it leaked nA into sug at 2.2 V
 
 * bias mirror
 * The bypass keeps the PMOS gates on VDDA at a few MHz. Without it iamp lagged VDDA by 5%

@@ -9,10 +9,10 @@ xl2 r2 vb ind_q15 l=8n
 
 * bias, with the offset current's rate control from the logic supply
 xrate rate_n rate vddd vssd sg13g2_inv_1
-xbias iref vb iamp icmp ioff bbout ithr rate_n por vdda vssa bias
+xbias iref vb iamp icmp ioff bbout ithr rate_n por pore vdda vssa bias
 
 * baseband
-xamp det_p det_n bbout fb iamp por vdda vssa bbamp
+xamp det_p det_n bbout fb iamp por pore vdda vssa bbamp
 xthr bbout dout ioff ithr thr hold leak_n por vdda vssa threshold
 xcmp bbout thr icmp hold rate dout vdda vssa vddd vssd comparator
 

@@ -8,7 +8,7 @@ cases S1 to S5, and a review of the first cut, run on a clean clone and given ca
 with drawn delays), added V1 to V13, and the work on CI's cost added V14. The system model's runs added V15 to
 V18. A review of the finished specification, rerun on a clean clone and given runs at points of
 the range that the locked corners leave out, added V19 to V23, and a review of the third
-revision of the plan added V24 to V28, and a review of its fourth revision V29 to V32. Each row gives the failing case, how serious it is, what was done about it, and
+revision of the plan added V24 to V28, and a review of its fourth revision V29 to V32, and a start-up run with mismatch samples V33. Each row gives the failing case, how serious it is, what was done about it, and
 the run that covers it now or the later run that will. Runs named ``signoff sim BENCH`` are
 ``signoff sim signoff/prelume.toml BENCH --corner CORNER``; their figures are in
 ``doc/design_notes.md`` with the netlist they came from.
@@ -443,3 +443,9 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
        and 0.5 uA at rate 1: 18.1 to 23.3 mV at rate 0 over the corners and ss_hot_low (need 13.3
        to 14.2 mV), 26.8 to 41.4 mV at rate 1 (need 18.5 to 19.6 mV).
      - thr_offset_rate0 and thr_offset_rate0_mismatch; the derivation in ``doc/design_notes.md``
+   * - V33
+     - After a 10 us ramp, mismatch left the amplifier railed for milliseconds at ss_cold:
+       PMOS switches gated from VSSA barely conduct at 0.2 V.
+     - serious
+     - Switch gate kicked below VSSA during the pulse.
+     - startup_rest rows, every corner and sample

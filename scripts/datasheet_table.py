@@ -25,6 +25,12 @@ class Run:
     def row(self, name, where):
         return self.values.get((name, where))
 
+    def worst(self, name, corner):
+        """Largest value of a row over the mismatch samples at one corner."""
+        found = [value for (row, where), value in self.values.items()
+                 if row == name and where.startswith(corner + " sample ")]
+        return max(found) if found else None
+
     def printed(self, bench, corner, name):
         log = self.spec / bench / corner / ("command.log" if bench == "model" else "run.log")
         if not log.exists():
@@ -75,6 +81,9 @@ def table(run):
          "{:.1f} / {:.1f}", "at least 10", CHAIN),
         ("Start-up settling after a 10 us ramp (us)", lambda c: run.row("startup", c), "{:.1f}", "at most 1000",
          CHAIN),
+        ("Charge left on Cf 250 us after a 10 us ramp, nominal / worst sample (mV at bbout)",
+         lambda c: (run.row("startup_rest", c), run.worst("startup_rest_mismatch", c)), "{:.2f} / {:.2f}",
+         "at most 10", CHAIN),
         ("Analog power at 1.2 V, 27 C, 1 Mb/s (uW)", lambda c: run.row("analog_power", c), "{:.1f}",
          "at most 100", CHAIN),
         ("Analog power at 1.2 V, 27 C, 125 kb/s (uW)", lambda c: run.row("power_125k", c + " rate=0"), "{:.1f}",

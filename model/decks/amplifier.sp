@@ -17,9 +17,9 @@ vdet_n det_n 0 dc {vdd - 0.35} ac 0.5 pwl(0 {vdd - 0.35} 1u {vdd - 0.35} 6u {vdd
 + 16u {vdd - 0.365} 18u {vdd - 0.365})
 
 * the blocks as in prelume_analog, without the RF core
-xbias iref vb iamp icmp ioff bbout ithr rate_n por vdda 0 bias
+xbias iref vb iamp icmp ioff bbout ithr rate_n por pore vdda 0 bias
 vrate_n rate_n 0 {(1 - rate) * vdd}
-xamp det_p det_n bbout bbout iamp por vdda 0 bbamp
+xamp det_p det_n bbout bbout iamp por pore vdda 0 bbamp
 xthr bbout dout ioff ithr thr hold leak_n por vdda 0 threshold
 xcmp bbout thr icmp hold rate dout vdda 0 vddd 0 comparator
 cwire_bbout bbout 0 30f

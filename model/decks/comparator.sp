@@ -12,7 +12,7 @@ vbbout bbout 0 pwl(0 {thr_idle - 15m} 1u {thr_idle - 15m} 11u {thr_idle + 15m} 2
 + 23.01u {bbout_idle} 24u {bbout_idle})
 vhold hold 0 0
 
-xbias iref vb iamp icmp ioff isink ithr rate_n por vdda 0 bias
+xbias iref vb iamp icmp ioff isink ithr rate_n por pore vdda 0 bias
 vrate_n rate_n 0 0
 xcmp bbout thr icmp hold vdda dout vdda 0 vddd 0 comparator
 vpark_amp iamp vdda 0

@@ -19,7 +19,7 @@ vleak leak_n 0 dc 0 pwl(0 0 1u 0 1.01u {vdd})
 vbbout bbout 0 pwl(0 {bbout_idle} {t_on} {bbout_idle} {t_on + 50n} {bbout_high} {t_fall} {bbout_high}
 + {t_fall + (bbout_high - bbout_idle) / 4e6} {bbout_idle})
 
-xbias iref vb iamp icmp ioff bbout ithr rate_n por vdda 0 bias
+xbias iref vb iamp icmp ioff bbout ithr rate_n por pore vdda 0 bias
 xthr bbout dout ioff ithr thr hold leak_n por vdda 0 threshold
 vshift thr thr_slicer {-shift}
 xcmp bbout thr_slicer icmp hold rate dout vdda 0 vddd 0 comparator

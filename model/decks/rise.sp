@@ -14,7 +14,7 @@ vleak leak_n 0 dc 0 pwl(0 0 1u 0 1.01u {vdd})
 .param bit = 8u
 vbbout bbout 0 pwl(0 {bbout_idle} {t_on} {bbout_idle} {t_on + 10n} {bbout_idle + step})
 
-xbias iref vb iamp icmp ioff bbout ithr rate_n por vdda 0 bias
+xbias iref vb iamp icmp ioff bbout ithr rate_n por pore vdda 0 bias
 xthr bbout dout ioff ithr thr hold leak_n por vdda 0 threshold
 xcmp bbout thr icmp hold rate dout vdda 0 vddd 0 comparator
 vpark_amp iamp vdda 0

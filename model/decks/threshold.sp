@@ -12,7 +12,7 @@ vleak leak_n 0 dc {vdd} pwl(0 {vdd} {1.01u + hold_span} {vdd} {1.02u + hold_span
 vrate_n rate_n 0 {(1 - rate) * vdd}
 vhold hold 0 0
 
-xbias iref vb iamp icmp ioff bbout ithr rate_n por vdda 0 bias
+xbias iref vb iamp icmp ioff bbout ithr rate_n por pore vdda 0 bias
 xthr bbout dout ioff ithr thr hold leak_n por vdda 0 threshold
 vpark_amp iamp vdda 0
 vpark_cmp icmp vdda 0

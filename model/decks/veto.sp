@@ -14,7 +14,7 @@ vbbout bbout 0 pwl(0 {bbout_idle} 1u {bbout_idle} 1.01u {bbout_idle + step} 1.5u
 + 2.5u {bbout_idle + 3 * step} 2.51u {bbout_high} 3.5u {bbout_high} {t_fall} {bbout_idle} 9u {bbout_idle})
 vhold hold 0 0
 
-xbias iref vb iamp icmp ioff isink ithr rate_n por vdda 0 bias
+xbias iref vb iamp icmp ioff isink ithr rate_n por pore vdda 0 bias
 vrate_n rate_n 0 0
 xcmp bbout thr icmp hold vdda dout vdda 0 vddd 0 comparator
 vpark_amp iamp vdda 0

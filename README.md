@@ -93,7 +93,7 @@ At the crossing ss_hot_low (signoff/ss_hot_low.toml, same run):
 
 ## Use
 
-`make test` runs every check: the tests of the measurement scripts, the model and the layout rule check, and `signoff run` on each configuration in `signoff/` (the whole chain, the system model, the correlator's benches and its stock flow in `prelume.toml`; the model, supply rejection and offset at the crossing ss_hot_low in `ss_hot_low.toml`; the drawn core in `rf_core.toml`). `make layout` draws the RF core into build/layout/rf_core.gds, which the sign-off reads. `make BENCH` runs one bench at one corner (`make presel CORNER=ss_cold`, likewise burst, overload, psrr, ripple, power, startup, rate_switch, offset and stability). `make logic` runs the correlator's self-checking bench (Verilator) and its reset test (Icarus), and `make flow` takes the correlator through the kit's stock OpenROAD flow. The system model runs as `signoff sim signoff/prelume.toml model --corner tt`.
+`make test` runs every check: the tests of the measurement scripts, the model and the layout rule check, and `signoff run` on each configuration in `signoff/` (the whole chain, the system model, the correlator's benches and its stock flow in `prelume.toml`; the model, supply rejection and offset at the crossing ss_hot_low in `ss_hot_low.toml`; the drawn core in `rf_core.toml`). `make layout` draws the RF core into build/layout/rf_core.gds, which the sign-off reads. `make BENCH` runs one bench at one corner (`make presel CORNER=ss_cold`, likewise burst, overload, psrr, ripple, power, startup, startup_rest, rate_switch, offset and stability). `make logic` runs the correlator's self-checking bench (Verilator) and its reset test (Icarus), and `make flow` takes the correlator through the kit's stock OpenROAD flow. The system model runs as `signoff sim signoff/prelume.toml model --corner tt`.
 
 Design runs outside CI, whose results are in doc/design_notes.md: `make frame` (a full 12-bit frame at -40 dBm for the node's own address and for one two bits away), `make burst125k` (the burst's bits at 125 kb/s through the chain), `make crossings` (the shortest bench of each block and the model at the corner crossings), `make convergence` (the carrier benches' transient settings against a 2 ps step ceiling at tt, ss_cold and ff_hot), `make model-convergence` (the same for the model's carrier decks), `make eye CORNER=ss_cold DBM=-20 RATE=1` (DOUT delays against the carrier), `make logic-sweep` (every address at both rates) and `make logic-icarus` (the self-checking bench in Icarus, to compare with Verilator).
 
