@@ -49,8 +49,8 @@ rbit bit_a 0 1meg
 rstb stb_a 0 1meg
 
 * Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
-* sign-off with a factor of 3.5; with the configuration's 2.5 some fell back to the transient solve.
-.option gminfactor=3.5
+* sign-off with a factor of 2.2; with the configuration's 2.5 some fell back to the transient solve.
+.option gminfactor=2.2
 
 .control
 save v(env) v(bit_a) v(stb_a) v(dout) v(bbout) v(xana.thr)

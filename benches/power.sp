@@ -17,10 +17,6 @@ xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
 * no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
 bleak leak_n 0 v = v(vddd) - v(dout)
 
-* Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
-* sign-off with a factor of 3.5; with the configuration's 2.5 some fell back to the transient solve.
-.option gminfactor=3.5
-
 .control
 save v(vdda) i(vdda) v(vddd) i(vddd)
 tran 10n 20u

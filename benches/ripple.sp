@@ -18,8 +18,8 @@ xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
 vleak leak_n 0 dc 0 pwl(0 0 1u 0 1.01u {vdd})
 
 * Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
-* sign-off with a factor of 3.5; with the configuration's 2.5 some fell back to the transient solve.
-.option gminfactor=3.5
+* sign-off with a factor of 3.1; with the configuration's 2.5 some fell back to the transient solve.
+.option gminfactor=3.1
 
 .control
 save v(dout) v(vddd) v(bbout) v(xana.thr) v(xana.xcmp.band)

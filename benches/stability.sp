@@ -24,8 +24,8 @@ vprobe bbout fb dc 0 ac 1
 iprobe 0 bbout dc 0 ac 0
 
 * Dynamic gmin stepping finds this deck's operating point at every corner and rate of the
-* sign-off with a factor of 2.6; with the configuration's 2.5 one fell back to the transient solve.
-.option gminfactor=2.6
+* sign-off with a factor of 3.0; with the configuration's 2.5 one fell back to the transient solve.
+.option gminfactor=3.0
 
 .control
 op

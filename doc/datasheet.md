@@ -28,7 +28,7 @@ The threshold is bbout plus an offset made of two parts. I Roff, where Roff is t
 
 The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 to 0.875 bit) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted. WAKE stays high until RST_N.
 
-After power-up the bias block makes a pulse of 30 to 40 us, which shorts the amplifier's pseudo-resistors and precharges the threshold. The slicer settles low within 205 us of the end of a 10 us supply ramp at every corner, and within 530 us for 1 ms and 10 ms ramps.
+After power-up the bias block makes two pulses from one slowly falling node. The longer one, por, ends 20 to 29 us after the end of a 10 us supply ramp and precharges the threshold. The other, pore, ends 8 to 13 us before it; at its end a 61 fF capacitor kicks the gate of the amplifier's two start-up switches to -0.6 V (ss_cold) to -0.9 V (ff_hot), so that they short each pseudo-resistor, joining inn to bbout and inp to the amplifier's reference, until por ends. The inputs settle within 3.5 us of the kick. 250 us after the end of a 10 us ramp the charge left on the feedback capacitor is at most 2.3 mV at bbout over ten mismatch samples at each corner and five at ss_hot_low, and the slicer settles low 7 to 23 us after the ramp. With 1 ms and 10 ms ramps the pulses end before the ramp does: the inputs then sit at 0.45 to 0.54 V instead of 0.21 to 0.35 V, within 1.4 mV of each other, the slicer settles within 595 us, and a -40 dBm pulse 1.1 ms after the ramp is sliced at each corner (startup and startup_rest benches on the circuit of commit 89eca41, extracted core, schematic baseband).
 
 ## Addresses on one network
 

@@ -18,7 +18,7 @@ These notes record where the design departs from the plan, and each design failu
 
 **Rates.** The plan scales the amplifier's current and band, the averager's time constant and the offset current with the rate. The slicer's band filter and the offset current change with RATE: the offset current is 0.2 uA at rate 0 and 0.5 uA at rate 1 ("The slow rate ahead"), while the amplifier and the averager are the same at both rates, and the rate-change hold and the leak enable come from the correlator. "A quieter baseband" below gives the reasons and the runs.
 
-**Start-up.** The bias block makes two power-on pulses after the supply ramp, both from the slow fall of one node (pnode): por, 30 to 40 us long, precharges thr to the offset node, and pore ends 8 to 13 us before it, when pnode passes a skewed inverter's trip point (0.59 V at ss_cold to 0.87 V at ff_hot, against 0.43 V for por). Between the two the start-up switches join inn to fb and inp to ref. They are PMOS, whose gate on VSSA would hardly open them with their terminals at the amplifier's 0.2 to 0.35 V, so pore's fall kicks their gate below VSSA through 61 fF, to -0.6 V at ss_cold and -0.9 V at ff_hot, and por's fall lifts it to VDDA. Nothing that touches that gate node is n+ on the substrate, so it keeps the kick through the window. Each switch is 2 um long, so that with the 1.9 pF on its input it rings by only a few mV inside the amplifier's loop, and the inputs settle within 3.5 us of the kick. The bench startup_rest runs the supply ramp with mismatch samples and measures (inn - fb) - (inp - ref) 250 us later, which is bbout's distance from the level where the pseudo-resistors' equal drops settle it: at most 2.3 mV over ten samples at each locked corner and five at ss_hot_low (`signoff sim BENCH --samples 10`, commit of this change). This answers review cases S4 and V33.
+**Start-up.** The bias block makes two power-on pulses after the supply ramp, both from the slow fall of one node (pnode): por, which ends 20 to 29 us after a 10 us ramp, precharges thr to the offset node, and pore ends 8 to 13 us before it, when pnode passes a skewed inverter's trip point (0.59 V at ss_cold to 0.87 V at ff_hot, against 0.43 V for por). Between the two the start-up switches join inn to fb and inp to ref. They are PMOS, whose gate on VSSA would hardly open them with their terminals at the amplifier's 0.2 to 0.35 V, so pore's fall kicks their gate below VSSA through 61 fF, to -0.6 V at ss_cold and -0.9 V at ff_hot, and por's fall lifts it to VDDA. Nothing that touches that gate node is n+ on the substrate, so it keeps the kick through the window. Each switch is 2 um long, so that with the 1.9 pF on its input it rings by only a few mV inside the amplifier's loop, and the inputs settle within 3.5 us of the kick. The bench startup_rest runs the supply ramp with mismatch samples and measures (inn - fb) - (inp - ref) 250 us later, which is bbout's distance from the level where the pseudo-resistors' equal drops settle it: at most 2.3 mV over ten samples at each locked corner and five at ss_hot_low (`signoff sim startup_rest --samples 10` on the circuit of commit 89eca41, extracted core, schematic baseband). This answers review cases S4 and V33.
 
 **Correlator.** The plan tried every sample phase and demanded eight idle bits before every frame. The correlator instead takes its phase from the first DOUT rise after idle, reads each bit six samples (0.75 us at 1 Mb/s) after that rise, and counts 12-bit slots, so a frame directly after another is read in place (review cases S1, S2, S5). It has two outputs more than the plan's port table, BIT and BIT_STB (the recovered bit and a one-clock strobe when it is taken), which the burst bench uses to count bit errors and which a host can use to read the frame.
 
@@ -921,7 +921,7 @@ The new circuit moved ngspice's operating points again, and this time no single 
 Two measures now keep every figure on a DC solve:
 
 - The model runs a deck again with another gmin-stepping factor (3, 2, 4, 2.2, 2.8, 3.5, 5) when an operating point falls back, and says so on its error stream. The final gmin stays 1e-15, so the solution is the same one.
-- Each bench deck was run as an op-only copy at every corner and mismatch sample that the sign-off gives it (10 at tt for psrr, ripple and offset, 5 for burst, ss_hot_low for psrr and offset, and the eye at ss_cold and ff_hot) with factors from 1.8 to 6. burst, eye, overload, power and ripple carry `.option gminfactor=3.5`, psrr and rate_switch 2.2, and stability 2.6, a factor that solved all of their runs; the others keep the configuration's 2.5. The op-only copies were first written by hand and missed one case: the first clean CI run of the new circuit (commit 2ea3ca1) fell back in the stability deck at ss_cold, rate 0, because signoff writes the header and cells inline and in another order, which moves Newton's path. The stability factor was then found on the very decks that signoff wrote in that run.
+- Each bench deck was run as an op-only copy at every corner and mismatch sample that the sign-off gives it (10 at tt for psrr, ripple and offset, 5 for burst, ss_hot_low for psrr and offset, and the eye at ss_cold and ff_hot) with factors from 1.8 to 6. Each carries a factor that solved all of its runs. After the start-up change (commit 89eca41) the search was run again on the decks that signoff wrote in that commit's CI run, with factors from 2.0 to 7.0: burst now carries `.option gminfactor=2.2`, ripple 3.1 and stability 3.0, overload and eye keep 3.5 and rate_switch 2.2, and power, psrr and the rest keep the configuration's 2.5 (the eye's decks were not run again). Ten of the 85 runs of that CI run had fallen back (burst samples 3 and 5, power at tt, psrr at ss_cold and samples 5, 7 and 9, ripple samples 6 and 10, stability at tt, rate 1); ripple found no factor that solves all thirteen of its runs between 2.0 and 3.0 or between 3.2 and 3.8. The op-only copies were first written by hand and missed one case: the first clean CI run of the new circuit (commit 2ea3ca1) fell back in the stability deck at ss_cold, rate 0, because signoff writes the header and cells inline and in another order, which moves Newton's path. The stability factor was then found on the very decks that signoff wrote in that run.
 
 ### Corner crossings
 
