@@ -16,6 +16,10 @@ xana rfin iref rate 0 leak_n dout bbout bbout vdda 0 vddd 0 prelume_analog
 * no rate change; the leak is on while DOUT is high, as the correlator holds it in steady state
 bleak leak_n 0 v = v(vddd) - v(dout)
 
+* Dynamic gmin stepping finds this deck's operating point at every corner and sample of the
+* sign-off with a factor of 2.3; with the configuration's 2.5 some fell back to the transient solve.
+.option gminfactor=2.3
+
 .control
 op
 let thr_offset_mv = 1000 * (v(xana.thr) - v(bbout))

@@ -33,17 +33,18 @@ xpr_n ref ref inp ref sg13_lv_pmos w=0.15u l=30u
 * kicked below VSSA: pore's fall pulls it down through xck to -0.6 V (ss_cold) to -0.9 V
 * (ff_hot) until por falls 8 to 13 us later and xsu_pu lifts it to VDDA.
 * 2 um long: each switch with the 1.9 pF on its input is a pole in the amplifier's loop while the
-* pulse lasts. Minimum switches rang by 9 mV after the kick at ss_cold, these by 4 to 7 mV, and
-* they settle in 3.3 us of the 8 us there; 5 um ones took 4.8 us.
+* pulse lasts, and a strong switch puts it where the loop rings. At ss_cold a minimum switch rang
+* by 9 mV after the kick and a 2 um one by 4 mV; these settle the inputs within 3.5 us of the 8 us
+* there, where 5 um ones took 4.8 us.
 xsu_p inn sug fb fb sg13_lv_pmos w=0.15u l=2u
 xsu_n inp sug ref ref sg13_lv_pmos w=0.15u l=2u
-xck pore sug cap_cmim w=6.30u l=6.30u                   $ 61 fF, 20 times sug's other load
+xck pore sug cap_cmim w=6.30u l=6.30u                   $ 61 fF, about ten times the rest of sug
 * Before the kick xcl holds sug at about |Vtp| while pore rises with VDDA. All that touches sug is
 * p+ in a well on VDDA or a gate, so nothing forward-biases under it: an NMOS diode here leaked
 * 21 nA at -0.4 V (ff_hot) and lost the kick within the pulse.
 xcl sug vssa clm vdda sg13_lv_pmos w=0.15u l=1u
 xcl_s clm por vssa vssa sg13_lv_nmos w=0.15u l=0.5u    $ opens the clamp once por falls
-xsu_pu sug por vdda vdda sg13_lv_pmos w=0.15u l=2u      $ long: at 0.13 um it leaked nA into sug at 2.2 V
+xsu_pu sug por vdda vdda sg13_lv_pmos w=0.15u l=2u      $ long: at 0.13 um it leaked nA into sug at 2.2 V (ff_cold_high)
 
 * bias mirror
 * The bypass keeps the PMOS gates on VDDA at a few MHz. Without it iamp lagged VDDA by 5%

@@ -921,7 +921,7 @@ The new circuit moved ngspice's operating points again, and this time no single 
 Two measures now keep every figure on a DC solve:
 
 - The model runs a deck again with another gmin-stepping factor (3, 2, 4, 2.2, 2.8, 3.5, 5) when an operating point falls back, and says so on its error stream. The final gmin stays 1e-15, so the solution is the same one.
-- Each bench deck was run as an op-only copy at every corner and mismatch sample that the sign-off gives it (10 at tt for psrr, ripple and offset, 5 for burst, ss_hot_low for psrr and offset, and the eye at ss_cold and ff_hot) with factors from 1.8 to 6. Each carries a factor that solved all of its runs. After the start-up change (commit 89eca41) the search was run again on the decks that signoff wrote in that commit's CI run, with factors from 2.0 to 7.0: burst now carries `.option gminfactor=2.2`, ripple 3.1 and stability 3.0, overload and eye keep 3.5 and rate_switch 2.2, and power, psrr and the rest keep the configuration's 2.5 (the eye's decks were not run again). Ten of the 85 runs of that CI run had fallen back (burst samples 3 and 5, power at tt, psrr at ss_cold and samples 5, 7 and 9, ripple samples 6 and 10, stability at tt, rate 1); ripple found no factor that solves all thirteen of its runs between 2.0 and 3.0 or between 3.2 and 3.8. The op-only copies were first written by hand and missed one case: the first clean CI run of the new circuit (commit 2ea3ca1) fell back in the stability deck at ss_cold, rate 0, because signoff writes the header and cells inline and in another order, which moves Newton's path. The stability factor was then found on the very decks that signoff wrote in that run.
+- Each bench deck was run as an op-only copy at every corner and mismatch sample that the sign-off gives it (10 at tt for psrr, ripple and offset, 5 for burst, ss_hot_low for psrr and offset, and the eye at ss_cold and ff_hot) with factors from 1.8 to 6. Each carries a factor that solved all of its runs. After the start-up change (commit 89eca41) the search was run again on the decks that signoff wrote in that commit's CI run, with factors from 2.0 to 7.0: burst now carries `.option gminfactor=2.2`, offset 2.3, ripple 3.1 and stability 3.0, overload and eye keep 3.5 and rate_switch 2.2, and power, psrr and the rest keep the configuration's 2.5 (the eye's decks were not run again). Ten of the 85 runs of that CI run had fallen back (burst samples 3 and 5, power at tt, psrr at ss_cold and samples 5, 7 and 9, ripple samples 6 and 10, stability at tt, rate 1); that run was stopped once they were known, while offset at ss_cold and sample 3 were still in their operating points, so offset's own fallbacks showed only in the next CI run (commit ca8ae6c), whose decks the offset search then used. ripple found no factor that solves all thirteen of its runs between 2.0 and 3.0 or between 3.2 and 3.8, nor offset between 2.4 and 3.6. In that second run every deck of the other benches solved with its own factor (op-only copies of all of them). The op-only copies were first written by hand and missed one case: the first clean CI run of the new circuit (commit 2ea3ca1) fell back in the stability deck at ss_cold, rate 0, because signoff writes the header and cells inline and in another order, which moves Newton's path. The stability factor was then found on the very decks that signoff wrote in that run.
 
 ### Corner crossings
 
