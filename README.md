@@ -19,7 +19,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
 
 ## Results
 
-The tables are spec/table.md of the CI run of 2026-12-26 (10:10 to 10:38) on commit c510abd (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 168 tests passed; 121.3 CPU minutes, with four runs of the eye bench at 125 kb/s on the same machine at the time). The drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS). The chain is SIGNOFF OPEN: every locked row is met at tt, ss_cold and ff_hot, and what fails stands in `signoff/pending` with its attempts in doc/attempts/, namely two project rows of the slow rate (the DOUT rise after a step of 1.5 times offset and trip at ss_cold, and the 400 Hz high-pass budget at ff_hot) and a planted fault that the model no longer catches. The stretch rows missed (the passband centre, 125 kb/s at -47 dBm at ff_hot and ss_hot_low, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing. At ss_cold 125 kb/s is under 1e-3 bit error rate already at -50 dBm, the weakest level that the model's detector runs measure, so -50 dBm is a bound there. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, the rise and fall rows from block runs of the schematic threshold and comparator inside the model's bench, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
+The tables are spec/table.md of the CI run of 2026-12-26 (22:23 to 22:52) on commit 3307657 (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 168 tests passed; 145.3 CPU minutes). The drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS). The chain is SIGNOFF OPEN: every locked row is met at tt, ss_cold and ff_hot, and what fails stands in `signoff/pending` with its attempts in doc/attempts/, namely two project rows of the slow rate (the DOUT rise after a step of 1.5 times offset and trip at ss_cold, and the 400 Hz high-pass budget at ff_hot) and a planted fault that the model no longer catches. The stretch rows missed (the passband centre, 125 kb/s at -47 dBm at ff_hot and ss_hot_low, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing. At ss_cold 125 kb/s is under 1e-3 bit error rate already at -50 dBm, the weakest level that the model's detector runs measure, so -50 dBm is a bound there. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, the rise and fall rows from block runs of the schematic threshold and comparator inside the model's bench, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,22 +27,22 @@ The tables are spec/table.md of the CI run of 2026-12-26 (10:10 to 10:38) on com
 | Rejection at 900 MHz against the gain at 2.44 GHz | at least 30 | 55.103 | dB | ss_cold | 55.103 | 60.097 | met on the schematic |
 | Rejection at 1.8 GHz against the gain at 2.44 GHz | at least 15 | 17.945 | dB | ss_cold | 17.945 | 25.557 | met on the schematic |
 | Passband centre sqrt(fl*fu) within 4% of 2.44 GHz | at most 4 | 6.2231 | % | ff_hot | 1.1846 | 6.2231 | missed on the schematic (stretch) |
-| VDD to slicer input against its threshold at 1 MHz | at most -20 | -38.567 | dB | ff_hot | -48.381 | -38.567 | met on the schematic |
-| VDD to slicer input against its threshold at 5 MHz | at most -20 | -29.337 | dB | ff_hot | -38.368 | -29.337 | met on the schematic |
-| VDD to slicer input at 1 MHz, every mismatch sample | at most -20 | -27.052 | dB | tt sample 6 | -50.956 | -27.052 | met on the schematic |
-| VDD to slicer input at 5 MHz, every mismatch sample | at most -20 | -31.192 | dB | tt sample 6 | -36.438 | -31.192 | met on the schematic |
+| VDD to slicer input against its threshold at 1 MHz | at most -20 | -38.545 | dB | ff_hot | -48.392 | -38.545 | met on the schematic |
+| VDD to slicer input against its threshold at 5 MHz | at most -20 | -29.118 | dB | ff_hot | -38.227 | -29.118 | met on the schematic |
+| VDD to slicer input at 1 MHz, every mismatch sample | at most -20 | -26.801 | dB | tt sample 6 | -52.353 | -26.801 | met on the schematic |
+| VDD to slicer input at 5 MHz, every mismatch sample | at most -20 | -30.892 | dB | tt sample 6 | -35.956 | -30.892 | met on the schematic |
 | Slicer toggles in 50 us without RF under 20 mV, 5 MHz supply ripple | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles under supply ripple, every mismatch sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a 6 us burst at -40 dBm, every mismatch sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Analog power at 1.2 V, 27 C, 1 Mb/s | at most 100 | 53.728 | uW | tt | 53.728 | 53.728 | met on the schematic |
-| Baseband amplifier loop phase margin, both rates | at least 60 | 84.406 | deg | ss_cold rate=0 | 84.406 | 93.107 | met on the schematic |
-| Baseband amplifier loop gain margin, both rates | at least 10 | 29.144 | dB | ff_hot rate=0 | 29.144 | 34.274 | met on the schematic |
-| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 9.3673 | us | ss_cold | 0.013691 | 9.3673 | met on the schematic |
+| Baseband amplifier loop phase margin, both rates | at least 60 | 84.345 | deg | ss_cold rate=0 | 84.345 | 93.018 | met on the schematic |
+| Baseband amplifier loop gain margin, both rates | at least 10 | 29.106 | dB | ff_hot rate=0 | 29.106 | 34.224 | met on the schematic |
+| Time from the end of a 10 us supply ramp until the slicer is low and stays low, 1 Mb/s | at most 1000 | 23.065 | us | ss_cold | 7.2377 | 23.065 | met on the schematic |
 | Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -44.969 | dBm | ff_hot | -49.562 | -44.969 | met on the schematic |
-| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.3248e-48 |  | tt | 3.5511e-96 | 1.2825e-20 | met on the schematic |
-| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.75883 | dB | ff_hot | 0.42773 | 0.75883 | met on the schematic |
+| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 1.3362e-48 |  | tt | 3.5843e-96 | 1.2882e-20 | met on the schematic |
+| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.75833 | dB | ff_hot | 0.42701 | 0.75833 | met on the schematic |
 | Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -46.188 | dBm | ff_hot | -50 | -46.188 | missed on the schematic (stretch) |
 | Self-checking correlator bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -55,20 +55,22 @@ The tables are spec/table.md of the CI run of 2026-12-26 (10:10 to 10:38) on com
 | Gain at 2.44 GHz below the passband peak | at most 1 | 0.41465 | dB | ff_hot | 0.00251 | 0.41465 | met on the schematic |
 | Errors of the kit's KLayout DRC on the flow's final GDS, density rules aside | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -44.969 | dBm | ff_hot | -49.562 | -44.969 | met on the schematic |
-| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 594.66 | Hz | ff_hot | 60.954 | 594.66 | met on the schematic |
-| Amplifier high-pass corner at 125 kb/s | at most 1000 | 594.45 | Hz | ff_hot | 60.941 | 594.45 | met on the schematic |
+| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 594.61 | Hz | ff_hot | 60.927 | 594.61 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s | at most 1000 | 594.4 | Hz | ff_hot | 60.957 | 594.4 | met on the schematic |
 | Sensitivity at 125 kb/s better than at 1 Mb/s | at least 1.5 | 0.4375 | dB | ss_cold | 0.4375 | 1.2188 | missed on the schematic (stretch) |
-| Drift of thr over eleven ones at 125 kb/s, as a share of that rate's offset | at most 0.25 | 0.053827 |  | ff_hot | 0.00027046 | 0.053827 | met on the schematic |
-| Amplifier high-pass corner at 125 kb/s, for 80% of the step after eleven ones | at most 400 | 594.45 | Hz | ff_hot | 60.941 | 594.45 | missed on the schematic |
+| Drift of thr over eleven ones at 125 kb/s, as a share of that rate's offset | at most 0.25 | 0.053827 |  | ff_hot | 0.00027476 | 0.053827 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s, for 80% of the step after eleven ones | at most 400 | 594.4 | Hz | ff_hot | 60.957 | 594.4 | missed on the schematic |
 | DOUT rise after a bbout step of 1.5 times offset and upper trip at 125 kb/s, block run | at most 0.5 | 2 | bit | ss_cold | 0.11029 | 2 | missed on the schematic |
-| DOUT fall after the strongest input at 125 kb/s, nominal offset and 3 sigma toward the noise, block run | at most 0.6 | 0.066539 | bit | ss_cold | 0.027508 | 0.066539 | met on the schematic |
-| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 9.2659e-70 |  | tt | 4.2045e-160 | 3.6808e-27 | met on the schematic |
+| DOUT fall after the strongest input at 125 kb/s, nominal offset and 3 sigma toward the noise, block run | at most 0.6 | 0.066539 | bit | ss_cold | 0.027501 | 0.066539 | met on the schematic |
+| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 9.2828e-70 |  | tt | 4.2792e-160 | 3.6875e-27 | met on the schematic |
 | A -40 dBm pulse 1.1 ms after the supply ramp is sliced | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Charge left on the amplifier's feedback capacitor against the other side, as mV at bbout, 250 us after the supply ramp | at most 10 | 1.7271 | mV | tt | 0.6959 | 1.7271 | met on the schematic |
+| The same, every mismatch sample at every corner | at most 10 | 2.2776 | mV | tt sample 5 | 0.0476 | 2.2776 | met on the schematic |
 | Analog power at 1.2 V, 27 C, 125 kb/s, reported | no limit | 53.336 | uW | tt rate=0 | 53.336 | 53.336 | measured on the schematic (stretch) |
 | Bit errors in 101 at the maximum input level and in 100 at -40 dBm 10 us after it | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles over a change of RATE each way, no RF | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Threshold above bbout at RATE = 0, no RF | at least 16 | 18.106 | mV | ff_hot | 18.106 | 23.294 | met on the schematic |
-| Threshold above bbout at RATE = 0, no RF, mismatch samples | at least 16 | 18.447 | mV | tt sample 3 | 18.447 | 22.541 | met on the schematic |
+| Threshold above bbout at RATE = 0, no RF, mismatch samples | at least 16 | 18.708 | mV | tt sample 4 | 18.708 | 22.226 | met on the schematic |
 
 At the crossing ss_hot_low (signoff/ss_hot_low.toml, same run):
 
@@ -77,19 +79,21 @@ At the crossing ss_hot_low (signoff/ss_hot_low.toml, same run):
 | Sensitivity at 1e-3 bit error rate, 1 Mb/s, slicer offset 3 sigma against the signal | at most -42 | -45.375 | dBm | ss_hot_low | -45.375 | -45.375 | met on the schematic |
 | Sensitivity at 1 Mb/s, 1.5 dB inside the specification | at most -43.5 | -45.375 | dBm | ss_hot_low | -45.375 | -45.375 | met on the schematic |
 | Sensitivity at 1e-3 bit error rate, 125 kb/s | at most -47 | -46.219 | dBm | ss_hot_low | -46.219 | -46.219 | missed on the schematic (stretch) |
-| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 5.0796e-58 |  | ss_hot_low | 5.0796e-58 | 5.0796e-58 | met on the schematic |
-| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 2.5002e-78 |  | ss_hot_low | 2.5002e-78 | 2.5002e-78 | met on the schematic |
-| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.47902 | dB | ss_hot_low | 0.47902 | 0.47902 | met on the schematic |
-| VDD to slicer input against its threshold at 1 MHz | at most -20 | -41.286 | dB | ss_hot_low | -41.286 | -41.286 | met on the schematic |
-| VDD to slicer input against its threshold at 5 MHz | at most -20 | -33.211 | dB | ss_hot_low | -33.211 | -33.211 | met on the schematic |
+| False wakes in 10 s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 5.1051e-58 |  | ss_hot_low | 5.1051e-58 | 5.1051e-58 | met on the schematic |
+| False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 2.4839e-78 |  | ss_hot_low | 2.4839e-78 | 2.4839e-78 | met on the schematic |
+| Model baseband step at -40 dBm against the transistors | at most 1.5 | 0.4784 | dB | ss_hot_low | 0.4784 | 0.4784 | met on the schematic |
+| VDD to slicer input against its threshold at 1 MHz | at most -20 | -41.262 | dB | ss_hot_low | -41.262 | -41.262 | met on the schematic |
+| VDD to slicer input against its threshold at 5 MHz | at most -20 | -33.092 | dB | ss_hot_low | -33.092 | -33.092 | met on the schematic |
 | Threshold above bbout at RATE = 0, no RF | at least 16 | 22.954 | mV | ss_hot_low | 22.954 | 22.954 | met on the schematic |
-| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 45.89 | Hz | ss_hot_low | 45.89 | 45.89 | met on the schematic |
-| Amplifier high-pass corner at 125 kb/s | at most 1000 | 45.902 | Hz | ss_hot_low | 45.902 | 45.902 | met on the schematic |
+| Amplifier high-pass corner at 1 Mb/s | at most 1000 | 45.894 | Hz | ss_hot_low | 45.894 | 45.894 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s | at most 1000 | 45.911 | Hz | ss_hot_low | 45.911 | 45.911 | met on the schematic |
 | Sensitivity at 125 kb/s better than at 1 Mb/s | at least 1.5 | 0.84375 | dB | ss_hot_low | 0.84375 | 0.84375 | missed on the schematic (stretch) |
 | Drift of thr over eleven ones at 125 kb/s, as a share of that rate's offset | at most 0.25 | 0.01354 |  | ss_hot_low | 0.01354 | 0.01354 | met on the schematic |
-| Amplifier high-pass corner at 125 kb/s, for 80% of the step after eleven ones | at most 400 | 45.902 | Hz | ss_hot_low | 45.902 | 45.902 | met on the schematic |
-| DOUT rise after a bbout step of 1.5 times offset and upper trip at 125 kb/s, block run | at most 0.5 | 0.23506 | bit | ss_hot_low | 0.23506 | 0.23506 | met on the schematic |
-| DOUT fall after the strongest input at 125 kb/s, nominal offset and 3 sigma toward the noise, block run | at most 0.6 | 0.049191 | bit | ss_hot_low | 0.049191 | 0.049191 | met on the schematic |
+| Amplifier high-pass corner at 125 kb/s, for 80% of the step after eleven ones | at most 400 | 45.911 | Hz | ss_hot_low | 45.911 | 45.911 | met on the schematic |
+| DOUT rise after a bbout step of 1.5 times offset and upper trip at 125 kb/s, block run | at most 0.5 | 0.23507 | bit | ss_hot_low | 0.23507 | 0.23507 | met on the schematic |
+| DOUT fall after the strongest input at 125 kb/s, nominal offset and 3 sigma toward the noise, block run | at most 0.6 | 0.049194 | bit | ss_hot_low | 0.049194 | 0.049194 | met on the schematic |
+| Charge left on the amplifier's feedback capacitor against the other side, as mV at bbout, 250 us after the supply ramp | at most 10 | 1.2391 | mV | ss_hot_low | 1.2391 | 1.2391 | met on the schematic |
+| The same, every mismatch sample | at most 10 | 1.5092 | mV | ss_hot_low sample 5 | 0.1339 | 1.5092 | met on the schematic |
 
 ## Use
 

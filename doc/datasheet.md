@@ -44,7 +44,7 @@ At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 b
 
 ## Figures
 
-From the CI run of 2026-12-26 (10:10 to 10:38) on commit c510abd (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner, and "schematic blocks, run by the model" are block runs of the threshold and comparator inside the model's bench. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
+From the CI run of 2026-12-26 (22:23 to 22:52) on commit 3307657 (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner, and "schematic blocks, run by the model" are block runs of the threshold and comparator inside the model's bench. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
 
 | Figure | tt | ss_cold | ff_hot | Limit | From |
 |---|---|---|---|---|---|
@@ -60,16 +60,17 @@ From the CI run of 2026-12-26 (10:10 to 10:38) on commit c510abd (`signoff run s
 | Bit errors, 101 at -20 dBm then 100 at -40 dBm | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Slicer toggles over a RATE change each way | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
 | Slicer toggles under 20 mV, 5 MHz supply ripple | 0 | 0 | 0 | 0 | extracted core, schematic baseband |
-| Supply rejection at 1 MHz / 5 MHz (dB) | -42.9 / -33.3 | -48.4 / -38.4 | -38.6 / -29.3 | at most -20 | extracted core, schematic baseband |
-| Phase margin, RATE = 0 / 1 (deg) | 88.1 / 91.1 | 84.4 / 88.3 | 93.1 / 89.2 | at least 60 | extracted core, schematic baseband |
-| Gain margin, RATE = 0 / 1 (dB) | 29.8 / 32.7 | 29.7 / 31.2 | 29.1 / 34.3 | at least 10 | extracted core, schematic baseband |
-| Start-up settling after a 10 us ramp (us) | 3.7 | 9.4 | 0.0 | at most 1000 | extracted core, schematic baseband |
+| Supply rejection at 1 MHz / 5 MHz (dB) | -42.8 / -33.1 | -48.4 / -38.2 | -38.5 / -29.1 | at most -20 | extracted core, schematic baseband |
+| Phase margin, RATE = 0 / 1 (deg) | 88.0 / 91.1 | 84.3 / 88.3 | 93.0 / 89.2 | at least 60 | extracted core, schematic baseband |
+| Gain margin, RATE = 0 / 1 (dB) | 29.8 / 32.6 | 29.7 / 31.1 | 29.1 / 34.2 | at least 10 | extracted core, schematic baseband |
+| Start-up settling after a 10 us ramp (us) | 14.9 | 23.1 | 7.2 | at most 1000 | extracted core, schematic baseband |
+| Charge left on Cf 250 us after a 10 us ramp, nominal / worst sample (mV at bbout) | 1.73 / 2.28 | 0.70 / 0.86 | 0.87 / 2.20 | at most 10 | extracted core, schematic baseband |
 | Analog power at 1.2 V, 27 C, 1 Mb/s (uW) | 53.7 |  |  | at most 100 | extracted core, schematic baseband |
 | Analog power at 1.2 V, 27 C, 125 kb/s (uW) | 53.3 |  |  |  | extracted core, schematic baseband |
 | Sensitivity, 1 Mb/s (dBm) | -47.94 | -49.56 | -44.97 | at most -42 (-43.5 with margin) | model (noise from .noise) |
 | Sensitivity, 125 kb/s (dBm) | -48.56 | -50.00 | -46.19 | at most -47 (stretch) | model (noise from .noise) |
 | False wakes in 10 s, 1 Mb/s | 1.3e-48 | 3.6e-96 | 1.3e-20 | at most 1 | model (noise from .noise) |
-| False wakes in 10 s, 125 kb/s | 9.3e-70 | 4.2e-160 | 3.7e-27 | at most 1 | model (noise from .noise) |
+| False wakes in 10 s, 125 kb/s | 9.3e-70 | 4.3e-160 | 3.7e-27 | at most 1 | model (noise from .noise) |
 | Model step against the transistors at -40 dBm (dB) | 0.43 | 0.70 | 0.76 | at most 1.5 | model (noise from .noise) |
 | Noise at the slicer input, RATE = 1 / 0 (mV rms) | 2.81 / 1.24 | 2.67 / 1.00 | 3.03 / 1.50 |  | model (noise from .noise) |
 | Slicer offset sigma, RATE = 1 / 0 (mV) | 2.08 / 1.98 | 2.27 / 2.09 | 1.94 / 1.89 |  | model (noise from .noise) |
@@ -80,11 +81,11 @@ From the CI run of 2026-12-26 (10:10 to 10:38) on commit c510abd (`signoff run s
 | Slicer band, RATE = 1 (MHz) / 0 (kHz) | 2.54 / 163 | 1.60 / 103 | 4.20 / 274 |  | model (noise from .noise) |
 | Sensitivity at 125 kb/s ahead of 1 Mb/s (dB) | 0.62 | 0.44 | 1.22 | at least 1.5 (stretch) | model (noise from .noise) |
 
-Over the mismatch samples at tt the supply rejection is at worst -27.1 dB at 1 MHz and -31.2 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 18.4 to 22.5 mV above bbout at RATE = 0.
+Over the mismatch samples at tt the supply rejection is at worst -26.8 dB at 1 MHz and -30.9 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 18.7 to 22.2 mV above bbout at RATE = 0. Over ten samples at each corner the charge left on the amplifier's feedback capacitor 250 us after a 10 us supply ramp is at most 2.28 mV at bbout.
 
 The step error compares the model with the transistor chain at the end of a 0.2 us pulse. The model's bit error rate is computed up to the -20 dBm maximum input, and the sensitivity is the lowest level from which it stays under 1e-3 all the way up. At ss_cold 125 kb/s is under 1e-3 already at -50 dBm, the weakest level that the model's detector runs measure, so -50 dBm is a bound there. Every fourth stream of the model carries frames for 0xFF back to back, whose runs of eleven ones the threshold must hold through. 125 kb/s leads 1 Mb/s by 0.4 to 1.2 dB, not the 1.5 dB aimed at: with each rate's offset near its own need, only the noise terms differ. The DOUT rise after a step of 1.5 times the offset and the upper trip point fails at ss_cold, where the averager follows the step faster than the 103 kHz filter passes it (design notes, "The slow rate ahead").
 
-At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -45.38 dBm at 1 Mb/s and -46.22 dBm at 125 kb/s, 5.1e-58 and 2.5e-78 false wakes in 10 s, and a step error of 0.48 dB. The threshold sits 23.0 mV above bbout at RATE = 0, the supply rejection is -41.3 dB at 1 MHz and -33.2 dB at 5 MHz, and the 125 kb/s rise and fall take 0.24 and 0.05 bit.
+At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -45.38 dBm at 1 Mb/s and -46.22 dBm at 125 kb/s, 5.1e-58 and 2.5e-78 false wakes in 10 s, and a step error of 0.48 dB. The threshold sits 23.0 mV above bbout at RATE = 0, the supply rejection is -41.3 dB at 1 MHz and -33.1 dB at 5 MHz, the 125 kb/s rise and fall take 0.24 and 0.05 bit, and the charge left on Cf 250 us after a 10 us ramp is at most 1.51 mV at bbout over five mismatch samples.
 
 | Figure | Value | From |
 |---|---|---|
