@@ -1,8 +1,11 @@
-* startup_rest: 10 us supply ramp, no RF; where the amplifier rests 250 us after it
+* startup_rest: 10 us supply ramp, no RF; where the amplifier rests 60 us after it
 * rest_mv is the charge that the start-up leaves on Cf against the other side, as a voltage at bbout:
 * (inn - fb) - (inp - ref). The pseudo-resistors carry equal drops at rest, so it is bbout's distance
 * from the level they settle it to, without the input pair's offset. They remove it only over
-* tens of milliseconds at ss_cold, so it has to be small when the power-on pulse ends.
+* tens of milliseconds at ss_cold, so it has to be small when the power-on pulse ends. That is 20 to
+* 29 us after the ramp, and the figure is read 30 us later, when nothing at the inputs moves but the
+* pseudo-resistors. Read at 250 us instead, the failing samples of the circuit before the kicked
+* switches gave the same to 1 mV; at ff_hot the pseudo-resistors take a few mV off by then.
 * One rate: nothing in the amplifier or its start-up changes with RATE.
 .include ../cells/prelume_analog.spice
 .param ramp = 10u
@@ -24,7 +27,7 @@ bleak leak_n 0 v = v(vddd) - v(dout)
 
 .control
 save v(bbout) v(xana.xamp.inn) v(xana.xamp.inp) v(xana.xamp.ref)
-let t_rest = ramp + 250u
+let t_rest = ramp + 60u
 * 50 ns ceiling: the start-up switches' kick moves the inputs in tens of nanoseconds, and with a
 * 200 ns ceiling ngspice stopped there on a time step too small in about one mismatch sample in
 * ten (100 ns: one in sixty; 50 ns: none of 105 runs over five corners, scratch runs).

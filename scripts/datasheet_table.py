@@ -81,7 +81,7 @@ def table(run):
          "{:.1f} / {:.1f}", "at least 10", CHAIN),
         ("Start-up settling after a 10 us ramp (us)", lambda c: run.row("startup", c), "{:.1f}", "at most 1000",
          CHAIN),
-        ("Charge left on Cf 250 us after a 10 us ramp, nominal / worst sample (mV at bbout)",
+        ("Charge left on Cf 60 us after a 10 us ramp, nominal / worst sample (mV at bbout)",
          lambda c: (run.row("startup_rest", c), run.worst("startup_rest_mismatch", c)), "{:.2f} / {:.2f}",
          "at most 10", CHAIN),
         ("Analog power at 1.2 V, 27 C, 1 Mb/s (uW)", lambda c: run.row("analog_power", c), "{:.1f}",
