@@ -19,7 +19,7 @@ RFIN ---[ rf_core: tap, C1, Ck, C2 | Q1 on resonator 2 ]--- det_p --+
 
 ## Results
 
-The tables are spec/table.md of the CI run of 2026-12-26 (22:23 to 22:52) on commit 3307657 (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 168 tests passed; 145.3 CPU minutes). The drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS). The chain is SIGNOFF OPEN: every locked row is met at tt, ss_cold and ff_hot, and what fails stands in `signoff/pending` with its attempts in doc/attempts/, namely two project rows of the slow rate (the DOUT rise after a step of 1.5 times offset and trip at ss_cold, and the 400 Hz high-pass budget at ff_hot) and a planted fault that the model no longer catches. The stretch rows missed (the passband centre, 125 kb/s at -47 dBm at ff_hot and ss_hot_low, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing. At ss_cold 125 kb/s is under 1e-3 bit error rate already at -50 dBm, the weakest level that the model's detector runs measure, so -50 dBm is a bound there. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, the rise and fall rows from block runs of the schematic threshold and comparator inside the model's bench, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
+The tables are spec/table.md of the CI run of 2026-12-26 and 27 (23:31 to 00:09) on commit 7be280b (`.ci/run` on a fresh clone with a read-only copy of shared beside it, CI=true and an empty HOME, which runs `make test` and so `signoff run` on signoff/prelume.toml, signoff/rf_core.toml and signoff/ss_hot_low.toml; 168 tests passed). That run printed 178.5 CPU minutes against the budget of 160 on a machine that had slowed: its sign-off spec check took 1490 s where the run of commit 3307657, with more start-up work, took 1172 s and printed 145.3 CPU minutes, and one fixed scratch deck took 8.2 to 11.3 CPU s against 7.9 s earlier. The drawn core and the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives) are signed off (SIGNOFF PASS). The chain is SIGNOFF OPEN: every locked row is met at tt, ss_cold and ff_hot, and what fails stands in `signoff/pending` with its attempts in doc/attempts/, namely two project rows of the slow rate (the DOUT rise after a step of 1.5 times offset and trip at ss_cold, and the 400 Hz high-pass budget at ff_hot) and a planted fault that the model no longer catches. The stretch rows missed (the passband centre, 125 kb/s at -47 dBm at ff_hot and ss_hot_low, and 125 kb/s ahead of 1 Mb/s by 1.5 dB) gate nothing. At ss_cold 125 kb/s is under 1e-3 bit error rate already at -50 dBm, the weakest level that the model's detector runs measure, so -50 dBm is a bound there. signoff labels the rows "on the schematic" because the baseband blocks are schematics; rf_core in every chain bench is its extracted netlist (capacitance only). The model rows come from the system model (model/prelume_model.py), whose noise is an estimate from .noise, the rise and fall rows from block runs of the schematic threshold and comparator inside the model's bench, and the flow rows from the correlator's stock flow. Every carrier transient runs with settings that `make convergence` holds within 3% of a 2 ps step ceiling at the three locked corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,8 +64,8 @@ The tables are spec/table.md of the CI run of 2026-12-26 (22:23 to 22:52) on com
 | DOUT fall after the strongest input at 125 kb/s, nominal offset and 3 sigma toward the noise, block run | at most 0.6 | 0.066539 | bit | ss_cold | 0.027501 | 0.066539 | met on the schematic |
 | False wakes in 10 s at 125 kb/s without RF, worst address, slicer offset 3 sigma toward the noise | at most 1 | 9.2828e-70 |  | tt | 4.2792e-160 | 3.6875e-27 | met on the schematic |
 | A -40 dBm pulse 1.1 ms after the supply ramp is sliced | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Charge left on the amplifier's feedback capacitor against the other side, as mV at bbout, 250 us after the supply ramp | at most 10 | 1.7271 | mV | tt | 0.6959 | 1.7271 | met on the schematic |
-| The same, every mismatch sample at every corner | at most 10 | 2.2776 | mV | tt sample 5 | 0.0476 | 2.2776 | met on the schematic |
+| Charge left on the amplifier's feedback capacitor against the other side, as mV at bbout, 60 us after the supply ramp | at most 10 | 2.9991 | mV | ff_hot | 0.7535 | 2.9991 | met on the schematic |
+| The same, every mismatch sample at every corner | at most 10 | 3.579 | mV | ff_hot sample 5 | 0.0591 | 3.579 | met on the schematic |
 | Analog power at 1.2 V, 27 C, 125 kb/s, reported | no limit | 53.336 | uW | tt rate=0 | 53.336 | 53.336 | measured on the schematic (stretch) |
 | Bit errors in 101 at the maximum input level and in 100 at -40 dBm 10 us after it | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Slicer toggles over a change of RATE each way, no RF | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -92,8 +92,8 @@ At the crossing ss_hot_low (signoff/ss_hot_low.toml, same run):
 | Amplifier high-pass corner at 125 kb/s, for 80% of the step after eleven ones | at most 400 | 45.911 | Hz | ss_hot_low | 45.911 | 45.911 | met on the schematic |
 | DOUT rise after a bbout step of 1.5 times offset and upper trip at 125 kb/s, block run | at most 0.5 | 0.23507 | bit | ss_hot_low | 0.23507 | 0.23507 | met on the schematic |
 | DOUT fall after the strongest input at 125 kb/s, nominal offset and 3 sigma toward the noise, block run | at most 0.6 | 0.049194 | bit | ss_hot_low | 0.049194 | 0.049194 | met on the schematic |
-| Charge left on the amplifier's feedback capacitor against the other side, as mV at bbout, 250 us after the supply ramp | at most 10 | 1.2391 | mV | ss_hot_low | 1.2391 | 1.2391 | met on the schematic |
-| The same, every mismatch sample | at most 10 | 1.5092 | mV | ss_hot_low sample 5 | 0.1339 | 1.5092 | met on the schematic |
+| Charge left on the amplifier's feedback capacitor against the other side, as mV at bbout, 60 us after the supply ramp | at most 10 | 1.3856 | mV | ss_hot_low | 1.3856 | 1.3856 | met on the schematic |
+| The same, every mismatch sample | at most 10 | 1.5751 | mV | ss_hot_low sample 5 | 0.2913 | 1.5751 | met on the schematic |
 
 ## Use
 

@@ -28,7 +28,7 @@ The threshold is bbout plus an offset made of two parts. I Roff, where Roff is t
 
 The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 to 0.875 bit) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted. WAKE stays high until RST_N.
 
-After power-up the bias block makes two pulses from one slowly falling node. The longer one, por, ends 20 to 29 us after the end of a 10 us supply ramp and precharges the threshold. The other, pore, ends 8 to 13 us before it; at its end a 61 fF capacitor kicks the gate of the amplifier's two start-up switches to -0.6 V (ss_cold) to -0.9 V (ff_hot), so that they short each pseudo-resistor, joining inn to bbout and inp to the amplifier's reference, until por ends. The inputs settle within 3.5 us of the kick. 250 us after the end of a 10 us ramp the charge left on the feedback capacitor is at most 2.3 mV at bbout over ten mismatch samples at each corner and five at ss_hot_low, and the slicer settles low 7 to 23 us after the ramp. With 1 ms and 10 ms ramps the pulses end before the ramp does: the inputs then sit at 0.45 to 0.54 V instead of 0.21 to 0.35 V, within 1.4 mV of each other, the slicer settles within 595 us, and a -40 dBm pulse 1.1 ms after the ramp is sliced at each corner (startup and startup_rest benches on the circuit of commit 89eca41, extracted core, schematic baseband).
+After power-up the bias block makes two pulses from one slowly falling node. The longer one, por, ends 20 to 29 us after the end of a 10 us supply ramp and precharges the threshold. The other, pore, ends 8 to 13 us before it; at its end a 61 fF capacitor kicks the gate of the amplifier's two start-up switches to -0.6 V (ss_cold) to -0.9 V (ff_hot), so that they short each pseudo-resistor, joining inn to bbout and inp to the amplifier's reference, until por ends. The inputs settle within 3.5 us of the kick. 60 us after the end of a 10 us ramp, 30 us after the pulses have ended, the charge left on the feedback capacitor is at most 3.6 mV at bbout over ten mismatch samples at each corner and five at ss_hot_low, and the slicer settles low 7 to 23 us after the ramp. With 1 ms and 10 ms ramps the pulses end before the ramp does: the inputs then sit at 0.45 to 0.54 V instead of 0.21 to 0.35 V, within 1.4 mV of each other, the slicer settles within 595 us, and a -40 dBm pulse 1.1 ms after the ramp is sliced at each corner (startup and startup_rest benches of the CI run of commit 7be280b, and the startup bench with slow ramps on the same circuit at commit 89eca41; extracted core, schematic baseband).
 
 ## Addresses on one network
 
@@ -44,7 +44,7 @@ At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 b
 
 ## Figures
 
-From the CI run of 2026-12-26 (22:23 to 22:52) on commit 3307657 (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner, and "schematic blocks, run by the model" are block runs of the threshold and comparator inside the model's bench. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
+From the CI run of 2026-12-26 and 27 (23:31 to 00:09) on commit 7be280b (`signoff run signoff/prelume.toml` on a fresh clone). "extracted core" is rf_core's extracted netlist with the inductors as models; "schematic baseband" adds the other blocks as schematics of kit devices; "model" is the system model at that corner, and "schematic blocks, run by the model" are block runs of the threshold and comparator inside the model's bench. Every operating point comes from a DC solve. Blank cells belong to rows that the sign-off holds at tt only.
 
 | Figure | tt | ss_cold | ff_hot | Limit | From |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ From the CI run of 2026-12-26 (22:23 to 22:52) on commit 3307657 (`signoff run s
 | Phase margin, RATE = 0 / 1 (deg) | 88.0 / 91.1 | 84.3 / 88.3 | 93.0 / 89.2 | at least 60 | extracted core, schematic baseband |
 | Gain margin, RATE = 0 / 1 (dB) | 29.8 / 32.6 | 29.7 / 31.1 | 29.1 / 34.2 | at least 10 | extracted core, schematic baseband |
 | Start-up settling after a 10 us ramp (us) | 14.9 | 23.1 | 7.2 | at most 1000 | extracted core, schematic baseband |
-| Charge left on Cf 250 us after a 10 us ramp, nominal / worst sample (mV at bbout) | 1.73 / 2.28 | 0.70 / 0.86 | 0.87 / 2.20 | at most 10 | extracted core, schematic baseband |
+| Charge left on Cf 60 us after a 10 us ramp, nominal / worst sample (mV at bbout) | 2.06 / 2.35 | 0.75 / 0.90 | 3.00 / 3.58 | at most 10 | extracted core, schematic baseband |
 | Analog power at 1.2 V, 27 C, 1 Mb/s (uW) | 53.7 |  |  | at most 100 | extracted core, schematic baseband |
 | Analog power at 1.2 V, 27 C, 125 kb/s (uW) | 53.3 |  |  |  | extracted core, schematic baseband |
 | Sensitivity, 1 Mb/s (dBm) | -47.94 | -49.56 | -44.97 | at most -42 (-43.5 with margin) | model (noise from .noise) |
@@ -81,11 +81,11 @@ From the CI run of 2026-12-26 (22:23 to 22:52) on commit 3307657 (`signoff run s
 | Slicer band, RATE = 1 (MHz) / 0 (kHz) | 2.54 / 163 | 1.60 / 103 | 4.20 / 274 |  | model (noise from .noise) |
 | Sensitivity at 125 kb/s ahead of 1 Mb/s (dB) | 0.62 | 0.44 | 1.22 | at least 1.5 (stretch) | model (noise from .noise) |
 
-Over the mismatch samples at tt the supply rejection is at worst -26.8 dB at 1 MHz and -30.9 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 18.7 to 22.2 mV above bbout at RATE = 0. Over ten samples at each corner the charge left on the amplifier's feedback capacitor 250 us after a 10 us supply ramp is at most 2.28 mV at bbout.
+Over the mismatch samples at tt the supply rejection is at worst -26.8 dB at 1 MHz and -30.9 dB at 5 MHz, the slicer makes 0 toggles under ripple, the five burst samples have 0 bit errors, and the threshold sits 18.7 to 22.2 mV above bbout at RATE = 0. Over ten samples at each corner the charge left on the amplifier's feedback capacitor 60 us after a 10 us supply ramp is at most 3.58 mV at bbout.
 
 The step error compares the model with the transistor chain at the end of a 0.2 us pulse. The model's bit error rate is computed up to the -20 dBm maximum input, and the sensitivity is the lowest level from which it stays under 1e-3 all the way up. At ss_cold 125 kb/s is under 1e-3 already at -50 dBm, the weakest level that the model's detector runs measure, so -50 dBm is a bound there. Every fourth stream of the model carries frames for 0xFF back to back, whose runs of eleven ones the threshold must hold through. 125 kb/s leads 1 Mb/s by 0.4 to 1.2 dB, not the 1.5 dB aimed at: with each rate's offset near its own need, only the noise terms differ. The DOUT rise after a step of 1.5 times the offset and the upper trip point fails at ss_cold, where the averager follows the step faster than the 103 kHz filter passes it (design notes, "The slow rate ahead").
 
-At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -45.38 dBm at 1 Mb/s and -46.22 dBm at 125 kb/s, 5.1e-58 and 2.5e-78 false wakes in 10 s, and a step error of 0.48 dB. The threshold sits 23.0 mV above bbout at RATE = 0, the supply rejection is -41.3 dB at 1 MHz and -33.1 dB at 5 MHz, the 125 kb/s rise and fall take 0.24 and 0.05 bit, and the charge left on Cf 250 us after a 10 us ramp is at most 1.51 mV at bbout over five mismatch samples.
+At the crossing ss_hot_low (ss devices, 1.08 V, 85 C, wcs passives; signoff/ss_hot_low.toml in the same CI run) the model gives -45.38 dBm at 1 Mb/s and -46.22 dBm at 125 kb/s, 5.1e-58 and 2.5e-78 false wakes in 10 s, and a step error of 0.48 dB. The threshold sits 23.0 mV above bbout at RATE = 0, the supply rejection is -41.3 dB at 1 MHz and -33.1 dB at 5 MHz, the 125 kb/s rise and fall take 0.24 and 0.05 bit, and the charge left on Cf 60 us after a 10 us ramp is at most 1.58 mV at bbout over five mismatch samples.
 
 | Figure | Value | From |
 |---|---|---|
