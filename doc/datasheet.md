@@ -28,7 +28,7 @@ The threshold is bbout plus an offset made of two parts. I Roff, where Roff is t
 
 The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 to 0.875 bit) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted. WAKE stays high until RST_N.
 
-After power-up the bias block makes two pulses from one slowly falling node. The longer one, por, ends 20 to 29 us after the end of a 10 us supply ramp and precharges the threshold. The other, pore, ends 8 to 13 us before it; at its end a 61 fF capacitor kicks the gate of the amplifier's two start-up switches to -0.6 V (ss_cold) to -0.9 V (ff_hot), so that they short each pseudo-resistor, joining inn to bbout and inp to the amplifier's reference, until por ends. The inputs settle within 3.5 us of the kick. 60 us after the end of a 10 us ramp, 30 us after the pulses have ended, the charge left on the feedback capacitor is at most 3.6 mV at bbout over ten mismatch samples at each corner and five at ss_hot_low, and the slicer settles low 7 to 23 us after the ramp. With 1 ms and 10 ms ramps the pulses end before the ramp does: the inputs then sit at 0.45 to 0.54 V instead of 0.21 to 0.35 V, within 1.4 mV of each other, the slicer settles within 595 us, and a -40 dBm pulse 1.1 ms after the ramp is sliced at each corner (startup and startup_rest benches of the CI run of commit 7be280b, and the startup bench with slow ramps on the same circuit at commit 89eca41; extracted core, schematic baseband).
+After power-up the bias block makes two pulses from one slowly falling node. The longer one, por, ends 20 to 29 us after the end of a 10 us supply ramp and precharges the threshold. The other, pore, ends 8 to 13 us before it; at its end a 61 fF capacitor kicks the gate of the amplifier's two start-up switches to -0.6 V (ss_cold) to -0.9 V (ff_hot), so that they short each pseudo-resistor, joining inn to bbout and inp to the amplifier's reference, until por ends. The inputs settle within 3.5 us of the kick (the 8 to 13 us, the gate levels and this settling come from scratch runs of the chain at five corners). 60 us after the end of a 10 us ramp, 30 us after the pulses have ended, the charge left on the feedback capacitor is at most 3.6 mV at bbout over ten mismatch samples at each corner and five at ss_hot_low, and the slicer settles low 7 to 23 us after the ramp. With 1 ms and 10 ms ramps the pulses end before the ramp does: the inputs then sit at 0.45 to 0.54 V instead of 0.21 to 0.35 V, within 1.4 mV of each other, the slicer settles within 595 us, and a -40 dBm pulse 1.1 ms after the ramp is sliced at each corner (startup and startup_rest benches of the CI run of commit 7be280b, and the startup bench with slow ramps on the same circuit at commit 89eca41; extracted core, schematic baseband).
 
 ## Addresses on one network
 
