@@ -30,7 +30,8 @@ save v(bbout) v(xana.xamp.inn) v(xana.xamp.inp) v(xana.xamp.ref)
 let t_rest = ramp + 60u
 * 50 ns ceiling: the start-up switches' kick moves the inputs in tens of nanoseconds, and with a
 * 200 ns ceiling ngspice stopped there on a time step too small in about one mismatch sample in
-* ten (100 ns: one in sixty; 50 ns: none of 105 runs over five corners, scratch runs).
+* ten (100 ns: 3 of 210 runs; 50 ns: none of 210 runs over five corners, gear and trapezoidal,
+* scratch runs).
 tran 50n $&t_rest 0 50n
 meas tran bbout_rest find v(bbout) at=$&t_rest
 meas tran inn_rest find v(xana.xamp.inn) at=$&t_rest

@@ -83,7 +83,7 @@ xmn_pi2 por pnb vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 * pore falls while pnode is still 0.59 V (ss_cold) to 0.87 V (ff_hot), against 0.43 V for por:
 * 8 us before por at ss_cold, 13 us at ff_hot. The NMOS is as weak as xmn_pi1 and the PMOS
 * strong, so the first stage trips high and draws its crowbar current only on pnode's ramp down.
-xmp_pe1 peb pnode vdda vdda sg13_lv_pmos w=1u l=0.5u       $ W/L 13 times the NMOS's: trips near VDDA - |Vtp|
+xmp_pe1 peb pnode vdda vdda sg13_lv_pmos w=1u l=0.5u       $ W/L 53 times the NMOS's: trips near VDDA - |Vtp|
 xmn_pe1 peb pnode vssa vssa sg13_lv_nmos w=0.15u l=4u
 xmp_pe2 pore peb vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xmn_pe2 pore peb vssa vssa sg13_lv_nmos w=0.15u l=0.13u

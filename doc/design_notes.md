@@ -18,7 +18,7 @@ These notes record where the design departs from the plan, and each design failu
 
 **Rates.** The plan scales the amplifier's current and band, the averager's time constant and the offset current with the rate. The slicer's band filter and the offset current change with RATE: the offset current is 0.2 uA at rate 0 and 0.5 uA at rate 1 ("The slow rate ahead"), while the amplifier and the averager are the same at both rates, and the rate-change hold and the leak enable come from the correlator. "A quieter baseband" below gives the reasons and the runs.
 
-**Start-up.** The bias block makes two power-on pulses after the supply ramp, both from the slow fall of one node (pnode): por, which ends 20 to 29 us after a 10 us ramp, precharges thr to the offset node, and pore ends 8 to 13 us before it, when pnode passes a skewed inverter's trip point (0.59 V at ss_cold to 0.87 V at ff_hot, against 0.43 V for por). Between the two the start-up switches join inn to fb and inp to ref. They are PMOS, whose gate on VSSA would hardly open them with their terminals at the amplifier's 0.2 to 0.35 V, so pore's fall kicks their gate below VSSA through 61 fF, to -0.6 V at ss_cold and -0.9 V at ff_hot, and por's fall lifts it to VDDA. Nothing that touches that gate node is n+ on the substrate, so it keeps the kick through the window. Each switch is 2 um long, so that with the 1.9 pF on its input it rings by only a few mV inside the amplifier's loop, and the inputs settle within 3.5 us of the kick. The bench startup_rest runs the supply ramp with mismatch samples and measures (inn - fb) - (inp - ref) 60 us later, 30 us after the pulses have ended, which is bbout's distance from the level where the pseudo-resistors' equal drops settle it: at most 3.6 mV over ten samples at each locked corner and 1.6 mV over five at ss_hot_low (CI run of commit 7be280b, extracted core, schematic baseband). This answers review cases S4 and V33.
+**Start-up.** The bias block makes two power-on pulses after the supply ramp, both from the slow fall of one node (pnode): por, which ends 20 to 29 us after a 10 us ramp, precharges thr to the offset node, and pore ends 8 to 13 us before it, when pnode passes a skewed inverter's trip point (0.59 V at ss_cold to 0.87 V at ff_hot, against 0.43 V for por). Between the two the start-up switches join inn to fb and inp to ref. They are PMOS, whose gate on VSSA would hardly open them with their terminals at the amplifier's 0.2 to 0.35 V, so pore's fall kicks their gate below VSSA through 61 fF, to -0.6 V at ss_cold and -0.9 V at ff_hot, and por's fall lifts it to VDDA. Nothing that touches that gate node is n+ on the substrate, so it keeps the kick through the window. Each switch is 2 um long, so that with the 1.9 pF on its input it rings by only a few mV inside the amplifier's loop, and the inputs settle within 3.5 us of the kick. The bench startup_rest runs the supply ramp with mismatch samples and measures (inn - fb) - (inp - ref) 60 us later, 30 us after the pulses have ended, which is bbout's distance from the level where the pseudo-resistors' equal drops settle it: at most 3.6 mV over ten samples at each locked corner and 1.6 mV over five at ss_hot_low (CI run of commit 7be280b, extracted core, schematic baseband). One tt burst, timed with /usr/bin/time side by side on a loaded machine: 603.4 CPU s and 260,016 points on commit c2c266c, 629.4 CPU s and 260,030 points with the five MOSFETs and the MIM of this change (+4.3%), 0 bit errors. This answers review cases S4 and V33.
 
 **Correlator.** The plan tried every sample phase and demanded eight idle bits before every frame. The correlator instead takes its phase from the first DOUT rise after idle, reads each bit six samples (0.75 us at 1 Mb/s) after that rise, and counts 12-bit slots, so a frame directly after another is read in place (review cases S1, S2, S5). It has two outputs more than the plan's port table, BIT and BIT_STB (the recovered bit and a one-clock strobe when it is taken), which the burst bench uses to count bit errors and which a host can use to read the frame.
 
@@ -115,7 +115,7 @@ The threshold's own mismatch is in the figure itself, through the mismatch sampl
 | bbamp | after a -20 dBm pulse bbout pinned at VSSA for about 14 us and the -40 dBm burst lost | the NMOS start-up switches' n+ drains on inn and inp clamped inn at -0.2 V and stored the charge | PMOS start-up switches in a well on VDDA |
 | bbamp | after a 10 us supply ramp the amplifier did not come to rest: 250 us later the charge left on Cf was 156 to 270 mV in all ten mismatch samples at ss_cold (bbout at 8 mV or 0.38 V against 0.21 V, for tens of milliseconds), over 10 mV in seven of ten at tt (up to 282 mV) and 12.5 mV at nominal ss_cold, and in one ss_cold sample the -40 dBm pulse 1.1 ms after the ramp was not sliced | the PMOS start-up switches had their gate on VSSA and their terminals at 0.2 to 0.3 V, so they hardly conducted and the inputs kept what the ramp had coupled onto them; every chain bench starts from the DC solve, and the startup bench ran without mismatch | the switches' gate is kicked below VSSA between an early end of the power-on pulse and its end; startup_rest runs the ramp with mismatch at every corner |
 | bbamp | the first kicked gate drifted from -0.4 V back to VSSA within the window at ff_hot | its clamp was a diode-connected NMOS, whose n+ drain leaked 21 nA at -0.4 V | a PMOS clamp in a well on VDDA, and a 2 um long pull-up |
-| startup, startup_rest | ngspice stopped on a time step too small just after the kick in about one mismatch sample in ten | with a 200 ns ceiling the step ran into the kick's edge | 50 ns ceiling (none of 105 runs over five corners failed) |
+| startup, startup_rest | ngspice stopped on a time step too small just after the kick in about one mismatch sample in ten | with a 200 ns ceiling the step ran into the kick's edge | 50 ns ceiling (none of 210 runs over five corners, gear and trapezoidal, failed; 100 ns: 3 of 210) |
 | comparator | a lone zero after a -20 dBm one was never sliced (DOUT high for 4 us over 101) | bbout stays clipped until the detector is back within about 20 mV of idle | faster detector pole and amplifier, and the peak-following veto |
 | comparator | the veto cut a -10 dBm pulse to 75 ns | its PMOS pair had no headroom with pk and bbout near VDDA, and the starved pair read as a veto | NMOS pair, whose starved state is no veto |
 | bbamp, bias | bbout kicked 0.2 to 0.3 V above thr at a change from rate 0 to 1 | Miller plate parked at VSSA, and the offset current changed the second stage's ratio with rate | plate parked at ref, offset current 1 uA at both rates with a 1 uA return from bbout, and a hold pulse |

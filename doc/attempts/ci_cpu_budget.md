@@ -13,6 +13,7 @@ Every run is `.ci/run` on a fresh clone with a read-only copy of shared beside i
 | 8363591 | the same (documents only) | 163.7 | 1384 |
 | 7be280b | startup_rest 60 us a run | 178.5 | 1490 |
 | f835754 | the same (documents only) | 188.0 | 1510 |
+| d0ee74f | the same (documents and this list only) | 194.9 | 1558 |
 
 One fixed scratch deck (a start-up transient of the chain at tt, 5.2k points) took 7.9 CPU s at 21:05 and 8.2 to 11.3 CPU s after 00:00, alone on the machine.
 
