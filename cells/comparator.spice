@@ -28,7 +28,9 @@ xmp_2 nb inn tail tail sg13_lv_pmos w=8u l=2u
 * loads with positive feedback
 xmn_3 na na vssa vssa sg13_lv_nmos w=2u l=4u                $ 8 um2
 xmn_4 nb nb vssa vssa sg13_lv_nmos w=2u l=4u
-xmn_5 na nb vssa vssa sg13_lv_nmos w=2.2u l=4u              $ 1.1 times the diodes: about 5 mV of hysteresis
+* Cross-coupled at 1.1 times the diodes. Static hysteresis 3.1 mV at tt, 4.1 at ss_cold, 0.3 at ff_hot,
+* none at ff, 1.08 V, 85 C (DC sweep of this cell alone at RATE = 1).
+xmn_5 na nb vssa vssa sg13_lv_nmos w=2.2u l=4u              $ 1.1 times the diodes
 xmn_6 nb na vssa vssa sg13_lv_nmos w=2.2u l=4u
 
 * gain stage

@@ -8,7 +8,7 @@ cases S1 to S5, and a review of the first cut, run on a clean clone and given ca
 with drawn delays), added V1 to V13, and the work on CI's cost added V14. The system model's runs added V15 to
 V18. A review of the finished specification, rerun on a clean clone and given runs at points of
 the range that the locked corners leave out, added V19 to V23, and a review of the third
-revision of the plan added V24 to V28, and a review of its fourth revision V29 to V32, and a start-up run with mismatch samples V33. Each row gives the failing case, how serious it is, what was done about it, and
+revision of the plan added V24 to V28, and a review of its fourth revision V29 to V32, and a start-up run with mismatch samples V33, and a check of the datasheet V34. Each row gives the failing case, how serious it is, what was done about it, and
 the run that covers it now or the later run that will. Runs named ``signoff sim BENCH`` are
 ``signoff sim signoff/prelume.toml BENCH --corner CORNER``; their figures are in
 ``doc/design_notes.md`` with the netlist they came from.
@@ -449,3 +449,9 @@ the run that covers it now or the later run that will. Runs named ``signoff sim 
      - serious
      - Switch gate kicked below VSSA during the pulse.
      - startup_rest rows, every corner and sample
+   * - V34
+     - Datasheet claimed 4 to 8 mV hysteresis, statically none at ff, 1.08 V, 85 C, and no
+       DOUT pulse inside 1 Mb/s zeros, false there.
+     - moderate
+     - Datasheet corrected; hosts sample DOUT at the read point.
+     - comparator DC sweep, scratch

@@ -4,7 +4,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 iref vdda iref 1u
 
-* thr at its idle level from the chain run; bbout swept 15 mV either side of it, slowly, then
+* thr at its idle level from the chain run; bbout swept 15 mV either side of it at 3 mV/us, then
 * stepped in 10 ns from idle to 40 mV above thr and back, where the veto must stay off
 vthr thr 0 {thr_idle}
 vbbout bbout 0 pwl(0 {thr_idle - 15m} 1u {thr_idle - 15m} 11u {thr_idle + 15m} 21u {thr_idle - 15m}
@@ -26,6 +26,8 @@ cwire_dout dout 0 20f
 
 .control
 * The band filter's own delay is a pole of the model, so trips and delays are taken at its output.
+* On this ramp the trip points include the comparator's delay, so they sit wider apart than the
+* static hysteresis, which is gone at ff, 1.08 V and 85 C. The model's slicer latches at them.
 tran 10n 24u
 meas tran trip_up find v(xcmp.band) when v(dout)=$&half rise=1
 meas tran trip_down find v(xcmp.band) when v(dout)=$&half fall=1

@@ -24,7 +24,7 @@ The RF core (preselector capacitors and detector pair) is drawn, and every figur
 
 The preselector is a two-resonator coupled bandpass of cap_cmim and two lumped 8 nH inductors (outside the drawn core, Q = 15). Its capacitive input tap steps 50 ohm up to about 0.7 kohm, so the detector base sees 12.8 to 13.5 dB more voltage than the antenna's available source voltage. The -3 dB band is 22 to 24% of 2.44 GHz, wider than the 18% that the specification names, because the MIM corners move the centre by about 5% either way, and the carrier must stay on the flat top at both: the gain at 2.44 GHz lies within 0.5 dB of the passband peak at every corner. Q1 (npn13G2, 8 uA) detects the envelope on a 22 kohm rhigh load with 2.8 pF to VDDA and the amplifier's 1.9 pF input capacitor, a pole of 75 to 210 ns over the corners. Q2 is an identical replica without RF, and both share the bias node vb through L2, so bias noise is common to both sides. The amplifier reads det_n - det_p with a gain of 31.6 (30 dB) set by MIM capacitors (1.9 pF and 61 fF) and a closed-loop bandwidth of about 3 to 4 MHz, the same at both rates, so that it leaves its rails quickly after a strong burst. Pseudo-resistors set its high-pass corner, 160 Hz at tt, 60 Hz at ss_cold and 590 Hz at ff_hot, where the input gates leak most. bbout idles near 0.28 V (0.21 V at ss_cold, 0.34 V at ff_hot) and rises with a carrier.
 
-The threshold is bbout plus an offset made of two parts. I Roff, where Roff is the same rhigh strip as the detector loads and I a copy of IREF (0.2 uA at 125 kb/s, 0.5 uA at 1 Mb/s), falls with temperature and rises on slow resistors, while the averager's input pair, 1.5 to 1 in width, adds n Vt ln 1.5, about 13 mV, which rises with temperature. The sum is 18 to 23 mV at 125 kb/s and 27 to 41 mV at 1 Mb/s over the corners, each near its rate's need for false wakes. A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 10 us at both rates, so the threshold follows the no-carrier level of bbout and not the mean of the data. While DOUT is high the averager's mirror output is reverse biased, so the threshold holds within 1 mV over eleven ones at every corner, and the correlator enables a slow leak (LEAK_N) that can only raise it after more than 16 bits of DOUT high, longer than any frame's run of ones, so a DOUT stuck high by a steady carrier is freed. The comparator sees bbout through an RC of rhigh and MIM that sets each rate's noise band (about 2.5 MHz at 1 Mb/s and 160 kHz at 125 kb/s at tt) and has 4 to 8 mV of hysteresis. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; while it does so it also shorts the 125 kb/s filter's resistor, so the slicer input follows bbout down and DOUT does not come back inside the next zero. At idle and for weak signals that node sits near VSSA and does nothing. For 5 us after each change of RATE the correlator raises RATE_HOLD, which holds DOUT low and restarts the threshold from bbout while the band filter settles.
+The threshold is bbout plus an offset made of two parts. I Roff, where Roff is the same rhigh strip as the detector loads and I a copy of IREF (0.2 uA at 125 kb/s, 0.5 uA at 1 Mb/s), falls with temperature and rises on slow resistors, while the averager's input pair, 1.5 to 1 in width, adds n Vt ln 1.5, about 13 mV, which rises with temperature. The sum is 18 to 23 mV at 125 kb/s and 27 to 41 mV at 1 Mb/s over the corners, each near its rate's need for false wakes. A transconductor averages that node onto 10 pF only while DOUT is low, with a time constant of about 10 us at both rates, so the threshold follows the no-carrier level of bbout and not the mean of the data. While DOUT is high the averager's mirror output is reverse biased, so the threshold holds within 1 mV over eleven ones at every corner, and the correlator enables a slow leak (LEAK_N) that can only raise it after more than 16 bits of DOUT high, longer than any frame's run of ones, so a DOUT stuck high by a steady carrier is freed. The comparator sees bbout through an RC of rhigh and MIM that sets each rate's noise band (about 2.5 MHz at 1 Mb/s and 160 kHz at 125 kb/s at tt) and has hysteresis, which shrinks at the fast, hot corners and is gone at ff, 1.08 V and 85 C. A static sweep of bbout up and down past a fixed thr, on the comparator alone at RATE = 1, puts the trip points 3.1 mV apart at tt, 4.1 mV at ss_cold, 2.9 mV at ss_hot_low, 3.1 mV at ff_cold_high, 0.3 mV at ff_hot and within one 0.02 mV step of the sweep at ff, 1.08 V and 85 C (scratch DC runs on the schematic of commit 6173d29, nominal devices, no mismatch samples). Where it is gone, noise at the slicer input can toggle DOUT more than once on a slow edge. After a strong pulse the detector needs up to a microsecond to leave saturation, so the comparator also holds bbout's peak less one NMOS gate voltage on 0.5 pF and ends DOUT once bbout falls below it; while it does so it also shorts the 125 kb/s filter's resistor, so the slicer input follows bbout down and DOUT does not come back inside the next zero; at 125 kb/s this fails at ss_cold (eye_rate0), and at 1 Mb/s DOUT can pulse high briefly inside the zero after a run of ones at fast, hot corners with a low supply. At idle and for weak signals that node sits near VSSA and does nothing. For 5 us after each change of RATE the correlator raises RATE_HOLD, which holds DOUT low and restarts the threshold from bbout while the band filter settles.
 
 The correlator synchronises DOUT, takes its bit phase from the first rise after at least 8.5 bit periods of silence, reads each bit six samples (0.75 to 0.875 bit) after that edge, and compares 12-bit slots with {1110, ADDR}. A frame that follows another one directly is read in the next slot. After reset the silence must be received again before any frame is accepted. WAKE stays high until RST_N.
 
@@ -40,7 +40,7 @@ Addresses on one network should therefore differ from each other in at least thr
 
 The maximum input level is -20 dBm. A frame at that level is read without error, and a -40 dBm frame that starts 10 us after it (the correlator's 8.5 bit periods of silence) is read without error too, at every corner (`overload` row). At ss_cold a lone zero after a one is lost at -15 and -10 dBm, because the detector recovers too slowly, so no level above -20 dBm is guaranteed. Every carrier transient behind these figures uses settings that `make convergence` holds within 3% of a 2 ps step ceiling at tt, ss_cold and ff_hot.
 
-At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot; the longest fall is 0.737 bit after 101 at -20 dBm at ss_cold). On the circuit of commit c510abd the overload runs of the CI run (101 at -20 dBm then 100 at -40 dBm) give rises of 0.04 to 0.14 bit and falls of 0.11 to 0.56 bit (benches/eye_delays.py on their DOUT), inside that range. The read point, six samples after the first rise of a frame, sits inside that eye at every level. At 125 kb/s (`make eye` on the circuit of commit f9cf6d3) DOUT rises 0.010 to 0.037 bit after the carrier and falls 0.022 to 0.20 bit after it at ff_hot at -42 and -20 dBm and at ss_cold at -20 dBm. At ss_cold and -42 dBm DOUT comes back high inside the zero after a one, from 0.07 to 0.69 bit into it, because the peak-following veto lets go before the detector has fallen and the slicer's 125 kb/s filter starts again from a high input; the read point still reads the zero, but this is an open fault (eye_rate0 in signoff/pending).
+At 1 Mb/s DOUT rises 0.03 to 0.15 bit after the carrier and falls 0.23 to 0.74 bit after it stops, from -42 dBm to -20 dBm (extracted core, overload and eye benches at tt, ss_cold and ff_hot; the longest fall is 0.737 bit after 101 at -20 dBm at ss_cold). On the circuit of commit c510abd the overload runs of the CI run (101 at -20 dBm then 100 at -40 dBm) give rises of 0.04 to 0.14 bit and falls of 0.11 to 0.56 bit (benches/eye_delays.py on their DOUT), inside that range. The read point, six samples after the first rise of a frame, sits inside that eye at every level. A host that uses DOUT directly must sample it at that read point, not count its edges: DOUT can pulse high briefly inside a zero and can toggle more than once on a slow edge (Operation). At 125 kb/s (`make eye` on the circuit of commit f9cf6d3) DOUT rises 0.010 to 0.037 bit after the carrier and falls 0.022 to 0.20 bit after it at ff_hot at -42 and -20 dBm and at ss_cold at -20 dBm. At ss_cold and -42 dBm DOUT comes back high inside the zero after a one, from 0.07 to 0.69 bit into it, because the peak-following veto lets go before the detector has fallen and the slicer's 125 kb/s filter starts again from a high input; the read point still reads the zero, but this is an open fault (eye_rate0 in signoff/pending).
 
 ## Figures
 

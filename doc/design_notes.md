@@ -99,7 +99,7 @@ The threshold's own mismatch is in the figure itself, through the mismatch sampl
 | bias | iamp was 3.3 uA instead of 2 uA | legs of other L (w=1u l=16u for a quarter unit) do not scale with W/L in weak inversion | every leg built from fingers of the w=1u l=4u unit |
 | bias | the PMOS bank ran 20% high | its uncascoded feed sat at 0.65 V Vds against 0.2 V in the reference | cascoded feed, with a start-up device that pulls vgp while vcn is low |
 | bias | no power-on pulse at ss_cold | the pull-down's gate on iref rides high during the ramp, so pnode reached only 0.37 V | pull-down gate on vcn, which stays low until the mirrors run |
-| comparator | no hysteresis | cross-coupled loads at 0.7 of the diodes only add gain | ratio 1.1, which gives 5.4 mV |
+| comparator | no hysteresis | cross-coupled loads at 0.7 of the diodes only add gain | ratio 1.1 (the static hysteresis by corner is in the datasheet's Operation section) |
 | threshold | thr 316 mV below bbout at ff_hot, DOUT stuck high | the nanoamp mirror loads leaked more than the 1.4 nA leak tail, so the DOUT-high state was a DC solution | tails of 60 nA and 3 nA, loads at W/L 1/40, switches at L = 1 um |
 | threshold | settle_us 1049 us at tt | thr starts at 0 V, DOUT high gates the averager off, and only the leak lifts thr | power-on precharge of thr |
 | startup | bbout pinned at 8 mV at ss_cold and the -40 dBm pulse not sliced | no power-on pulse at that corner (above), so the ramp left the inverting input 57 mV high | the bias fix; the bench's pulse_sliced figure found it |
@@ -118,6 +118,8 @@ The threshold's own mismatch is in the figure itself, through the mismatch sampl
 | startup, startup_rest | ngspice stopped on a time step too small just after the kick in about one mismatch sample in ten | with a 200 ns ceiling the step ran into the kick's edge | 50 ns ceiling (none of 210 runs over five corners, gear and trapezoidal, failed; 100 ns: 3 of 210) |
 | comparator | a lone zero after a -20 dBm one was never sliced (DOUT high for 4 us over 101) | bbout stays clipped until the detector is back within about 20 mV of idle | faster detector pole and amplifier, and the peak-following veto |
 | comparator | the veto cut a -10 dBm pulse to 75 ns | its PMOS pair had no headroom with pk and bbout near VDDA, and the starved pair read as a veto | NMOS pair, whose starved state is no veto |
+| comparator, datasheet | the datasheet gave 4 to 8 mV of hysteresis, but a static DC sweep of the comparator alone at RATE = 1 (scratch, commit 6173d29) puts the trip points 3.1 mV apart at tt, 4.1 mV at ss_cold, 0.3 mV at ff_hot and within its 0.02 mV step at ff, 1.08 V, 85 C | the figure was the model's, whose trip points come from a 3 mV/us ramp and include the comparator's delay, and no static sweep had been run at the fast corners; why the cross-coupled loads lose it there has not been worked out | the datasheet gives the static figures and says where the hysteresis is gone and that DOUT can then toggle more than once on a slow edge; the model's table names its figure as a ramp figure; the circuit is unchanged |
+| comparator, datasheet | the datasheet said DOUT does not come back inside the next zero; a co-simulated run of 1110 10 at -40 dBm at 1 Mb/s with ff devices, 1.08 V, 85 C and bcs passives showed DOUT high again briefly inside the zero after the three ones, after the veto had ended it, while the read point still read the zero | the comparator's own state catches up only after the veto has let go; the runs behind the datasheet sentence were at the locked corners, and at 125 kb/s the same sentence was already false at ss_cold (eye_rate0) | the datasheet names both exceptions, and tells a host that uses DOUT directly to sample it at the read point and not count its edges; the circuit is unchanged, and the eye bench has not been run at that crossing |
 | bbamp, bias | bbout kicked 0.2 to 0.3 V above thr at a change from rate 0 to 1 | Miller plate parked at VSSA, and the offset current changed the second stage's ratio with rate | plate parked at ref, offset current 1 uA at both rates with a 1 uA return from bbout, and a hold pulse |
 | bias | operating point failed at ss_cold, rate 0 | the offset-current return was a quarter of its intended 1 uA (w=4u l=16u ng=4 has the unit's W/L) | four units, w=4u l=4u ng=4 |
 | threshold | after a hold that only froze the averager, thr sat 10 mV under bbout at ff_hot | the amplifier's input offset moves by about 1 mV with the rate, which shifts bbout by 33 mV | the hold ties thr to the offset node, so it starts again from the new bbout |
@@ -397,7 +399,7 @@ Figures from `signoff sim signoff/prelume.toml model --corner C --samples 0 -j 1
 | Noise at the slicer input, rate 1 / 0 (mV rms) | 3.69 / 2.03 | 3.59 / 2.02 | 3.82 / 2.02 | |
 | Offset I Roff, rate 1 / 0 (mV) | 39.0 / 37.8 | 57.7 / 57.0 | 24.7 / 21.2 | |
 | Offset sigma, comparator / threshold / total (mV) | 1.64 / 1.71 / 2.37 | 1.83 / 2.19 / 2.85 | 1.53 / 1.38 / 2.06 | |
-| Hysteresis (mV) | 7.3 | 7.8 | 3.8 | |
+| Trip points apart on a 3 mV/us ramp, comparator delay included (mV) | 7.3 | 7.8 | 3.8 | |
 | Amplifier gain (dB), upper edge (MHz), high-pass (Hz), rate 1 | 29.5, 4.04, 568 | 29.6, 4.27, 168 | 29.5, 4.09, 5549 | |
 | Detector pole (ns) | 126 | 207 | 75 | |
 
