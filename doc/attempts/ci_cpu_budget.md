@@ -1,6 +1,6 @@
 # ci_cpu_budget
 
-`.ci/run` prints the CPU minutes of the whole run and a line when they pass the budget of 160, which the plan sets so that CI ends within 120 minutes of wall time on a 2-core machine. Best figure: 145.3 CPU minutes (commit 3307657). Runs between them printed more than 160, on a machine that slowed through the day; the run of ba1fa1b, on a faster machine again, printed 158.1, inside the budget by less than the 6% by which identical runs on this host differ.
+`.ci/run` prints the CPU minutes of the whole run and a line when they pass the budget of 160, which the plan sets so that CI ends within 120 minutes of wall time on a 2-core machine. Best figure: 145.3 CPU minutes (commit 3307657). Runs between them printed more than 160, on a machine that slowed through the day; the run of ba1fa1b, on a faster machine again, printed 158.1, and the next run of the same work (ab8b551) 178.5, so identical runs on this host differ by 13% and 158.1 is no margin.
 
 ## Runs
 
@@ -15,6 +15,7 @@ Every run is `.ci/run` on a fresh clone with a read-only copy of shared beside i
 | f835754 | the same (documents only) | 188.0 | 1510 |
 | d0ee74f | the same (documents and this list only) | 194.9 | 1558 |
 | ba1fa1b | the same (documents and comments only) | 158.1 | 1303 |
+| ab8b551 | the same (this list and signoff/pending only) | 178.5 | 1459 |
 
 One fixed scratch deck (a start-up transient of the chain at tt, 5.2k points) took 7.9 CPU s at 21:05 and 8.2 to 11.3 CPU s after 00:00, alone on the machine.
 
